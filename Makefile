@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------
+# Makefile      characterisation, library merge and checks
+# ----------------------------------------------------------------------
+
+# cells built so far, and the corners of config/corners.tcl
+BUILT_CELLS  := DFFHQNx1_ASAP7_75t_R
+ALL_CORNERS  := ss_0p63v_125c ss_0p567v_125c ss_0p63v_100c tt_0p70v_25c ff_0p77v_0c
+SAMPLE_CORNERS := ss_0p63v_125c tt_0p70v_25c
+
+CELLS   ?= $(BUILT_CELLS)
+CORNERS ?= $(ALL_CORNERS)
+RUN     ?=
+EGWATT  := bin/egwatt
+SOURCES := $(wildcard tcl/egwatt/*.tcl decks/*.sp config/*.tcl)
+
+.SECONDEXPANSION:
+.DELETE_ON_ERROR:
+.PHONY: all check unit sample own synth paths signoff pending samples clean
+
+all: $(foreach corner,$(CORNERS),build/lib/egwatt_$(corner).lib)
+
+# one session per cell and corner
+build/lib/%.lib: $(SOURCES)
+	$(RUN) $(EGWATT) characterize $(notdir $*) $(patsubst %/,%,$(dir $*))
+
+build/lib/egwatt_%.lib: $$(foreach cell,$$(CELLS),build/lib/$$*/$$(cell).lib)
+	$(EGWATT) merge $* $^
+
+# ----------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------
+
+check: unit
+	$(MAKE) sample CORNERS="$(SAMPLE_CORNERS)" CELLS="$(BUILT_CELLS)"
+	$(MAKE) own synth paths
+	$(MAKE) signoff
+	$(MAKE) pending
+
+unit:
+	tclsh tests/all.tcl
+
+sample: $(foreach corner,$(SAMPLE_CORNERS),build/lib/egwatt_$(corner).lib)
+
+own: $(foreach corner,$(SAMPLE_CORNERS),build/checks/$(corner).done)
+
+build/checks/%.done: build/lib/egwatt_%.lib
+	$(EGWATT) check $* DFFHQNx1_ASAP7_75t_R
+	@mkdir -p $(dir $@) && touch $@
+
+synth: $(foreach corner,$(SAMPLE_CORNERS),build/synth/$(corner).done)
+
+build/synth/%.done: build/lib/egwatt_%.lib
+	$(EGWATT) source sta/run_synth.tcl $*
+	@mkdir -p $(dir $@) && touch $@
+
+paths: $(foreach corner,$(SAMPLE_CORNERS),build/paths/$(corner).done)
+
+build/paths/%.done: build/lib/egwatt_%.lib
+	$(EGWATT) source sta/run_path.tcl $*
+	@mkdir -p $(dir $@) && touch $@
+
+signoff: sample
+	signoff run signoff/sample.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# committed sample, regenerated from the tt build
+samples: build/lib/egwatt_tt_0p70v_25c.lib
+	tclsh tcl/samples.tcl $< lib/egwatt_tt_0p70v_25c.lib
+
+clean:
+	rm -rf build

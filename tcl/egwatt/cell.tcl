@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------
+# cell.tcl      cell definitions and kit name confirmation
+# ----------------------------------------------------------------------
+
+proc egwatt::define_cell {name args} {
+    variable cells
+    set place [caller_place]
+    if {[catch {parse_args define_cell $args {pins ff latch clock_gate function} {}} options]} {
+        fail "$place: $options"
+    }
+    foreach key {pins function} {
+        if {![dict exists $options $key]} {
+            fail "$place: cell $name has no -$key"
+        }
+    }
+    set kinds [lmap kind {ff latch clock_gate} {
+        if {[dict exists $options $kind]} { set kind } else { continue }
+    }]
+    if {[llength $kinds] != 1} {
+        fail "$place: cell $name needs exactly one of -ff, -latch and -clock_gate"
+    }
+    set kind [lindex $kinds 0]
+    set storage [dict get $options $kind]
+    if {[llength $storage] < 2 || [llength $storage] % 2 != 0} {
+        fail "$place: cell $name: -$kind wants {STATE STATEN key value ...}"
+    }
+    set state [lrange $storage 0 1]
+    set attributes [lrange $storage 2 end]
+    set pins [dict get $options pins]
+    set function [dict get $options function]
+    set outputs [dict keys $function]
+    foreach output $outputs {
+        if {$output ni $pins} {
+            fail "$place: cell $name: output $output is not among its pins"
+        }
+    }
+    set inputs [lmap pin $pins {
+        if {$pin in {VDD VSS} || $pin in $outputs} { continue }
+        set pin
+    }]
+    dict set cells $name [dict create name $name pins $pins kind $kind \
+        state $state attributes $attributes function $function \
+        inputs $inputs outputs $outputs place $place]
+    return $name
+}
+
+proc egwatt::cell {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        fail "unknown cell '$name' (defined: [join [dict keys $cells] {, }])"
+    }
+    return [dict get $cells $name]
+}
+
+proc egwatt::kit_netlist {} {
+    return [file join [kit_dir] netlist asap7sc7p5t_28_R.sp]
+}
+
+# Each named cell must be a subcircuit of the kit netlist with the
+# declared port order; checked before any run.
+proc egwatt::confirm_cells {names {netlist ""}} {
+    if {$netlist eq ""} { set netlist [kit_netlist] }
+    if {![file readable $netlist]} {
+        fail "kit netlist $netlist is missing"
+    }
+    set ports [dict create]
+    set channel [open $netlist r]
+    while {[gets $channel line] >= 0} {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> subckt rest]} {
+            dict set ports $subckt [regexp -all -inline {\S+} $rest]
+        }
+    }
+    close $channel
+    foreach name $names {
+        set cell [cell $name]
+        if {![dict exists $ports $name]} {
+            fail "cell $name is not in the kit netlist $netlist"
+        }
+        if {[dict get $ports $name] ne [dict get $cell pins]} {
+            fail "cell $name: kit netlist $netlist has ports {[dict get $ports $name]}, the cell list has {[dict get $cell pins]}"
+        }
+    }
+    return $names
+}

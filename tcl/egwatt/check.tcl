@@ -1,0 +1,515 @@
+# ----------------------------------------------------------------------
+# check.tcl      own accuracy and bookkeeping checks
+# ----------------------------------------------------------------------
+
+namespace eval egwatt::check {
+    # bounds of the own checks
+    variable timing_pct        5.0
+    variable timing_ps         2.0
+    variable energy_pct        5.0
+    variable energy_fj         0.01
+    variable bookkeeping_pct   0.1
+    variable leakage_state_pct 0.1
+    variable kit_median_pct    40.0
+    # second simulation of a grid point: energy per edge and peak current
+    variable second_energy_pct 1.0
+    variable second_peak_pct   5.0
+}
+
+# ----------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------
+
+# Error of one value against its reference, and whether it is within
+# pct percent of the reference or within the absolute bound.
+proc egwatt::check::error_of {value reference pct absolute} {
+    foreach number [list $value $reference $pct $absolute] {
+        if {![string is double -strict $number]} {
+            egwatt::fail "comparison of '$value' with '$reference': not a number"
+        }
+    }
+    set difference [expr {abs($value - $reference)}]
+    set percent [expr {$reference == 0 ? ($difference == 0 ? 0.0 : Inf) : 100.0 * $difference / abs($reference)}]
+    set pass [expr {$percent <= $pct || $difference <= $absolute}]
+    return [dict create difference $difference percent $percent pass $pass]
+}
+
+# Rows are {label value reference}; returns every row's error, the
+# worst row (largest error relative to its bound) and the verdict.
+proc egwatt::check::compare {name rows pct absolute} {
+    if {[llength $rows] == 0} {
+        egwatt::fail "$name: nothing to compare"
+    }
+    set worst ""
+    set worst_score -1.0
+    set pass 1
+    set results {}
+    set percents {}
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            egwatt::fail "$name: row '$row' is not {label value reference}"
+        }
+        lassign $row label value reference
+        set error [error_of $value $reference $pct $absolute]
+        # how far past its bound, by the looser of the two bounds
+        set percent [dict get $error percent]
+        set by_pct [expr {$pct == Inf ? $percent : ($pct > 0 ? $percent / $pct : Inf)}]
+        set by_abs [expr {$absolute == Inf ? $percent : ($absolute > 0 ? [dict get $error difference] / $absolute : Inf)}]
+        set score [expr {min($by_pct, $by_abs)}]
+        dict set error label $label
+        dict set error value $value
+        dict set error reference $reference
+        dict set error score $score
+        lappend results $error
+        lappend percents [dict get $error percent]
+        if {![dict get $error pass]} { set pass 0 }
+        if {$score > $worst_score} {
+            set worst_score $score
+            set worst $error
+        }
+    }
+    return [dict create name $name rows $results worst $worst pass $pass \
+                median [median $percents] bound "$pct % or $absolute"]
+}
+
+proc egwatt::check::median {values} {
+    if {[llength $values] == 0} {
+        egwatt::fail "median of no values"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {0.5 * ([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle])}]
+}
+
+# ----------------------------------------------------------------------
+# Written Liberty
+# ----------------------------------------------------------------------
+
+proc egwatt::check::read_cell {lib_file cell} {
+    set text [egwatt::lib::read_file $lib_file]
+    set body [egwatt::lib::cell_text $text $cell]
+    if {$body eq ""} {
+        egwatt::fail "$lib_file has no cell $cell"
+    }
+    return [lindex [egwatt::lib::parse $body $lib_file] 0]
+}
+
+# Table of the output's arc or internal power: group is cell_rise,
+# cell_fall, rise_transition, fall_transition, rise_power or fall_power.
+proc egwatt::check::written_table {cell_group output group} {
+    set pin [egwatt::lib::child $cell_group pin $output]
+    if {$pin eq ""} {
+        egwatt::fail "written cell has no pin $output"
+    }
+    set parent [expr {[string match *_power $group] ? "internal_power" : "timing"}]
+    set found {}
+    foreach holder [egwatt::lib::children $pin $parent] {
+        set table [egwatt::lib::first $holder $group]
+        if {$table ne ""} { lappend found $table }
+    }
+    if {[llength $found] != 1} {
+        egwatt::fail "written pin $output has [llength $found] $group tables, expected one"
+    }
+    return [egwatt::lib::table [lindex $found 0]]
+}
+
+proc egwatt::check::lookup {table slew load} {
+    return [egwatt::interp::bilinear [dict get $table index_1] [dict get $table index_2] \
+                [dict get $table values] $slew $load]
+}
+
+# Leakage groups of a written cell as {when value} pairs.
+proc egwatt::check::written_leakage {cell_group} {
+    set pairs {}
+    foreach group [egwatt::lib::children $cell_group leakage_power] {
+        set when [egwatt::lib::attr $group when ""]
+        set value [egwatt::lib::attr $group value]
+        if {$when eq ""} {
+            egwatt::fail "line [dict get $group line]: leakage_power group has no when"
+        }
+        lappend pairs $when $value
+    }
+    if {[llength $pairs] == 0} {
+        egwatt::fail "written cell has no leakage_power group"
+    }
+    return $pairs
+}
+
+# Pin values that a when string of product terms names.
+proc egwatt::check::when_values {when} {
+    set values [dict create]
+    set bare [string map {( "" ) "" " " ""} $when]
+    if {$bare eq ""} {
+        egwatt::fail "when '$when' names no pin"
+    }
+    set terms [split $bare "*"]
+    foreach term $terms {
+        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $term -> bang pin]} {
+            egwatt::fail "when '$when': cannot read term '$term'"
+        }
+        if {[dict exists $values $pin]} {
+            egwatt::fail "when '$when' names $pin twice"
+        }
+        dict set values $pin [expr {$bang eq "" ? 1 : 0}]
+    }
+    return $values
+}
+
+# ----------------------------------------------------------------------
+# Leakage states: each written when maps back to its measured state
+# ----------------------------------------------------------------------
+
+proc egwatt::check::leakage_states {written measured} {
+    variable leakage_state_pct
+    set rows {}
+    set seen {}
+    foreach {when value} $written {
+        set pins [when_values $when]
+        set match {}
+        dict for {key state} $measured {
+            set values [dict get $state values]
+            set same 1
+            dict for {pin level} $pins {
+                if {![dict exists $values $pin] || [dict get $values $pin] != $level} {
+                    set same 0
+                    break
+                }
+            }
+            if {$same} { lappend match $key }
+        }
+        if {[llength $match] != 1} {
+            egwatt::fail "leakage when '$when' matches [llength $match] measured states"
+        }
+        set key [lindex $match 0]
+        if {$key in $seen} {
+            egwatt::fail "measured state $key is written twice"
+        }
+        lappend seen $key
+        lappend rows [list $when $value [dict get $measured $key total_pw]]
+    }
+    if {[llength $seen] != [dict size $measured]} {
+        egwatt::fail "written file has [llength $seen] leakage states, [dict size $measured] were measured"
+    }
+    return [compare "leakage states" $rows $leakage_state_pct 0.0]
+}
+
+# ----------------------------------------------------------------------
+# Bench bookkeeping: the written value equals the run's VDD energy less
+# leakage and the load's C V^2, recomputed from the stored record
+# ----------------------------------------------------------------------
+
+proc egwatt::check::bookkeeping_row {record point result vdd} {
+    set label [dict get $point label]
+    set k [dict get $result closing]
+    set charge [egwatt::measure::value $record $label q$k]
+    set vdd_energy [expr {-1e15 * $vdd * $charge}]
+    set open [dict get $result open]
+    set close [expr {$open + [dict get $result window]}]
+    set half [dict get $result half]
+    set leakage [expr {1e-9 * ([dict get $result before_pw] * ($half - $open) +
+                               [dict get $result after_pw] * ($close - $half))}]
+    set load_share [expr {[dict get $point edge] eq "rise" ? [dict get $point load] * $vdd * $vdd : 0.0}]
+    return [expr {$vdd_energy - $leakage - $load_share}]
+}
+
+proc egwatt::check::bookkeeping {model cell_group output} {
+    variable bookkeeping_pct
+    set vdd [dict get $model vdd]
+    set arcs [dict get $model arcs]
+    set rows {}
+    foreach edge {rise fall} {
+        set table [written_table $cell_group $output ${edge}_power]
+        set i 0
+        foreach slew [dict get $arcs slews] {
+            set j 0
+            foreach load [dict get $arcs loads] {
+                set label ${edge}_s${i}_l$j
+                set result [dict get $model points $label]
+                set record [egwatt::read_record [file join $egwatt::build cache [dict get $result record].json]]
+                set point [egwatt::bench::arc_point $label $edge $slew $load]
+                set expected [bookkeeping_row $record $point $result $vdd]
+                lappend rows [list $label [lindex [dict get $table values] $i $j] $expected]
+                incr j
+            }
+            incr i
+        }
+    }
+    return [compare "bench bookkeeping" $rows $bookkeeping_pct 0.0]
+}
+
+# ----------------------------------------------------------------------
+# Direct runs at fixed off-grid points
+# ----------------------------------------------------------------------
+
+proc egwatt::check::offgrid {corner cell model cell_group} {
+    variable timing_pct
+    variable timing_ps
+    variable energy_pct
+    variable energy_fj
+    set arcs [dict get $model arcs]
+    set output [lindex [dict get $cell outputs] 0]
+    set points {}
+    foreach edge {rise fall} {
+        set i 0
+        foreach slew [egwatt::interp::check_points [dict get $arcs slews]] {
+            set j 0
+            foreach load [egwatt::interp::check_points [dict get $arcs loads]] {
+                lappend points [egwatt::bench::arc_point ${edge}_x${i}_y$j $edge $slew $load]
+                incr j
+            }
+            incr i
+        }
+    }
+    set netlist [egwatt::prepare_netlist [dict get $cell name]]
+    set direct [egwatt::bench::measure_arcs $corner $cell $netlist offgrid $points \
+                    [dict get $model step step_ps] [dict get $model leakage]]
+    set rows [dict create delay {} slew {} energy {}]
+    foreach point $points {
+        set label [dict get $point label]
+        set edge [dict get $point edge]
+        set result [dict get $direct $label]
+        set slew [dict get $point slew]
+        set load [dict get $point load]
+        set tables [dict create \
+            delay  [written_table $cell_group $output cell_$edge] \
+            slew   [written_table $cell_group $output ${edge}_transition] \
+            energy [written_table $cell_group $output ${edge}_power]]
+        foreach field {delay slew energy} {
+            dict lappend rows $field [list $label \
+                [lookup [dict get $tables $field] $slew $load] [dict get $result $field]]
+        }
+    }
+    return [list \
+        [compare "off-grid delay" [dict get $rows delay] $timing_pct $timing_ps] \
+        [compare "off-grid slew" [dict get $rows slew] $timing_pct $timing_ps] \
+        [compare "off-grid energy" [dict get $rows energy] $energy_pct $energy_fj]]
+}
+
+# ----------------------------------------------------------------------
+# Second simulation of one grid point per edge: energy by a fixed long
+# window without the window rule, and peak current at half the step
+# ----------------------------------------------------------------------
+
+proc egwatt::check::second_simulation {corner cell model cell_group} {
+    variable second_energy_pct
+    variable second_peak_pct
+    set arcs [dict get $model arcs]
+    set output [lindex [dict get $cell outputs] 0]
+    set vdd [dict get $corner vdd]
+    set i 3
+    set j 3
+    set slew [lindex [dict get $arcs slews] $i]
+    set load [lindex [dict get $arcs loads] $j]
+    set step [expr {[dict get $model step step_ps] / 2.0}]
+    set netlist [egwatt::prepare_netlist [dict get $cell name]]
+    set energy_rows {}
+    set peak_rows {}
+    foreach edge {rise fall} {
+        set label ${edge}_second
+        set point [egwatt::bench::arc_point $label $edge $slew $load]
+        set record [egwatt::bench::run_arcs $corner $cell $netlist second $edge [list $point] $step "" 5]
+        set written [lindex [dict get [written_table $cell_group $output ${edge}_power] values] $i $j]
+
+        # longest window, leakage of the state after the event throughout
+        lassign [egwatt::bench::arc_leakage $cell [dict get $model leakage] $edge] before_pw after_pw
+        set lengths [egwatt::power::window_lengths [egwatt::power::base_window $slew $load]]
+        set length [lindex $lengths end]
+        set charge [egwatt::measure::value $record $label q[expr {[llength $lengths] - 1}]]
+        set energy [expr {-1e15 * $vdd * $charge - 1e-9 * $after_pw * $length}]
+        if {$edge eq "rise"} {
+            set energy [expr {$energy - $load * $vdd * $vdd}]
+        }
+        lappend energy_rows [list $label $written $energy]
+        set peak [expr {-1e3 * [egwatt::measure::value $record $label imin]}]
+        lappend peak_rows [list $label [lindex [dict get $model arcs $edge peak_ma] $i $j] $peak]
+    }
+    return [list \
+        [compare "second simulation energy" $energy_rows $second_energy_pct 0.0] \
+        [compare "second simulation peak current" $peak_rows $second_peak_pct 0.0]]
+}
+
+# ----------------------------------------------------------------------
+# Kit medians at a shipped corner: energy and leakage
+# ----------------------------------------------------------------------
+
+# Kit value of a cell's power group at a when (or a related pin), with
+# the VDD and VSS groups summed.
+proc egwatt::check::kit_tables {corner cell} {
+    set text [egwatt::lib::read_file [dict get $corner header_file]]
+    set body [egwatt::lib::cell_text $text $cell]
+    if {$body eq ""} {
+        egwatt::fail "kit library [dict get $corner header_file] has no cell $cell"
+    }
+    return [lindex [egwatt::lib::parse $body [dict get $corner header_file]] 0]
+}
+
+proc egwatt::check::kit_energy {kit_cell output related edge} {
+    set pin [egwatt::lib::child $kit_cell pin $output]
+    set sum {}
+    set groups 0
+    foreach group [egwatt::lib::children $pin internal_power] {
+        if {[egwatt::lib::attr $group related_pin ""] ne $related} { continue }
+        set table [egwatt::lib::table [egwatt::lib::first $group ${edge}_power]]
+        incr groups
+        if {$sum eq ""} {
+            set sum $table
+        } else {
+            set rows {}
+            foreach a [dict get $sum values] b [dict get $table values] {
+                lappend rows [lmap x $a y $b {expr {$x + $y}}]
+            }
+            dict set sum values $rows
+        }
+    }
+    if {$groups != 2} {
+        egwatt::fail "kit pin $output has $groups internal_power groups for $related, expected VDD and VSS"
+    }
+    return $sum
+}
+
+proc egwatt::check::kit_leakage {kit_cell} {
+    set sums [dict create]
+    foreach group [egwatt::lib::children $kit_cell leakage_power] {
+        set when [egwatt::lib::attr $group when ""]
+        if {$when eq ""} { continue }
+        dict set sums $when [expr {[dict get [dict merge [dict create $when 0.0] $sums] $when] +
+                                   [egwatt::lib::attr $group value]}]
+    }
+    return $sums
+}
+
+proc egwatt::check::kit_medians {corner cell model cell_group} {
+    variable kit_median_pct
+    set name [dict get $cell name]
+    set output [lindex [dict get $cell outputs] 0]
+    set clock [dict get $cell attributes clocked_on]
+    set kit [kit_tables $corner $name]
+    set energy_rows {}
+    foreach edge {rise fall} {
+        set ours [written_table $cell_group $output ${edge}_power]
+        set theirs [kit_energy $kit $output $clock $edge]
+        set i 0
+        foreach slew [dict get $ours index_1] {
+            set j 0
+            foreach load [dict get $ours index_2] {
+                lappend energy_rows [list ${edge}_s${i}_l$j [lindex [dict get $ours values] $i $j] \
+                                         [lookup $theirs $slew $load]]
+                incr j
+            }
+            incr i
+        }
+    }
+    set leakage_rows {}
+    set kit_leakage [kit_leakage $kit]
+    foreach {when value} [written_leakage $cell_group] {
+        set want [when_values $when]
+        set match {}
+        dict for {kit_when kit_value} $kit_leakage {
+            if {[when_values $kit_when] eq $want} { lappend match $kit_value }
+        }
+        if {[llength $match] != 1} {
+            egwatt::fail "kit has [llength $match] leakage groups for when $when"
+        }
+        lappend leakage_rows [list $when $value [lindex $match 0]]
+    }
+    set energy [compare "kit energy" $energy_rows Inf Inf]
+    set leakage [compare "kit leakage" $leakage_rows Inf Inf]
+    foreach result [list energy leakage] {
+        set verdict [set $result]
+        dict set verdict pass [expr {[dict get $verdict median] <= $kit_median_pct}]
+        dict set verdict bound "median $kit_median_pct %"
+        set $result $verdict
+    }
+    return [list $energy $leakage]
+}
+
+# Histogram of percent errors in bins of 10 %, as text lines.
+proc egwatt::check::histogram {result} {
+    set bins [dict create]
+    foreach row [dict get $result rows] {
+        set percent [dict get $row percent]
+        set bin [expr {$percent >= 100.0 ? 10 : int($percent / 10.0)}]
+        dict incr bins $bin
+    }
+    set lines {}
+    for {set bin 0} {$bin <= 10} {incr bin} {
+        set count [expr {[dict exists $bins $bin] ? [dict get $bins $bin] : 0}]
+        set range [expr {$bin < 10 ? [format "%3d-%3d %%" [expr {$bin * 10}] [expr {$bin * 10 + 10}]] : " >=100 %"}]
+        lappend lines [format "  %s %4d %s" $range $count [string repeat "#" $count]]
+    }
+    return $lines
+}
+
+# ----------------------------------------------------------------------
+# check_power: every own check of a cell at a corner
+# ----------------------------------------------------------------------
+
+proc egwatt::check::report_line {result} {
+    set worst [dict get $result worst]
+    return [format "%-34s %-10s worst %-14s %9.4g%% (%g against %g)  median %7.3g%%  bound %s" \
+                [dict get $result name] [expr {[dict get $result pass] ? "pass" : "MISS"}] \
+                [dict get $worst label] [dict get $worst percent] [dict get $worst value] \
+                [dict get $worst reference] [dict get $result median] [dict get $result bound]]
+}
+
+proc egwatt::check_power {args} {
+    set options [parse_args check_power $args {corner cell} {written}]
+    need check_power $options {corner cell}
+    set corner [corner [dict get $options corner]]
+    set cell [cell [dict get $options cell]]
+    set name [dict get $cell name]
+    set corner_name [dict get $corner name]
+    set output [lindex [dict get $cell outputs] 0]
+    set model [read_model $corner_name $name]
+    set lib_file [file join $egwatt::build lib egwatt_$corner_name.lib]
+    set cell_group [check::read_cell $lib_file $name]
+
+    set results {}
+    lappend results [check::leakage_states [check::written_leakage $cell_group] [dict get $model leakage]]
+    lappend results [check::bookkeeping $model $cell_group $output]
+    if {[dict get $options written]} {
+        return [check::conclude $corner_name $name $lib_file written $results]
+    }
+    lappend results {*}[check::offgrid $corner $cell $model $cell_group]
+    lappend results {*}[check::second_simulation $corner $cell $model $cell_group]
+    lappend results [leakage::compare [dict get $model leakage] [leakage::holds $corner $cell]]
+    if {[file tail [dict get $corner header_file]] ne "" && [dict get $corner name] in {tt_0p70v_25c ss_0p63v_100c ff_0p77v_0c}} {
+        set medians [check::kit_medians $corner $cell $model $cell_group]
+        lappend results {*}$medians
+        check::write_histogram $corner_name $name $medians
+    }
+
+    return [check::conclude $corner_name $name $lib_file own $results]
+}
+
+# Prints and stores the report lines; any miss is an error.
+proc egwatt::check::conclude {corner cell lib_file kind results} {
+    set lines [list "$kind checks of $cell at $corner (library $lib_file)"]
+    set missed {}
+    foreach result $results {
+        lappend lines [report_line $result]
+        if {![dict get $result pass]} { lappend missed [dict get $result name] }
+    }
+    set text "[join $lines \n]\n"
+    egwatt::write_atomic [file join $egwatt::build reports ${kind}_${corner}_$cell.txt] $text
+    puts -nonewline $text
+    if {[llength $missed] > 0} {
+        egwatt::fail "$kind checks missed at $corner for $cell: [join $missed {, }]"
+    }
+    return $results
+}
+
+proc egwatt::check::write_histogram {corner cell medians} {
+    set lines [list "Kit medians of $cell at $corner, from the run of make check that wrote build/lib/egwatt_$corner.lib." \
+                   "Each kit entry is the sum of its VDD and VSS groups at the same when, because the kit splits" \
+                   "each event's energy and each state's leakage between the two." ""]
+    foreach result $medians {
+        lappend lines "[dict get $result name]: [llength [dict get $result rows]] entries, median error [format %.1f [dict get $result median]] %, bound [dict get $result bound]"
+        lappend lines {*}[histogram $result] ""
+    }
+    egwatt::write_atomic [file join $egwatt::build reports kit_median_${corner}_$cell.txt] "[join $lines \n]\n"
+}

@@ -1,0 +1,315 @@
+# ----------------------------------------------------------------------
+# check.test      table lookup and own check primitives
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+# the package, also when this file runs in its own interpreter
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require egwatt
+
+# ----------------------------------------------------------------------
+# Bilinear lookup
+# ----------------------------------------------------------------------
+
+# Entry (i, j) is 1 + 2i + 7j + 0.5ij on unequal index spacing, so every
+# entry differs and a lookup equals that form at the fractional index
+# position of each axis.
+set index_1 {1.0 2.0 4.0 8.0}
+set index_2 {10.0 20.0 50.0 100.0}
+set rows {
+    {1.0  8.0  15.0 22.0}
+    {3.0  10.5 18.0 25.5}
+    {5.0  13.0 21.0 29.0}
+    {7.0  15.5 24.0 32.5}
+}
+
+proc lookup {x1 x2} {
+    format %.6f [egwatt::interp::bilinear $::index_1 $::index_2 $::rows $x1 $x2]
+}
+
+test interp-bilinear-1 {off the grid in both axes: i 1.5, j 4/3} -body {
+    lookup 3.0 30.0
+} -result 14.333333
+
+test interp-bilinear-2 {last interval of both axes: i 2.5, j 2.6} -body {
+    lookup 6.0 80.0
+} -result 27.450000
+
+test interp-bilinear-3 {on grid points} -body {
+    list [lookup 1.0 10.0] [lookup 4.0 20.0] [lookup 2.0 100.0] [lookup 8.0 100.0]
+} -result {1.000000 13.000000 25.500000 32.500000}
+
+test interp-bilinear-4 {beyond the last point: i 3.5, j 4} -body {
+    lookup 10.0 150.0
+} -result 43.000000
+
+test interp-bilinear-5 {before the first point: i -0.5, j -0.5} -body {
+    lookup 0.5 5.0
+} -result -3.375000
+
+test interp-bilinear-6 {first interval on one axis, last on the other: i 0.5, j 2.6} -body {
+    lookup 1.5 80.0
+} -result 20.850000
+
+test interp-bilinear-7 {non-increasing index} -body {
+    egwatt::interp::bilinear {1.0 4.0 2.0 8.0} $index_2 $rows 3.0 30.0
+} -returnCodes error -result {index {1.0 4.0 2.0 8.0} is not increasing}
+
+test interp-bilinear-8 {repeated index point} -body {
+    egwatt::interp::bilinear $index_1 {10.0 20.0 20.0 100.0} $rows 3.0 30.0
+} -returnCodes error -result {index {10.0 20.0 20.0 100.0} is not increasing}
+
+test interp-bilinear-9 {ragged table} -body {
+    egwatt::interp::bilinear $index_1 $index_2 [lreplace $rows 2 2 {5.0 13.0 21.0}] 3.0 30.0
+} -returnCodes error -result {table row has 3 values for 4 index_2 points}
+
+test interp-bilinear-10 {row missing} -body {
+    egwatt::interp::bilinear $index_1 $index_2 [lrange $rows 0 2] 3.0 30.0
+} -returnCodes error -result {table has 3 rows for 4 index_1 points}
+
+test interp-linear-1 {one-axis lookup} -body {
+    format %.6f [egwatt::interp::linear {1.0 2.0 4.0} {3.0 5.0 4.0} 3.0]
+} -result 4.500000
+
+test interp-points-1 {geometric middles of intervals 0, 2 and 5 of the 7-point grid} -body {
+    lmap value [egwatt::interp::check_points {5 10 20 40 80 160 320}] {format %.4f $value}
+} -result {7.0711 28.2843 226.2742}
+
+# ----------------------------------------------------------------------
+# Error of a value and comparison of rows
+# ----------------------------------------------------------------------
+
+proc verdict {value reference pct absolute} {
+    dict get [egwatt::check::error_of $value $reference $pct $absolute] pass
+}
+
+test check-error-1 {timing: 5 % inside and just past} -body {
+    list [verdict 105.0 100.0 5.0 2.0] [verdict 105.01 100.0 5.0 2.0] [verdict 94.99 100.0 5.0 2.0]
+} -result {1 0 0}
+
+test check-error-2 {timing: 2 ps inside and just past} -body {
+    list [verdict 12.0 10.0 5.0 2.0] [verdict 12.01 10.0 5.0 2.0] [verdict 7.99 10.0 5.0 2.0]
+} -result {1 0 0}
+
+test check-error-3 {energy: 5 % just inside and just past} -body {
+    list [verdict 1.0499 1.0 5.0 0.01] [verdict 1.0501 1.0 5.0 0.01] [verdict 0.9499 1.0 5.0 0.01]
+} -result {1 0 0}
+
+test check-error-4 {energy: 0.01 fJ just inside and just past} -body {
+    list [verdict 0.1099 0.1 5.0 0.01] [verdict 0.1101 0.1 5.0 0.01] [verdict 0.0899 0.1 5.0 0.01]
+} -result {1 0 0}
+
+test check-error-5 {bookkeeping and leakage states: 0.1 % just inside and just past} -body {
+    list [verdict 1000.99 1000.0 0.1 0.0] [verdict 1001.01 1000.0 0.1 0.0] [verdict 998.99 1000.0 0.1 0.0]
+} -result {1 0 0}
+
+test check-error-6 {zero reference} -body {
+    list [verdict 0.0 0.0 0.1 0.0] [verdict 0.005 0.0 5.0 0.01] [verdict 0.02 0.0 5.0 0.01] \
+        [dict get [egwatt::check::error_of 0.02 0.0 5.0 0.01] percent]
+} -result {1 1 0 Inf}
+
+test check-error-7 {error figures} -body {
+    set error [egwatt::check::error_of 95.0 100.0 5.0 2.0]
+    list [dict get $error difference] [dict get $error percent]
+} -result {5.0 5.0}
+
+test check-error-8 {value that is not a number} -body {
+    egwatt::check::error_of 1.0x 1.0 5.0 0.01
+} -returnCodes error -result {comparison of '1.0x' with '1.0': not a number}
+
+test check-compare-1 {timing rows just inside both bounds pass} -body {
+    dict get [egwatt::check::compare delay {{pct 105.0 100.0} {abs 12.0 10.0}} 5.0 2.0] pass
+} -result 1
+
+test check-compare-2 {timing row just past the bounds misses} -body {
+    set result [egwatt::check::compare delay {{pct 105.0 100.0} {past 12.01 10.0}} 5.0 2.0]
+    list [dict get $result pass] [dict get $result worst label] [lmap row [dict get $result rows] {dict get $row pass}]
+} -result {0 past {1 0}}
+
+test check-compare-3 {worst pick, larger error second} -body {
+    set result [egwatt::check::compare energy {{a 1.01 1.0} {b 1.03 1.0}} 5.0 0.001]
+    list [dict get $result worst label] [format %.3f [dict get $result worst score]]
+} -result {b 0.600}
+
+test check-compare-4 {worst pick, larger error first} -body {
+    set result [egwatt::check::compare energy {{b 1.03 1.0} {a 1.01 1.0}} 5.0 0.001]
+    list [dict get $result worst label] [format %.3f [dict get $result worst score]]
+} -result {b 0.600}
+
+test check-compare-5 {worst pick relative to the looser bound of each row} -body {
+    # a: 20 % but 0.005 fJ; b: 3 % and 0.03 fJ
+    list [dict get [egwatt::check::compare energy {{a 0.03 0.025} {b 1.03 1.0}} 5.0 0.01] worst label] \
+         [dict get [egwatt::check::compare energy {{b 1.03 1.0} {a 0.03 0.025}} 5.0 0.01] worst label]
+} -result {b b}
+
+test check-compare-6 {median of the row errors} -body {
+    format %.3f [dict get [egwatt::check::compare energy {{a 1.01 1.0} {b 1.03 1.0} {c 1.02 1.0}} 5.0 0.01] median]
+} -result 2.000
+
+test check-compare-7 {garbled row} -body {
+    egwatt::check::compare energy {{a 1.01 1.0} {b 1.03}} 5.0 0.01
+} -returnCodes error -result {energy: row 'b 1.03' is not {label value reference}}
+
+test check-compare-8 {non-number in a row} -body {
+    egwatt::check::compare energy {{a 1.01 1.0} {b 1.03 none}} 5.0 0.01
+} -returnCodes error -result {comparison of '1.03' with 'none': not a number}
+
+test check-compare-9 {empty list} -body {
+    egwatt::check::compare energy {} 5.0 0.01
+} -returnCodes error -result {energy: nothing to compare}
+
+test check-median-1 {odd count} -body {
+    egwatt::check::median {7.0 1.0 3.0}
+} -result 3.0
+
+test check-median-2 {even count} -body {
+    egwatt::check::median {4.0 1.0 3.0 2.0}
+} -result 2.5
+
+test check-median-3 {empty list} -body {
+    egwatt::check::median {}
+} -returnCodes error -result {median of no values}
+
+# ----------------------------------------------------------------------
+# When strings and leakage states
+# ----------------------------------------------------------------------
+
+test check-when-1 {product term of pins} -body {
+    egwatt::check::when_values "(!CLK * D * QN)"
+} -result {CLK 0 D 1 QN 1}
+
+test check-when-2 {sum in a when} -body {
+    egwatt::check::when_values "(CLK + D)"
+} -returnCodes error -result {when '(CLK + D)': cannot read term 'CLK+D'}
+
+test check-when-3 {pin named twice} -body {
+    egwatt::check::when_values "(CLK * !CLK)"
+} -returnCodes error -result {when '(CLK * !CLK)' names CLK twice}
+
+test check-when-4 {empty when} -body {
+    egwatt::check::when_values "()"
+} -returnCodes error -match glob -result {when '()'*}
+
+set measured {
+    "(!CLK * !D * !QN)" {values {CLK 0 D 0 IQ 1 IQN 0 QN 0} total_pw 1000.0}
+    "(!CLK * !D * QN)"  {values {CLK 0 D 0 IQ 0 IQN 1 QN 1} total_pw 1200.0}
+    "(!CLK * D * !QN)"  {values {CLK 0 D 1 IQ 1 IQN 0 QN 0} total_pw 1500.0}
+    "(!CLK * D * QN)"   {values {CLK 0 D 1 IQ 0 IQN 1 QN 1} total_pw 1900.0}
+}
+
+test check-leakage-1 {written states match the measured ones} -body {
+    set written {"(!CLK * D * QN)" 1900.0 "(!CLK * !D * !QN)" 1000.0 "(!CLK * D * !QN)" 1500.0 "(!CLK * !D * QN)" 1200.0}
+    set result [egwatt::check::leakage_states $written $measured]
+    list [dict get $result pass] [dict get $result worst percent]
+} -result {1 0.0}
+
+test check-leakage-2 {written value just inside and just past 0.1 %} -body {
+    set inside {"(!CLK * !D * !QN)" 1000.99 "(!CLK * !D * QN)" 1200.0 "(!CLK * D * !QN)" 1500.0 "(!CLK * D * QN)" 1900.0}
+    set past   {"(!CLK * !D * !QN)" 1001.01 "(!CLK * !D * QN)" 1200.0 "(!CLK * D * !QN)" 1500.0 "(!CLK * D * QN)" 1900.0}
+    list [dict get [egwatt::check::leakage_states $inside $measured] pass] \
+         [dict get [egwatt::check::leakage_states $past $measured] pass]
+} -result {1 0}
+
+test check-leakage-3 {two whens exchanged} -body {
+    set written {"(!CLK * !D * !QN)" 1200.0 "(!CLK * !D * QN)" 1000.0 "(!CLK * D * !QN)" 1500.0 "(!CLK * D * QN)" 1900.0}
+    set result [egwatt::check::leakage_states $written $measured]
+    list [dict get $result pass] [dict get $result worst label] [format %.1f [dict get $result worst percent]]
+} -result {0 {(!CLK * !D * !QN)} 20.0}
+
+test check-leakage-4 {when that matches no state} -body {
+    set written {"(CLK * !D * !QN)" 1000.0 "(!CLK * !D * QN)" 1200.0 "(!CLK * D * !QN)" 1500.0 "(!CLK * D * QN)" 1900.0}
+    egwatt::check::leakage_states $written $measured
+} -returnCodes error -result {leakage when '(CLK * !D * !QN)' matches 0 measured states}
+
+test check-leakage-5 {when that matches two states} -body {
+    set written {"(!CLK * !D)" 1000.0 "(!CLK * D * !QN)" 1500.0 "(!CLK * D * QN)" 1900.0}
+    egwatt::check::leakage_states $written $measured
+} -returnCodes error -result {leakage when '(!CLK * !D)' matches 2 measured states}
+
+test check-leakage-6 {state missing from the written file} -body {
+    set written {"(!CLK * !D * !QN)" 1000.0 "(!CLK * !D * QN)" 1200.0 "(!CLK * D * QN)" 1900.0}
+    egwatt::check::leakage_states $written $measured
+} -returnCodes error -result {written file has 3 leakage states, 4 were measured}
+
+test check-leakage-7 {state written twice} -body {
+    set written {"(!CLK * !D * !QN)" 1000.0 "(!CLK * !D * QN)" 1200.0 "(!CLK * D * QN)" 1900.0 "(D * QN * !CLK)" 1900.0}
+    egwatt::check::leakage_states $written $measured
+} -returnCodes error -result {measured state (!CLK * D * QN) is written twice}
+
+test check-leakage-8 {garbled written when} -body {
+    egwatt::check::leakage_states {"(!CLK | D)" 1000.0} $measured
+} -returnCodes error -result {when '(!CLK | D)': cannot read term '!CLK|D'}
+
+# ----------------------------------------------------------------------
+# Bench bookkeeping
+# ----------------------------------------------------------------------
+
+# At 0.7 V, q1 of -2 fC is 1.4 fJ from VDD. The window opens at 40 ps
+# and closes 150 ps later, the input crosses 50 % at 50 ps, so leakage
+# is 2000 pW for 10 ps and 3000 pW for 140 ps, 0.00044 fJ. A 2 fF load
+# at 0.7 V holds 0.98 fJ.
+set record {
+    bench arc.rise
+    order {rise_s1_l2 fall_s1_l2}
+    points {
+        rise_s1_l2 {values {q0 -1.9e-15 q1 -2e-15 q2 -2.1e-15} failed {} errors {}}
+        fall_s1_l2 {values {q0 -1.9e-15 q1 -2e-15} failed q2 errors {}}
+    }
+    errors {}
+}
+set result {closing 1 open 40.0 window 150.0 half 50.0 before_pw 2000.0 after_pw 3000.0}
+
+test check-bookkeeping-1 {rise point: leakage and C V^2 taken off} -body {
+    set point [egwatt::bench::arc_point rise_s1_l2 rise 10.0 2.0]
+    format %.6f [egwatt::check::bookkeeping_row $record $point $result 0.7]
+} -result 0.419560
+
+test check-bookkeeping-2 {fall point: leakage taken off} -body {
+    set point [egwatt::bench::arc_point fall_s1_l2 fall 10.0 2.0]
+    format %.6f [egwatt::check::bookkeeping_row $record $point $result 0.7]
+} -result 1.399560
+
+test check-bookkeeping-3 {closing window's measure failed} -body {
+    set point [egwatt::bench::arc_point fall_s1_l2 fall 10.0 2.0]
+    egwatt::check::bookkeeping_row $record $point [dict replace $result closing 2] 0.7
+} -returnCodes error -result {arc.rise point fall_s1_l2: measure q2 failed}
+
+test check-bookkeeping-4 {closing window's measure missing} -body {
+    set point [egwatt::bench::arc_point rise_s1_l2 rise 10.0 2.0]
+    egwatt::check::bookkeeping_row $record $point [dict replace $result closing 3] 0.7
+} -returnCodes error -result {arc.rise point rise_s1_l2: measure q3 is missing}
+
+# ----------------------------------------------------------------------
+# Histogram
+# ----------------------------------------------------------------------
+
+test check-histogram-1 {errors in bins of 10 %} -body {
+    set result [egwatt::check::compare kit {{a 1.03 1.0} {b 1.12 1.0} {c 0.85 1.0} {d 2.05 1.0}} Inf Inf]
+    join [egwatt::check::histogram $result] \n
+} -result {    0- 10 %    1 #
+   10- 20 %    2 ##
+   20- 30 %    0 
+   30- 40 %    0 
+   40- 50 %    0 
+   50- 60 %    0 
+   60- 70 %    0 
+   70- 80 %    0 
+   80- 90 %    0 
+   90-100 %    0 
+   >=100 %    1 #}
+
+test check-histogram-2 {zero reference goes to the last bin} -body {
+    set result [egwatt::check::compare energy {{a 1.03 1.0} {b 0.01 0.0}} 5.0 0.01]
+    lindex [egwatt::check::histogram $result] end
+} -result {   >=100 %    1 #}
+
+test check-histogram-3 {zero reference under the unbounded kit comparison} -body {
+    set result [egwatt::check::compare kit {{a 1.03 1.0} {b 0.01 0.0}} Inf Inf]
+    list [dict get [lindex [dict get $result rows] 1] percent] [lindex [egwatt::check::histogram $result] end]
+} -result {Inf {   >=100 %    1 #}}
+
+rename lookup {}
+rename verdict {}
+cleanupTests

@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------
+# power.test      window rule, leakage and internal energy
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+# the package, also when this file runs in its own interpreter
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require egwatt
+
+# ----------------------------------------------------------------------
+# Synthetic supply current with a leakage step
+# ----------------------------------------------------------------------
+
+# At 0.5 V, 40000 pW before the input's 50 % point (20 ps) is 8e-5 mA
+# and 10000 pW after it is 2e-5 mA. The pulse is a triangle from 40 to
+# 60 ps, 0.01 mA high, so 0.1 mA ps or 0.05 fJ at 0.5 V. The base
+# window is 100 ps, the longest 759.375 ps.
+set trace_times    {0.0    20.0   20.0   40.0   50.0     60.0   800.0}
+set trace_currents {8e-5   8e-5   2e-5   2e-5   0.01002  2e-5   2e-5}
+
+proc leakage_trace {before_pw after_pw} {
+    egwatt::power::trace_energy $::trace_times $::trace_currents 0.5 0.0 20.0 100.0 $before_pw $after_pw
+}
+
+test window-trace-1 {leakage of each side: closes at the base window on the pulse energy} -body {
+    set result [leakage_trace 40000.0 10000.0]
+    list [dict get $result index] [dict get $result window] [format %.9f [dict get $result energy]]
+} -result {0 100.0 0.050000000}
+
+test window-trace-2 {after-state leakage on both sides: off by 30000 pW over 20 ps} -body {
+    set result [leakage_trace 10000.0 10000.0]
+    list [dict get $result index] [format %.9f [dict get $result energy]] \
+        [format %.9f [expr {[dict get $result energy] - 0.05}]]
+} -result {0 0.050600000 0.000600000}
+
+test window-trace-3 {before-state leakage on both sides: the window never closes} -body {
+    leakage_trace 40000.0 40000.0
+} -returnCodes error -result {trace: energy window did not close after 5 windows}
+
+test window-trace-4 {before-state leakage gives 0.0015 fJ an extension} -body {
+    set energies [lmap length [egwatt::power::window_lengths 100.0] {
+        expr {0.5 * [egwatt::power::integrate $trace_times $trace_currents 0.0 $length] - 1e-9 * 40000.0 * $length}
+    }]
+    format %.6f [expr {[lindex $energies 0] - [lindex $energies 1]}]
+} -result 0.001500
+
+test window-lengths-1 {base window and five extensions of 1.5} -body {
+    egwatt::power::window_lengths 100.0
+} -result {100.0 150.0 225.0 337.5 506.25 759.375}
+
+test window-integrate-1 {trace outside the integral} -body {
+    egwatt::power::integrate $trace_times $trace_currents 0.0 900.0
+} -returnCodes error -result {integral from 0.0 to 900.0 lies outside the trace}
+
+# ----------------------------------------------------------------------
+# Closing rule
+# ----------------------------------------------------------------------
+
+test window-close-1 {relative step just under 0.2 % closes} -body {
+    egwatt::power::closing_window {1.0 1.0019 1.5} test
+} -result 0
+
+test window-close-2 {relative step just over 0.2 % does not close} -body {
+    egwatt::power::closing_window {1.0 1.0021 1.004} test
+} -result 1
+
+test window-close-3 {absolute step just under 0.001 fJ closes} -body {
+    egwatt::power::closing_window {0.1 0.1009 0.5} test
+} -result 0
+
+test window-close-4 {absolute step just over 0.001 fJ does not close} -body {
+    egwatt::power::closing_window {0.1 0.1011 0.1011} test
+} -result 1
+
+test window-close-5 {negative energy uses its size} -body {
+    list [egwatt::power::closing_window {-1.0 -1.0019 0} test] \
+         [egwatt::power::closing_window {-1.0 -1.0021 -1.0021} test]
+} -result {0 1}
+
+test window-close-6 {last extension closes} -body {
+    egwatt::power::closing_window {0.0 0.01 0.02 0.03 0.04 0.0405} test
+} -result 4
+
+test window-close-7 {never closing is an error} -body {
+    egwatt::power::closing_window {0.0 0.01 0.02 0.03 0.04 0.05} test
+} -returnCodes error -result {test: energy window did not close after 5 windows}
+
+test window-close-8 {energy that is not a number} -body {
+    egwatt::power::closing_window {1.0 abc 1.0} test
+} -returnCodes error -result {test: window energy 'abc' is not a number}
+
+test window-close-9 {fewer than two windows} -body {
+    egwatt::power::closing_window {1.0} test
+} -returnCodes error -result {test: window rule needs at least two windows, got 1}
+
+test window-close-10 {no windows} -body {
+    egwatt::power::closing_window {} test
+} -returnCodes error -result {test: window rule needs at least two windows, got 0}
+
+# ----------------------------------------------------------------------
+# Leakage and internal energy
+# ----------------------------------------------------------------------
+
+test leakage-energy-1 {each state over its side of the 50 % point} -body {
+    format %.6g [egwatt::power::leakage_energy 0.0 100.0 40.0 1000.0 500.0]
+} -result 7e-05
+
+test leakage-energy-2 {50 % point before the window} -body {
+    egwatt::power::leakage_energy 10.0 100.0 9.5 1000.0 500.0
+} -returnCodes error -result {input 50 % point 9.5 ps lies outside the window 10.0 to 100.0 ps}
+
+test leakage-energy-3 {50 % point after the window} -body {
+    egwatt::power::leakage_energy 10.0 100.0 100.5 1000.0 500.0
+} -returnCodes error -result {input 50 % point 100.5 ps lies outside the window 10.0 to 100.0 ps}
+
+test internal-energy-1 {rising output: C V^2 of the load taken off} -body {
+    format %.6f [egwatt::power::internal_energy 2.0 0.1 1.5 0.7 1]
+} -result 1.165000
+
+test internal-energy-2 {falling output: no C V^2 term} -body {
+    format %.6f [egwatt::power::internal_energy 2.0 0.1 1.5 0.7 0]
+} -result 1.900000
+
+rename leakage_trace {}
+cleanupTests

@@ -1,0 +1,58 @@
+# Egwatt
+
+Egwatt characterises ASAP7 sequential cells in ngspice and writes Liberty for corners that the kit does
+not ship, starting with SS at 125 C. It writes power first: internal power per arc, leakage per
+when-state and pin capacitance, with the NLDM timing that OpenSTA needs to link. Every number in a
+written library comes from Egwatt's own ngspice runs on the kit's cell netlists.
+
+## 1. Commands
+
+The two commands below are the whole interface.
+
+| Command | What it does |
+|---|---|
+| `make` | characterises every built cell of `config/cells.tcl` at every corner of `config/corners.tcl`, one ngspice session per cell and corner (`make -j N`), and merges each corner into `build/lib/egwatt_CORNER.lib` |
+| `make check` | the unit tests, the CI sample afresh, the own accuracy checks, Yosys mapping and the OpenSTA link, the timed paths, `signoff run signoff/sample.toml`, and the pending list |
+
+`make CELLS=... CORNERS=...` runs another set. `RUN="srun -n1 -c1"` prefixes each session for a
+cluster scheduler. `make samples` rewrites the committed sample in `lib/`.
+
+## 2. Tools
+
+The project needs these tools on the path. `.ci/run` installs Tcl and tcllib from Debian and stops
+with a message when one of the others is missing.
+
+| Tool | Use |
+|---|---|
+| tclsh 8.6 with tcllib | the `egwatt` package (`bin/egwatt`) |
+| ngspice 45 with KLU | every simulation, with the kit's BSIM-CMG OSDI model |
+| sta (OpenSTA) | linking, timed paths |
+| yosys | mapping with `dfflibmap` and `abc` |
+| signoff | the project's sign-off |
+
+The kit is read in place from `$PDK_ROOT/asap7` (netlists, models, `bsimcmg.osdi`) and
+`$FLOW_HOME/platforms/asap7` (shipped Liberty headers, LEF).
+
+## 3. Sign-off
+
+`signoff` is the sign-off. `make check` runs `signoff run signoff/sample.toml` whole on the library
+it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed stands on `signoff/pending`, which lists every cell, corner and part not built yet and is
+printed at the end of `make check`.
+
+## 4. Layout
+
+The repository is laid out as shown below.
+
+| Path | Contents |
+|---|---|
+| bin/egwatt | launcher |
+| tcl/egwatt/ | the package |
+| decks/ | SPICE deck templates |
+| config/ | corner file and cell list |
+| sta/, synth/, blocks/ | OpenSTA scripts, Yosys design, block netlists |
+| signoff/ | signoff configurations, locked limits copies, pending list |
+| tests/ | tcltest files, cases/, fixtures/, faults/ |
+| lib/ | committed Liberty sample |
+| reports/ | short reports, each naming the run that made it |
+| doc/ | method and design review |
