@@ -5,6 +5,8 @@
 namespace eval egwatt {
     # slew of the capacitance bench, ps
     variable capacitance_slew_ps 40.0
+    # rounds of index points added where interpolation misses
+    variable refine_rounds 2
 }
 
 proc egwatt::model_file {corner cell} {
@@ -28,17 +30,86 @@ proc egwatt::read_model {corner cell} {
 proc egwatt::arc_grid {slews loads} {
     set points {}
     foreach edge {rise fall} {
-        set i 0
         foreach slew $slews {
-            set j 0
             foreach load $loads {
-                lappend points [bench::arc_point ${edge}_s${i}_l$j $edge $slew $load]
-                incr j
+                lappend points [bench::arc_point [grid_label $edge $slew $load] $edge $slew $load]
             }
-            incr i
         }
     }
     return $points
+}
+
+# Grid points by index position, so that an added index point keeps
+# the labels of the points measured before it.
+proc egwatt::grid_label {edge slew load} {
+    return "${edge}_s[format %g $slew]_l[format %g $load]"
+}
+
+# Probes the arithmetic middle of every interval of each axis, at the
+# middle of the other axis, against bilinear lookup of the grid. Where
+# a probe misses the bounds of the off-grid check, its coordinate joins
+# the axis and the new row or column is run. Returns the added points.
+proc egwatt::refine_grid {corner cell netlist step_ps leakage slews_var loads_var results_var} {
+    variable refine_rounds
+    upvar 1 $slews_var slews $loads_var loads $results_var results
+    set added {}
+    for {set round 1} {$round <= $refine_rounds} {incr round} {
+        set probes {}
+        set middle_slew [lindex $slews [expr {[llength $slews] / 2}]]
+        set middle_load [lindex $loads [expr {[llength $loads] / 2}]]
+        foreach edge {rise fall} {
+            for {set i 0} {$i < [llength $slews] - 1} {incr i} {
+                set slew [expr {0.5 * ([lindex $slews $i] + [lindex $slews [expr {$i + 1}]])}]
+                lappend probes [list slews $slew [bench::arc_point ${edge}_ps${i}_r$round $edge $slew $middle_load]]
+            }
+            for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+                set load [expr {0.5 * ([lindex $loads $j] + [lindex $loads [expr {$j + 1}]])}]
+                lappend probes [list loads $load [bench::arc_point ${edge}_pl${j}_r$round $edge $middle_slew $load]]
+            }
+        }
+        set measured [bench::measure_arcs $corner $cell $netlist probes$round \
+                          [lmap probe $probes {lindex $probe 2}] $step_ps $leakage]
+        set new [dict create slews {} loads {}]
+        foreach probe $probes {
+            lassign $probe axis coordinate point
+            set edge [dict get $point edge]
+            set result [dict get $measured [dict get $point label]]
+            foreach field {delay slew energy} {
+                set rows [lmap slew $slews {
+                    lmap load $loads {dict get $results [grid_label $edge $slew $load] $field}
+                }]
+                set table [interp::bilinear $slews $loads $rows [dict get $point slew] [dict get $point load]]
+                if {$field eq "energy"} {
+                    set error [check::error_of $table [dict get $result $field] $check::energy_pct $check::energy_fj]
+                } else {
+                    set error [check::error_of $table [dict get $result $field] $check::timing_pct $check::timing_ps]
+                }
+                if {![dict get $error pass] && $coordinate ni [dict get $new $axis]} {
+                    dict lappend new $axis $coordinate
+                    lappend added [dict create axis $axis value $coordinate field $field edge $edge \
+                                       round $round table $table measured [dict get $result $field]]
+                }
+            }
+        }
+        if {[llength [dict get $new slews]] == 0 && [llength [dict get $new loads]] == 0} {
+            return $added
+        }
+        set slews [lsort -real [concat $slews [dict get $new slews]]]
+        set loads [lsort -real [concat $loads [dict get $new loads]]]
+        set points {}
+        foreach edge {rise fall} {
+            foreach slew $slews {
+                foreach load $loads {
+                    if {![dict exists $results [grid_label $edge $slew $load]]} {
+                        lappend points [bench::arc_point [grid_label $edge $slew $load] $edge $slew $load]
+                    }
+                }
+            }
+        }
+        set results [dict merge $results \
+            [bench::measure_arcs $corner $cell $netlist added$round $points $step_ps $leakage]]
+    }
+    egwatt::fail "[dict get $cell name] at [dict get $corner name]: interpolation still misses after $refine_rounds rounds of added index points"
 }
 
 proc egwatt::characterize_power {args} {
@@ -65,15 +136,16 @@ proc egwatt::characterize_power {args} {
     set slews [dict get $header slews]
     set loads [dict get $header loads]
     set results [bench::measure_arcs $corner $cell $netlist arcs [arc_grid $slews $loads] $step_ps $leakage]
+    set added [refine_grid $corner $cell $netlist $step_ps $leakage slews loads results]
 
     set arcs [dict create slews $slews loads $loads]
     foreach edge {rise fall} {
         foreach field {delay slew energy peak_ma} {
             set rows {}
-            for {set i 0} {$i < [llength $slews]} {incr i} {
+            foreach slew $slews {
                 set row {}
-                for {set j 0} {$j < [llength $loads]} {incr j} {
-                    lappend row [dict get $results ${edge}_s${i}_l$j $field]
+                foreach load $loads {
+                    lappend row [dict get $results [grid_label $edge $slew $load] $field]
                 }
                 lappend rows $row
             }
@@ -84,7 +156,7 @@ proc egwatt::characterize_power {args} {
     set capacitance [bench::capacitance $corner $cell $netlist $capacitance_slew_ps $step_ps]
 
     set model [dict create cell $name corner [dict get $corner name] vdd $vdd \
-                   temp [dict get $corner temp] step $step leakage $leakage \
+                   temp [dict get $corner temp] step $step leakage $leakage added $added \
                    capacitance $capacitance arcs $arcs points $results]
     write_atomic [model_file [dict get $corner name] $name] $model
     return $model

@@ -227,7 +227,7 @@ proc egwatt::check::bookkeeping {model cell_group output} {
         foreach slew [dict get $arcs slews] {
             set j 0
             foreach load [dict get $arcs loads] {
-                set label ${edge}_s${i}_l$j
+                set label [egwatt::grid_label $edge $slew $load]
                 set result [dict get $model points $label]
                 set record [egwatt::read_record [file join $egwatt::build cache [dict get $result record].json]]
                 set point [egwatt::bench::arc_point $label $edge $slew $load]

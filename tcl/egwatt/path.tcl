@@ -432,7 +432,9 @@ proc egwatt::check_timed_path {corner library} {
             spice_ps [dict get $delays $edge]]
     }
     set result [path::compare $figures $path::limit_pct]
+    foreach edge {rise fall} {
+        dict set result $edge load_ff [dict get $arrivals $edge load_ff]
+    }
     dict set result corner $corner
-    dict set result load_ff [dict get $arrivals rise load_ff]
     return $result
 }

@@ -3,9 +3,12 @@
 # ----------------------------------------------------------------------
 
 # Cache key: the deck text with the contents of every file it reads.
+# The project's own path is taken out, so that a copy of the project
+# finds the records of its original.
 proc egwatt::session_key {deck inputs} {
+    variable root
     set token [sha2::SHA256Init]
-    sha2::SHA256Update $token $deck
+    sha2::SHA256Update $token [string map [list $root @ROOT@] $deck]
     foreach path $inputs {
         if {![file readable $path]} {
             fail "session input $path is missing"
