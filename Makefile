@@ -17,13 +17,16 @@ SOURCES := $(wildcard tcl/egwatt/*.tcl decks/*.sp config/*.tcl)
 .DELETE_ON_ERROR:
 .PHONY: all check unit sample own synth paths signoff pending samples clean
 
-all: $(foreach corner,$(CORNERS),build/lib/egwatt_$(corner).lib)
+CELL_LIBS   := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/lib/$(corner)/$(cell).lib))
+CORNER_LIBS := $(foreach corner,$(CORNERS),build/lib/egwatt_$(corner).lib)
+
+all: $(CORNER_LIBS)
 
 # one session per cell and corner
-build/lib/%.lib: $(SOURCES)
+$(CELL_LIBS): build/lib/%.lib: $(SOURCES)
 	$(RUN) $(EGWATT) characterize $(notdir $*) $(patsubst %/,%,$(dir $*))
 
-build/lib/egwatt_%.lib: $$(foreach cell,$$(CELLS),build/lib/$$*/$$(cell).lib)
+$(CORNER_LIBS): build/lib/egwatt_%.lib: $$(foreach cell,$$(CELLS),build/lib/$$*/$$(cell).lib)
 	$(EGWATT) merge $* $^
 
 # ----------------------------------------------------------------------
@@ -31,7 +34,7 @@ build/lib/egwatt_%.lib: $$(foreach cell,$$(CELLS),build/lib/$$*/$$(cell).lib)
 # ----------------------------------------------------------------------
 
 check: unit
-	$(MAKE) sample CORNERS="$(SAMPLE_CORNERS)" CELLS="$(BUILT_CELLS)"
+	$(MAKE) sample
 	$(MAKE) own synth paths
 	$(MAKE) signoff
 	$(MAKE) pending
@@ -39,7 +42,8 @@ check: unit
 unit:
 	tclsh tests/all.tcl
 
-sample: $(foreach corner,$(SAMPLE_CORNERS),build/lib/egwatt_$(corner).lib)
+sample:
+	$(MAKE) CORNERS="$(SAMPLE_CORNERS)" CELLS="$(BUILT_CELLS)" $(foreach corner,$(SAMPLE_CORNERS),build/lib/egwatt_$(corner).lib)
 
 own: $(foreach corner,$(SAMPLE_CORNERS),build/checks/$(corner).done)
 

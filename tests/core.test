@@ -178,6 +178,17 @@ test netlist-line-4 {capacitor line loses its annotations} -body {
     egwatt::netlist::prepare_line {cc_1 N_15_1 N_6_15 0.00756212f $X=0.486 $Y=0.0405}
 } -result {cc_1 N_15_1 N_6_15 0.00756212f}
 
+test netlist-line-5 {resistor under the floor is raised to it} -body {
+    list [egwatt::netlist::prepare_line {r5 1 5 1e-05}] \
+        [egwatt::netlist::prepare_line {r6 1 5 0.000999}] \
+        [egwatt::netlist::prepare_line {r7 1 5 0.001}] \
+        [egwatt::netlist::prepare_line {r8 1 5 0.0011}]
+} -result {{r5 1 5 1e-3} {r6 1 5 1e-3} {r7 1 5 0.001} {r8 1 5 0.0011}}
+
+test netlist-line-6 {resistor with a garbled value fails} -body {
+    egwatt::netlist::prepare_line {r9 1 5 1k2}
+} -returnCodes error -match glob -result {*not 'name node node value'*}
+
 test netlist-subcircuits-1 {subcircuits by name, continuations joined} -body {
     set found [egwatt::netlist::subcircuits [case_path core_netlist.sp]]
     list [lsort [dict keys $found]] [llength [dict get $found TINYx1]] \

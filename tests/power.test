@@ -124,4 +124,62 @@ test internal-energy-2 {falling output: no C V^2 term} -body {
 } -result 1.900000
 
 rename leakage_trace {}
+# ----------------------------------------------------------------------
+# Window rule on the internal energy of a rising output
+# ----------------------------------------------------------------------
+
+# A made-up arc record: a rise into 46.08 fF at 0.7 V, whose VDD energy
+# holds C V^2 = 22.579 fJ and 1 fJ of internal energy, with a tail that
+# adds 0.006 fJ at each window. That is 0.6 % of the internal energy but
+# only 0.03 % of the VDD energy, so the window must not close.
+proc rising_record {tail} {
+    set vdd 0.7
+    set values [dict create vbefore 0.0 vafter 0.7 tin 55e-12 tout 150e-12 tlow 100e-12 thigh 300e-12 imin -1e-4]
+    for {set k 0} {$k <= 5} {incr k} {
+        set energy [expr {46.08 * $vdd * $vdd + 1.0 + $tail * $k}]
+        dict set values q$k [expr {-$energy / $vdd * 1e-15}]
+    }
+    return [dict create bench made_up key none order {p} \
+                points [dict create p [dict create values $values failed {} errors {}]]]
+}
+
+test window-internal-1 {tail of 0.6 % of the internal energy keeps a rising window open} -body {
+    set point [egwatt::bench::arc_point p rise 5.0 46.08]
+    egwatt::bench::arc_result [rising_record 0.006] $point 0.7 0.0 0.0
+} -returnCodes error -match glob -result {*did not close*}
+
+test window-internal-2 {tail of 0.1 % of the internal energy closes at the base window} -body {
+    set point [egwatt::bench::arc_point p rise 5.0 46.08]
+    set result [egwatt::bench::arc_result [rising_record 0.001] $point 0.7 0.0 0.0]
+    list [dict get $result closing] [format %.4f [dict get $result energy]]
+} -result {0 1.0000}
+
+# ----------------------------------------------------------------------
+# Halving test with a point rescued by the retry ladder
+# ----------------------------------------------------------------------
+
+# The arc runs are replaced by a stub: at 2 ps the coarse rise point is
+# rescued on the first rung (it reports 1 ps), so 2 ps is not tested.
+proc stub_measure_arcs {corner cell netlist name points step_ps leakage} {
+    set results [dict create]
+    foreach point $points {
+        set step $step_ps
+        if {$step_ps == 2.0 && [dict get $point label] eq "rise_coarse"} { set step 1.0 }
+        dict set results [dict get $point label] [dict create delay 100.0 energy 1.0 step_ps $step options ""]
+    }
+    return $results
+}
+
+test step-rescued-1 {a step whose coarse point was rescued is halved} -setup {
+    rename egwatt::bench::measure_arcs real_measure_arcs
+    rename stub_measure_arcs egwatt::bench::measure_arcs
+} -body {
+    set corner [dict create name c header [dict create slews {5.0} loads {46.08}]]
+    set choice [egwatt::bench::choose_step $corner [dict create name x] none {}]
+    list [dict get $choice step_ps] [lmap trial [dict get $choice trials] {dict get $trial retried}]
+} -cleanup {
+    rename egwatt::bench::measure_arcs stub_measure_arcs
+    rename real_measure_arcs egwatt::bench::measure_arcs
+} -result {1.0 {1 0}}
+
 cleanupTests

@@ -95,6 +95,8 @@ proc egwatt::bench::arc_result {record point vdd before_pw after_pw} {
     # energy by the window rule
     set open [expr {$edge_ps - $egwatt::power::open_before_ps}]
     set lengths [egwatt::power::window_lengths [egwatt::power::base_window [dict get $point slew] [dict get $point load]]]
+    # The rule is applied to the internal energy, so that the load's
+    # C V^2 of a rising output does not loosen its relative bound.
     set vdd_energies {}
     set energies {}
     set k 0
@@ -103,15 +105,15 @@ proc egwatt::bench::arc_result {record point vdd before_pw after_pw} {
         set vdd_energy [expr {-1e15 * $vdd * [{*}$value q$k]}]
         set leakage [egwatt::power::leakage_energy $open [expr {$open + $length}] $tin $before_pw $after_pw]
         lappend vdd_energies $vdd_energy
-        lappend energies [expr {$vdd_energy - $leakage}]
+        lappend energies [egwatt::power::internal_energy $vdd_energy $leakage \
+                              [dict get $point load] $vdd [expr {$edge eq "rise"}]]
         incr k
     }
     set closing [egwatt::power::closing_window $energies $where]
     set length [lindex $lengths $closing]
     set leakage [egwatt::power::leakage_energy $open [expr {$open + $length}] $tin $before_pw $after_pw]
     set vdd_energy [lindex $vdd_energies $closing]
-    set internal [egwatt::power::internal_energy $vdd_energy $leakage \
-                      [dict get $point load] $vdd [expr {$edge eq "rise"}]]
+    set internal [lindex $energies $closing]
 
     return [dict create delay $delay slew $slew energy $internal \
                 vdd_energy $vdd_energy leakage_energy $leakage window $length \
@@ -232,16 +234,34 @@ proc egwatt::bench::measure_arcs {corner cell netlist name points step_ps leakag
                 set point
             }]
             if {[llength $group] == 0} { continue }
+            lassign [arc_leakage $cell $leakage $edge] before_pw after_pw
             set record [run_arcs $corner $cell $netlist $tag $edge $group $step $options 1]
+            set open_points {}
+            set outcome [dict create]
             foreach point $group {
-                lassign [arc_leakage $cell $leakage $edge] before_pw after_pw
                 set status [catch {arc_result $record $point $vdd $before_pw $after_pw} result]
                 if {$status != 0 && [string match "*did not close*" $result]} {
-                    # longer windows for this point only
-                    set long [run_arcs $corner $cell $netlist "$tag.[dict get $point label]" \
-                                  $edge [list $point] $step $options 5]
-                    set status [catch {arc_result $long $point $vdd $before_pw $after_pw} result]
+                    lappend open_points $point
+                } else {
+                    dict set outcome [dict get $point label] [list $status $result]
                 }
+            }
+
+            # longer windows for the points still open, in one session;
+            # a window still open then is an error
+            if {[llength $open_points] > 0} {
+                set long [run_arcs $corner $cell $netlist $tag.long $edge $open_points $step $options 5]
+                foreach point $open_points {
+                    set status [catch {arc_result $long $point $vdd $before_pw $after_pw} result]
+                    if {$status != 0 && [string match "*did not close*" $result]} {
+                        egwatt::fail $result
+                    }
+                    dict set outcome [dict get $point label] [list $status $result]
+                }
+            }
+
+            foreach point $group {
+                lassign [dict get $outcome [dict get $point label]] status result
                 if {$status == 0} {
                     dict set result step_ps $step
                     dict set result options $options
@@ -287,14 +307,19 @@ proc egwatt::bench::choose_step {corner cell netlist leakage} {
                         [list [lindex $points 0] [lindex $points 2]] $step $leakage]
         set fine [measure_arcs $corner $cell $netlist step[format_number [expr {$step / 2}]] \
                       [list [lindex $points 1] [lindex $points 3]] [expr {$step / 2}] $leakage]
+        set rescued 0
         foreach edge {rise fall} {
             set a [dict get $coarse ${edge}_coarse]
             set b [dict get $fine ${edge}_fine]
+            if {[dict get $a step_ps] != $step || [dict get $b step_ps] != $step / 2.0} {
+                set rescued 1
+            }
             set worst_energy [expr {max($worst_energy, abs([dict get $a energy] - [dict get $b energy]))}]
             set worst_delay [expr {max($worst_delay, abs([dict get $a delay] - [dict get $b delay]))}]
         }
-        lappend trials [dict create step_ps $step energy_fj $worst_energy delay_ps $worst_delay]
-        if {$worst_energy < $step_energy_fj && $worst_delay < $step_delay_ps} {
+        # a point that needed the retry ladder does not test this step
+        lappend trials [dict create step_ps $step energy_fj $worst_energy delay_ps $worst_delay retried $rescued]
+        if {!$rescued && $worst_energy < $step_energy_fj && $worst_delay < $step_delay_ps} {
             return [dict create step_ps $step trials $trials slew $slew load $load]
         }
         set step [expr {$step / 2.0}]

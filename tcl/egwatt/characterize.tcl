@@ -46,25 +46,35 @@ proc egwatt::grid_label {edge slew load} {
 }
 
 # Probes the arithmetic middle of every interval of each axis, at the
-# middle of the other axis, against bilinear lookup of the grid. Where
-# a probe misses the bounds of the off-grid check, its coordinate joins
-# the axis and the new row or column is run. Returns the added points.
+# first, middle and last point of the other axis, against bilinear
+# lookup of the grid. Where a probe misses half the bound of the
+# off-grid check, its coordinate joins the axis and the new row or
+# column is run. Returns the added points; a miss in the last round is
+# an error.
 proc egwatt::refine_grid {corner cell netlist step_ps leakage slews_var loads_var results_var} {
     variable refine_rounds
     upvar 1 $slews_var slews $loads_var loads $results_var results
     set added {}
     for {set round 1} {$round <= $refine_rounds} {incr round} {
         set probes {}
-        set middle_slew [lindex $slews [expr {[llength $slews] / 2}]]
-        set middle_load [lindex $loads [expr {[llength $loads] / 2}]]
+        set slew_lines [lsort -unique -real [list [lindex $slews 0] [lindex $slews [expr {[llength $slews] / 2}]] [lindex $slews end]]]
+        set load_lines [lsort -unique -real [list [lindex $loads 0] [lindex $loads [expr {[llength $loads] / 2}]] [lindex $loads end]]]
         foreach edge {rise fall} {
             for {set i 0} {$i < [llength $slews] - 1} {incr i} {
                 set slew [expr {0.5 * ([lindex $slews $i] + [lindex $slews [expr {$i + 1}]])}]
-                lappend probes [list slews $slew [bench::arc_point ${edge}_ps${i}_r$round $edge $slew $middle_load]]
+                set n 0
+                foreach load $load_lines {
+                    lappend probes [list slews $slew [bench::arc_point ${edge}_ps${i}_${n}_r$round $edge $slew $load]]
+                    incr n
+                }
             }
             for {set j 0} {$j < [llength $loads] - 1} {incr j} {
                 set load [expr {0.5 * ([lindex $loads $j] + [lindex $loads [expr {$j + 1}]])}]
-                lappend probes [list loads $load [bench::arc_point ${edge}_pl${j}_r$round $edge $middle_slew $load]]
+                set n 0
+                foreach slew $slew_lines {
+                    lappend probes [list loads $load [bench::arc_point ${edge}_pl${j}_${n}_r$round $edge $slew $load]]
+                    incr n
+                }
             }
         }
         set measured [bench::measure_arcs $corner $cell $netlist probes$round \
@@ -80,9 +90,11 @@ proc egwatt::refine_grid {corner cell netlist step_ps leakage slews_var loads_va
                 }]
                 set table [interp::bilinear $slews $loads $rows [dict get $point slew] [dict get $point load]]
                 if {$field eq "energy"} {
-                    set error [check::error_of $table [dict get $result $field] $check::energy_pct $check::energy_fj]
+                    set error [check::error_of $table [dict get $result $field] \
+                                   [expr {$check::energy_pct / 2}] [expr {$check::energy_fj / 2}]]
                 } else {
-                    set error [check::error_of $table [dict get $result $field] $check::timing_pct $check::timing_ps]
+                    set error [check::error_of $table [dict get $result $field] \
+                                   [expr {$check::timing_pct / 2}] [expr {$check::timing_ps / 2}]]
                 }
                 if {![dict get $error pass] && $coordinate ni [dict get $new $axis]} {
                     dict lappend new $axis $coordinate
@@ -94,6 +106,7 @@ proc egwatt::refine_grid {corner cell netlist step_ps leakage slews_var loads_va
         if {[llength [dict get $new slews]] == 0 && [llength [dict get $new loads]] == 0} {
             return $added
         }
+        if {$round == $refine_rounds} { break }
         set slews [lsort -real [concat $slews [dict get $new slews]]]
         set loads [lsort -real [concat $loads [dict get $new loads]]]
         set points {}
@@ -109,7 +122,7 @@ proc egwatt::refine_grid {corner cell netlist step_ps leakage slews_var loads_va
         set results [dict merge $results \
             [bench::measure_arcs $corner $cell $netlist added$round $points $step_ps $leakage]]
     }
-    egwatt::fail "[dict get $cell name] at [dict get $corner name]: interpolation still misses after $refine_rounds rounds of added index points"
+    egwatt::fail "[dict get $cell name] at [dict get $corner name]: interpolation still misses after $refine_rounds rounds of index points ($added)"
 }
 
 proc egwatt::characterize_power {args} {
@@ -119,8 +132,8 @@ proc egwatt::characterize_power {args} {
     set corner [corner [dict get $options corner]]
     set cell [cell [dict get $options cell]]
     set name [dict get $cell name]
-    if {[dict get $cell kind] ne "ff"} {
-        fail "characterize_power: $name is a [dict get $cell kind] cell, and only flip-flops are built so far"
+    if {[dict get $cell kind] ne "ff" || [dict get $cell inputs] ne {CLK D}} {
+        fail "characterize_power: $name has inputs {[dict get $cell inputs]} ([dict get $cell kind]); only flip-flops with inputs CLK and D are built so far"
     }
     confirm_cells [list $name]
     set netlist [prepare_netlist $name]

@@ -13,6 +13,7 @@ namespace eval egwatt::check {
     variable kit_median_pct    40.0
     # second simulation of a grid point: energy per edge and peak current
     variable second_energy_pct 1.0
+    variable second_energy_fj  0.001
     variable second_peak_pct   5.0
 }
 
@@ -290,45 +291,53 @@ proc egwatt::check::offgrid {corner cell model cell_group} {
 }
 
 # ----------------------------------------------------------------------
-# Second simulation of one grid point per edge: energy by a fixed long
-# window without the window rule, and peak current at half the step
+# Second simulation of grid points: energy by the longest window without
+# the window rule, and peak current, at half the point's own step
 # ----------------------------------------------------------------------
 
 proc egwatt::check::second_simulation {corner cell model cell_group} {
     variable second_energy_pct
+    variable second_energy_fj
     variable second_peak_pct
     set arcs [dict get $model arcs]
     set output [lindex [dict get $cell outputs] 0]
     set vdd [dict get $corner vdd]
-    set i 3
-    set j 3
-    set slew [lindex [dict get $arcs slews] $i]
-    set load [lindex [dict get $arcs loads] $j]
-    set step [expr {[dict get $model step step_ps] / 2.0}]
     set netlist [egwatt::prepare_netlist [dict get $cell name]]
+    set slews [dict get $arcs slews]
+    set loads [dict get $arcs loads]
     set energy_rows {}
     set peak_rows {}
-    foreach edge {rise fall} {
-        set label ${edge}_second
-        set point [egwatt::bench::arc_point $label $edge $slew $load]
-        set record [egwatt::bench::run_arcs $corner $cell $netlist second $edge [list $point] $step "" 5]
-        set written [lindex [dict get [written_table $cell_group $output ${edge}_power] values] $i $j]
+    foreach {i j} [list 3 3 [expr {[llength $slews] - 1}] [expr {[llength $loads] - 1}]] {
+        set slew [lindex $slews $i]
+        set load [lindex $loads $j]
+        foreach edge {rise fall} {
+            set original [dict get $model points [egwatt::grid_label $edge $slew $load]]
+            set step [expr {[dict get $original step_ps] / 2.0}]
+            set label ${edge}_second_s${i}_l$j
+            set point [egwatt::bench::arc_point $label $edge $slew $load]
+            set record [egwatt::bench::run_arcs $corner $cell $netlist second $edge [list $point] \
+                            $step [dict get $original options] 5]
+            set written [lindex [dict get [written_table $cell_group $output ${edge}_power] values] $i $j]
 
-        # longest window, leakage of the state after the event throughout
-        lassign [egwatt::bench::arc_leakage $cell [dict get $model leakage] $edge] before_pw after_pw
-        set lengths [egwatt::power::window_lengths [egwatt::power::base_window $slew $load]]
-        set length [lindex $lengths end]
-        set charge [egwatt::measure::value $record $label q[expr {[llength $lengths] - 1}]]
-        set energy [expr {-1e15 * $vdd * $charge - 1e-9 * $after_pw * $length}]
-        if {$edge eq "rise"} {
-            set energy [expr {$energy - $load * $vdd * $vdd}]
+            # longest window, leakage split at the input's 50 % point
+            lassign [egwatt::bench::arc_leakage $cell [dict get $model leakage] $edge] before_pw after_pw
+            set lengths [egwatt::power::window_lengths [egwatt::power::base_window $slew $load]]
+            set length [lindex $lengths end]
+            set open [expr {$egwatt::bench::edge_ps - $egwatt::power::open_before_ps}]
+            set half [expr {1e12 * [egwatt::measure::value $record $label tin]}]
+            set charge [egwatt::measure::value $record $label q[expr {[llength $lengths] - 1}]]
+            set energy [expr {-1e15 * $vdd * $charge
+                              - 1e-9 * ($before_pw * ($half - $open) + $after_pw * ($open + $length - $half))}]
+            if {$edge eq "rise"} {
+                set energy [expr {$energy - $load * $vdd * $vdd}]
+            }
+            lappend energy_rows [list $label $written $energy]
+            set peak [expr {-1e3 * [egwatt::measure::value $record $label imin]}]
+            lappend peak_rows [list $label [lindex [dict get $model arcs $edge peak_ma] $i $j] $peak]
         }
-        lappend energy_rows [list $label $written $energy]
-        set peak [expr {-1e3 * [egwatt::measure::value $record $label imin]}]
-        lappend peak_rows [list $label [lindex [dict get $model arcs $edge peak_ma] $i $j] $peak]
     }
     return [list \
-        [compare "second simulation energy" $energy_rows $second_energy_pct 0.0] \
+        [compare "second simulation energy" $energy_rows $second_energy_pct $second_energy_fj] \
         [compare "second simulation peak current" $peak_rows $second_peak_pct 0.0]]
 }
 

@@ -2,7 +2,10 @@
 # netlist.tcl      kit netlist cut and ngspice preparation
 # ----------------------------------------------------------------------
 
-namespace eval egwatt::netlist {}
+namespace eval egwatt::netlist {
+    # least resistance kept, ohm
+    variable resistor_floor 1e-3
+}
 
 # Subcircuit bodies of a netlist, by name, as lists of logical lines
 # with their continuations joined.
@@ -35,12 +38,26 @@ proc egwatt::netlist::subcircuits {path} {
 }
 
 # One prepared line: device names M become N, W= goes, $ annotations go.
+# The kit joins some nodes by 1e-5 ohm resistors, which cost the solver
+# the pA currents of a held state (the supply current of a held flop
+# moved by about 10 % with the solver and the step), so resistors are
+# raised to the floor, which moves no node by more than a nanovolt.
 proc egwatt::netlist::prepare_line {line} {
+    variable resistor_floor
     regsub -all {\s\$\S*} " $line" "" line
     set line [string trim $line]
     if {[regexp -nocase {^m} $line]} {
         set line "N[string range $line 1 end]"
         regsub -all -nocase {\s+W=\S+} $line "" line
+    } elseif {[regexp -nocase {^r} $line]} {
+        set words [regexp -all -inline {\S+} $line]
+        set value [lindex $words 3]
+        if {[llength $words] != 4 || ![string is double -strict $value]} {
+            egwatt::fail "resistor line '$line' is not 'name node node value'"
+        }
+        if {$value < $resistor_floor} {
+            set line [join [lreplace $words 3 3 $resistor_floor] " "]
+        }
     }
     return $line
 }

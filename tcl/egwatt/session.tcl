@@ -15,7 +15,7 @@ proc egwatt::session_key {deck inputs} {
         }
         set channel [open $path rb]
         sha2::SHA256Update $token "\0[file tail $path]\0"
-        sha2::SHA256Update $token [read $channel]
+        sha2::SHA256Update $token [string map [list $root @ROOT@] [read $channel]]
         close $channel
     }
     return [sha2::Hex [sha2::SHA256Final $token]]

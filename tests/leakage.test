@@ -1,0 +1,252 @@
+# ----------------------------------------------------------------------
+# leakage.test      leakage states, operating points, holds and check
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+# the package, also when this file runs in its own interpreter
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require egwatt
+
+set project [file dirname [file dirname [file normalize [info script]]]]
+
+proc case_path {name} {
+    return [file join [testsDirectory] cases $name]
+}
+
+# the project's cell list, and its corners where the kit is installed
+testConstraint kit [expr {[info exists env(PDK_ROOT)] && [info exists env(FLOW_HOME)]}]
+testConstraint ngspice [expr {[testConstraint kit] && [auto_execok ngspice] ne ""}]
+set saved_cells $egwatt::cells
+set saved_corners $egwatt::corners
+namespace eval egwatt [list source [file join $project config cells.tcl]]
+if {[testConstraint kit]} {
+    namespace eval egwatt [list source [file join $project config corners.tcl]]
+}
+
+set dff [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+set tt [dict create name tt_0p70v_25c vdd 0.7]
+
+# A record of a case log, as run_session returns it.
+proc case_record {bench text} {
+    set record [egwatt::measure::parse $text]
+    dict set record bench $bench
+    return $record
+}
+
+proc state_of {cell when} {
+    foreach state [egwatt::leakage::states $cell] {
+        if {[dict get $state when] eq $when} { return $state }
+    }
+    error "no state $when"
+}
+
+# ----------------------------------------------------------------------
+# States and writer levels
+# ----------------------------------------------------------------------
+
+test states-1 {eight flop states, named by CLK, D and QN} -body {
+    lmap state [egwatt::leakage::states $dff] { dict get $state when }
+} -result {{(!CLK * !D * QN)} {(!CLK * !D * !QN)} {(!CLK * D * QN)} {(!CLK * D * !QN)} {(CLK * !D * QN)} {(CLK * !D * !QN)} {(CLK * D * QN)} {(CLK * D * !QN)}}
+
+test states-2 {stored 1 under CLK high and D low: D writes 1, the clock stays high, D falls last} -body {
+    set state [state_of $dff "(CLK * !D * !QN)"]
+    list [dict get $state label] [dict get $state stored] [dict get $state phases]
+} -result {CLK1_D0_QN0 1 {CLK {0 1 1 1} D {1 1 1 0}}}
+
+test states-3 {stored 0 under CLK low: the clock falls after the edge, D keeps its level} -body {
+    dict get [state_of $dff "(!CLK * !D * QN)"] phases
+} -result {CLK {0 1 0 0} D {0 0 0 0}}
+
+test states-4 {scan flop writes with the fewest pins off their state levels} -body {
+    set sdfh [egwatt::cell SDFHx1_ASAP7_75t_R]
+    list [llength [egwatt::leakage::states $sdfh]] \
+        [dict get [state_of $sdfh "(!CLK * SE * D * !SI * !QN)"] phases]
+} -result {32 {CLK {0 1 0 0} SE {0 0 0 1} D {1 1 1 1} SI {0 0 0 0}}}
+
+test states-5 {latch is refused} -body {
+    egwatt::leakage::states [egwatt::cell DHLx1_ASAP7_75t_R]
+} -returnCodes error -result {leakage: DHLx1_ASAP7_75t_R is a latch cell, and its state writer is not built yet}
+
+test states-6 {clock gate is refused} -body {
+    egwatt::leakage::states [egwatt::cell ICGx1_ASAP7_75t_R]
+} -returnCodes error -result {leakage: ICGx1_ASAP7_75t_R is a clock_gate cell, and its state writer is not built yet}
+
+# ----------------------------------------------------------------------
+# Operating points from a logged session
+# ----------------------------------------------------------------------
+
+# The case log holds the point and value lines of a TT session. By
+# hand, state (!CLK * D * !QN): 0.7 V x 250.688 pA = 175.4816 pW from
+# VDD, and 0.7 V x 1.68321 pA more from D.
+test op-results-1 {power from VDD and from every source, by hand} -body {
+    set result [egwatt::leakage::op_results $tt $dff \
+                    [case_record leakage [egwatt::read_text [case_path leakage_op_tt.log]]]]
+    set state [dict get $result "(!CLK * D * !QN)"]
+    list [dict size $result] [dict get $state values] \
+        [format %.4f [dict get $state vdd_pw]] [format %.4f [dict get $state total_pw]]
+} -result {8 {CLK 0 D 1 QN 0} 175.4816 176.6598}
+
+test op-results-2 {both inputs high add their own power} -body {
+    set result [egwatt::leakage::op_results $tt $dff \
+                    [case_record leakage [egwatt::read_text [case_path leakage_op_tt.log]]]]
+    format %.4f [dict get $result "(CLK * D * QN)" total_pw]
+} -result {162.1164}
+
+test op-results-3 {output just inside a tenth of the supply from its rail} -body {
+    set text [string map {"v(qn) = 1.093832e-07" "v(qn) = 0.0699"} \
+                  [egwatt::read_text [case_path leakage_op_tt.log]]]
+    dict size [egwatt::leakage::op_results $tt $dff [case_record leakage $text]]
+} -result 8
+
+test op-results-4 {output just past a tenth of the supply from its rail} -body {
+    set text [string map {"v(qn) = 1.093832e-07" "v(qn) = 0.0701"} \
+                  [egwatt::read_text [case_path leakage_op_tt.log]]]
+    egwatt::leakage::op_results $tt $dff [case_record leakage $text]
+} -returnCodes error -result {leakage: DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c, state (!CLK * D * !QN): QN is at 0.0701 V, not at its rail of 0 V}
+
+test op-results-5 {missing input current fails} -body {
+    set text [string map {"i(vd) = -1.68321e-12\nv(qn) = 1.093832e-07" "v(qn) = 1.093832e-07"} \
+                  [egwatt::read_text [case_path leakage_op_tt.log]]]
+    egwatt::leakage::op_results $tt $dff [case_record leakage $text]
+} -returnCodes error -result {leakage point CLK0_D1_QN0: measure i(vd) is missing}
+
+test op-results-6 {a state that ngspice voided fails} -body {
+    set text [string map {"point = CLK1_D0_QN1\n" "point = CLK1_D0_QN1\nop simulation(s) aborted\n"} \
+                  [egwatt::read_text [case_path leakage_op_tt.log]]]
+    egwatt::leakage::op_results $tt $dff [case_record leakage $text]
+} -returnCodes error -result {leakage point CLK1_D0_QN1: op simulation(s) aborted}
+
+# ----------------------------------------------------------------------
+# Holds from a logged session
+# ----------------------------------------------------------------------
+
+test hold-results-1 {settled where every later mean lies near the longest hold} -body {
+    set result [egwatt::leakage::hold_results $tt $dff \
+                    [case_record leakage_hold [egwatt::read_text [case_path leakage_hold_tt.log]]]]
+    lmap when {"(!CLK * !D * QN)" "(CLK * !D * QN)"} {
+        set state [dict get $result $when]
+        list [format %.4f [dict get $state total_pw]] [dict get $state hold_ns]
+    }
+} -result {{162.9685 2000.0} {147.8491 16000.0}}
+
+# (CLK * !D * QN) reads 147.8559 pW at 16 us, then X at 32 us; the 16 us
+# mean must lie within 0.5 % of X.
+test hold-results-2 {last doubling just inside the settle rule} -body {
+    set text [string map {"1.478491e-10" "1.4859e-10"} \
+                  [egwatt::read_text [case_path leakage_hold_tt.log]]]
+    set result [egwatt::leakage::hold_results $tt $dff [case_record leakage_hold $text]]
+    dict get $result "(CLK * !D * QN)" hold_ns
+} -result 16000.0
+
+test hold-results-3 {last doubling just past the settle rule} -body {
+    set text [string map {"1.478491e-10" "1.4860e-10"} \
+                  [egwatt::read_text [case_path leakage_hold_tt.log]]]
+    egwatt::leakage::hold_results $tt $dff [case_record leakage_hold $text]
+} -returnCodes error -result {leakage: DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c, state (CLK * !D * QN): the hold did not settle in 5 doublings up to 32000 ns (last change 0.50074 %)}
+
+test hold-results-4 {failed hold measure fails} -body {
+    set text [string map {"point = CLK0_D0_QN0\n" "point = CLK0_D0_QN0\n meas tran hold3 avg supplied failed!\n"} \
+                  [egwatt::read_text [case_path leakage_hold_tt.log]]]
+    egwatt::leakage::hold_results $tt $dff [case_record leakage_hold $text]
+} -returnCodes error -result {leakage_hold point CLK0_D0_QN0: measure hold3 failed}
+
+# ----------------------------------------------------------------------
+# Check of the operating points against the holds
+# ----------------------------------------------------------------------
+
+proc pair {nodeset hold} {
+    return [list [dict create total_pw $nodeset] [dict create total_pw $hold hold_ns 2000.0]]
+}
+
+# States from triples of when, operating point and hold.
+proc check_of {args} {
+    set nodeset [dict create]
+    set holds [dict create]
+    foreach {when op hold} $args {
+        lassign [pair $op $hold] a b
+        dict set nodeset $when $a
+        dict set holds $when $b
+    }
+    egwatt::leakage::compare $nodeset $holds
+}
+
+test check-1 {5 % of the hold just inside} -body {
+    dict get [check_of s1 104.999 100.0] pass
+} -result 1
+
+test check-2 {5 % of the hold just past} -body {
+    set result [check_of s1 105.001 100.0]
+    list [dict get $result pass] [format %.3f [dict get $result states s1 error_pct]] \
+        [format %.3f [dict get $result states s1 error_pw]]
+} -result {0 5.001 5.001}
+
+test check-3 {1 pW floor just inside, where 5 % is 0.5 pW} -body {
+    dict get [check_of s1 10.999 10.0] pass
+} -result 1
+
+test check-4 {1 pW floor just past} -body {
+    dict get [check_of s1 11.001 10.0] pass
+} -result 0
+
+test check-5 {worst state, larger error second} -body {
+    set result [check_of s1 103.0 100.0 s2 96.0 100.0]
+    list [dict get $result worst] [format %.1f [dict get $result worst_pw]] [dict get $result pass]
+} -result {s2 4.0 1}
+
+test check-6 {worst state, larger error first} -body {
+    set result [check_of s2 96.0 100.0 s1 103.0 100.0]
+    list [dict get $result worst] [format %.1f [dict get $result worst_pct]]
+} -result {s2 4.0}
+
+test check-7 {state without a hold fails} -body {
+    lassign [pair 100.0 100.0] a b
+    egwatt::leakage::compare [dict create s1 $a s2 $a] [dict create s1 $b]
+} -returnCodes error -result {leakage check: state s2 has an operating point but no hold}
+
+test check-8 {state without an operating point fails} -body {
+    lassign [pair 100.0 100.0] a b
+    egwatt::leakage::compare [dict create s1 $a] [dict create s1 $b s3 $b]
+} -returnCodes error -result {leakage check: state s3 has a hold but no operating point}
+
+test check-9 {power that is not a number fails} -body {
+    check_of s1 100.0 1.0e-1x
+} -returnCodes error -result {leakage check: the hold of state s1 is '1.0e-1x', not a positive power}
+
+test check-10 {zero power fails} -body {
+    check_of s1 0.0 100.0
+} -returnCodes error -result {leakage check: the operating point of state s1 is '0.0', not a positive power}
+
+test check-11 {entry without total_pw fails} -body {
+    egwatt::leakage::compare [dict create s1 {vdd_pw 100.0}] [dict create s1 {total_pw 100.0}]
+} -returnCodes error -result {leakage check: the operating point of state s1 has no total_pw}
+
+test check-12 {garbled entry fails} -body {
+    egwatt::leakage::compare [dict create s1 {total_pw}] [dict create s1 {total_pw 100.0}]
+} -returnCodes error -result {leakage check: the operating point of state s1 has no total_pw}
+
+test check-13 {empty input fails} -body {
+    lassign [pair 100.0 100.0] a b
+    egwatt::leakage::compare [dict create] [dict create s1 $b]
+} -returnCodes error -result {leakage check: no states to compare}
+
+# ----------------------------------------------------------------------
+# Operating points in ngspice
+# ----------------------------------------------------------------------
+
+# Hand figure from a deck run outside the kit: the same cell with its
+# three 1e-5 ohm resistors at 1 mohm, the state written by a clock edge
+# at D high, then .nodeset and op. i(vdd) = -250.69 pA (klu; 250.11 pA
+# with the sparse solver), so 175.5 pW from VDD at 0.7 V. The prepared
+# netlist as the kit gives it read -276.4 pA on the same deck.
+test op-ngspice-1 {state (!CLK * D * !QN) at TT against the hand figure, 1 %} -constraints ngspice -body {
+    set result [egwatt::leakage::operating_points [egwatt::corner tt_0p70v_25c] $dff]
+    set vdd_pw [dict get $result "(!CLK * D * !QN)" vdd_pw]
+    list [dict size $result] [expr {abs($vdd_pw - 175.5) <= 0.01 * 175.5}]
+} -result {8 1}
+
+set egwatt::cells $saved_cells
+set egwatt::corners $saved_corners
+
+cleanupTests
