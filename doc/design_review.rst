@@ -105,3 +105,88 @@ A row whose covering part is not built yet keeps its item on ``signoff/pending``
        compared apart, and one grid point per edge is simulated a second time and compared within
        1 %, which catches a swapped edge and a factor of 2.
      - The own checks ``off-grid energy`` and ``second simulation energy`` in ``make check``.
+
+2. Review of the Changes to the Plan
+====================================
+
+The first issue changed the plan in the places listed below. One reviewer who had no part in the
+changes read them with the code and ran small ngspice probes at TT, FF 0 C and ss_0p567v_125c.
+
+=====  ===================================================================================
+Change Description
+=====  ===================================================================================
+N1     Netlist preparation raises resistors under 1 mOhm to 1 mOhm (``doc/method.rst``,
+       section 2), because the kit's 1e-5 Ohm resistors moved the leakage of a held state by
+       about 10 % with the solver and let one state settle in the wrong stored value.
+N2     The arc bench starts from a DC operating point seeded with the stored state, written by a
+       short no-load transient, because an output at 46 fF needs over 1 ns to settle after a
+       write pulse.
+N3     The energy window's base length grows with the load, and points whose window does not
+       close are run again with all windows.
+N4     The long hold lasts 32 us and is settled only where every later average lies within 0.5 %
+       of the longest.
+N5     Index points are added from probes at interval middles.
+N6     The energy check bound is 0.01 fJ, with a second simulation of two grid points per edge at
+       1 %.
+=====  ===================================================================================
+
+The reviewer's findings, with the fix made and the test that covers each, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 45
+
+   * - Row
+     - Severity
+     - Finding and fix
+     - Covered by
+   * - V1
+     - high
+     - The closing bound was applied to VDD energy less leakage, which for a rising output still
+       holds the load's C V\ :sup:`2`, so up to 0.047 fJ an extension was accepted (a rise into
+       46.08 fF at ss_0p567v_125c closed 2.2 % low). The rule now acts on the internal energy, and
+       the second simulation also takes the largest slew and load.
+     - ``window-internal-1`` and ``window-internal-2`` in ``tests/power.test``, and the second
+       simulation check at (320 ps, 46.08 fF).
+   * - V2
+     - medium
+     - A point whose window did not close went down the retry ladder, and a coarse point rescued on
+       the first rung made the halving test compare a step with itself. A window still open after
+       all extensions is now an error, and a step whose points needed the ladder is halved.
+     - ``step-rescued-1`` in ``tests/power.test``.
+   * - V3
+     - medium
+     - At ff_0p77v_0c one state's hold averages wander by about 0.5 % up to 32 us, so the hold does
+       not settle, and the former rule could accept five moves of 0.45 % each. The rule now needs
+       every later average within 0.5 % of the longest hold, and 0.5 % itself is not settled.
+     - ``hold-results-1`` to ``hold-results-3`` in ``tests/leakage.test``. The FF hold itself is not
+       fixed: the FF corner is not built and stays listed.
+   * - V4
+     - medium
+     - Index probes lay only on the middle row and column and passed at exactly the check bound. They
+       now lie on the first, middle and last row and column, must meet half the bound, and a miss in
+       the last round is an error before any further run.
+     - The characterisation of both sample corners (model field ``added``).
+   * - V5
+     - low
+     - The second simulation used half the model's step and dropped the point's options, had no
+       absolute floor and no leakage split. It now uses half the point's own step and options,
+       0.001 fJ, and the split at the input's 50 % point.
+     - The second simulation check in ``make check``.
+   * - V6
+     - low
+     - The state writer and the arc leakage lookup are written for inputs CLK and D, so SDFHx1 would
+       fail only after simulations started. ``characterize_power`` now refuses a cell whose inputs
+       are not CLK and D before any run.
+     - ``characterize-kind-1`` in ``tests/core.test``. The scan flop's own writer is not built and
+       stays listed.
+   * - V7
+     - low
+     - The method document did not describe the floor, the hold, the index points and the second
+       simulation, and signoff simulates the kit's netlist rather than the prepared one. The
+       document now has those sections.
+     - ``doc/method.rst``.
+
+The reviewer found nothing wrong with N1 (KLU and the sparse solver agree within 0.3 % with the
+floor at TT and FF 0 C, and a rise arc moves by under 0.001 %), N2 for DFFHQNx1, and the 10 ns
+step of the hold. No bound of the plan was eased.

@@ -394,4 +394,16 @@ rename case_path {}
 rename corner_call {}
 rename case_record {}
 rename case_library {}
+test characterize-kind-1 {a scan flop is refused before any run} -setup {
+    set saved_cells $::egwatt::cells
+} -body {
+    namespace eval egwatt {
+        define_cell SDFHx1_ASAP7_75t_R -pins {VSS VDD CLK SE D SI QN} \
+            -ff {IQ IQN clocked_on CLK next_state "(SE * SI) + (!SE * D)"} -function {QN IQN}
+    }
+    egwatt::characterize_power -cell SDFHx1_ASAP7_75t_R -corner nokit
+} -cleanup {
+    set ::egwatt::cells $saved_cells
+} -returnCodes error -result {characterize_power: SDFHx1_ASAP7_75t_R has inputs {CLK SE D SI} (ff); only flip-flops with inputs CLK and D are built so far}
+
 cleanupTests

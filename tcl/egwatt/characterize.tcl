@@ -129,12 +129,12 @@ proc egwatt::characterize_power {args} {
     variable capacitance_slew_ps
     set options [parse_args characterize_power $args {cell corner} {}]
     need characterize_power $options {cell corner}
-    set corner [corner [dict get $options corner]]
     set cell [cell [dict get $options cell]]
     set name [dict get $cell name]
     if {[dict get $cell kind] ne "ff" || [dict get $cell inputs] ne {CLK D}} {
         fail "characterize_power: $name has inputs {[dict get $cell inputs]} ([dict get $cell kind]); only flip-flops with inputs CLK and D are built so far"
     }
+    set corner [corner [dict get $options corner]]
     confirm_cells [list $name]
     set netlist [prepare_netlist $name]
     set header [dict get $corner header]
