@@ -450,5 +450,6 @@ proc egwatt::leakage::compare {nodeset holds} {
     dict set result worst_pct [dict get $worst percent]
     dict set result pass [dict get $outcome pass]
     dict set result bound "[number $check_pct] % or [number $check_pw] pW"
+    dict set result outcome $outcome
     return $result
 }
