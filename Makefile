@@ -54,13 +54,13 @@ build/checks/%.done: build/lib/egwatt_%.lib
 synth: $(foreach corner,$(SAMPLE_CORNERS),build/synth/$(corner).done)
 
 build/synth/%.done: build/lib/egwatt_%.lib
-	$(EGWATT) source sta/run_synth.tcl $*
+	$(EGWATT) synth $*
 	@mkdir -p $(dir $@) && touch $@
 
 paths: $(foreach corner,$(SAMPLE_CORNERS),build/paths/$(corner).done)
 
 build/paths/%.done: build/lib/egwatt_%.lib
-	$(EGWATT) source sta/run_path.tcl $*
+	$(EGWATT) path $*
 	@mkdir -p $(dir $@) && touch $@
 
 signoff: sample

@@ -503,6 +503,9 @@ proc egwatt::check::conclude {corner cell lib_file kind results} {
         lappend lines [report_line $result]
         if {![dict get $result pass]} { lappend missed [dict get $result name] }
     }
+    foreach name $missed {
+        lappend lines "missed: $name"
+    }
     set text "[join $lines \n]\n"
     egwatt::write_atomic [file join $egwatt::build reports ${kind}_${corner}_$cell.txt] $text
     puts -nonewline $text
