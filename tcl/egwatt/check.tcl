@@ -425,15 +425,17 @@ proc egwatt::check::kit_medians {corner cell model cell_group} {
         }
         lappend leakage_rows [list $when $value [lindex $match 0]]
     }
-    set energy [compare "kit energy" $energy_rows Inf Inf]
-    set leakage [compare "kit leakage" $leakage_rows Inf Inf]
-    foreach result [list energy leakage] {
-        set verdict [set $result]
-        dict set verdict pass [expr {[dict get $verdict median] <= $kit_median_pct}]
-        dict set verdict bound "median $kit_median_pct %"
-        set $result $verdict
-    }
-    return [list $energy $leakage]
+    return [list [median_verdict "kit energy" $energy_rows $kit_median_pct] \
+                [median_verdict "kit leakage" $leakage_rows $kit_median_pct]]
+}
+
+# Rows {label ours kit}: passes when the median percent error is at
+# most the bound; the worst row is the one with the largest error.
+proc egwatt::check::median_verdict {name rows bound_pct} {
+    set verdict [compare $name $rows Inf Inf]
+    dict set verdict pass [expr {[dict get $verdict median] <= $bound_pct}]
+    dict set verdict bound "median $bound_pct %"
+    return $verdict
 }
 
 # Histogram of percent errors in bins of 10 %, as text lines.
