@@ -75,13 +75,17 @@ A row whose covering part is not built yet keeps its item on ``signoff/pending``
        when the clock-to-output delay exceeds its relaxed-data value by more than 10 %, in the
        search and in the direct-run check alike.
      - Not built yet: the constraint bench. The rule is part of its description in
-       ``doc/method.rst`` and the case is listed.
+       ``doc/method.rst`` and the case is listed. A probe at TT (20 ps edges, 1.44 fF) showed the case:
+       CLK to QN is 58.2 ps with relaxed data, 64.0 ps (+10 %) with D 10.0 ps before CLK, and capture
+       fails below 8.0002 ps, where the delay passes 200 ps.
    * - C2
      - high
      - The ICG constraint search can accept a short pulse on GCLK, because the bench reads its
        output once. A trial that must stay gated fails when GCLK exceeds 10 % of the supply at any
        time in the CLK-high phase, and an enabled trial must give a full pulse.
-     - Not built yet: the ICG benches. The rule is in ``doc/method.rst`` and the case is listed.
+     - Not built yet: the ICG benches. The rule is in ``doc/method.rst`` and the case is listed. A probe
+       at TT showed the case in a band of about 0.0004 ps of ENA offset (34.62687 to 34.6273 ps before
+       CLK), where GCLK is low 300 ps after the clock but peaked at up to 0.69 V for 134 ps.
    * - C3
      - high
      - Latch enable edges had no power booking, and a release ran no power check on latches. The
@@ -89,7 +93,8 @@ A row whose covering part is not built yet keeps its item on ``signoff/pending``
        with Q switching, and one that closes it, and ``make release`` runs every own check on every
        written cell and corner.
      - Not built yet: the latch benches and ``make release``. The rules are in ``doc/method.rst``
-       and the case is listed.
+       and the case is listed. A probe of DHLx1 at TT with D and Q held at 0 gave 0.355 fJ for each CLK
+       rise and 0.553 fJ for each CLK fall.
    * - C4
      - high
      - The budget allowed 5 trials a search where the method needs 8, and a converged step costs
@@ -104,7 +109,11 @@ A row whose covering part is not built yet keeps its item on ``signoff/pending``
        swap of rise and fall passes. The energy check uses 5 % or 0.01 fJ with rise and fall
        compared apart, and one grid point per edge is simulated a second time and compared within
        1 %, which catches a swapped edge and a factor of 2.
-     - The own checks ``off-grid energy`` and ``second simulation energy`` in ``make check``.
+     - The own checks ``off-grid energy`` and ``second simulation energy`` in ``make check``. In the
+       run of this issue, rise and fall of the DFFHQNx1 output differ by less than 5 % or 0.05 fJ at 3
+       of 49 grid points at tt_0p70v_25c and 42 of 49 at ss_0p63v_125c, so a swap of the two tables
+       would pass the old bound there. At the two points of the second simulation they differ by 4.9 to
+       7.6 %, which the 1 % bound catches.
 
 2. Review of the Changes to the Plan
 ====================================
