@@ -288,8 +288,8 @@ test check-bookkeeping-4 {closing window's measure missing} -body {
 test check-histogram-1 {errors in bins of 10 %} -body {
     set result [egwatt::check::compare kit {{a 1.03 1.0} {b 1.12 1.0} {c 0.85 1.0} {d 2.05 1.0}} Inf Inf]
     join [egwatt::check::histogram $result] \n
-} -result {    0- 10 %    1 #
-   10- 20 %    2 ##
+} -result "    0- 10 %    1 [string repeat # 20]
+   10- 20 %    2 [string repeat # 40]
    20- 30 %    0 
    30- 40 %    0 
    40- 50 %    0 
@@ -298,17 +298,17 @@ test check-histogram-1 {errors in bins of 10 %} -body {
    70- 80 %    0 
    80- 90 %    0 
    90-100 %    0 
-   >=100 %    1 #}
+   >=100 %    1 [string repeat # 20]"
 
 test check-histogram-2 {zero reference goes to the last bin} -body {
     set result [egwatt::check::compare energy {{a 1.03 1.0} {b 0.01 0.0}} 5.0 0.01]
     lindex [egwatt::check::histogram $result] end
-} -result {   >=100 %    1 #}
+} -result "   >=100 %    1 [string repeat # 40]"
 
 test check-histogram-3 {zero reference under the unbounded kit comparison} -body {
     set result [egwatt::check::compare kit {{a 1.03 1.0} {b 0.01 0.0}} Inf Inf]
     list [dict get [lindex [dict get $result rows] 1] percent] [lindex [egwatt::check::histogram $result] end]
-} -result {Inf {   >=100 %    1 #}}
+} -result [list Inf "   >=100 %    1 [string repeat # 40]"]
 
 rename lookup {}
 rename verdict {}

@@ -446,11 +446,15 @@ proc egwatt::check::histogram {result} {
         set bin [expr {$percent >= 100.0 ? 10 : int($percent / 10.0)}]
         dict incr bins $bin
     }
+    # bars scaled to at most 40 marks
+    set most 1
+    dict for {bin count} $bins { set most [expr {max($most, $count)}] }
     set lines {}
     for {set bin 0} {$bin <= 10} {incr bin} {
         set count [expr {[dict exists $bins $bin] ? [dict get $bins $bin] : 0}]
         set range [expr {$bin < 10 ? [format "%3d-%3d %%" [expr {$bin * 10}] [expr {$bin * 10 + 10}]] : " >=100 %"}]
-        lappend lines [format "  %s %4d %s" $range $count [string repeat "#" $count]]
+        set marks [expr {$count == 0 ? 0 : max(1, round(40.0 * $count / $most))}]
+        lappend lines [format "  %s %4d %s" $range $count [string repeat "#" $marks]]
     }
     return $lines
 }

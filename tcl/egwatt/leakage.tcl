@@ -349,9 +349,9 @@ proc egwatt::leakage::op_results {corner cell record} {
 # ----------------------------------------------------------------------
 
 # Leakage of every state by a transient hold, keyed by when: the mean
-# power from every source over the later half of the hold (pW), at the
-# shortest length (ns) from which no doubling moves it by hold_settle or
-# more. Slow internal nodes can hold the mean flat for a while and then
+# power from every source over the later half of the longest hold (pW),
+# with the shortest length (ns) from which every mean lies within
+# hold_settle of it. Slow internal nodes can hold the mean flat for a while and then
 # move it (at TT a DFFHQNx1 state stayed at 158 pW from 0.25 to 1 us and
 # settled at 162 pW after 2 us), so every doubling up to the last is
 # simulated and judged.
