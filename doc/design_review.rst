@@ -167,9 +167,12 @@ The reviewer's findings, with the fix made and the test that covers each, are gi
      - medium
      - At ff_0p77v_0c one state's hold averages wander by about 0.5 % up to 32 us, so the hold does
        not settle, and the former rule could accept five moves of 0.45 % each. The rule now needs
-       every later average within 0.5 % of the longest hold, and 0.5 % itself is not settled.
-     - ``hold-results-1`` to ``hold-results-3`` in ``tests/leakage.test``. The FF hold itself is not
-       fixed: the FF corner is not built and stays listed.
+       every later average within 0.5 % of the longest hold, and 0.5 % itself is not settled. A
+       session with a state that is not settled at 32 us runs again with two more doublings (to
+       128 us), and a state still unsettled then is an error.
+     - ``hold-results-1`` to ``hold-results-3`` and ``hold-extended-1`` and ``-2`` in
+       ``tests/leakage.test``, and a local run of the own checks at ff_0p77v_0c, where the extended
+       hold settled and every state lay within 0.55 % of its operating point.
    * - V4
      - medium
      - Index probes lay only on the middle row and column and passed at exactly the check bound. They

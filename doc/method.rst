@@ -122,8 +122,9 @@ first, middle and last point of the other axis, for both output edges. Where bil
 the grid misses half the bound of the off-grid check (2.5 % or 1 ps for delay and slew, 2.5 % or
 0.005 fJ for energy), the middle joins the axis and the new row or column is simulated. A second
 round probes the new grid, and a miss there is an error. The probes lie at arithmetic middles, so
-they are not the geometric middles at which the off-grid check compares. At tt_0p70v_25c the 7 x 7
-header grid met the rule and no point was added.
+they are not the geometric middles at which the off-grid check compares. For DFFHQNx1 the 7 x 7
+header grid met the rule at all five corners and no point was added (runs of
+``reports/accuracy.md``).
 
 6. Leakage Hold
 ===============
@@ -131,8 +132,9 @@ header grid met the rule and no point was added.
 The second method of the leakage check holds each state for 32 us at a 10 ns maximum step, after
 the same state writer. Averages are taken over the second half of holds of 1, 2, 4, 8, 16 and
 32 us. A state is settled from the first length whose average, and every later one, lies within
-0.5 % of the 32 us average, which is the value compared. A hold that is not settled at 16 us is an
-error that names the state. The plan's 0.5 to 1 us hold is too short at 25 C, because slow internal
+0.5 % of the 32 us average, which is the value compared. When a state is not settled at 16 us, the
+session runs again with holds to 128 us, and a state not settled at 64 us then is an error that
+names the state. The plan's 0.5 to 1 us hold is too short at 25 C, because slow internal
 nodes keep the average flat for a while and then move it (one DFFHQNx1 state read 135.8 pW up to
 1 us and 146.7 pW after 2 us).
 

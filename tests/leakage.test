@@ -249,4 +249,60 @@ test op-ngspice-1 {state (!CLK * D * !QN) at TT against the hand figure, 1 %} -c
 set egwatt::cells $saved_cells
 set egwatt::corners $saved_corners
 
+# ----------------------------------------------------------------------
+# Holds extended when a state wanders
+# ----------------------------------------------------------------------
+
+# A stub session: every state holds 150 pW, but (CLK * !D * QN) wanders
+# by 0.6 % at each doubling up to 32 us and settles after 64 us when the
+# session is run with the extended doublings. The outputs sit at their
+# rails. With wander_always set, the state wanders at every length.
+proc stub_session {method corner cell netlist} {
+    set points [dict create]
+    set order {}
+    foreach state [egwatt::leakage::states $cell] {
+        set values [dict create]
+        set lengths [egwatt::leakage::hold_lengths]
+        for {set k 0} {$k < [llength $lengths]} {incr k} {
+            set power 150.0
+            if {[dict get $state when] eq "(CLK * !D * QN)" &&
+                ($::wander_always || $k <= 5)} {
+                set power [expr {150.0 * pow(1.006, $k)}]
+            } elseif {[dict get $state when] eq "(CLK * !D * QN)"} {
+                set power [expr {150.0 * pow(1.006, 5)}]
+            }
+            dict set values hold$k [expr {-$power * 1e-12}]
+        }
+        foreach pin [dict get $cell outputs] {
+            dict set values out_[string tolower $pin] [expr {[dict get $state values $pin] ? 0.7 : 0.0}]
+        }
+        dict set points [dict get $state label] [dict create values $values failed {} errors {}]
+        lappend order [dict get $state label]
+    }
+    return [dict create bench leakage_hold order $order points $points errors {}]
+}
+
+test hold-extended-1 {a state that wanders to 32 us settles with more doublings} -setup {
+    set ::wander_always 0
+    rename egwatt::leakage::session real_session
+    rename stub_session egwatt::leakage::session
+} -body {
+    set state [dict get [egwatt::leakage::holds $tt $dff] "(CLK * !D * QN)"]
+    list [dict get $state hold_ns] [llength [dict get $state averages_pw]] $egwatt::leakage::hold_doublings
+} -cleanup {
+    rename egwatt::leakage::session stub_session
+    rename real_session egwatt::leakage::session
+} -result {32000.0 8 5}
+
+test hold-extended-2 {a state that still wanders after the extension fails} -setup {
+    set ::wander_always 1
+    rename egwatt::leakage::session real_session
+    rename stub_session egwatt::leakage::session
+} -body {
+    egwatt::leakage::holds $tt $dff
+} -cleanup {
+    rename egwatt::leakage::session stub_session
+    rename real_session egwatt::leakage::session
+} -returnCodes error -match glob -result {*(CLK * !D * QN): the hold did not settle in 7 doublings up to 128000 ns*}
+
 cleanupTests

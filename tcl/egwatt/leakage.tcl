@@ -12,6 +12,7 @@ namespace eval egwatt::leakage {
     # hold: first length (ns), doublings allowed, settle rule, maximum step (ns)
     variable hold_first_ns  1000.0
     variable hold_doublings 5
+    variable hold_extended_doublings 7
     variable hold_settle    0.005
     variable hold_step_ns   10.0
     # check of the operating points against the holds
@@ -356,7 +357,23 @@ proc egwatt::leakage::op_results {corner cell record} {
 # settled at 162 pW after 2 us), so every doubling up to the last is
 # simulated and judged.
 proc egwatt::leakage::holds {corner cell {netlist ""}} {
-    return [hold_results $corner $cell [session hold $corner $cell $netlist]]
+    variable hold_doublings
+    variable hold_extended_doublings
+    set status [catch {hold_results $corner $cell [session hold $corner $cell $netlist]} result options]
+    if {$status == 0 || ![string match "*did not settle*" $result]} {
+        return -options $options $result
+    }
+
+    # A state that wanders for 32 us (one did at ff_0p77v_0c) gets the
+    # whole session again with more doublings; still unsettled is an error.
+    set saved $hold_doublings
+    set hold_doublings $hold_extended_doublings
+    try {
+        set result [hold_results $corner $cell [session hold $corner $cell $netlist]]
+    } finally {
+        set hold_doublings $saved
+    }
+    return $result
 }
 
 proc egwatt::leakage::hold_results {corner cell record} {
