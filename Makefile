@@ -48,7 +48,7 @@ sample:
 own: $(foreach corner,$(SAMPLE_CORNERS),build/checks/$(corner).done)
 
 build/checks/%.done: build/lib/egwatt_%.lib
-	$(EGWATT) check $* DFFHQNx1_ASAP7_75t_R
+	for cell in $(BUILT_CELLS); do $(EGWATT) check $* $$cell || exit 1; done
 	@mkdir -p $(dir $@) && touch $@
 
 synth: $(foreach corner,$(SAMPLE_CORNERS),build/synth/$(corner).done)

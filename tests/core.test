@@ -406,4 +406,12 @@ test characterize-kind-1 {a scan flop is refused before any run} -setup {
     set ::egwatt::cells $saved_cells
 } -returnCodes error -result {characterize_power: SDFHx1_ASAP7_75t_R has inputs {CLK SE D SI} (ff); only flip-flops with inputs CLK and D are built so far}
 
+test corner-shipped-3 {a corner is shipped when the header's nominal conditions are its own} -body {
+    set header [dict create nom_voltage 0.63 nom_temperature 100.0]
+    lmap conditions {{0.63 100.0} {0.63 125.0} {0.567 100.0}} {
+        lassign $conditions vdd temp
+        egwatt::shipped_corner [dict create header $header vdd $vdd temp $temp]
+    }
+} -result {1 0 0}
+
 cleanupTests

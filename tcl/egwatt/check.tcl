@@ -492,7 +492,7 @@ proc egwatt::check_power {args} {
     lappend results {*}[check::offgrid $corner $cell $model $cell_group]
     lappend results {*}[check::second_simulation $corner $cell $model $cell_group]
     lappend results [dict get [leakage::compare [dict get $model leakage] [leakage::holds $corner $cell]] outcome]
-    if {[file tail [dict get $corner header_file]] ne "" && [dict get $corner name] in {tt_0p70v_25c ss_0p63v_100c ff_0p77v_0c}} {
+    if {[egwatt::shipped_corner $corner]} {
         set medians [check::kit_medians $corner $cell $model $cell_group]
         lappend results {*}$medians
         check::write_histogram $corner_name $name $medians

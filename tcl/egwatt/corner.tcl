@@ -89,6 +89,14 @@ proc egwatt::shipped_header {model place} {
     return [lindex $found 0]
 }
 
+# The kit ships a corner when its header's nominal conditions are the
+# corner's own.
+proc egwatt::shipped_corner {corner} {
+    set header [dict get $corner header]
+    return [expr {abs([dict get $header nom_voltage] - [dict get $corner vdd]) < 1e-6 &&
+                  abs([dict get $header nom_temperature] - [dict get $corner temp]) < 1e-6}]
+}
+
 proc egwatt::corner {name} {
     variable corners
     if {![dict exists $corners $name]} {
