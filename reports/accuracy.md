@@ -1,9 +1,10 @@
 # Accuracy of the CI Sample
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 7dcee88 on
-2026-12-20, with ../shared beside it, HOME empty, and the run held to two cores by `taskset -c 0,1`.
-`make -j2 check` took 928 s, and the whole of `.ci/run` (with `apt-get`) 932 s. The cell is
-DFFHQNx1_ASAP7_75t_R, characterised afresh at both sample corners.
+The figures below come from runs of `.ci/run` on clean clones of commits 7dcee88 and 8081177 on
+2026-12-20, with ../shared beside them, HOME empty, and each run held to two cores by
+`taskset -c 0,1`. Both runs printed the same figures. `make -j2 check` took 928 s in the first and
+1053 s in the second, while other simulations ran on the remaining cores of the machine. The cell
+is DFFHQNx1_ASAP7_75t_R, characterised afresh at both sample corners.
 
 ## 1. Own Checks
 
@@ -41,9 +42,10 @@ bound of the off-grid check. The halving test chose a 1 ps step at both corners.
 
 ## 4. Time
 
-`make -j2 check` took 928 s in the run above. The two corners are characterised side by side, and
-the SS corner is the longer: in a separate `make -j2 sample` on this machine the pair took 606 s of
-wall time. The 60-minute limit of CI is therefore met with about 44 minutes to spare on two cores.
+`make -j2 check` took 928 s and 1053 s in the runs above. The two corners are characterised side by
+side, and the SS corner is the longer: in a separate `make -j2 sample` on this machine the pair took
+606 s of wall time. The 60-minute limit of CI is therefore met with more than 40 minutes to spare on
+two cores.
 
 ## 5. Other Corners
 
