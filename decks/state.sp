@@ -1,4 +1,4 @@
-* @CELL@ state writer at @CORNER@
+* @CELL@ state writer at @CORNER@, state @WHEN@
 .include "@MODEL@"
 .include "@NETLIST@"
 .option @OPTIONS@
@@ -7,9 +7,9 @@
 vdd VDD 0 @VDD@
 vss VSS 0 0
 
-* a clock pulse stores DWRITE, then CLK and, after it, D move to their levels
-vclk CLK 0 pwl(0 0 20p 0 30p @VDD@ 120p @VDD@ 130p 0 150p 0 160p @CLEVEL@)
-vd D 0 pwl(0 @DWRITE@ 200p @DWRITE@ 210p @DLEVEL@)
+* the write levels with the clock off, a clock edge that stores the
+* value, the clocks at their state levels, then the other inputs at theirs
+@INPUTS@
 
 xdut @PORTS@ @CELL@
 
@@ -17,8 +17,8 @@ xdut @PORTS@ @CELL@
 pre_osdi @OSDI@
 set num_threads=1
 echo "point = state"
-tran 1p 500p 0 1p
-meas tran vout find v(@OUTPUT@) at=500p
+tran 1p @STOP@p 0 1p
+meas tran vout find v(@OUTPUT@) at=@STOP@p
 wrnodev @FILE@
 .endc
 .end

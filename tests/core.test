@@ -414,4 +414,9 @@ test corner-shipped-3 {a corner is shipped when the header's nominal conditions 
     }
 } -result {1 0 0}
 
+test grid-middles-1 {interval middles and probe lines of an index} -body {
+    list [egwatt::middles {5 10 20 40}] [egwatt::ends_and_middle {1 2 3 4 5 6 7}] \
+        [egwatt::ends_and_middle {0.72 1.44}]
+} -result {{7.5 15.0 30.0} {1 4 7} {0.72 1.44}}
+
 cleanupTests

@@ -121,25 +121,34 @@ proc egwatt::bench::arc_result {record point vdd before_pw after_pw} {
                 before_pw $before_pw after_pw $after_pw]
 }
 
-# Writes a settled flop state {CLK c D d IQ q} as .nodeset cards, from
-# a short transient at no load. Returns the file.
+# Writes a settled state as .nodeset cards, from the leakage bench's
+# state writer at no load. Values name the inputs and the stored value
+# ({CLK c D d IQ q}). Returns the file.
 proc egwatt::bench::state_nodeset {corner cell netlist values} {
     set vdd [dict get $corner vdd]
     set output [lindex [dict get $cell outputs] 0]
     lassign [dict get $cell state] stored
-    set level [dict create]
-    foreach pin {CLK D} {
-        dict set level $pin [format_number [expr {[dict get $values $pin] ? $vdd : 0.0}]]
+    set found {}
+    foreach state [egwatt::leakage::states $cell] {
+        set same [expr {[dict get $state stored] == [dict get $values $stored]}]
+        foreach pin [dict get $cell inputs] {
+            if {[dict get $state values $pin] != [dict get $values $pin]} { set same 0 }
+        }
+        if {$same} { lappend found $state }
     }
-    set q [dict get $values $stored]
-    set name "state_c[dict get $values CLK]d[dict get $values D]q$q"
+    if {[llength $found] != 1} {
+        egwatt::fail "state writer: [dict get $cell name] has [llength $found] states for {$values}"
+    }
+    set state [lindex $found 0]
+    set name "state_[string tolower [dict get $state label]]"
     set run_dir [file join $egwatt::build runs [dict get $cell name] [dict get $corner name] $name]
     file mkdir $run_dir
+    set stop [egwatt::leakage::writer_stop_ps]
     set fields [egwatt::deck_fields $corner $cell $netlist]
+    dict set fields WHEN [dict get $state when]
     dict set fields OUTPUT [string tolower $output]
-    dict set fields DWRITE [format_number [expr {$q ? $vdd : 0.0}]]
-    dict set fields DLEVEL [dict get $level D]
-    dict set fields CLEVEL [dict get $level CLK]
+    dict set fields INPUTS [egwatt::leakage::writer_sources $cell $state $vdd]
+    dict set fields STOP [format_number $stop]
     dict set fields FILE state.ic
     set deck_file [file join $run_dir state.sp]
     set log_file [file join $run_dir state.log]
@@ -152,8 +161,7 @@ proc egwatt::bench::state_nodeset {corner cell netlist values} {
         egwatt::fail "state writer in $run_dir failed: $message [dict get $record errors]"
     }
     set out [egwatt::measure::value $record state vout]
-    set values [dict merge $values [dict create [lindex [dict get $cell state] 1] [expr {!$q}]]]
-    set want [expr {[egwatt::logic::evaluate [lindex [dict get $cell function] 1] $values] ? $vdd : 0.0}]
+    set want [expr {[dict get $state values $output] ? $vdd : 0.0}]
     if {abs($out - $want) > 0.1 * $vdd} {
         egwatt::fail "state writer in $run_dir left the output at $out V, expected $want V"
     }

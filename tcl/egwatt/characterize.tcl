@@ -45,6 +45,17 @@ proc egwatt::grid_label {edge slew load} {
     return "${edge}_s[format %g $slew]_l[format %g $load]"
 }
 
+# Arithmetic middles of the intervals of an index.
+proc egwatt::middles {index} {
+    return [lmap low [lrange $index 0 end-1] high [lrange $index 1 end] {
+        expr {0.5 * ($low + $high)}
+    }]
+}
+
+proc egwatt::ends_and_middle {index} {
+    return [lsort -unique -real [list [lindex $index 0] [lindex $index [expr {[llength $index] / 2}]] [lindex $index end]]]
+}
+
 # Probes the arithmetic middle of every interval of each axis, at the
 # first, middle and last point of the other axis, against bilinear
 # lookup of the grid. Where a probe misses half the bound of the
@@ -57,24 +68,26 @@ proc egwatt::refine_grid {corner cell netlist step_ps leakage slews_var loads_va
     set added {}
     for {set round 1} {$round <= $refine_rounds} {incr round} {
         set probes {}
-        set slew_lines [lsort -unique -real [list [lindex $slews 0] [lindex $slews [expr {[llength $slews] / 2}]] [lindex $slews end]]]
-        set load_lines [lsort -unique -real [list [lindex $loads 0] [lindex $loads [expr {[llength $loads] / 2}]] [lindex $loads end]]]
+        set slew_lines [ends_and_middle $slews]
+        set load_lines [ends_and_middle $loads]
         foreach edge {rise fall} {
-            for {set i 0} {$i < [llength $slews] - 1} {incr i} {
-                set slew [expr {0.5 * ([lindex $slews $i] + [lindex $slews [expr {$i + 1}]])}]
+            set i 0
+            foreach slew [middles $slews] {
                 set n 0
                 foreach load $load_lines {
                     lappend probes [list slews $slew [bench::arc_point ${edge}_ps${i}_${n}_r$round $edge $slew $load]]
                     incr n
                 }
+                incr i
             }
-            for {set j 0} {$j < [llength $loads] - 1} {incr j} {
-                set load [expr {0.5 * ([lindex $loads $j] + [lindex $loads [expr {$j + 1}]])}]
+            set j 0
+            foreach load [middles $loads] {
                 set n 0
                 foreach slew $slew_lines {
                     lappend probes [list loads $load [bench::arc_point ${edge}_pl${j}_${n}_r$round $edge $slew $load]]
                     incr n
                 }
+                incr j
             }
         }
         set measured [bench::measure_arcs $corner $cell $netlist probes$round \

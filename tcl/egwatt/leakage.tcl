@@ -45,20 +45,6 @@ proc egwatt::leakage::pins_of {cell key} {
     return $pins
 }
 
-# Levels of a group of pins, in code order, as dicts.
-proc egwatt::leakage::combinations {pins} {
-    set result {}
-    set count [llength $pins]
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set levels [dict create]
-        for {set bit 0} {$bit < $count} {incr bit} {
-            dict set levels [lindex $pins $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
-        }
-        lappend result $levels
-    }
-    return $result
-}
-
 proc egwatt::leakage::distance {levels reference} {
     set count 0
     dict for {pin level} $levels {
@@ -99,7 +85,7 @@ proc egwatt::leakage::states {cell} {
     # clock levels that hold and that store
     set off {}
     set on {}
-    foreach levels [combinations $clocks] {
+    foreach levels [egwatt::logic::combinations $clocks] {
         if {[egwatt::logic::evaluate $clocked_on $levels]} {
             if {$on eq ""} { set on $levels }
         } elseif {$off eq ""} {
@@ -119,7 +105,7 @@ proc egwatt::leakage::states {cell} {
         # write levels nearest the state's own data levels
         set final [dict filter $values script {pin level} { expr {$pin in $data} }]
         set write ""
-        foreach levels [lsort -command [list egwatt::leakage::nearer $final] [combinations $data]] {
+        foreach levels [lsort -command [list egwatt::leakage::nearer $final] [egwatt::logic::combinations $data]] {
             if {[egwatt::logic::evaluate $next_state $levels] == $stored} {
                 set write $levels
                 break
@@ -322,16 +308,23 @@ proc egwatt::leakage::operating_points {corner cell {netlist ""}} {
     return [op_results $corner $cell [session op $corner $cell $netlist]]
 }
 
+# Value reader of one state's point, after its outputs were checked
+# against their rails; outputs are read under the format of output.
+proc egwatt::leakage::state_reader {corner cell record state output} {
+    set value [list egwatt::measure::value $record [dict get $state label]]
+    set voltages [dict create]
+    foreach pin [dict get $cell outputs] {
+        dict set voltages $pin [{*}$value [format $output $pin [string tolower $pin]]]
+    }
+    check_outputs $corner $cell $state $voltages
+    return $value
+}
+
 proc egwatt::leakage::op_results {corner cell record} {
     set vdd [dict get $corner vdd]
     set result [dict create]
     foreach state [states $cell] {
-        set value [list egwatt::measure::value $record [dict get $state label]]
-        set voltages [dict create]
-        foreach pin [dict get $cell outputs] {
-            dict set voltages $pin [{*}$value "v($pin)"]
-        }
-        check_outputs $corner $cell $state $voltages
+        set value [state_reader $corner $cell $record $state {v(%1$s)}]
 
         set vdd_pw [expr {-1e12 * $vdd * [{*}$value i(vdd)]}]
         set total_pw $vdd_pw
@@ -382,12 +375,7 @@ proc egwatt::leakage::hold_results {corner cell record} {
     set lengths [hold_lengths]
     set result [dict create]
     foreach state [states $cell] {
-        set value [list egwatt::measure::value $record [dict get $state label]]
-        set voltages [dict create]
-        foreach pin [dict get $cell outputs] {
-            dict set voltages $pin [{*}$value "out_[string tolower $pin]"]
-        }
-        check_outputs $corner $cell $state $voltages
+        set value [state_reader $corner $cell $record $state {out_%2$s}]
 
         set averages {}
         foreach length $lengths {

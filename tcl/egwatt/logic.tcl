@@ -35,6 +35,20 @@ proc egwatt::logic::when {pins values} {
     return "([join $terms { * }])"
 }
 
+# Levels of a group of pins, in code order, as dicts.
+proc egwatt::logic::combinations {pins} {
+    set result {}
+    set count [llength $pins]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set levels [dict create]
+        for {set bit 0} {$bit < $count} {incr bit} {
+            dict set levels [lindex $pins $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
+        }
+        lappend result $levels
+    }
+    return $result
+}
+
 # Settled states: every input combination with every stored value that
 # the storage element allows. A transparent latch holds its data input.
 # Each state carries its pin values, the stored value and its when.
@@ -43,12 +57,7 @@ proc egwatt::logic::states {cell} {
     lassign [dict get $cell state] stored stored_inverse
     set attributes [dict get $cell attributes]
     set states {}
-    set count [llength $inputs]
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set values [dict create]
-        for {set bit 0} {$bit < $count} {incr bit} {
-            dict set values [lindex $inputs $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
-        }
+    foreach values [combinations $inputs] {
         foreach q {0 1} {
             set full [dict merge $values [dict create $stored $q $stored_inverse [expr {!$q}]]]
             if {[dict get $cell kind] ne "ff"} {

@@ -1,7 +1,7 @@
 # Accuracy of the CI Sample
 
 The figures below come from runs of `.ci/run` on clean clones of commits 7dcee88 and 8081177 on
-2026-12-20, with ../shared beside them, HOME empty, and each run held to two cores by
+2026-12-20, with the locked specification folder beside them, HOME empty, and each run held to two cores by
 `taskset -c 0,1`. Both runs printed the same figures. `make -j2 check` took 928 s in the first and
 1053 s in the second, while other simulations ran on the remaining cores of the machine. The cell
 is DFFHQNx1_ASAP7_75t_R, characterised afresh at both sample corners.
