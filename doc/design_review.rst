@@ -187,10 +187,12 @@ The reviewer's findings, with the fix made and the test that covers each, are gi
      - The second simulation check in ``make check``.
    * - V6
      - low
-     - The state writer and the arc leakage lookup are written for inputs CLK and D, so SDFHx1 would
-       fail only after simulations started. ``characterize_power`` now refuses a cell whose inputs
-       are not CLK and D before any run.
-     - ``characterize-kind-1`` in ``tests/core.test``. The scan flop's own writer is not built and
+     - The arc bench's state writer and leakage lookup were written for inputs CLK and D, so SDFHx1
+       would fail only after simulations started. The arc and capacitance benches now take their
+       stored states from the leakage bench's writer, which follows any flop's function, and
+       ``characterize_power`` refuses a cell whose inputs are not CLK and D before any run, because
+       the arc stimulus itself is still written for those two pins.
+     - ``characterize-kind-1`` in ``tests/core.test``. The scan flop's arc stimulus is not built and
        stays listed.
    * - V7
      - low
