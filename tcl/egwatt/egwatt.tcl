@@ -108,7 +108,7 @@ proc egwatt::platform_dir {} {
 
 foreach part {
     libparse logic corner cell netlist interp deck session measure
-    power bench leakage characterize liberty check
+    power bench leakage characterize liberty check kit
     path
 } {
     source [file join $egwatt::home $part.tcl]
