@@ -1,4 +1,7 @@
-* @CELL@ pin capacitance bench at @CORNER@
+* @CELL@ pin capacitance bench at @CORNER@, @LABEL@
+* ----------------------------------------------------------------------
+* cap.sp      input rise and fall with the outputs held
+* ----------------------------------------------------------------------
 .include "@MODEL@"
 .include "@NETLIST@"
 .include "@NODESET@"
@@ -9,8 +12,7 @@ vdd VDD 0 @VDD@
 vss VSS 0 0
 
 * the pin under test rises and falls, the others hold their state
-vclk CLK 0 @CLOCK@
-vd D 0 @DATA@
+@SOURCES@
 
 xdut @PORTS@ @CELL@
 

@@ -5,8 +5,8 @@ Egwatt Design Review
 1. Findings
 ===========
 
-The table below holds the findings of the plan's review (R1 to R9) and the cases of the second
-review of the plan (C1 to C5), with the fix in the design and the test or run that covers each.
+The table below holds the review findings R1 to R13 and the cases C1 to C5 of the second review,
+with the fix in the design and the test or run that covers each.
 A row whose covering part is not built yet keeps its item on ``signoff/pending``.
 
 .. list-table::
@@ -65,7 +65,7 @@ A row whose covering part is not built yet keeps its item on ``signoff/pending``
    * - R9
      - medium
      - A 0.5 ps stop was coarser than signoff's disturbance test on small constraints. The search
-       stops under min(0.5 ps, 0.1 |v|) with a 0.05 ps floor and confirms that the point 30 % short
+       stops under min(0.5 ps, 0.1 \|v\|) with a 0.05 ps floor and confirms that the point 30 % short
        fails.
      - Not built yet: the constraint bench. Listed.
    * - C1
@@ -114,15 +114,58 @@ A row whose covering part is not built yet keeps its item on ``signoff/pending``
        of 49 grid points at tt_0p70v_25c and 42 of 49 at ss_0p63v_125c, so a swap of the two tables
        would pass the old bound there. At the two points of the second simulation they differ by 4.9 to
        7.6 %, which the 1 % bound catches.
+   * - R10
+     - high
+     - The cost bound could not be met as it was defined. The window rule knows that a window W has
+       closed only after simulating to 1.5 W, so a bound of 1.2 times the work to the end of the
+       closing window failed on every point (1.39 to 1.49 times at 1 ps), and the second simulation
+       at half step to its longest window needed 13.6 times. The least work of a bench is now what
+       its own rules need. Each point is simulated once to 1.5 times its closing window at the
+       chosen step, the second simulation runs at half step to its longest window, and each hold
+       runs to the length its settle rule needs.
+     - Not built yet: the cost benchmark, which holds every bench within 1.2 times that least work.
+       Listed on ``signoff/pending``.
+   * - R11
+     - high
+     - The kit medians compared different bookings. The kit puts about half of each rail's energy on
+       VDD and half on VSS, so its VDD plus VSS sum counts input-pin charge that leaves through VSS.
+       For DFFHQNx1 D edges with CLK high, Egwatt's VDD-only energies (about -0.08 and +0.09 fJ)
+       would meet kit sums of +0.03 and -0.02 fJ (374 and 517 % apart), and a swap of the CLK-low D
+       rise and fall tables would score better than the right ones. Twice the kit's VDD group
+       reproduces the measured VDD-only energy of held clock edges within 0.2 %. Event energies are
+       now compared like for like. For each event and state, each library's charge under its own
+       booking is compared, with the kit's VDD rail energy taken as twice its VDD group and ICG
+       cycles rebuilt from each library's own booking. The median bound stays at 40 %.
+     - The kit median check at tt_0p70v_25c, and a hand calculation at one point in
+       ``tests/kit.test``.
+   * - R12
+     - high (estimated)
+     - The ICG's GCLK fall excess comes out negative. From the kit's TT tables, the CLK fall that
+       flips the latch while GCLK holds low is about 0.83 fJ and the enabled GCLK fall at 0.72 fF
+       about 0.55 fJ, so an excess booked on GCLK would be about -0.28 fJ and signoff's energy check
+       of GCLK would fail. Both events are measured first and no table is negative. Where the excess
+       is negative, the latch flip is booked on the ENA or SE edge that arms it (in their CLK-high
+       groups) and the whole enabled fall on GCLK.
+     - Not built yet: the ICG benches, with the ICG's bookkeeping, charged-per-state and block checks
+       and signoff's energy check. Listed on ``signoff/pending``.
+   * - R13
+     - medium
+     - OpenSTA ignores SE for the gated clock. With the kit's ICGx1 driving three DFFHQNx1 at 1 GHz,
+       ENA low and SE high, the circuit clocks the flops, but OpenSTA 3.1 gives GCLK an activity of 0
+       and reports 0.864 uW against 5.42 uW with ENA high (84 % low). Its clock-gate rule reads only
+       the enable pin, so no booking can repair it. The clock-gated block check gains a case with
+       ENA low and SE high, kept as a listed miss with its measured error, and the documentation
+       states that test mode needs GCLK activity from a VCD or ``set_power_activity``.
+     - Not built yet: that case of the clock-gated block check. Listed on ``signoff/pending``.
 
-2. Review of the Changes to the Plan
-====================================
+2. Review of the Design Changes
+===============================
 
-The first issue changed the plan in the places listed below. One reviewer who had no part in the
+The first issue changed the design in the places listed below. One reviewer who had no part in the
 changes read them with the code and ran small ngspice probes at TT, FF 0 C and ss_0p567v_125c.
 
 =====  ===================================================================================
-Change Description
+Item   Description
 =====  ===================================================================================
 N1     Netlist preparation raises resistors under 1 mOhm to 1 mOhm (``doc/method.rst``,
        section 2), because the kit's 1e-5 Ohm resistors moved the leakage of a held state by
@@ -203,4 +246,4 @@ The reviewer's findings, with the fix made and the test that covers each, are gi
 
 The reviewer found nothing wrong with N1 (KLU and the sparse solver agree within 0.3 % with the
 floor at TT and FF 0 C, and a rise arc moves by under 0.001 %), N2 for DFFHQNx1, and the 10 ns
-step of the hold. No bound of the plan was eased.
+step of the hold. No bound was eased by the changes.

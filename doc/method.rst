@@ -71,15 +71,63 @@ window does not close are run again together with all windows, and the window is
 four times. A window that does not close then is an error that names the bench and point, and no
 value is written for it. The retry ladder serves aborts only.
 
-The table below gives the events booked by this release.
+A held event's window also closes at the first length from which the mean VDD current over the next
+extension, after leakage, lies under 0.1 % of the event's peak VDD current. After an edge, internal
+nodes that are held only by off transistors settle by subthreshold current for microseconds, so the
+energy of a small held event grows by a nearly constant amount at each extension and never meets the
+0.2 % rule. At tt_0p70v_25c a D fall with CLK low (0.474 fJ at 20 ps) gains 0.0015 fJ at each
+extension. The event bench's deck for that point, run on to 20 ns in the development tree after
+commit 021311e, drew 5.2 nA from VDD at 1 ns and 0.44 nA at 20 ns against 0.23 nA of settled
+leakage, and 0.016 fJ (3.4 %) more than leakage after 0.2 ns. That tail is left to the state's
+leakage and is not booked as event energy. An arc's window must converge, because a current that has
+fallen to a small share of its peak can still be the load charging its last millivolts (0.26 mV of
+a 46.08 fF load adds 0.0085 fJ). The model records for each point whether its window converged or
+settled.
 
-=============================  ===============================  =========  ======================
-Event                          Booked on                        Condition  Table
-=============================  ===============================  =========  ======================
-Flop clock rise that switches  output pin, ``related_pin CLK``  none       ``rise_power`` or
-the output                                                                 ``fall_power`` by
-                                                                           output edge, slew x load
-=============================  ===============================  =========  ======================
+Events are derived from the cell function, as the leakage states are. From every settled state
+(every combination of the inputs and the stored value that the storage element allows) each input
+is moved by one edge, the stored value after the edge is found (a flop stores ``next_state`` at the
+edge that raises ``clocked_on``, a latch or clock gate follows ``data_in`` while its enable is true),
+and the outputs are evaluated on both sides. An edge that switches an output is an arc event. An
+edge with every output held is a held event. ``bin/egwatt events CELL`` prints the table of a cell.
+The counts are given below.
+
+============================  ======  =====  ===  ====
+Cell                          States  Edges  Arc  Held
+============================  ======  =====  ===  ====
+DFFHQNx1_ASAP7_75t_R          8       16     2    14
+DFFHQNx3_ASAP7_75t_R          8       16     2    14
+SDFHx1_ASAP7_75t_R            32      128    8    120
+DHLx1_ASAP7_75t_R             6       12     4    8
+DLLx2_ASAP7_75t_R             6       12     4    8
+ICGx1_ASAP7_75t_R             12      36     7    29
+============================  ======  =====  ===  ====
+
+Events are booked as shown below. A held event is booked on its own pin in an ``internal_power``
+group whose ``when`` is the state before the edge, named by the other inputs and the output (the
+clock gate's whens name inputs only, because OpenSTA does not read GCLK as a state). The two edges
+of a pin in one state form one group, and an edge of that group which switches an output is written
+as a scalar 0, because its energy is on the output's arc. For a flop this gives the clock pin a
+group for every (D, QN) combination, so that a clock fall that flips the master while QN holds is
+booked too.
+
+=============================  ===============================  ==============  ====================
+Event                          Booked on                        Condition       Table
+=============================  ===============================  ==============  ====================
+Flop clock rise that switches  output pin, ``related_pin CLK``  none            ``rise_power`` or
+the output                                                                      ``fall_power`` by
+                                                                                output edge, slew x
+                                                                                load
+Flop clock rise with the       CLK ``rise_power``               D and QN        input slew
+output held
+Flop clock fall                CLK ``fall_power``               every (D, QN)   input slew
+Data edge                      D ``rise_power``,                every (CLK, QN) input slew
+                               ``fall_power``
+=============================  ===============================  ==============  ====================
+
+A held event is simulated at the first load of the header (0.72 fF) on the output, which does not
+move. Its energy is the VDD energy over the window less the leakage of the state before the input's
+50 % point and of the state after it, as for an arc.
 
 STA books the switching of an input net (0.5 C V\ :sup:`2` per transition) to the driver of that
 net, so a cell's tables never hold it. OpenSTA charges 0.5 C V\ :sup:`2` of the output load per
@@ -94,22 +142,26 @@ The benches of this release are listed below.
 ===========  =============================================  =========================================
 Bench        Stimulus                                       Measurement
 ===========  =============================================  =========================================
-arc          stored state from a node file, one CLK rise    delay and slew by the header thresholds,
-             at each (slew, load)                           VDD charge over the windows, peak VDD
-                                                            current
+event        stored state from a node file, every input at  VDD charge over the windows, peak VDD
+             its state level and one input edge, at each    current, every output at both ends of
+             (slew, load) of an arc or each slew of a held  the run; delay and slew by the header
+             event                                          thresholds where an output switches
 leakage      state reached by a short transient, node       power from every source at a DC
              voltages written as ``.nodeset``, then a DC    operating point, outputs checked against
              operating point                                the state
-capacitance  input rise and fall with the output held, in   input charge over the swing, greatest
-             every allowed clock and stored state           over the states, rise and fall apart
+capacitance  input rise and fall with the outputs held, in  input charge over the swing, greatest
+             the held events of the event table whose       over the states, rise and fall apart
+             edge and its return both hold the outputs
 ===========  =============================================  =========================================
 
 The input driver is a straight ramp from 0 to 100 % in slew / 0.8. Delay is measured between the
-50 % points and slew between the 10 % and 90 % points, with ``slew_derate_from_library`` 1. The arc
-bench starts from a DC operating point seeded with the node voltages of the stored state, written
-by a short transient at no load, so that the output is settled into any load before the clock edge.
-The output state is checked at the opening of the window and at the end of the run. The capacitance
-bench uses a 40 ps slew.
+50 % points and slew between the 10 % and 90 % points, with ``slew_derate_from_library`` 1. The
+event bench starts from a DC operating point seeded with the node voltages of the stored state,
+written by a short transient at no load, so that the output is settled into any load before the
+edge. Its input sources are those of the state writer at the state's levels, with the edge pin's
+ramp in place of its level, so one deck template serves every cell. Each output is checked at the
+opening of the window and at the end of the run, and the largest excursion of a held output is kept
+in the model. One session runs the points of one event. The capacitance bench uses a 40 ps slew.
 
 A failed measure or an ngspice error that the retry ladder does not clear voids the value. The
 value is never defaulted, and the cell is then left out at that corner.
@@ -118,13 +170,13 @@ value is never defaulted, and the cell is then left out at that corner.
 ===============
 
 After the header grid, the arithmetic middle of every interval of each axis is simulated at the
-first, middle and last point of the other axis, for both output edges. Where bilinear lookup of
-the grid misses half the bound of the off-grid check (2.5 % or 1 ps for delay and slew, 2.5 % or
-0.005 fJ for energy), the middle joins the axis and the new row or column is simulated. A second
-round probes the new grid, and a miss there is an error. The probes lie at arithmetic middles, so
-they are not the geometric middles at which the off-grid check compares. For DFFHQNx1 the 7 x 7
-header grid met the rule at all five corners and no point was added (runs of
-``reports/accuracy.md``).
+first, middle and last point of the other axis, for both output edges. A held table has one axis,
+and each of its slew intervals is probed at its middle. Where lookup of the grid (bilinear, or
+linear for a held table) misses half the bound of the off-grid check (2.5 % or 1 ps for delay and
+slew, 2.5 % or 0.005 fJ for energy), the middle joins the axis and the new row or column is
+simulated. A second round probes the new grid, and a miss there is an error. An added point is
+written in the table's own ``index_1`` or ``index_2``. The probes lie at arithmetic middles, so they
+are not the geometric middles at which the off-grid check compares.
 
 6. Leakage Hold
 ===============
@@ -134,7 +186,7 @@ the same state writer. Averages are taken over the second half of holds of 1, 2,
 32 us. A state is settled from the first length whose average, and every later one, lies within
 0.5 % of the 32 us average, which is the value compared. When a state is not settled at 16 us, the
 session runs again with holds to 128 us, and a state not settled at 64 us then is an error that
-names the state. The plan's 0.5 to 1 us hold is too short at 25 C, because slow internal
+names the state. A hold of 0.5 to 1 us would be too short at 25 C, because slow internal
 nodes keep the average flat for a while and then move it (one DFFHQNx1 state read 135.8 pW up to
 1 us and 146.7 pW after 2 us).
 
@@ -151,21 +203,31 @@ delay and slew against direct runs      5 % or 2 ps         geometric middles of
                                                             and last interval of each axis, 9 a
                                                             table
 energy against direct runs              5 % or 0.01 fJ      the same points, rise and fall apart
+held energy against direct runs         5 % or 0.01 fJ      geometric middles of the first, middle
+                                                            and last slew interval of every held
+                                                            table, rise and fall apart
 second simulation energy                1 % or 0.001 fJ     grid points (40 ps, 5.76 fF) and
                                                             (320 ps, 46.08 fF), both edges, at half
                                                             the point's step, longest window
+second simulation held energy           1 % or 0.001 fJ     40 ps in the first held table of each
+                                                            pin's rise and fall, at half the step,
+                                                            longest window (closing window where
+                                                            the written point settled)
 second simulation peak VDD current      5 %                 the same points
 leakage against the long hold           5 % or 1 pW         every when-state
-bench bookkeeping                       0.1 %               every grid point, from the stored run
+bench bookkeeping                       0.1 %               every grid point of the arcs and of
+                                                            every held table, from the stored run
 leakage states                          0.1 %               every written when against the state
                                                             measured
-kit energy and leakage medians          median 40 %         every entry at a shipped corner, kit
-                                                            VDD and VSS groups summed
+kit arc and held energy medians         median 40 %         every entry at a shipped corner, kit
+                                                            entry twice its VDD group (section 10)
+kit leakage median                      median 40 %         every when-state at a shipped corner,
+                                                            kit VDD and VSS groups summed
 timed path                              10 %                DFFHQNx1 to DFFHQNx1 through a wire
                                                             capacitor, both QN edges
 ======================================  ==================  ======================================
 
-The energy bound of 0.01 fJ is tighter than the plan's 0.05 fJ, because at 0.567 V one D edge is
+The energy bound has a floor of 0.01 fJ rather than 0.05 fJ, because at 0.567 V one D edge is
 about 0.066 fJ and 0.05 fJ would let a factor of 2 pass. The rise and fall energies of the
 DFFHQNx1 output differ by about 5 %, so a swap of the two tables would pass a 5 % bound. The second
 simulation at 1 % catches that swap and a factor of 2.
@@ -173,7 +235,7 @@ simulation at 1 % catches that swap and a factor of 2.
 8. Rules of Benches Not Built Yet
 =================================
 
-The rules below come from the review of the plan and bind the benches of later issues.
+The rules below come from the Egwatt Design Review (section 1) and bind the benches of later issues.
 
 - Constraint search: a trial also fails when the clock-to-output delay exceeds its value with
   relaxed data by more than 10 %, in the search and in the direct-run check alike.
@@ -192,3 +254,105 @@ The rules below come from the review of the plan and bind the benches of later i
 Every when-state is derived from the cell function. For DFFHQNx1 there are eight (CLK, D and the
 stored value, named through QN). Each ``leakage_power`` group carries its when string and
 ``related_pg_pin : VDD``, and ``cell_leakage_power`` is the mean over the states.
+
+10. Comparison with the Kit
+===========================
+
+The kit ships Liberty for TT, SS and FF at their nominal supply and temperature. At a corner that
+the kit ships, the own check of kit medians compares every energy and leakage entry of a written
+cell with the kit's entry for the same event and state, each as its own library charges it. Each
+of the three verdicts passes when its median error is at most 40 %.
+
+10.1 Rail Booking
+-----------------
+
+The kit writes every ``internal_power`` group twice, with ``related_pg_pin`` VDD and VSS, and
+splits the energy of an event about evenly between the two. Egwatt writes one group on VDD that
+holds the VDD energy of the event less the leakage and, on an output rise, less the load's
+C V\ :sup:`2` (section 3). The kit's VDD rail energy of an event is therefore taken as twice its
+VDD group.
+
+The sum of the kit's VDD and VSS groups is not the VDD rail energy, because it also holds charge
+that enters through an input pin and leaves through VSS. The table below gives both against
+Egwatt for DFFHQNx1 at tt_0p70v_25c and a 20 ps input slew, in fJ.
+
+=====================  ========  ========  ========  =========  ========
+Event                  Kit VDD   Kit VSS   2 x VDD   VDD + VSS  Egwatt
+=====================  ========  ========  ========  =========  ========
+CLK fall, (D * !QN)    0.3467    0.2411    0.6934    0.5877     0.7161
+D rise, (CLK * !QN)    -0.0410   0.0709    -0.0821   0.0298     -0.0783
+D fall, (CLK * !QN)    0.0450    -0.0666   0.0901    -0.0216    0.0901
+QN rise, 5.76 fF       0.5079    0.6189    1.0159    1.1268     1.0085
+=====================  ========  ========  ========  =========  ========
+
+Against the summed groups the two D edges lie 362 and 517 % away with the opposite sign, and
+exchanged rise and fall tables of the D edges with CLK low score better than the right ones.
+
+The entries compared are listed below. The CLK groups of both libraries name D and QN. Egwatt's D
+groups name CLK and QN and the kit's name CLK only, so both QN states of a D group meet the same
+kit group. An edge that both libraries write as a scalar 0 switches the output, and its energy is
+compared on the arc. A state or edge that one library writes and the other does not, and a kit
+event without exactly one group on each rail, are errors that name the kit file.
+
+===============  ============================  ==============================  ==============
+Verdict          Egwatt entry                  Kit entry                       Points
+===============  ============================  ==============================  ==============
+kit arc energy   QN ``rise_power`` and         2 x VDD group, bilinear         every (slew,
+                 ``fall_power``, related pin   lookup                          load) written
+                 CLK
+kit held energy  CLK and D ``rise_power`` and  2 x VDD group of the kit when   every slew
+                 ``fall_power`` of each when   that the state meets, linear    written
+                                               lookup
+kit leakage      ``leakage_power`` of each     VDD + VSS groups of the same    every state
+                 when                          when
+===============  ============================  ==============================  ==============
+
+The medians below were measured on the library of a development run of ``make -j2 sample`` with
+held events, at tt_0p70v_25c (report Kit Rail Reconstruction at Single Points). The last column
+gives the median with the kit's groups summed.
+
+===============  =======  ======  =============
+Verdict          Entries  Median  Summed groups
+===============  =======  ======  =============
+kit arc energy   98       1.4 %   11.1 %
+kit held energy  98       1.5 %   33.1 %
+kit leakage      8        27.0 %  27.0 %
+===============  =======  ======  =============
+
+A median finds a wrong booking or a factor of 2 across a verdict. It does not find one exchanged
+table. With the D tables at CLK low exchanged, the held median moves only from 1.5 to 3.7 %.
+
+10.2 Leakage Offset
+-------------------
+
+Egwatt's leakage of every DFFHQNx1 state at tt_0p70v_25c lies 23 to 30 % below the kit's, with a
+median of 27 %. The plain gates INVx1 and NAND2xp33 show the same offset. Their leakage is measured
+by ``bin/egwatt gate-leakage CELL CORNER``, which runs a DC operating point of every input state
+with the prepared netlist, model and options of the characteriser, takes the power from every
+source, and checks each point against a 2 us hold within the bound of the leakage check (5 % or
+1 pW). The kit's figure is the sum of the VDD and VSS groups of the same when in the kit's INVBUF
+and SIMPLE RVT libraries at TT. The results at tt_0p70v_25c are given below (report Kit Gate
+Leakage).
+
+=========  =============  ==================  =======  =======  =========
+Cell       State          Leaks through       ngspice  Kit      Below kit
+                                              (pW)     (pW)
+=========  =============  ==================  =======  =======  =========
+INVx1      (!A * Y)       NMOS                35.44    53.33    33.5 %
+INVx1      (A * !Y)       PMOS                38.87    48.99    20.7 %
+NAND2xp33  (!A * !B * Y)  two NMOS in series  14.77    17.99    17.9 %
+NAND2xp33  (!A * B * Y)   NMOS of A           22.15    33.53    33.9 %
+NAND2xp33  (A * !B * Y)   NMOS of B           24.40    36.45    33.1 %
+NAND2xp33  (A * B * !Y)   two PMOS            26.74    33.69    20.6 %
+=========  =============  ==================  =======  =======  =========
+
+The kit lies above ngspice in every state, by 17.9 to 33.9 % of its own figure for the gates and
+23.4 to 30.4 % for the flop. The offset follows the device that leaks: about 33 % where one NMOS
+is off, about 21 % where the PMOS devices are off, and 18 % for two NMOS off in series. It lies in
+the device model rather than in the booking of states, and the method does not tune it away. Note
+that ngspice ignores the ``version``, ``coremod``, ``capmod`` and ``nseg`` parameters of the
+kit's model cards and says so in every log.
+
+The source currents of an operating point do not balance exactly in ngspice (0.52 pA of 21 pA in
+the NAND2xp33 state with both inputs low), and the operating points lie within 1.5 % of their
+holds, well inside the offset.

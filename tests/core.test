@@ -30,8 +30,6 @@ set call_place "[case_path core_corner_call.tcl]:5"
 # Corners and headers
 # ----------------------------------------------------------------------
 
-testConstraint kit [expr {[info exists env(PDK_ROOT)] && [info exists env(FLOW_HOME)]}]
-
 set fresh_corners {
     set saved_corners $egwatt::corners
     set egwatt::corners [dict create]
@@ -40,7 +38,7 @@ set restore_corners {
     set egwatt::corners $saved_corners
 }
 
-test corner-shipped-1 {shipped header gives the corner its grid and supply} -constraints kit -setup $fresh_corners -body {
+test corner-shipped-1 {shipped header gives the corner its grid and supply} -setup $fresh_corners -body {
     set header_file [egwatt::shipped_header 7nm_TT {}]
     corner_call -model 7nm_TT -temp 25 -supply 0.7 -header $header_file
     set corner [egwatt::corner case_corner]
@@ -51,59 +49,59 @@ test corner-shipped-1 {shipped header gives the corner its grid and supply} -con
         [dict get $corner header units time_unit]
 } -cleanup $restore_corners -result {7nm_TT 25.0 0.7 1 1 7 7 1ps}
 
-test corner-shipped-2 {corner records the file and line of its call} -constraints kit -setup $fresh_corners -body {
+test corner-shipped-2 {corner records the file and line of its call} -setup $fresh_corners -body {
     corner_call -model 7nm_TT -temp 25 -supply 0.7
     dict get [egwatt::corner case_corner] place
 } -cleanup $restore_corners -result $call_place
 
-test corner-factor-1 {supply factor 0.9 of the header nominal voltage} -constraints kit -setup $fresh_corners -body {
+test corner-factor-1 {supply factor 0.9 of the header nominal voltage} -setup $fresh_corners -body {
     set nominal [dict get [egwatt::read_header [egwatt::shipped_header 7nm_TT {}]] nom_voltage]
     corner_call -model 7nm_TT -temp 25 -supply_factor 0.9
     set vdd [dict get [egwatt::corner case_corner] vdd]
     list [expr {$vdd == 0.9 * $nominal}] [format %.4f $vdd]
 } -cleanup $restore_corners -result {1 0.6300}
 
-test corner-factor-2 {supply factor on the made-up header} -constraints kit -setup $fresh_corners -body {
+test corner-factor-2 {supply factor on the made-up header} -setup $fresh_corners -body {
     corner_call -model 7nm_TT -temp 50 -supply_factor 0.9 -header [case_path core_header.lib]
     format %.4f [dict get [egwatt::corner case_corner] vdd]
 } -cleanup $restore_corners -result 0.5400
 
-test corner-model-1 {unknown model names the call} -constraints kit -setup $fresh_corners -body {
+test corner-model-1 {unknown model names the call} -setup $fresh_corners -body {
     corner_call -model nokit -temp 25 -supply 0.7
 } -cleanup $restore_corners -returnCodes error \
     -result "$call_place: corner case_corner names model 'nokit', which the kit does not have ([file join $env(PDK_ROOT) asap7 models ngspice nokit.pm])"
 
-test corner-supply-1 {corner without a supply} -constraints kit -setup $fresh_corners -body {
+test corner-supply-1 {corner without a supply} -setup $fresh_corners -body {
     corner_call -model 7nm_TT -temp 25
 } -cleanup $restore_corners -returnCodes error \
     -result "$call_place: corner case_corner needs exactly one of -supply and -supply_factor"
 
-test corner-supply-2 {corner with both supply and factor} -constraints kit -setup $fresh_corners -body {
+test corner-supply-2 {corner with both supply and factor} -setup $fresh_corners -body {
     corner_call -model 7nm_TT -temp 25 -supply 0.7 -supply_factor 0.9
 } -cleanup $restore_corners -returnCodes error \
     -result "$call_place: corner case_corner needs exactly one of -supply and -supply_factor"
 
-test corner-supply-3 {supply factor that is not a number} -constraints kit -setup $fresh_corners -body {
+test corner-supply-3 {supply factor that is not a number} -setup $fresh_corners -body {
     corner_call -model 7nm_TT -temp 25 -supply_factor nine
 } -cleanup $restore_corners -returnCodes error \
     -result "$call_place: corner case_corner: -supply_factor 'nine' is not a positive number"
 
-test corner-header-1 {missing header file names the call and the file} -constraints kit -setup $fresh_corners -body {
+test corner-header-1 {missing header file names the call and the file} -setup $fresh_corners -body {
     corner_call -model 7nm_TT -temp 25 -supply 0.7 -header [case_path core_header_absent.lib]
 } -cleanup $restore_corners -returnCodes error -match glob \
     -result "$call_place: *[case_path core_header_absent.lib]*"
 
-test corner-header-2 {garbled header names the header file and line} -constraints kit -setup $fresh_corners -body {
+test corner-header-2 {garbled header names the header file and line} -setup $fresh_corners -body {
     corner_call -model 7nm_TT -temp 25 -supply 0.7 -header [case_path core_header_stray.lib]
 } -cleanup $restore_corners -returnCodes error \
     -result "$call_place: corner case_corner: [case_path core_header_stray.lib]:11: expected ':' or '(' after 'nom_process', found '1'"
 
-test corner-header-3 {header without a required template} -constraints kit -setup $fresh_corners -body {
+test corner-header-3 {header without a required template} -setup $fresh_corners -body {
     corner_call -model 7nm_TT -temp 25 -supply 0.7 -header [case_path core_header_notemplate.lib]
 } -cleanup $restore_corners -returnCodes error \
     -result "$call_place: corner case_corner: [case_path core_header_notemplate.lib]:2: header has no template power_template_7x7 with index_1"
 
-test corner-header-4 {nominal voltage that is not a number} -constraints kit -setup $fresh_corners -body {
+test corner-header-4 {nominal voltage that is not a number} -setup $fresh_corners -body {
     corner_call -model 7nm_TT -temp 25 -supply_factor 0.9 -header [case_path core_header_voltage.lib]
 } -cleanup $restore_corners -returnCodes error -match regexp \
     -result "^$call_place: corner case_corner: [case_path core_header_voltage.lib]:\[0-9\]+: header attribute nom_voltage is missing or not a number \\('0.6V'\\)\$"
@@ -127,7 +125,7 @@ set restore_cells {
     set egwatt::cells $saved_cells
 }
 
-test cell-confirm-1 {cell absent from the kit netlist} -constraints kit -setup $fresh_cells -body {
+test cell-confirm-1 {cell absent from the kit netlist} -setup $fresh_cells -body {
     namespace eval egwatt {
         define_cell NOCELLx1_ASAP7_75t_R -pins {VSS VDD CLK D QN} \
             -ff {IQ IQN clocked_on CLK next_state D} -function {QN IQN}
@@ -136,7 +134,7 @@ test cell-confirm-1 {cell absent from the kit netlist} -constraints kit -setup $
 } -cleanup $restore_cells -returnCodes error \
     -result "cell NOCELLx1_ASAP7_75t_R is not in the kit netlist [file join $env(PDK_ROOT) asap7 netlist asap7sc7p5t_28_R.sp]"
 
-test cell-confirm-2 {port order differs from the kit netlist} -constraints kit -setup $fresh_cells -body {
+test cell-confirm-2 {port order differs from the kit netlist} -setup $fresh_cells -body {
     namespace eval egwatt {
         define_cell DFFHQNx1_ASAP7_75t_R -pins {VSS VDD D CLK QN} \
             -ff {IQ IQN clocked_on CLK next_state D} -function {QN IQN}
@@ -145,7 +143,7 @@ test cell-confirm-2 {port order differs from the kit netlist} -constraints kit -
 } -cleanup $restore_cells -returnCodes error \
     -result "cell DFFHQNx1_ASAP7_75t_R: kit netlist [file join $env(PDK_ROOT) asap7 netlist asap7sc7p5t_28_R.sp] has ports {VSS VDD CLK D QN}, the cell list has {VSS VDD D CLK QN}"
 
-test cell-confirm-3 {matching cell passes} -constraints kit -setup $fresh_cells -body {
+test cell-confirm-3 {matching cell passes} -setup $fresh_cells -body {
     namespace eval egwatt {
         define_cell DFFHQNx1_ASAP7_75t_R -pins {VSS VDD CLK D QN} \
             -ff {IQ IQN clocked_on CLK next_state D} -function {QN IQN}
@@ -233,13 +231,23 @@ test netlist-cut-3 {cell not in the netlist} -body {
 # Session key
 # ----------------------------------------------------------------------
 
+# A small kit of its own, so that the OSDI model can change.
 set session_files {
     set model [makeFile ".model nmos_rvt nmos level=72\n" core_key.pm]
     set netlist [makeFile ".subckt TINYx1 VSS VDD A Y\n.ends\n" core_key.sp]
+    set egwatt::file_digests [dict create]
+    set saved_kit [array get env PDK_ROOT]
+    set env(PDK_ROOT) [makeDirectory core_kit]
+    set osdi_dir [file join $env(PDK_ROOT) asap7 models osdi]
+    file mkdir $osdi_dir
+    set osdi [makeFile "osdi one" bsimcmg.osdi $osdi_dir]
 }
 set session_cleanup {
     removeFile core_key.pm
     removeFile core_key.sp
+    removeDirectory core_kit
+    unset env(PDK_ROOT)
+    array set env $saved_kit
 }
 
 test session-key-1 {equal inputs give equal keys} -setup $session_files -body {
@@ -272,6 +280,46 @@ test session-key-5 {missing input file} -setup $session_files -body {
     egwatt::session_key "deck\n" [list $model [file join [temporaryDirectory] core_key_absent.sp]]
 } -cleanup $session_cleanup -returnCodes error \
     -result "session input [file join [temporaryDirectory] core_key_absent.sp] is missing"
+
+test session-key-6 {OSDI content change of the same size changes the key} -setup $session_files -body {
+    set first [egwatt::session_key "deck\n" [list $model $netlist]]
+    makeFile "osdi two" bsimcmg.osdi $osdi_dir
+    set second [egwatt::session_key "deck\n" [list $model $netlist]]
+    expr {$first ne $second}
+} -cleanup $session_cleanup -result 1
+
+test session-key-7 {kept OSDI digest: new mtime changes the key, same file keeps it} -setup $session_files -body {
+    file mtime $osdi 1000000
+    set first [egwatt::session_key "deck\n" [list $model $netlist]]
+    set again [egwatt::session_key "deck\n" [list $model $netlist]]
+    set kept [dict exists $egwatt::file_digests $osdi]
+    makeFile "osdi two" bsimcmg.osdi $osdi_dir
+    file mtime $osdi 1000100
+    set second [egwatt::session_key "deck\n" [list $model $netlist]]
+    list $kept [expr {$first eq $again}] [expr {$first ne $second}]
+} -cleanup $session_cleanup -result {1 1 1}
+
+test session-key-8 {missing OSDI model names the file} -setup $session_files -body {
+    file delete $osdi
+    egwatt::session_key "deck\n" [list $model $netlist]
+} -cleanup $session_cleanup -returnCodes error \
+    -result "session input [file join [temporaryDirectory] core_kit asap7 models osdi bsimcmg.osdi] is missing"
+
+test session-key-9 {digest kept two seconds after the mtime, not one} -setup $session_files -body {
+    file mtime $osdi 1000000
+    egwatt::file_digest $osdi 1000001
+    set young [dict exists $egwatt::file_digests $osdi]
+    egwatt::file_digest $osdi 1000002
+    set settled [dict exists $egwatt::file_digests $osdi]
+    list $young $settled
+} -cleanup $session_cleanup -result {0 1}
+
+# digest from sha256sum of the same nine bytes
+test session-key-10 {digest is the SHA-256 of the file, fresh and kept} -setup $session_files -body {
+    file mtime $osdi 1000000
+    list [egwatt::file_digest $osdi] [egwatt::file_digest $osdi]
+} -cleanup $session_cleanup \
+    -result [lrepeat 2 b544285c488dd0f9e5739b2119d0ce707431b73741c8611054d7bbb6e96a9cbb]
 
 # ----------------------------------------------------------------------
 # Log parsing and measures
@@ -376,6 +424,15 @@ test lib-parse-4 {stray closing brace} -body {
     egwatt::lib::parse "library (x) \{\n  area : 1;\n\}\n\}\n" garbled.lib
 } -returnCodes error -result "garbled.lib:4: expected a name, found '\}'"
 
+test lib-parse-5 {a simple attribute ends at its line without a semicolon} -body {
+    set group [lindex [egwatt::lib::parse "cell (a) \{\n  area : 0.29\n  pin (A) \{\n    direction : input;\n  \}\n\}\n"] 0]
+    list [dict get $group attrs] [llength [egwatt::lib::children $group pin]]
+} -result {{area 0.29} 1}
+
+test lib-parse-6 {an attribute with no value names its own line} -body {
+    egwatt::lib::parse "library (x) \{\n  area : ;\n\}\n" garbled.lib
+} -returnCodes error -result {garbled.lib:2: attribute 'area' has no value}
+
 test lib-cell-1 {cell cut by name} -body {
     egwatt::lib::cell_text [egwatt::read_text [case_path core_library.lib]] TINYx1
 } -result "cell (TINYx1) \{\n    area : 0.1;\n  \}"
@@ -394,17 +451,16 @@ rename case_path {}
 rename corner_call {}
 rename case_record {}
 rename case_library {}
-test characterize-kind-1 {a scan flop is refused before any run} -setup {
-    set saved_cells $::egwatt::cells
-} -body {
-    namespace eval egwatt {
-        define_cell SDFHx1_ASAP7_75t_R -pins {VSS VDD CLK SE D SI QN} \
-            -ff {IQ IQN clocked_on CLK next_state "(SE * SI) + (!SE * D)"} -function {QN IQN}
-    }
+# the cell list, for the tests below
+namespace eval egwatt [list source [file join [file dirname [testsDirectory]] config cells.tcl]]
+
+test characterize-kind-1 {a scan flop is refused before any run} -body {
     egwatt::characterize_power -cell SDFHx1_ASAP7_75t_R -corner nokit
-} -cleanup {
-    set ::egwatt::cells $saved_cells
-} -returnCodes error -result {characterize_power: SDFHx1_ASAP7_75t_R has inputs {CLK SE D SI} (ff); only flip-flops with inputs CLK and D are built so far}
+} -returnCodes error -match glob -result {SDFHx1_ASAP7_75t_R: QN rise has more than one arc event (*); side-state selection is not built yet}
+
+test characterize-kind-2 {a latch is refused before any run} -body {
+    egwatt::characterize_power -cell DHLx1_ASAP7_75t_R -corner nokit
+} -returnCodes error -result {characterize_power: DHLx1_ASAP7_75t_R is a latch cell with outputs {Q}; only flip-flops with one output are written so far}
 
 test corner-shipped-3 {a corner is shipped when the header's nominal conditions are its own} -body {
     set header [dict create nom_voltage 0.63 nom_temperature 100.0]
@@ -418,5 +474,30 @@ test grid-middles-1 {interval middles and probe lines of an index} -body {
     list [egwatt::middles {5 10 20 40}] [egwatt::ends_and_middle {1 2 3 4 5 6 7}] \
         [egwatt::ends_and_middle {0.72 1.44}]
 } -result {{7.5 15.0 30.0} {1 4 7} {0.72 1.44}}
+
+# ----------------------------------------------------------------------
+# Test runner
+# ----------------------------------------------------------------------
+
+# exit code and closing line of the runner on one case file
+proc run_runner {case} {
+    set code 0
+    if {[catch {
+        exec [info nameofexecutable] [file join [testsDirectory] all.tcl] -file [file join cases $case]
+    } output options]} {
+        lassign [dict get $options -errorcode] kind - code
+        if {$kind ne "CHILDSTATUS"} { error $output }
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $code [lindex [split [string trim $output] \n] end]]
+}
+
+test runner-skip-1 {one skipped test fails the run} -body {
+    run_runner runner_skip.test
+} -result {1 {1 passed, 0 failed, 1 skipped}}
+
+test runner-skip-2 {no skipped test passes the run} -body {
+    run_runner runner_pass.test
+} -result {0 {1 passed, 0 failed, 0 skipped}}
 
 cleanupTests

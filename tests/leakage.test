@@ -65,13 +65,18 @@ test states-4 {scan flop writes with the fewest pins off their state levels} -bo
         [dict get [state_of $sdfh "(!CLK * SE * D * !SI * !QN)"] phases]
 } -result {32 {CLK {0 1 0 0} SE {0 0 0 1} D {1 1 1 1} SI {0 0 0 0}}}
 
-test states-5 {latch is refused} -body {
-    egwatt::leakage::states [egwatt::cell DHLx1_ASAP7_75t_R]
-} -returnCodes error -result {leakage: DHLx1_ASAP7_75t_R is a latch cell, and its state writer is not built yet}
+test states-5 {latch writes with the enable on, closes it, then sets D last} -body {
+    set latch [egwatt::cell DHLx1_ASAP7_75t_R]
+    list [llength [egwatt::leakage::states $latch]] \
+        [dict get [state_of $latch "(!CLK * !D * Q)"] phases] \
+        [dict get [state_of $latch "(CLK * D * Q)"] phases]
+} -result {6 {CLK {1 0 0 0} D {1 1 1 0}} {CLK {1 0 1 1} D {1 1 1 1}}}
 
-test states-6 {clock gate is refused} -body {
-    egwatt::leakage::states [egwatt::cell ICGx1_ASAP7_75t_R]
-} -returnCodes error -result {leakage: ICGx1_ASAP7_75t_R is a clock_gate cell, and its state writer is not built yet}
+test states-6 {clock gate stores through ENA or SE while CLK is low} -body {
+    set gate [egwatt::cell ICGx1_ASAP7_75t_R]
+    list [llength [egwatt::leakage::states $gate]] \
+        [dict get [state_of $gate "(!ENA * !SE * CLK * GCLK)"] phases]
+} -result {12 {CLK {0 1 1 1} ENA {0 0 0 0} SE {1 1 1 0}}}
 
 # ----------------------------------------------------------------------
 # Operating points from a logged session

@@ -100,6 +100,60 @@ test window-close-10 {no windows} -body {
 } -returnCodes error -result {test: window rule needs at least two windows, got 0}
 
 # ----------------------------------------------------------------------
+# Settled supply current
+# ----------------------------------------------------------------------
+
+# Energies at windows of 100, 150 and 225 ps at 0.7 V with a peak of
+# 0.05 mA: the bound is 0.05 uA. The extension of 50 ps at 0.049 uA
+# changes the energy by 0.001715 fJ, the one of 75 ps at 0.051 uA by
+# 0.0026775 fJ.
+test window-settle-1 {mean current just under 0.1 % of the peak is settled, just over is not} -body {
+    egwatt::power::settled_extensions {1.0 1.001715 1.0043925} {100.0 150.0 225.0} 0.7 0.05
+} -result {1 0}
+
+test window-settle-2 {a falling current is judged by its size} -body {
+    egwatt::power::settled_extensions {1.0 0.998285} {100.0 150.0} 0.7 -0.05
+} -result 1
+
+test window-settle-3 {a settled extension closes a window that did not converge} -body {
+    egwatt::power::close_window {0.3 0.3017 0.3034} test {0 1}
+} -result {index 1 reason settled}
+
+test window-settle-4 {convergence is tested before settling at the same window} -body {
+    egwatt::power::close_window {1.0 1.0005 1.0010} test {1 1}
+} -result {index 0 reason converged}
+
+test window-settle-5 {an unsettled tail that never converges is an error} -body {
+    egwatt::power::close_window {0.3 0.302 0.304 0.306 0.308 0.310 0.312} test {0 0 0 0 0 0}
+} -returnCodes error -result {test: energy window did not close after 5 windows}
+
+# Synthetic traces: a 1 ps wide pulse of 0.05 mA at 50 ps, then a tail.
+# A tail of 50 nA x (100 ps / (t - 50 ps)) adds about 0.0015 fJ at every
+# extension, so the window never converges, and its mean current over
+# the first extension (44 nA) lies under 0.1 % of the peak (50 nA). A
+# steady tail of 60 nA neither converges nor settles.
+proc tail_trace {shape} {
+    set times {0.0 49.0 50.0 51.0}
+    set currents {0.0 0.0 0.05 0.0}
+    for {set t 52.0} {$t <= 2000.0} {set t [expr {$t * 1.02}]} {
+        lappend times $t
+        lappend currents [expr {$shape eq "falling" ? 5e-5 * 100.0 / ($t - 50.0) : 6e-5}]
+    }
+    return [list $times $currents]
+}
+
+test window-settle-6 {a slow tail under the settle share closes as settled} -body {
+    lassign [tail_trace falling] times currents
+    set result [egwatt::power::trace_energy $times $currents 0.7 40.0 50.0 100.0 0.0 0.0]
+    list [dict get $result index] [dict get $result reason]
+} -result {0 settled}
+
+test window-settle-7 {a steady tail just over the settle share does not close} -body {
+    lassign [tail_trace steady] times currents
+    egwatt::power::trace_energy $times $currents 0.7 40.0 50.0 100.0 0.0 0.0
+} -returnCodes error -match glob -result {trace: energy window did not close*}
+
+# ----------------------------------------------------------------------
 # Leakage and internal energy
 # ----------------------------------------------------------------------
 
@@ -131,10 +185,14 @@ rename leakage_trace {}
 # A made-up arc record: a rise into 46.08 fF at 0.7 V, whose VDD energy
 # holds C V^2 = 22.579 fJ and 1 fJ of internal energy, with a tail that
 # adds 0.006 fJ at each window. That is 0.6 % of the internal energy but
-# only 0.03 % of the VDD energy, so the window must not close.
+# only 0.03 % of the VDD energy, so the window must not converge. The
+# tail's mean current over the extensions (14 nA falling to 2.8 nA)
+# lies above 0.1 % of the made-up peak of 1 uA, so it does not settle
+# either.
 proc rising_record {tail} {
     set vdd 0.7
-    set values [dict create vbefore 0.0 vafter 0.7 tin 55e-12 tout 150e-12 tlow 100e-12 thigh 300e-12 imin -1e-4]
+    set values [dict create before_qn 0.0 after_qn 0.7 low_qn 0.0 high_qn 0.7 \
+                    tin 55e-12 tout 150e-12 tlow 100e-12 thigh 300e-12 imin -1e-6]
     for {set k 0} {$k <= 5} {incr k} {
         set energy [expr {46.08 * $vdd * $vdd + 1.0 + $tail * $k}]
         dict set values q$k [expr {-$energy / $vdd * 1e-15}]
@@ -143,14 +201,18 @@ proc rising_record {tail} {
                 points [dict create p [dict create values $values failed {} errors {}]]]
 }
 
+# A clock rise that raises QN.
+set rise_event {label e pin CLK edge rise kind arc switches {QN rise} outputs QN
+    before {CLK 0 D 0 QN 0} after {CLK 1 D 0 QN 1}}
+
 test window-internal-1 {tail of 0.6 % of the internal energy keeps a rising window open} -body {
-    set point [egwatt::bench::arc_point p rise 5.0 46.08]
-    egwatt::bench::arc_result [rising_record 0.006] $point 0.7 0.0 0.0
+    set point [egwatt::bench::event_point p $rise_event 5.0 46.08]
+    egwatt::bench::event_result [rising_record 0.006] $point 0.7 0.0 0.0
 } -returnCodes error -match glob -result {*did not close*}
 
 test window-internal-2 {tail of 0.1 % of the internal energy closes at the base window} -body {
-    set point [egwatt::bench::arc_point p rise 5.0 46.08]
-    set result [egwatt::bench::arc_result [rising_record 0.001] $point 0.7 0.0 0.0]
+    set point [egwatt::bench::event_point p $rise_event 5.0 46.08]
+    set result [egwatt::bench::event_result [rising_record 0.001] $point 0.7 0.0 0.0]
     list [dict get $result closing] [format %.4f [dict get $result energy]]
 } -result {0 1.0000}
 
@@ -158,28 +220,35 @@ test window-internal-2 {tail of 0.1 % of the internal energy closes at the base 
 # Halving test with a point rescued by the retry ladder
 # ----------------------------------------------------------------------
 
-# The arc runs are replaced by a stub: at 2 ps the coarse rise point is
-# rescued on the first rung (it reports 1 ps), so 2 ps is not tested.
-proc stub_measure_arcs {corner cell netlist name points step_ps leakage} {
+# The runs are replaced by a stub: at 2 ps the coarse point of the
+# first arc is rescued on the first rung (it reports 1 ps), so 2 ps is
+# not tested.
+proc stub_measure_points {corner cell netlist name points step_ps leakage} {
     set results [dict create]
     foreach point $points {
         set step $step_ps
-        if {$step_ps == 2.0 && [dict get $point label] eq "rise_coarse"} { set step 1.0 }
+        if {$step_ps == 2.0 && [dict get $point label] eq "coarse_0"} { set step 1.0 }
         dict set results [dict get $point label] [dict create delay 100.0 energy 1.0 step_ps $step options ""]
     }
     return $results
 }
 
 test step-rescued-1 {a step whose coarse point was rescued is halved} -setup {
-    rename egwatt::bench::measure_arcs real_measure_arcs
-    rename stub_measure_arcs egwatt::bench::measure_arcs
+    rename egwatt::bench::measure_points real_measure_points
+    rename stub_measure_points egwatt::bench::measure_points
 } -body {
     set corner [dict create name c header [dict create slews {5.0} loads {46.08}]]
-    set choice [egwatt::bench::choose_step $corner [dict create name x] none {}]
+    set fall_event [dict replace $rise_event label f switches {QN fall}]
+    set choice [egwatt::bench::choose_step $corner [dict create name x] none {} [list $rise_event $fall_event]]
     list [dict get $choice step_ps] [lmap trial [dict get $choice trials] {dict get $trial retried}]
 } -cleanup {
-    rename egwatt::bench::measure_arcs stub_measure_arcs
-    rename real_measure_arcs egwatt::bench::measure_arcs
+    rename egwatt::bench::measure_points stub_measure_points
+    rename real_measure_points egwatt::bench::measure_points
 } -result {1.0 {1 0}}
+
+test step-no-arc-1 {a cell with no arc event has no halving test} -body {
+    set corner [dict create name c header [dict create slews {5.0} loads {46.08}]]
+    egwatt::bench::choose_step $corner [dict create name x] none {} [list [dict replace $rise_event kind held]]
+} -returnCodes error -result {x: no arc event for the halving test}
 
 cleanupTests

@@ -26,23 +26,17 @@ proc egwatt::read_model {corner cell} {
     return $model
 }
 
-# Grid points of the arc bench for both output edges.
-proc egwatt::arc_grid {slews loads} {
+# Grid points of a set of events over slews and loads.
+proc egwatt::event_grid {events slews loads} {
     set points {}
-    foreach edge {rise fall} {
+    foreach event $events {
         foreach slew $slews {
             foreach load $loads {
-                lappend points [bench::arc_point [grid_label $edge $slew $load] $edge $slew $load]
+                lappend points [bench::event_point [bench::point_label $event $slew $load] $event $slew $load]
             }
         }
     }
     return $points
-}
-
-# Grid points by index position, so that an added index point keeps
-# the labels of the points measured before it.
-proc egwatt::grid_label {edge slew load} {
-    return "${edge}_s[format %g $slew]_l[format %g $load]"
 }
 
 # Arithmetic middles of the intervals of an index.
@@ -56,13 +50,22 @@ proc egwatt::ends_and_middle {index} {
     return [lsort -unique -real [list [lindex $index 0] [lindex $index [expr {[llength $index] / 2}]] [lindex $index end]]]
 }
 
+# Table of one field of an event over the grid, from the results.
+proc egwatt::grid_rows {results event slews loads field} {
+    return [lmap slew $slews {
+        lmap load $loads {dict get $results [bench::point_label $event $slew $load] $field}
+    }]
+}
+
 # Probes the arithmetic middle of every interval of each axis, at the
-# first, middle and last point of the other axis, against bilinear
-# lookup of the grid. Where a probe misses half the bound of the
-# off-grid check, its coordinate joins the axis and the new row or
-# column is run. Returns the added points; a miss in the last round is
-# an error.
-proc egwatt::refine_grid {corner cell netlist step_ps leakage slews_var loads_var results_var} {
+# first, middle and last point of the other axis, against lookup of the
+# grid (linear where the table has one load). Where a probe misses half
+# the bound of the off-grid check, its coordinate joins the axis and the
+# new row or column is run. The events share the axes; measure is a
+# command prefix called with a session name and a list of points that
+# returns label -> result. Returns the added points; a miss in the last
+# round is an error.
+proc egwatt::refine_grid {name events fields measure slews_var loads_var results_var} {
     variable refine_rounds
     upvar 1 $slews_var slews $loads_var loads $results_var results
     set added {}
@@ -70,12 +73,13 @@ proc egwatt::refine_grid {corner cell netlist step_ps leakage slews_var loads_va
         set probes {}
         set slew_lines [ends_and_middle $slews]
         set load_lines [ends_and_middle $loads]
-        foreach edge {rise fall} {
+        foreach event $events {
+            set base [dict get $event label]
             set i 0
             foreach slew [middles $slews] {
                 set n 0
                 foreach load $load_lines {
-                    lappend probes [list slews $slew [bench::arc_point ${edge}_ps${i}_${n}_r$round $edge $slew $load]]
+                    lappend probes [list slews $slew [bench::event_point ${base}_ps${i}_${n}_r$round $event $slew $load]]
                     incr n
                 }
                 incr i
@@ -84,24 +88,25 @@ proc egwatt::refine_grid {corner cell netlist step_ps leakage slews_var loads_va
             foreach load [middles $loads] {
                 set n 0
                 foreach slew $slew_lines {
-                    lappend probes [list loads $load [bench::arc_point ${edge}_pl${j}_${n}_r$round $edge $slew $load]]
+                    lappend probes [list loads $load [bench::event_point ${base}_pl${j}_${n}_r$round $event $slew $load]]
                     incr n
                 }
                 incr j
             }
         }
-        set measured [bench::measure_arcs $corner $cell $netlist probes$round \
-                          [lmap probe $probes {lindex $probe 2}] $step_ps $leakage]
+        set measured [{*}$measure $name.probes$round [lmap probe $probes {lindex $probe 2}]]
         set new [dict create slews {} loads {}]
         foreach probe $probes {
             lassign $probe axis coordinate point
-            set edge [dict get $point edge]
+            set event [dict get $point event]
             set result [dict get $measured [dict get $point label]]
-            foreach field {delay slew energy} {
-                set rows [lmap slew $slews {
-                    lmap load $loads {dict get $results [grid_label $edge $slew $load] $field}
-                }]
-                set table [interp::bilinear $slews $loads $rows [dict get $point slew] [dict get $point load]]
+            foreach field $fields {
+                set rows [grid_rows $results $event $slews $loads $field]
+                if {[llength $loads] == 1} {
+                    set table [interp::linear $slews [lmap row $rows {lindex $row 0}] [dict get $point slew]]
+                } else {
+                    set table [interp::bilinear $slews $loads $rows [dict get $point slew] [dict get $point load]]
+                }
                 if {$field eq "energy"} {
                     set error [check::error_of $table [dict get $result $field] \
                                    [expr {$check::energy_pct / 2}] [expr {$check::energy_fj / 2}]]
@@ -111,8 +116,9 @@ proc egwatt::refine_grid {corner cell netlist step_ps leakage slews_var loads_va
                 }
                 if {![dict get $error pass] && $coordinate ni [dict get $new $axis]} {
                     dict lappend new $axis $coordinate
-                    lappend added [dict create axis $axis value $coordinate field $field edge $edge \
-                                       round $round table $table measured [dict get $result $field]]
+                    lappend added [dict create axis $axis value $coordinate field $field \
+                                       event [dict get $event label] round $round table $table \
+                                       measured [dict get $result $field]]
                 }
             }
         }
@@ -123,19 +129,37 @@ proc egwatt::refine_grid {corner cell netlist step_ps leakage slews_var loads_va
         set slews [lsort -real [concat $slews [dict get $new slews]]]
         set loads [lsort -real [concat $loads [dict get $new loads]]]
         set points {}
-        foreach edge {rise fall} {
-            foreach slew $slews {
-                foreach load $loads {
-                    if {![dict exists $results [grid_label $edge $slew $load]]} {
-                        lappend points [bench::arc_point [grid_label $edge $slew $load] $edge $slew $load]
-                    }
-                }
+        foreach point [event_grid $events $slews $loads] {
+            if {![dict exists $results [dict get $point label]]} {
+                lappend points $point
             }
         }
-        set results [dict merge $results \
-            [bench::measure_arcs $corner $cell $netlist added$round $points $step_ps $leakage]]
+        set results [dict merge $results [{*}$measure $name.added$round $points]]
     }
-    egwatt::fail "[dict get $cell name] at [dict get $corner name]: interpolation still misses after $refine_rounds rounds of index points ($added)"
+    egwatt::fail "$name: interpolation still misses after $refine_rounds rounds of index points ($added)"
+}
+
+# The output arcs of a cell: one arc event for each output edge, all
+# from one related pin. Other cells need side-state selection, which is
+# not built yet.
+proc egwatt::arc_events {cell events} {
+    set name [dict get $cell name]
+    set arcs [dict create]
+    foreach event $events {
+        if {[dict get $event kind] ne "arc"} { continue }
+        lassign [dict get $event switches] output output_edge
+        if {[dict exists $arcs $output_edge]} {
+            fail "$name: $output $output_edge has more than one arc event ([dict get $arcs $output_edge label], [dict get $event label]); side-state selection is not built yet"
+        }
+        dict set arcs $output_edge $event
+    }
+    if {[lsort [dict keys $arcs]] ne {fall rise}} {
+        fail "$name: arc events for output edges {[dict keys $arcs]}, expected rise and fall"
+    }
+    if {[dict get $arcs rise pin] ne [dict get $arcs fall pin]} {
+        fail "$name: arcs from [dict get $arcs rise pin] and [dict get $arcs fall pin]; one related pin per output is built so far"
+    }
+    return $arcs
 }
 
 proc egwatt::characterize_power {args} {
@@ -144,46 +168,92 @@ proc egwatt::characterize_power {args} {
     need characterize_power $options {cell corner}
     set cell [cell [dict get $options cell]]
     set name [dict get $cell name]
-    if {[dict get $cell kind] ne "ff" || [dict get $cell inputs] ne {CLK D}} {
-        fail "characterize_power: $name has inputs {[dict get $cell inputs]} ([dict get $cell kind]); only flip-flops with inputs CLK and D are built so far"
+    if {[dict get $cell kind] ne "ff" || [llength [dict get $cell outputs]] != 1} {
+        fail "characterize_power: $name is a [dict get $cell kind] cell with outputs {[dict get $cell outputs]}; only flip-flops with one output are written so far"
     }
+    set events [logic::events $cell]
+    set arc_events [arc_events $cell $events]
     set corner [corner [dict get $options corner]]
+    set corner_name [dict get $corner name]
     confirm_cells [list $name]
     set netlist [prepare_netlist $name]
     set header [dict get $corner header]
     set vdd [dict get $corner vdd]
 
     # leakage per when-state
+    progress $name $corner_name "leakage"
     set leakage [leakage::operating_points $corner $cell]
 
-    # step by the halving test, then the full grid
-    set step [bench::choose_step $corner $cell $netlist $leakage]
+    # step by the halving test
+    progress $name $corner_name "step"
+    set step [bench::choose_step $corner $cell $netlist $leakage $events]
     set step_ps [dict get $step step_ps]
+    set measure [list bench::measure_points $corner $cell $netlist]
+    set measure_step [list apply {{measure step leakage name points} {
+        {*}$measure $name $points $step $leakage
+    } ::egwatt} $measure $step_ps $leakage]
+
+    # arcs over slew and load
+    progress $name $corner_name "arcs"
     set slews [dict get $header slews]
     set loads [dict get $header loads]
-    set results [bench::measure_arcs $corner $cell $netlist arcs [arc_grid $slews $loads] $step_ps $leakage]
-    set added [refine_grid $corner $cell $netlist $step_ps $leakage slews loads results]
-
-    set arcs [dict create slews $slews loads $loads]
+    set arc_list [dict values $arc_events]
+    set results [{*}$measure_step arcs [event_grid $arc_list $slews $loads]]
+    set added [refine_grid arcs $arc_list {delay slew energy} $measure_step slews loads results]
+    set arcs [dict create slews $slews loads $loads \
+                  related [dict get $arc_events rise pin] output [lindex [dict get $cell outputs] 0]]
     foreach edge {rise fall} {
+        set event [dict get $arc_events $edge]
+        dict set arcs $edge event [dict get $event label]
         foreach field {delay slew energy peak_ma} {
-            set rows {}
-            foreach slew $slews {
-                set row {}
-                foreach load $loads {
-                    lappend row [dict get $results [grid_label $edge $slew $load] $field]
-                }
-                lappend rows $row
-            }
-            dict set arcs $edge $field $rows
+            dict set arcs $edge $field [grid_rows $results $event $slews $loads $field]
         }
     }
 
-    set capacitance [bench::capacitance $corner $cell $netlist $capacitance_slew_ps $step_ps]
+    # held events over slew, at the first load
+    set held [dict create]
+    set held_load [lindex [dict get $header loads] 0]
+    foreach event $events {
+        set pin [dict get $event pin]
+        set when [dict get $event when]
+        set edge [dict get $event edge]
+        if {[dict exists $held $pin $when $edge]} {
+            fail "$name: two $edge events of $pin share the when $when"
+        }
+        set entry [dict create kind [dict get $event kind] event [dict get $event label] \
+                       before [dict get $event before] after [dict get $event after]]
+        if {[dict get $event kind] eq "arc"} {
+            dict set entry arc [dict get $event switches]
+            dict set held $pin $when $edge $entry
+            continue
+        }
+        progress $name $corner_name "held [dict get $event label]"
+        set event_slews [dict get $header slews]
+        set event_loads [list $held_load]
+        set points [{*}$measure_step held [event_grid [list $event] $event_slews $event_loads]]
+        lappend added {*}[refine_grid held [list $event] {energy} $measure_step event_slews event_loads points]
+        set results [dict merge $results $points]
+        dict set entry load $held_load
+        dict set entry slews $event_slews
+        foreach field {energy peak_ma} {
+            dict set entry $field [lmap row [grid_rows $points $event $event_slews $event_loads $field] {lindex $row 0}]
+        }
+        dict set held $pin $when $edge $entry
+    }
 
-    set model [dict create cell $name corner [dict get $corner name] vdd $vdd \
+    progress $name $corner_name "capacitance"
+    set capacitance [bench::capacitance $corner $cell $netlist $capacitance_slew_ps $step_ps $events]
+
+    set model [dict create cell $name corner $corner_name vdd $vdd \
                    temp [dict get $corner temp] step $step leakage $leakage added $added \
-                   capacitance $capacitance arcs $arcs points $results]
-    write_atomic [model_file [dict get $corner name] $name] $model
+                   capacitance $capacitance arcs $arcs held $held points $results]
+    write_atomic [model_file $corner_name $name] $model
+    progress $name $corner_name "done"
     return $model
+}
+
+# One line of progress for a long run.
+proc egwatt::progress {cell corner what} {
+    puts "[clock format [clock seconds] -format %H:%M:%S] $cell $corner: $what"
+    flush stdout
 }

@@ -15,6 +15,9 @@ namespace eval egwatt::check {
     variable second_energy_pct 1.0
     variable second_energy_fj  0.001
     variable second_peak_pct   5.0
+    # second simulation points: arcs by (slew ps, load fF), held by slew
+    variable second_arc_points {40.0 5.76 320.0 46.08}
+    variable second_held_slew  40.0
 }
 
 # ----------------------------------------------------------------------
@@ -123,6 +126,61 @@ proc egwatt::check::lookup {table slew load} {
                 [dict get $table values] $slew $load]
 }
 
+# Table of an input pin's internal power group at a when: group is
+# rise_power or fall_power. Returns a table dict, with index_1 empty for
+# a scalar.
+proc egwatt::check::held_table {cell_group pin when group} {
+    set holder [egwatt::lib::child $cell_group pin $pin]
+    if {$holder eq ""} {
+        egwatt::fail "written cell has no pin $pin"
+    }
+    set found {}
+    foreach power [egwatt::lib::children $holder internal_power] {
+        if {[egwatt::lib::attr $power when ""] eq $when} { lappend found $power }
+    }
+    if {[llength $found] != 1} {
+        egwatt::fail "written pin $pin has [llength $found] internal_power groups with when $when, expected one"
+    }
+    set table [egwatt::lib::first [lindex $found 0] $group]
+    if {$table eq ""} {
+        egwatt::fail "written pin $pin, when $when, has no $group"
+    }
+    return [egwatt::lib::table $table]
+}
+
+# Linear lookup of a one-dimensional table.
+proc egwatt::check::lookup_slew {table slew} {
+    set values [dict get $table values]
+    if {[llength $values] == 1} { set values [lindex $values 0] }
+    return [egwatt::interp::linear [dict get $table index_1] $values $slew]
+}
+
+# Events of a cell by label.
+proc egwatt::check::event_of {cell label} {
+    foreach event [egwatt::logic::events $cell] {
+        if {[dict get $event label] eq $label} { return $event }
+    }
+    egwatt::fail "[dict get $cell name] has no event $label"
+}
+
+# Held tables of a model as {pin when edge entry} lists.
+proc egwatt::check::held_tables {model} {
+    set tables {}
+    dict for {pin groups} [dict get $model held] {
+        dict for {when edges} $groups {
+            dict for {edge entry} $edges {
+                if {[dict get $entry kind] eq "held"} {
+                    lappend tables [list $pin $when $edge $entry]
+                }
+            }
+        }
+    }
+    if {[llength $tables] == 0} {
+        egwatt::fail "model of [dict get $model cell] has no held table"
+    }
+    return $tables
+}
+
 # Leakage groups of a written cell as {when value} pairs.
 proc egwatt::check::written_leakage {cell_group} {
     set pairs {}
@@ -213,33 +271,56 @@ proc egwatt::check::bookkeeping_row {record point result vdd} {
     set half [dict get $result half]
     set leakage [expr {1e-9 * ([dict get $result before_pw] * ($half - $open) +
                                [dict get $result after_pw] * ($close - $half))}]
-    set load_share [expr {[dict get $point edge] eq "rise" ? [dict get $point load] * $vdd * $vdd : 0.0}]
+    set load_share [expr {[dict get $point rises] ? [dict get $point load] * $vdd * $vdd : 0.0}]
     return [expr {$vdd_energy - $leakage - $load_share}]
 }
 
-proc egwatt::check::bookkeeping {model cell_group output} {
+proc egwatt::check::stored_record {result} {
+    return [egwatt::read_record [file join $egwatt::build cache [dict get $result record].json]]
+}
+
+# Every arc grid point and every held table point of the model against
+# the written table.
+proc egwatt::check::bookkeeping {model cell cell_group} {
     variable bookkeeping_pct
     set vdd [dict get $model vdd]
     set arcs [dict get $model arcs]
+    set output [dict get $arcs output]
     set rows {}
     foreach edge {rise fall} {
         set table [written_table $cell_group $output ${edge}_power]
+        set event [event_of $cell [dict get $arcs $edge event]]
         set i 0
         foreach slew [dict get $arcs slews] {
             set j 0
             foreach load [dict get $arcs loads] {
-                set label [egwatt::grid_label $edge $slew $load]
+                set label [egwatt::bench::point_label $event $slew $load]
                 set result [dict get $model points $label]
-                set record [egwatt::read_record [file join $egwatt::build cache [dict get $result record].json]]
-                set point [egwatt::bench::arc_point $label $edge $slew $load]
-                set expected [bookkeeping_row $record $point $result $vdd]
+                set point [egwatt::bench::event_point $label $event $slew $load]
+                set expected [bookkeeping_row [stored_record $result] $point $result $vdd]
                 lappend rows [list $label [lindex [dict get $table values] $i $j] $expected]
                 incr j
             }
             incr i
         }
     }
-    return [compare "bench bookkeeping" $rows $bookkeeping_pct 0.0]
+    set held_rows {}
+    foreach entry [held_tables $model] {
+        lassign $entry pin when edge held
+        set table [held_table $cell_group $pin $when ${edge}_power]
+        set event [event_of $cell [dict get $held event]]
+        set i 0
+        foreach slew [dict get $held slews] {
+            set label [egwatt::bench::point_label $event $slew [dict get $held load]]
+            set result [dict get $model points $label]
+            set point [egwatt::bench::event_point $label $event $slew [dict get $held load]]
+            set expected [bookkeeping_row [stored_record $result] $point $result $vdd]
+            lappend held_rows [list $label [lindex [dict get $table values] 0 $i] $expected]
+            incr i
+        }
+    }
+    return [list [compare "bench bookkeeping" $rows $bookkeeping_pct 0.0] \
+                [compare "bench bookkeeping, held" $held_rows $bookkeeping_pct 0.0]]
 }
 
 # ----------------------------------------------------------------------
@@ -252,26 +333,42 @@ proc egwatt::check::offgrid {corner cell model cell_group} {
     variable energy_pct
     variable energy_fj
     set arcs [dict get $model arcs]
-    set output [lindex [dict get $cell outputs] 0]
+    set output [dict get $arcs output]
     set points {}
     foreach edge {rise fall} {
+        set event [event_of $cell [dict get $arcs $edge event]]
         set i 0
         foreach slew [egwatt::interp::check_points [dict get $arcs slews]] {
             set j 0
             foreach load [egwatt::interp::check_points [dict get $arcs loads]] {
-                lappend points [egwatt::bench::arc_point ${edge}_x${i}_y$j $edge $slew $load]
+                lappend points [egwatt::bench::event_point ${edge}_x${i}_y$j $event $slew $load]
                 incr j
             }
             incr i
         }
     }
+
+    # held tables at the geometric middles of their slew intervals
+    set held_points {}
+    foreach entry [held_tables $model] {
+        lassign $entry pin when edge held
+        set event [event_of $cell [dict get $held event]]
+        set i 0
+        foreach slew [egwatt::interp::check_points [dict get $held slews]] {
+            set point [egwatt::bench::event_point [dict get $event label]_x$i $event $slew [dict get $held load]]
+            lappend held_points [list $pin $when $edge $point]
+            lappend points $point
+            incr i
+        }
+    }
+
     set netlist [egwatt::prepare_netlist [dict get $cell name]]
-    set direct [egwatt::bench::measure_arcs $corner $cell $netlist offgrid $points \
+    set direct [egwatt::bench::measure_points $corner $cell $netlist offgrid $points \
                     [dict get $model step step_ps] [dict get $model leakage]]
     set rows [dict create delay {} slew {} energy {}]
-    foreach point $points {
+    foreach point [lrange $points 0 [expr {[llength $points] - [llength $held_points] - 1}]] {
         set label [dict get $point label]
-        set edge [dict get $point edge]
+        set edge [dict get $point output_edge]
         set result [dict get $direct $label]
         set slew [dict get $point slew]
         set load [dict get $point load]
@@ -284,10 +381,19 @@ proc egwatt::check::offgrid {corner cell model cell_group} {
                 [lookup [dict get $tables $field] $slew $load] [dict get $result $field]]
         }
     }
+    set held_rows [dict create rise {} fall {}]
+    foreach entry $held_points {
+        lassign $entry pin when edge point
+        set table [held_table $cell_group $pin $when ${edge}_power]
+        dict lappend held_rows $edge [list [dict get $point label] \
+            [lookup_slew $table [dict get $point slew]] [dict get $direct [dict get $point label] energy]]
+    }
     return [list \
         [compare "off-grid delay" [dict get $rows delay] $timing_pct $timing_ps] \
         [compare "off-grid slew" [dict get $rows slew] $timing_pct $timing_ps] \
-        [compare "off-grid energy" [dict get $rows energy] $energy_pct $energy_fj]]
+        [compare "off-grid energy" [dict get $rows energy] $energy_pct $energy_fj] \
+        [compare "off-grid held energy, rise" [dict get $held_rows rise] $energy_pct $energy_fj] \
+        [compare "off-grid held energy, fall" [dict get $held_rows fall] $energy_pct $energy_fj]]
 }
 
 # ----------------------------------------------------------------------
@@ -295,49 +401,89 @@ proc egwatt::check::offgrid {corner cell model cell_group} {
 # the window rule, and peak current, at half the point's own step
 # ----------------------------------------------------------------------
 
+# Energy (fJ) and peak current (mA) of one point simulated again at half
+# its step, leakage split at the input's 50 % point. The energy is read
+# at the longest window where the written point converged, and at its
+# closing window where the supply current had settled into a slow tail,
+# because beyond that window the rule books nothing.
+proc egwatt::check::second_point {corner cell model netlist event slew load label} {
+    set vdd [dict get $corner vdd]
+    set original_label [egwatt::bench::point_label $event $slew $load]
+    if {![dict exists $model points $original_label]} {
+        egwatt::fail "second simulation: the model has no grid point $original_label"
+    }
+    set original [dict get $model points $original_label]
+    set step [expr {[dict get $original step_ps] / 2.0}]
+    set point [egwatt::bench::event_point $label $event $slew $load]
+    set record [egwatt::bench::run_event $corner $cell $netlist second $event [list $point] \
+                    $step [dict get $original options] 5]
+    lassign [egwatt::bench::event_leakage $cell [dict get $model leakage] $event] before_pw after_pw
+    set lengths [egwatt::power::window_lengths [egwatt::power::base_window $slew $load]]
+    set window [expr {[dict get $original closed_by] eq "settled" ? [dict get $original closing] : [llength $lengths] - 1}]
+    set length [lindex $lengths $window]
+    set open [expr {$egwatt::bench::edge_ps - $egwatt::power::open_before_ps}]
+    set half [expr {1e12 * [egwatt::measure::value $record $label tin]}]
+    set charge [egwatt::measure::value $record $label q$window]
+    set energy [expr {-1e15 * $vdd * $charge
+                      - 1e-9 * ($before_pw * ($half - $open) + $after_pw * ($open + $length - $half))}]
+    if {[dict get $point rises]} {
+        set energy [expr {$energy - $load * $vdd * $vdd}]
+    }
+    return [dict create energy $energy peak_ma [expr {-1e3 * [egwatt::measure::value $record $label imin]}] \
+                original $original]
+}
+
+# Arcs at fixed grid points by slew and load, so that an added index
+# point does not move them; held events at one slew for each pin's rise
+# and fall.
 proc egwatt::check::second_simulation {corner cell model cell_group} {
     variable second_energy_pct
     variable second_energy_fj
     variable second_peak_pct
+    variable second_arc_points
+    variable second_held_slew
     set arcs [dict get $model arcs]
-    set output [lindex [dict get $cell outputs] 0]
-    set vdd [dict get $corner vdd]
+    set output [dict get $arcs output]
     set netlist [egwatt::prepare_netlist [dict get $cell name]]
-    set slews [dict get $arcs slews]
-    set loads [dict get $arcs loads]
     set energy_rows {}
     set peak_rows {}
-    foreach {i j} [list 3 3 [expr {[llength $slews] - 1}] [expr {[llength $loads] - 1}]] {
-        set slew [lindex $slews $i]
-        set load [lindex $loads $j]
-        foreach edge {rise fall} {
-            set original [dict get $model points [egwatt::grid_label $edge $slew $load]]
-            set step [expr {[dict get $original step_ps] / 2.0}]
-            set label ${edge}_second_s${i}_l$j
-            set point [egwatt::bench::arc_point $label $edge $slew $load]
-            set record [egwatt::bench::run_arcs $corner $cell $netlist second $edge [list $point] \
-                            $step [dict get $original options] 5]
-            set written [lindex [dict get [written_table $cell_group $output ${edge}_power] values] $i $j]
-
-            # longest window, leakage split at the input's 50 % point
-            lassign [egwatt::bench::arc_leakage $cell [dict get $model leakage] $edge] before_pw after_pw
-            set lengths [egwatt::power::window_lengths [egwatt::power::base_window $slew $load]]
-            set length [lindex $lengths end]
-            set open [expr {$egwatt::bench::edge_ps - $egwatt::power::open_before_ps}]
-            set half [expr {1e12 * [egwatt::measure::value $record $label tin]}]
-            set charge [egwatt::measure::value $record $label q[expr {[llength $lengths] - 1}]]
-            set energy [expr {-1e15 * $vdd * $charge
-                              - 1e-9 * ($before_pw * ($half - $open) + $after_pw * ($open + $length - $half))}]
-            if {$edge eq "rise"} {
-                set energy [expr {$energy - $load * $vdd * $vdd}]
-            }
-            lappend energy_rows [list $label $written $energy]
-            set peak [expr {-1e3 * [egwatt::measure::value $record $label imin]}]
-            lappend peak_rows [list $label [lindex [dict get $model arcs $edge peak_ma] $i $j] $peak]
+    foreach {slew load} $second_arc_points {
+        set i [lsearch -real -exact [dict get $arcs slews] $slew]
+        set j [lsearch -real -exact [dict get $arcs loads] $load]
+        if {$i < 0 || $j < 0} {
+            egwatt::fail "second simulation: ($slew ps, $load fF) is not a grid point of the arcs"
         }
+        foreach edge {rise fall} {
+            set event [event_of $cell [dict get $arcs $edge event]]
+            set label ${edge}_second_s[format %g $slew]_l[format %g $load]
+            set second [second_point $corner $cell $model $netlist $event $slew $load $label]
+            set written [lindex [dict get [written_table $cell_group $output ${edge}_power] values] $i $j]
+            lappend energy_rows [list $label $written [dict get $second energy]]
+            lappend peak_rows [list $label [dict get $second original peak_ma] [dict get $second peak_ma]]
+        }
+    }
+
+    # the first held table of each pin and edge
+    set done {}
+    set held_rows {}
+    foreach entry [held_tables $model] {
+        lassign $entry pin when edge held
+        if {[list $pin $edge] in $done} { continue }
+        lappend done [list $pin $edge]
+        set i [lsearch -real -exact [dict get $held slews] $second_held_slew]
+        if {$i < 0} {
+            egwatt::fail "second simulation: $second_held_slew ps is not a grid slew of $pin $edge, when $when"
+        }
+        set event [event_of $cell [dict get $held event]]
+        set label "[dict get $event label]_second"
+        set second [second_point $corner $cell $model $netlist $event $second_held_slew [dict get $held load] $label]
+        set written [lindex [dict get [held_table $cell_group $pin $when ${edge}_power] values] 0 $i]
+        lappend held_rows [list $label $written [dict get $second energy]]
+        lappend peak_rows [list $label [dict get $second original peak_ma] [dict get $second peak_ma]]
     }
     return [list \
         [compare "second simulation energy" $energy_rows $second_energy_pct $second_energy_fj] \
+        [compare "second simulation held energy" $held_rows $second_energy_pct $second_energy_fj] \
         [compare "second simulation peak current" $peak_rows $second_peak_pct 0.0]]
 }
 
@@ -367,13 +513,14 @@ proc egwatt::check_power {args} {
 
     set results {}
     lappend results [check::leakage_states [check::written_leakage $cell_group] [dict get $model leakage]]
-    lappend results [check::bookkeeping $model $cell_group $output]
+    lappend results {*}[check::bookkeeping $model $cell $cell_group]
     if {[dict get $options written]} {
         return [check::conclude $corner_name $name $lib_file written $results]
     }
     lappend results {*}[check::offgrid $corner $cell $model $cell_group]
     lappend results {*}[check::second_simulation $corner $cell $model $cell_group]
     lappend results [dict get [leakage::compare [dict get $model leakage] [leakage::holds $corner $cell]] outcome]
+    lappend results {*}[charged::check $corner_name $name $lib_file $model]
     if {[egwatt::shipped_corner $corner]} {
         set medians [check::kit_medians $corner $cell $model $cell_group]
         lappend results {*}$medians

@@ -109,7 +109,7 @@ proc egwatt::platform_dir {} {
 foreach part {
     libparse logic corner cell netlist interp deck session measure
     power bench leakage characterize liberty check kit
-    path
+    charged path block
 } {
     source [file join $egwatt::home $part.tcl]
 }

@@ -2,96 +2,334 @@
 # kit.tcl      comparison with the kit's shipped tables
 # ----------------------------------------------------------------------
 
+namespace eval egwatt::check {
+    # The kit books about half of each event's rail energy on VDD and
+    # half on VSS, so twice its VDD group is the VDD energy that Egwatt
+    # books whole on VDD.
+    variable kit_rail_factor 2.0
+    # gate leakage hold: length and step (ns), averaged over the later half
+    variable gate_hold_ns      2000.0
+    variable gate_hold_step_ns 10.0
+}
+
 # ----------------------------------------------------------------------
-# Kit medians at a shipped corner: energy and leakage
+# Kit groups
 # ----------------------------------------------------------------------
 
-# Kit value of a cell's power group at a when (or a related pin), with
-# the VDD and VSS groups summed.
+# kit cell group
 proc egwatt::check::kit_tables {corner cell} {
-    set text [egwatt::lib::read_file [dict get $corner header_file]]
+    set file [dict get $corner header_file]
+    return [kit_cell $file [egwatt::lib::read_file $file] $cell]
+}
+
+proc egwatt::check::kit_cell {file text cell} {
     set body [egwatt::lib::cell_text $text $cell]
     if {$body eq ""} {
-        egwatt::fail "kit library [dict get $corner header_file] has no cell $cell"
+        egwatt::fail "kit library $file has no cell $cell"
     }
-    return [lindex [egwatt::lib::parse $body [dict get $corner header_file]] 0]
+    # The cell is parsed alone, so the file's lines ahead of it are kept
+    # as blank lines for errors to name file lines.
+    set ahead [regexp -all "\n" [string range $text 0 [expr {[string first $body $text] - 1}]]]
+    if {[catch {egwatt::lib::parse "[string repeat \n $ahead]$body" $file} groups]} {
+        egwatt::fail "kit library $groups"
+    }
+    return [lindex $groups 0]
 }
 
-proc egwatt::check::kit_energy {kit_cell output related edge} {
-    set pin [egwatt::lib::child $kit_cell pin $output]
-    set sum {}
-    set groups 0
-    foreach group [egwatt::lib::children $pin internal_power] {
-        if {[egwatt::lib::attr $group related_pin ""] ne $related} { continue }
-        set table [egwatt::lib::table [egwatt::lib::first $group ${edge}_power]]
-        incr groups
-        if {$sum eq ""} {
-            set sum $table
-        } else {
-            set rows {}
-            foreach a [dict get $sum values] b [dict get $table values] {
-                lappend rows [lmap x $a y $b {expr {$x + $y}}]
-            }
-            dict set sum values $rows
+proc egwatt::check::kit_pin {kit_cell file name} {
+    set pin [egwatt::lib::child $kit_cell pin $name]
+    if {$pin eq ""} {
+        egwatt::fail "kit library $file: cell [lindex [dict get $kit_cell args] 0] has no pin $name"
+    }
+    return $pin
+}
+
+# pin values of a when
+proc egwatt::check::group_values {group} {
+    set when [egwatt::lib::attr $group when ""]
+    if {$when eq ""} {
+        return [dict create]
+    }
+    return [when_values $when]
+}
+
+# The kit's D groups name CLK alone, so a kit group meets a state when
+# every pin that it names has the state's level.
+proc egwatt::check::meets {kit_values values} {
+    dict for {pin level} $kit_values {
+        if {![dict exists $values $pin] || [dict get $values $pin] != $level} {
+            return 0
         }
     }
-    if {$groups != 2} {
-        egwatt::fail "kit pin $output has $groups internal_power groups for $related, expected VDD and VSS"
-    }
-    return $sum
+    return 1
 }
 
-proc egwatt::check::kit_leakage {kit_cell} {
-    set sums [dict create]
+proc egwatt::check::same_values {first second} {
+    return [expr {[dict size $first] == [dict size $second] && [meets $first $second]}]
+}
+
+proc egwatt::check::state_text {values} {
+    if {[dict size $values] == 0} {
+        return "no when"
+    }
+    return "when [egwatt::logic::when [dict keys $values] $values]"
+}
+
+# one kit group per event and rail
+proc egwatt::check::kit_group {kit_cell file pin_name related values rail} {
+    set pin [kit_pin $kit_cell $file $pin_name]
+    set found {}
+    foreach group [egwatt::lib::children $pin internal_power] {
+        if {[egwatt::lib::attr $group related_pin ""] ne $related} { continue }
+        if {[egwatt::lib::attr $group related_pg_pin ""] ne $rail} { continue }
+        if {![meets [group_values $group] $values]} { continue }
+        lappend found $group
+    }
+    if {[llength $found] != 1} {
+        set event [expr {$related eq "" ? "" : "related_pin $related, "}]
+        egwatt::fail "kit library $file: pin $pin_name of [lindex [dict get $kit_cell args] 0] has [llength $found] internal_power groups on $rail for ${event}[state_text $values], expected one"
+    }
+    return [lindex $found 0]
+}
+
+# edge table, or zero for a scalar 0
+proc egwatt::check::edge_table {group edge where} {
+    set holder [egwatt::lib::first $group ${edge}_power]
+    if {$holder eq ""} {
+        egwatt::fail "$where has no ${edge}_power"
+    }
+    if {[catch {egwatt::lib::table $holder} table]} {
+        egwatt::fail "$where, ${edge}_power: $table"
+    }
+    set values [concat {*}[dict get $table values]]
+    if {![dict exists $table index_1]} {
+        if {[llength $values] != 1 || [lindex $values 0] != 0} {
+            egwatt::fail "$where: scalar ${edge}_power is {$values}, and only 0 (the edge's energy on the arc) is read"
+        }
+        return zero
+    }
+    set index [dict get $table index_1]
+    if {[llength $values] != [llength $index]} {
+        egwatt::fail "$where: ${edge}_power has [llength $values] values for [llength $index] index_1 points"
+    }
+    return [dict create index $index values $values]
+}
+
+proc egwatt::check::scaled {values factor} {
+    return [lmap value $values {expr {$factor * $value}}]
+}
+
+# ----------------------------------------------------------------------
+# Rail reconstruction: the kit's VDD energy of an event
+# ----------------------------------------------------------------------
+
+# kit arc table, twice the VDD group
+proc egwatt::check::kit_arc {kit_cell file output related edge} {
+    variable kit_rail_factor
+    # A kit event without its VSS group is booked whole on VDD and must
+    # not be doubled.
+    kit_group $kit_cell $file $output $related {} VSS
+    set group [kit_group $kit_cell $file $output $related {} VDD]
+    set holder [egwatt::lib::first $group ${edge}_power]
+    if {$holder eq ""} {
+        egwatt::fail "kit library $file: pin $output, related_pin $related on VDD, has no ${edge}_power"
+    }
+    if {[catch {egwatt::lib::table $holder} table]} {
+        egwatt::fail "kit library $file: pin $output, ${edge}_power: $table"
+    }
+    dict set table values [lmap row [dict get $table values] {scaled $row $kit_rail_factor}]
+    return $table
+}
+
+# kit held table, twice the VDD group
+proc egwatt::check::kit_held {kit_cell file pin values edge} {
+    variable kit_rail_factor
+    set tables {}
+    foreach rail {VDD VSS} {
+        set group [kit_group $kit_cell $file $pin "" $values $rail]
+        lappend tables [edge_table $group $edge "kit library $file: pin $pin, $rail group of [state_text $values]"]
+    }
+    lassign $tables vdd vss
+    if {($vdd eq "zero") != ($vss eq "zero")} {
+        egwatt::fail "kit library $file: pin $pin, [state_text $values]: the $edge edge is 0 on one rail only"
+    }
+    if {$vdd eq "zero"} {
+        return zero
+    }
+    dict set vdd values [scaled [dict get $vdd values] $kit_rail_factor]
+    return $vdd
+}
+
+# kit leakage per when and rail
+proc egwatt::check::kit_leakage_rails {kit_cell file} {
+    set rails [dict create]
     foreach group [egwatt::lib::children $kit_cell leakage_power] {
         set when [egwatt::lib::attr $group when ""]
         if {$when eq ""} { continue }
-        dict set sums $when [expr {[dict get [dict merge [dict create $when 0.0] $sums] $when] +
-                                   [egwatt::lib::attr $group value]}]
+        set rail [egwatt::lib::attr $group related_pg_pin ""]
+        set value [egwatt::lib::attr $group value ""]
+        if {$rail ni {VDD VSS}} {
+            egwatt::fail "kit library $file: leakage_power of when $when has related_pg_pin '$rail'"
+        }
+        if {![string is double -strict $value]} {
+            egwatt::fail "kit library $file: leakage_power of when $when on $rail has value '$value'"
+        }
+        if {[dict exists $rails $when $rail]} {
+            egwatt::fail "kit library $file: when $when has two leakage_power groups on $rail"
+        }
+        dict set rails $when $rail [expr {double($value)}]
+    }
+    dict for {when pair} $rails {
+        foreach rail {VDD VSS} {
+            if {![dict exists $pair $rail]} {
+                egwatt::fail "kit library $file: when $when has no leakage_power group on $rail"
+            }
+        }
+    }
+    return $rails
+}
+
+# kit leakage, rails summed
+proc egwatt::check::kit_leakage {kit_cell file} {
+    set sums [dict create]
+    dict for {when pair} [kit_leakage_rails $kit_cell $file] {
+        dict set sums $when [expr {[dict get $pair VDD] + [dict get $pair VSS]}]
     }
     return $sums
 }
 
-proc egwatt::check::kit_medians {corner cell model cell_group} {
-    variable kit_median_pct
-    set name [dict get $cell name]
-    set output [lindex [dict get $cell outputs] 0]
-    set clock [dict get $cell attributes clocked_on]
-    set kit [kit_tables $corner $name]
-    set energy_rows {}
+# ----------------------------------------------------------------------
+# Written groups
+# ----------------------------------------------------------------------
+
+# written held groups
+proc egwatt::check::written_held {cell_group pin_name} {
+    set pin [egwatt::lib::child $cell_group pin $pin_name]
+    if {$pin eq ""} {
+        egwatt::fail "written cell has no pin $pin_name"
+    }
+    set groups {}
+    set seen {}
+    foreach group [egwatt::lib::children $pin internal_power] {
+        set when [egwatt::lib::attr $group when ""]
+        if {$when eq ""} {
+            egwatt::fail "written pin $pin_name, line [dict get $group line]: internal_power group has no when"
+        }
+        set rail [egwatt::lib::attr $group related_pg_pin ""]
+        if {$rail ne "VDD"} {
+            egwatt::fail "written pin $pin_name, when $when: related_pg_pin is '$rail', Egwatt books on VDD"
+        }
+        set values [when_values $when]
+        foreach other $seen {
+            if {[same_values $values $other]} {
+                egwatt::fail "written pin $pin_name has two internal_power groups for when $when"
+            }
+        }
+        lappend seen $values
+        lappend groups $group
+    }
+    return $groups
+}
+
+# ----------------------------------------------------------------------
+# Rows {label ours kit}
+# ----------------------------------------------------------------------
+
+# arc rows
+proc egwatt::check::arc_rows {kit_cell file cell_group output related} {
+    set rows {}
     foreach edge {rise fall} {
         set ours [written_table $cell_group $output ${edge}_power]
-        set theirs [kit_energy $kit $output $clock $edge]
+        set theirs [kit_arc $kit_cell $file $output $related $edge]
         set i 0
         foreach slew [dict get $ours index_1] {
             set j 0
             foreach load [dict get $ours index_2] {
-                lappend energy_rows [list ${edge}_s${i}_l$j [lindex [dict get $ours values] $i $j] \
-                                         [lookup $theirs $slew $load]]
+                lappend rows [list ${edge}_s${i}_l$j [lindex [dict get $ours values] $i $j] \
+                                  [lookup $theirs $slew $load]]
                 incr j
             }
             incr i
         }
     }
-    set leakage_rows {}
-    set kit_leakage [kit_leakage $kit]
+    return $rows
+}
+
+# held rows, arc edges left out
+proc egwatt::check::held_rows {kit_cell file cell_group pins} {
+    set rows {}
+    foreach pin $pins {
+        set met {}
+        foreach group [written_held $cell_group $pin] {
+            set when [egwatt::lib::attr $group when]
+            set values [when_values $when]
+            lappend met [kit_group $kit_cell $file $pin "" $values VDD]
+            foreach edge {rise fall} {
+                set ours [edge_table $group $edge "written pin $pin, when $when"]
+                set theirs [kit_held $kit_cell $file $pin $values $edge]
+                if {($ours eq "zero") != ($theirs eq "zero")} {
+                    set written [expr {$ours eq "zero" ? "0 (on the arc)" : "a held table"}]
+                    egwatt::fail "written pin $pin, when $when: the $edge edge is $written, the kit's ($file) is not"
+                }
+                if {$ours eq "zero"} { continue }
+                foreach slew [dict get $ours index] value [dict get $ours values] {
+                    lappend rows [list "$pin $edge $when [format %g $slew]" $value \
+                                      [egwatt::interp::linear [dict get $theirs index] [dict get $theirs values] $slew]]
+                }
+            }
+        }
+
+        # kit groups that no written group met
+        foreach group [egwatt::lib::children [kit_pin $kit_cell $file $pin] internal_power] {
+            if {[egwatt::lib::attr $group related_pin ""] ne ""} { continue }
+            if {[egwatt::lib::attr $group related_pg_pin ""] ne "VDD"} { continue }
+            if {$group ni $met} {
+                egwatt::fail "kit library $file: pin $pin group of [state_text [group_values $group]] meets no written group"
+            }
+        }
+    }
+    if {[llength $rows] == 0} {
+        egwatt::fail "written cell has no held event on [join $pins {, }]"
+    }
+    return $rows
+}
+
+# leakage rows
+proc egwatt::check::leakage_rows {kit_cell file cell_group} {
+    set kit [kit_leakage $kit_cell $file]
+    set rows {}
     foreach {when value} [written_leakage $cell_group] {
         set want [when_values $when]
         set match {}
-        dict for {kit_when kit_value} $kit_leakage {
-            if {[when_values $kit_when] eq $want} { lappend match $kit_value }
+        dict for {kit_when kit_value} $kit {
+            if {[same_values [when_values $kit_when] $want]} { lappend match $kit_value }
         }
         if {[llength $match] != 1} {
-            egwatt::fail "kit has [llength $match] leakage groups for when $when"
+            egwatt::fail "kit library $file has [llength $match] leakage states for when $when"
         }
-        lappend leakage_rows [list $when $value [lindex $match 0]]
+        lappend rows [list $when $value [lindex $match 0]]
     }
-    return [list [median_verdict "kit energy" $energy_rows $kit_median_pct] \
-                [median_verdict "kit leakage" $leakage_rows $kit_median_pct]]
+    return $rows
 }
 
-# Rows {label ours kit}: passes when the median percent error is at
-# most the bound; the worst row is the one with the largest error.
+# ----------------------------------------------------------------------
+# Kit medians at a shipped corner
+# ----------------------------------------------------------------------
+
+# arc, held and leakage verdicts
+proc egwatt::check::kit_medians {corner cell model cell_group} {
+    variable kit_median_pct
+    set file [dict get $corner header_file]
+    set kit [kit_tables $corner [dict get $cell name]]
+    set output [lindex [dict get $cell outputs] 0]
+    set clock [dict get $cell attributes clocked_on]
+    return [list \
+        [median_verdict "kit arc energy" [arc_rows $kit $file $cell_group $output $clock] $kit_median_pct] \
+        [median_verdict "kit held energy" [held_rows $kit $file $cell_group [dict get $cell inputs]] $kit_median_pct] \
+        [median_verdict "kit leakage" [leakage_rows $kit $file $cell_group] $kit_median_pct]]
+}
+
+# median verdict
 proc egwatt::check::median_verdict {name rows bound_pct} {
     set verdict [compare $name $rows Inf Inf]
     dict set verdict pass [expr {[dict get $verdict median] <= $bound_pct}]
@@ -99,7 +337,7 @@ proc egwatt::check::median_verdict {name rows bound_pct} {
     return $verdict
 }
 
-# Histogram of percent errors in bins of 10 %, as text lines.
+# histogram in bins of 10 %
 proc egwatt::check::histogram {result} {
     set bins [dict create]
     foreach row [dict get $result rows] {
@@ -120,14 +358,285 @@ proc egwatt::check::histogram {result} {
     return $lines
 }
 
-
 proc egwatt::check::write_histogram {corner cell medians} {
     set lines [list "Kit medians of $cell at $corner, from the run of make check that wrote build/lib/egwatt_$corner.lib." \
-                   "Each kit entry is the sum of its VDD and VSS groups at the same when, because the kit splits" \
-                   "each event's energy and each state's leakage between the two." ""]
+                   "Each energy is the one that each library charges under its own booking. Egwatt books an event" \
+                   "whole on VDD, and the kit splits it about evenly between VDD and VSS, so the kit's entry is twice" \
+                   "its VDD group. Leakage leaves through both rails, and the kit's entry is its VDD and VSS groups summed." ""]
     foreach result $medians {
         lappend lines "[dict get $result name]: [llength [dict get $result rows]] entries, median error [format %.1f [dict get $result median]] %, bound [dict get $result bound]"
         lappend lines {*}[histogram $result] ""
     }
     egwatt::write_atomic [file join $egwatt::build reports kit_median_${corner}_$cell.txt] "[join $lines \n]\n"
+}
+
+# ----------------------------------------------------------------------
+# Gate leakage: operating points of a plain kit gate against the kit's
+# leakage tables at a shipped corner
+# ----------------------------------------------------------------------
+
+# shipped RVT library of the gate
+proc egwatt::check::gate_library {corner cell_name} {
+    if {![regexp {^7nm_(TT|SS|FF)$} [dict get $corner model] -> process]} {
+        egwatt::fail "gate leakage: no shipped library is known for model '[dict get $corner model]'"
+    }
+    set pattern [file join [egwatt::platform_dir] lib NLDM asap7sc7p5t_*_RVT_${process}_nldm_*.lib*]
+    set found {}
+    foreach file [lsort [glob -nocomplain $pattern]] {
+        set text [egwatt::lib::read_file $file]
+        if {[egwatt::lib::cell_text $text $cell_name] ne ""} {
+            lappend found $file $text
+        }
+    }
+    if {[llength $found] != 2} {
+        egwatt::fail "gate leakage: [expr {[llength $found] / 2}] kit libraries matching $pattern hold $cell_name, expected one"
+    }
+    lassign $found file text
+    shipped_at $file $text $corner
+    return [list $file $text]
+}
+
+# library at the corner
+proc egwatt::check::shipped_at {file text corner} {
+    set conditions [library_conditions $file $text]
+    if {abs([dict get $conditions nom_voltage] - [dict get $corner vdd]) > 1e-6 ||
+        abs([dict get $conditions nom_temperature] - [dict get $corner temp]) > 1e-6} {
+        egwatt::fail "gate leakage: $file is shipped at [dict get $conditions nom_voltage] V and [dict get $conditions nom_temperature] C, not at [dict get $corner name]"
+    }
+}
+
+# nominal supply and temperature
+proc egwatt::check::library_conditions {file text} {
+    if {[regexp -indices -- {\n\s*cell\s*\(} $text range]} {
+        set text "[string range $text 0 [lindex $range 0]]\n\}\n"
+    }
+    if {[catch {egwatt::lib::parse $text $file} groups]} {
+        egwatt::fail "kit library $groups"
+    }
+    set library [lindex $groups 0]
+    set conditions [dict create]
+    foreach key {nom_voltage nom_temperature} {
+        set value [egwatt::lib::attr $library $key ""]
+        if {![string is double -strict $value]} {
+            egwatt::fail "kit library $file: $key is '$value'"
+        }
+        dict set conditions $key [expr {double($value)}]
+    }
+    return $conditions
+}
+
+# gate as a cell
+proc egwatt::check::gate_cell {cell_name kit_cell file ports} {
+    set inputs {}
+    set function {}
+    foreach pin [egwatt::lib::children $kit_cell pin] {
+        set name [lindex [dict get $pin args] 0]
+        switch -- [egwatt::lib::attr $pin direction ""] {
+            input   { lappend inputs $name }
+            output  { lappend function $name [egwatt::lib::attr $pin function] }
+            default { egwatt::fail "kit library $file: pin $name of $cell_name is neither input nor output" }
+        }
+    }
+    set named [concat VDD VSS $inputs [dict keys $function]]
+    if {[lsort $named] ne [lsort $ports]} {
+        egwatt::fail "gate leakage: $cell_name has ports {$ports} in the kit netlist and pins {$named} in $file"
+    }
+    if {[llength $inputs] == 0 || [llength $function] == 0} {
+        egwatt::fail "gate leakage: $cell_name in $file has no input or no output"
+    }
+    return [dict create name $cell_name pins $ports inputs $inputs \
+                outputs [dict keys $function] function $function]
+}
+
+# ports from the kit netlist
+proc egwatt::check::netlist_ports {cell_name} {
+    set netlist [egwatt::kit_netlist]
+    if {![file readable $netlist]} {
+        egwatt::fail "kit netlist $netlist is missing"
+    }
+    set channel [open $netlist r]
+    set ports ""
+    while {[gets $channel line] >= 0} {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest] && $name eq $cell_name} {
+            set ports [regexp -all -inline {\S+} $rest]
+            break
+        }
+    }
+    close $channel
+    if {$ports eq ""} {
+        egwatt::fail "gate leakage: $cell_name is not in the kit netlist $netlist"
+    }
+    return $ports
+}
+
+# input states with outputs
+proc egwatt::check::gate_states {cell} {
+    set pins [concat [dict get $cell inputs] [dict get $cell outputs]]
+    set states {}
+    foreach levels [egwatt::logic::combinations [dict get $cell inputs]] {
+        set values $levels
+        foreach {output expression} [dict get $cell function] {
+            dict set values $output [egwatt::logic::evaluate $expression $levels]
+        }
+        lappend states [dict create \
+            label [join [lmap pin $pins {string cat $pin [dict get $values $pin]}] _] \
+            when [egwatt::logic::when $pins $values] values $values]
+    }
+    return $states
+}
+
+# operating points and holds
+proc egwatt::check::gate_session {corner cell netlist} {
+    variable gate_hold_ns
+    variable gate_hold_step_ns
+    set vdd [dict get $corner vdd]
+    set run_dir [file join $egwatt::build runs [dict get $cell name] [dict get $corner name] gate_leakage]
+    file mkdir $run_dir
+    set fields [egwatt::deck_fields $corner $cell $netlist]
+    # A gate settles to one operating point, so no node voltages are seeded.
+    set nodes gate.ns
+    egwatt::write_atomic [file join $run_dir $nodes] "* no node voltages: a gate has one operating point\n"
+    set inputs [list [dict get $corner model_file] $netlist [file join $run_dir $nodes]]
+    set printed [concat i(vdd) i(vss) \
+                     [lmap pin [dict get $cell inputs] {string cat "i(v[string tolower $pin])"}] \
+                     [lmap pin [dict get $cell outputs] {string cat "v([string tolower $pin])"}]]
+    set terms [list "v(vdd)*i(vdd)"]
+    foreach pin [dict get $cell inputs] {
+        set name [string tolower $pin]
+        lappend terms "v($name)*i(v$name)"
+    }
+    set step [format %g $gate_hold_step_ns]
+    set hold [list "tran ${step}n [format %g $gate_hold_ns]n 0 ${step}n" \
+                  "let supplied = -([join $terms { + }])" \
+                  "meas tran hold avg supplied from=[format %g [expr {$gate_hold_ns / 2}]]n to=[format %g $gate_hold_ns]n"]
+    set lines {}
+    foreach state [gate_states $cell] {
+        set sources [lmap pin [dict get $cell inputs] {
+            format "v%s %s 0 %.6g" [string tolower $pin] $pin [expr {[dict get $state values $pin] ? $vdd : 0.0}]
+        }]
+        set state_fields [dict merge $fields [dict create WHEN [dict get $state when] \
+                              INPUTS [join $sources \n] NODES $nodes]]
+        set deck [string tolower "[dict get $state label]_op.sp"]
+        egwatt::write_atomic [file join $run_dir $deck] [egwatt::render_deck leakage_op.sp $state_fields]
+        lappend inputs [file join $run_dir $deck]
+        lappend lines "echo \"point = [dict get $state label]\"" "source $deck" "op" \
+            "print [join $printed]" {*}$hold "remcirc" "destroy all"
+    }
+    dict set fields STATES [join $lines \n]
+    return [egwatt::run_session gate_leakage [egwatt::render_deck leakage.sp $fields] $run_dir $inputs]
+}
+
+# power per state
+proc egwatt::check::gate_power {corner cell record} {
+    set vdd [dict get $corner vdd]
+    set name [dict get $cell name]
+    set result [dict create]
+    foreach state [gate_states $cell] {
+        set label [dict get $state label]
+        set value [list egwatt::measure::value $record $label]
+        foreach pin [dict get $cell outputs] {
+            set voltage [{*}$value v([string tolower $pin])]
+            set rail [expr {[dict get $state values $pin] ? $vdd : 0.0}]
+            if {abs($voltage - $rail) > 0.1 * $vdd} {
+                egwatt::fail "gate leakage: $name state [dict get $state when]: $pin is at $voltage V, not at its rail of $rail V"
+            }
+        }
+        set levels [dict create vdd $vdd vss 0.0]
+        foreach pin [dict get $cell inputs] {
+            dict set levels v[string tolower $pin] [expr {[dict get $state values $pin] ? $vdd : 0.0}]
+        }
+        # BSIM-CMG in ngspice leaves up to 0.5 pA of the source currents
+        # unbalanced (NAND2xp33 at TT), so the sum is reported, not checked.
+        set total 0.0
+        set balance 0.0
+        dict for {source level} $levels {
+            set current [{*}$value i($source)]
+            set total [expr {$total - $level * $current}]
+            set balance [expr {$balance + $current}]
+        }
+        dict set result [dict get $state when] [dict create values [dict get $state values] \
+            total_pw [expr {1e12 * $total}] vdd_pw [expr {-1e12 * $vdd * [{*}$value i(vdd)]}] \
+            balance_pa [expr {1e12 * $balance}] hold_pw [expr {1e12 * [{*}$value hold]}]]
+    }
+    return $result
+}
+
+# gate rows against the kit
+proc egwatt::check::gate_compare {file measured kit_rails} {
+    set rows {}
+    set used {}
+    dict for {when state} $measured {
+        set match {}
+        dict for {kit_when pair} $kit_rails {
+            if {[same_values [when_values $kit_when] [dict get $state values]]} { lappend match $kit_when }
+        }
+        if {[llength $match] != 1} {
+            egwatt::fail "kit library $file has [llength $match] leakage states for when $when"
+        }
+        set kit_when [lindex $match 0]
+        lappend used $kit_when
+        set pair [dict get $kit_rails $kit_when]
+        set ours [dict get $state total_pw]
+        set kit [expr {[dict get $pair VDD] + [dict get $pair VSS]}]
+        if {!($ours > 0) || !($kit > 0)} {
+            egwatt::fail "gate leakage: state $when has power $ours pW against the kit's $kit pW, not two positive powers"
+        }
+        lappend rows [list $when $ours [dict get $state hold_pw] [dict get $state vdd_pw] \
+                          [dict get $pair VDD] [dict get $pair VSS] $kit \
+                          [expr {100.0 * ($kit - $ours) / $kit}] [expr {100.0 * ($kit - $ours) / $ours}] \
+                          [dict get $state balance_pa]]
+    }
+    foreach kit_when [dict keys $kit_rails] {
+        if {$kit_when ni $used} {
+            egwatt::fail "kit library $file: leakage state $kit_when meets no state of the cell"
+        }
+    }
+    return $rows
+}
+
+# operating points against holds
+proc egwatt::check::gate_hold {rows} {
+    set pairs [lmap row $rows { lrange $row 0 2 }]
+    return [compare "gate leakage against hold" $pairs $egwatt::leakage::check_pct $egwatt::leakage::check_pw]
+}
+
+proc egwatt::check::gate_table {cell_name corner_name file rows} {
+    set columns "  %-16s %9s %9s %9s %9s %9s %9s %10s %9s %11s"
+    set lines [list "$cell_name at $corner_name against [file tail $file]" \
+                   [format $columns when ngspice hold "from VDD" "kit VDD" "kit VSS" "kit sum" "under kit" "kit over" "unbalanced"] \
+                   [format $columns "" pW pW pW pW pW pW "% of kit" % pA]]
+    set ours 0.0
+    set kit 0.0
+    foreach row $rows {
+        lassign $row when total hold vdd kit_vdd kit_vss kit_sum under above balance
+        lappend lines [format "  %-16s %9.3f %9.3f %9.3f %9.3f %9.3f %9.3f %10.1f %9.1f %11.3f" \
+                           $when $total $hold $vdd $kit_vdd $kit_vss $kit_sum $under $above $balance]
+        set ours [expr {$ours + $total}]
+        set kit [expr {$kit + $kit_sum}]
+    }
+    set count [llength $rows]
+    lappend lines [format "  %-16s %9.3f %9s %9s %9s %9s %9.3f %10.1f %9.1f" mean [expr {$ours / $count}] "" "" "" "" \
+                       [expr {$kit / $count}] [expr {100.0 * ($kit - $ours) / $kit}] [expr {100.0 * ($kit - $ours) / $ours}]]
+    return $lines
+}
+
+# gate-leakage command
+proc egwatt::check::gate_leakage {cell_name corner_name} {
+    set corner [egwatt::corner $corner_name]
+    lassign [gate_library $corner $cell_name] file text
+    set kit_cell [kit_cell $file $text $cell_name]
+    set cell [gate_cell $cell_name $kit_cell $file [netlist_ports $cell_name]]
+    set netlist [egwatt::prepare_netlist $cell_name]
+    set record [gate_session $corner $cell $netlist]
+    set rows [gate_compare $file [gate_power $corner $cell $record] [kit_leakage_rails $kit_cell $file]]
+    set verdict [gate_hold $rows]
+    set lines [gate_table $cell_name $corner_name $file $rows]
+    lappend lines [report_line $verdict]
+    set text "[join $lines \n]\n"
+    egwatt::write_atomic [file join $egwatt::build reports kit_gate_leakage_${corner_name}_$cell_name.txt] $text
+    puts -nonewline $text
+    if {![dict get $verdict pass]} {
+        egwatt::fail "gate leakage of $cell_name at $corner_name missed its hold"
+    }
+    return $rows
 }

@@ -53,32 +53,34 @@ proc egwatt::leakage::distance {levels reference} {
     return $count
 }
 
-# Every when-state of a flip-flop, with the input levels of the four
-# writer phases: write levels with the clock off, the clock edge that
-# stores the value, the clocks at their state levels, then the other
-# inputs at theirs. Each state is a dict of when, label, values (pins
-# named by the when), stored and phases (pin -> four levels).
+# Every when-state of a cell, with the input levels of the four writer
+# phases. A flop gets its write levels with the clock off, the clock
+# edge that stores the value, the clocks at their state levels, then
+# the other inputs at theirs. A latch or clock gate gets its write
+# levels with the enable on, the enable off, the enable pins at their
+# state levels, then the other inputs. Each state is a dict of when,
+# label, values (pins named by the when), stored and phases (pin ->
+# four levels).
 proc egwatt::leakage::states {cell} {
     set name [dict get $cell name]
     set kind [dict get $cell kind]
-    if {$kind ne "ff"} {
-        egwatt::fail "leakage: $name is a $kind cell, and its state writer is not built yet"
-    }
-    foreach key {clocked_on next_state} {
+    set keys [dict get {ff {clocked_on next_state} latch {enable data_in} clock_gate {enable data_in}} $kind]
+    foreach key $keys {
         if {![dict exists $cell attributes $key]} {
             egwatt::fail "leakage: $name has no $key"
         }
     }
-    set clocked_on [dict get $cell attributes clocked_on]
-    set next_state [dict get $cell attributes next_state]
-    set clocks [pins_of $cell clocked_on]
+    lassign $keys control_key data_key
+    set control [dict get $cell attributes $control_key]
+    set data_in [dict get $cell attributes $data_key]
+    set clocks [pins_of $cell $control_key]
     set data [lmap pin [dict get $cell inputs] {
         if {$pin in $clocks} { continue }
         set pin
     }]
-    foreach pin [pins_of $cell next_state] {
+    foreach pin [pins_of $cell $data_key] {
         if {$pin in $clocks} {
-            egwatt::fail "leakage: $name: next_state '$next_state' names the clock pin $pin"
+            egwatt::fail "leakage: $name: $data_key '$data_in' names the clock pin $pin"
         }
     }
 
@@ -86,15 +88,16 @@ proc egwatt::leakage::states {cell} {
     set off {}
     set on {}
     foreach levels [egwatt::logic::combinations $clocks] {
-        if {[egwatt::logic::evaluate $clocked_on $levels]} {
+        if {[egwatt::logic::evaluate $control $levels]} {
             if {$on eq ""} { set on $levels }
         } elseif {$off eq ""} {
             set off $levels
         }
     }
     if {$off eq "" || $on eq ""} {
-        egwatt::fail "leakage: $name: clocked_on '$clocked_on' does not both hold and store"
+        egwatt::fail "leakage: $name: $control_key '$control' does not both hold and store"
     }
+    set writing [expr {$kind eq "ff" ? [list $off $on] : [list $on $off]}]
 
     set pins [state_pins $cell]
     set states {}
@@ -106,19 +109,19 @@ proc egwatt::leakage::states {cell} {
         set final [dict filter $values script {pin level} { expr {$pin in $data} }]
         set write ""
         foreach levels [lsort -command [list egwatt::leakage::nearer $final] [egwatt::logic::combinations $data]] {
-            if {[egwatt::logic::evaluate $next_state $levels] == $stored} {
+            if {[egwatt::logic::evaluate $data_in $levels] == $stored} {
                 set write $levels
                 break
             }
         }
         if {$write eq ""} {
-            egwatt::fail "leakage: $name: next_state '$next_state' never takes $stored"
+            egwatt::fail "leakage: $name: $data_key '$data_in' never takes $stored"
         }
 
         set phases [dict create]
         foreach pin $clocks {
             set level [dict get $values $pin]
-            dict set phases $pin [list [dict get $off $pin] [dict get $on $pin] $level $level]
+            dict set phases $pin [list [dict get [lindex $writing 0] $pin] [dict get [lindex $writing 1] $pin] $level $level]
         }
         foreach pin $data {
             set level [dict get $write $pin]
@@ -163,12 +166,17 @@ proc egwatt::leakage::writer_sources {cell state vdd} {
     return [join $lines "\n"]
 }
 
-# DC sources at a state's input levels.
-proc egwatt::leakage::state_sources {cell state vdd} {
+# Sources at a state's input levels; a pin of waves gets its wave in
+# place of the level.
+proc egwatt::leakage::state_sources {cell state vdd {waves {}}} {
     set lines {}
     foreach pin [dict get $cell inputs] {
-        set level [expr {[dict get $state values $pin] ? $vdd : 0.0}]
-        lappend lines "v$pin $pin 0 [number $level]"
+        if {[dict exists $waves $pin]} {
+            set wave [dict get $waves $pin]
+        } else {
+            set wave [number [expr {[dict get $state values $pin] ? $vdd : 0.0}]]
+        }
+        lappend lines "v$pin $pin 0 $wave"
     }
     return [join $lines "\n"]
 }

@@ -107,6 +107,30 @@ proc egwatt::liberty::pin_text {name body} {
     return "    pin ($name) \{\n$body    \}\n"
 }
 
+# Internal power groups of an input pin, one for each when. An edge
+# that switches an output is written as 0, because its energy is on
+# the output's arc.
+proc egwatt::liberty::held_text {groups} {
+    set text ""
+    dict for {when edges} $groups {
+        append text "      internal_power () \{\n        when : \"$when\";\n        related_pg_pin : VDD;\n"
+        foreach edge {rise fall} {
+            if {![dict exists $edges $edge]} {
+                egwatt::fail "internal power group $when has no $edge event"
+            }
+            set entry [dict get $edges $edge]
+            if {[dict get $entry kind] eq "arc"} {
+                append text "        ${edge}_power (scalar) \{\n          values (\"0\");\n        \}\n"
+            } else {
+                append text [table_text 8 ${edge}_power passive_power_template_7x1 \
+                                 [dict get $entry slews] {} [list [dict get $entry energy]]]
+            }
+        }
+        append text "      \}\n"
+    }
+    return $text
+}
+
 proc egwatt::liberty::cell_text {model} {
     set cell [egwatt::cell [dict get $model cell]]
     set name [dict get $cell name]
@@ -134,7 +158,7 @@ proc egwatt::liberty::cell_text {model} {
     append text "      clocked_on : \"[dict get $attributes clocked_on]\";\n"
     append text "      next_state : \"[dict get $attributes next_state]\";\n    \}\n"
 
-    # inputs
+    # inputs with their held-event power
     set clock [dict get $attributes clocked_on]
     foreach pin [dict get $cell inputs] {
         set cap [dict get $model capacitance $pin]
@@ -146,19 +170,24 @@ proc egwatt::liberty::cell_text {model} {
         append body "      capacitance : [number [expr {max($rise, $fall)}]];\n"
         append body "      rise_capacitance : [number $rise];\n"
         append body "      fall_capacitance : [number $fall];\n"
+        if {[dict exists $model held $pin]} {
+            append body [held_text [dict get $model held $pin]]
+        }
         append text [pin_text $pin $body]
     }
 
     # output with its arc and internal power
+    set arcs [dict get $model arcs]
+    set related [dict get $arcs related]
+    set timing_type [expr {[string index $clock 0] eq "!" ? "falling_edge" : "rising_edge"}]
     foreach {output expression} [dict get $cell function] {
-        set arcs [dict get $model arcs]
         set slews [dict get $arcs slews]
         set loads [dict get $arcs loads]
         set body "      direction : output;\n      function : \"$expression\";\n"
         append body "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
         append body "      max_capacitance : [number [lindex $loads end]];\n"
-        append body "      timing () \{\n        related_pin : \"$clock\";\n"
-        append body "        timing_sense : non_unate;\n        timing_type : rising_edge;\n"
+        append body "      timing () \{\n        related_pin : \"$related\";\n"
+        append body "        timing_sense : non_unate;\n        timing_type : $timing_type;\n"
         foreach {group edge field} {
             cell_rise rise delay  rise_transition rise slew
             cell_fall fall delay  fall_transition fall slew
@@ -167,7 +196,7 @@ proc egwatt::liberty::cell_text {model} {
                              [dict get $arcs $edge $field]]
         }
         append body "      \}\n"
-        append body "      internal_power () \{\n        related_pin : \"$clock\";\n        related_pg_pin : VDD;\n"
+        append body "      internal_power () \{\n        related_pin : \"$related\";\n        related_pg_pin : VDD;\n"
         foreach {group edge} {rise_power rise fall_power fall} {
             append body [table_text 8 $group power_template_7x7 $slews $loads \
                              [dict get $arcs $edge energy]]

@@ -127,14 +127,20 @@ proc egwatt::lib::parse_statement {} {
     }
     set token [next]
 
-    # simple attribute
+    # simple attribute, ended by a semicolon or by the end of its line
+    # (the kit's INVBUF library writes its areas without the semicolon)
     if {$token eq ":"} {
+        set line [line_of $source $offset]
         set value {}
-        while {[peek] ne ";" && [peek] ne "\}" && [peek] ne ""} {
+        while {[peek] ne ";" && [peek] ne "\}" && [peek] ne "" &&
+               [line_of $source [lindex $tokens [expr {$position + 1}]]] == $line} {
             lappend value [unquote [next]]
         }
         if {[peek] eq ";"} { next }
-        if {[llength $value] == 0} { fail "attribute '$name' has no value" }
+        if {[llength $value] == 0} {
+            incr position -2
+            fail "attribute '$name' has no value"
+        }
         return [dict create kind simple name $name value [join $value " "]]
     }
 

@@ -9,6 +9,8 @@ namespace eval egwatt::power {
     variable extensions      4
     variable close_relative  0.002
     variable close_absolute  0.001
+    # settled: mean net VDD current over an extension, share of the peak
+    variable settle_share    0.001
 }
 
 # Window lengths from the opening: the base window and its extensions,
@@ -44,7 +46,15 @@ proc egwatt::power::leakage_energy {open_ps close_ps half_ps before_pw after_pw}
 # Applies the window rule to energies (fJ, leakage already taken off)
 # at the window lengths of window_lengths. Returns the index of the
 # closing window; a window that does not close is an error.
-proc egwatt::power::closing_window {energies bench} {
+proc egwatt::power::closing_window {energies bench {settled {}}} {
+    return [dict get [close_window $energies $bench $settled] index]
+}
+
+# The window closes at the first length for which the next one changes
+# the energy by less than the relative or absolute bound (converged),
+# or for which the next extension is flagged in settled (the supply
+# current has settled into a slow tail). Returns index and reason.
+proc egwatt::power::close_window {energies bench {settled {}}} {
     variable close_relative
     variable close_absolute
     variable extensions
@@ -61,10 +71,30 @@ proc egwatt::power::closing_window {energies bench} {
         }
         set bound [expr {max($close_relative * abs($here), $close_absolute)}]
         if {abs($longer - $here) < $bound} {
-            return $k
+            return [dict create index $k reason converged]
+        }
+        if {[lindex $settled $k] eq "1"} {
+            return [dict create index $k reason settled]
         }
     }
     egwatt::fail "$bench: energy window did not close after $k windows"
+}
+
+# Settled flags of the extensions: the mean net VDD current over each
+# extension (energy change over supply and extension length) lies under
+# settle_share of the peak VDD current. Energies in fJ, lengths in ps,
+# peak in mA.
+proc egwatt::power::settled_extensions {energies lengths vdd peak_ma} {
+    variable settle_share
+    set flags {}
+    for {set k 0} {$k + 1 < [llength $energies]} {incr k} {
+        set change [expr {[lindex $energies [expr {$k + 1}]] - [lindex $energies $k]}]
+        set span [expr {[lindex $lengths [expr {$k + 1}]] - [lindex $lengths $k]}]
+        # fJ / (V ps) = mA
+        set current [expr {abs($change) / ($vdd * $span)}]
+        lappend flags [expr {$current < $settle_share * abs($peak_ma)}]
+    }
+    return $flags
 }
 
 # Internal energy of one event (fJ): VDD energy less leakage less the
@@ -90,8 +120,12 @@ proc egwatt::power::trace_energy {times currents vdd open_ps half_ps base_ps bef
         set energy [expr {$vdd * $charge - [leakage_energy $open_ps $close $half_ps $before_pw $after_pw]}]
         lappend energies $energy
     }
-    set k [closing_window $energies "trace"]
-    return [dict create energy [lindex $energies $k] window [lindex $lengths $k] index $k energies $energies]
+    set peak 0.0
+    foreach current $currents { set peak [expr {max($peak, abs($current))}] }
+    set close [close_window $energies "trace" [settled_extensions $energies $lengths $vdd $peak]]
+    set k [dict get $close index]
+    return [dict create energy [lindex $energies $k] window [lindex $lengths $k] index $k \
+                reason [dict get $close reason] energies $energies]
 }
 
 # Trapezoidal integral of a piecewise linear trace between two times.

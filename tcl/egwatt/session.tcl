@@ -2,23 +2,55 @@
 # session.tcl      ngspice sessions, cache and records
 # ----------------------------------------------------------------------
 
-# Cache key: the deck text with the contents of every file it reads.
-# The project's own path is taken out, so that a copy of the project
-# finds the records of its original.
+namespace eval egwatt {
+    # path -> size, mtime and digest
+    variable file_digests [dict create]
+}
+
+# Cache key: the deck text, the digest of every file it reads and the
+# digest of the kit's OSDI model. The project's own path is taken out,
+# so that a copy of the project finds the records of its original.
 proc egwatt::session_key {deck inputs} {
     variable root
     set token [sha2::SHA256Init]
     sha2::SHA256Update $token [string map [list $root @ROOT@] $deck]
-    foreach path $inputs {
-        if {![file readable $path]} {
-            fail "session input $path is missing"
-        }
-        set channel [open $path rb]
-        sha2::SHA256Update $token "\0[file tail $path]\0"
-        sha2::SHA256Update $token [string map [list $root @ROOT@] [read $channel]]
-        close $channel
+    foreach path [concat $inputs [list [osdi_file]]] {
+        sha2::SHA256Update $token "\0[file tail $path]\0[file_digest $path]"
     }
     return [sha2::Hex [sha2::SHA256Final $token]]
+}
+
+# Digest of one session input, kept for the process by path, size and
+# mtime, because pure-Tcl SHA-256 takes seconds on the OSDI model. A
+# file changed less than two seconds ago is hashed afresh and not kept,
+# because a second write in the same second leaves size and mtime alike.
+proc egwatt::file_digest {path {now ""}} {
+    variable root
+    variable file_digests
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "session input $path is missing"
+    }
+    if {$now eq ""} { set now [clock seconds] }
+    file stat $path status
+    set stamp [list $status(size) $status(mtime)]
+
+    # kept digest
+    if {[dict exists $file_digests $path]} {
+        lassign [dict get $file_digests $path] size mtime digest
+        if {[list $size $mtime] eq $stamp} {
+            return $digest
+        }
+    }
+
+    set channel [open $path rb]
+    set digest [sha2::sha256 -hex -- [string map [list $root @ROOT@] [read $channel]]]
+    close $channel
+    if {$now > $status(mtime) + 1} {
+        dict set file_digests $path [list {*}$stamp $digest]
+    } else {
+        dict unset file_digests $path
+    }
+    return $digest
 }
 
 # Runs one deck in its own folder unless its record is cached, and

@@ -1,0 +1,31 @@
+* @CELL@ event bench at @CORNER@, @EVENT@
+* ----------------------------------------------------------------------
+* event.sp      one input edge from a stored state
+* ----------------------------------------------------------------------
+.include "@MODEL@"
+.include "@NETLIST@"
+.include "@NODESET@"
+.option @OPTIONS@
+.temp @TEMP@
+
+* stimulus parameters, changed per point by alterparam
+.param vdd=@VDD@ slew=20p cload=1f tedge=@TEDGE@
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+
+* inputs at the stored state's levels, the edge pin ramps at tedge;
+* the operating point starts in the state of the nodeset file
+@SOURCES@
+
+* output loads
+@LOADS@
+
+xdut @PORTS@ @CELL@
+
+.control
+pre_osdi @OSDI@
+set num_threads=1
+@POINTS@
+.endc
+.end

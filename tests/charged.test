@@ -1,0 +1,400 @@
+# ----------------------------------------------------------------------
+# charged.test      OpenSTA charge per held state
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+# the package, also when this file runs in its own interpreter
+set project [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $project tcl]
+package require egwatt
+
+# the check's own file, where the package does not load it
+if {[info commands egwatt::charged::check] eq ""} {
+    source [file join $project tcl egwatt charged.tcl]
+}
+
+proc case_path {name} {
+    return [file join [testsDirectory] cases $name]
+}
+
+proc case_text {name} {
+    return [egwatt::read_text [case_path $name]]
+}
+
+proc probe_model {} {
+    return [case_text charged_probe.dict]
+}
+
+proc probe_cell {} {
+    return [egwatt::check::read_cell [case_path charged_probe.lib] DFFHQNx1_ASAP7_75t_R]
+}
+
+proc probe_pins {} {
+    return [egwatt::charged::cell_pins [probe_cell]]
+}
+
+# A copy of the probe library with one text replaced, in the temporary folder.
+proc probe_library {name from to} {
+    set text [case_text charged_probe.lib]
+    if {[string first $from $text] < 0} {
+        error "probe library has no '$from'"
+    }
+    return [makeFile [string map [list $from $to] $text] $name]
+}
+
+proc run_folder {name} {
+    set folder [file join [makeDirectory charged] $name]
+    file delete -force $folder
+    return $folder
+}
+
+proc rows_of {result} {
+    return [lmap row [dict get $result rows] {
+        list [dict get $row label] [format %.4f [dict get $row value]]
+    }]
+}
+
+# runs of the D/(!CLK * QN) state and the clock state of the stored reports
+set clock_run [dict create label {CLK/(D * !QN)} kind event toggle CLK \
+                   levels {D 1 QN 0} reference 2.40]
+set data_run [dict create label {D/(!CLK * QN)} kind event toggle D \
+                  levels {CLK 0 QN 1} reference 0.52]
+
+# ----------------------------------------------------------------------
+# Report reading
+# ----------------------------------------------------------------------
+
+test charged-report-1 {clock run report} -body {
+    set report [egwatt::charged::parse_report [case_text charged_clk.rpt] u1 test]
+    list [dict get $report internal_w] [dict get $report switching_w] \
+         [dict get $report leakage_w] [dict get $report activity QN] \
+         [dict get $report slew CLK]
+} -result {2.400000e-06 0.000000e+00 1.640000e-10 {density 0.00000e+00 duty 0.000 origin user} {rise 20.000000 fall 20.000000}}
+
+test charged-report-2 {power row missing} -body {
+    set text [case_text charged_clk.rpt]
+    regsub {\n[^\n]* u1\n} $text "\n" text
+    egwatt::charged::parse_report $text u1 test
+} -returnCodes error -result {test: no power row for u1}
+
+test charged-report-3 {garbled number in the power row} -body {
+    set text [string map {2.400000e-06 2.4O0000e-06} [case_text charged_clk.rpt]]
+    egwatt::charged::parse_report $text u1 test
+} -returnCodes error -result {test: cannot read line ' 2.4O0000e-06 0.000000e+00 1.640000e-10 2.400164e-06 u1'}
+
+test charged-report-4 {garbled activity line} -body {
+    set text [string map {"0.000 user" "O.000 user"} [case_text charged_clk.rpt]]
+    egwatt::charged::parse_report $text u1 test
+} -returnCodes error -result {test: cannot read line 'activity u1/QN 0.00000e+00 O.000 user'}
+
+test charged-report-5 {empty output} -body {
+    egwatt::charged::parse_report "" u1 test
+} -returnCodes error -result {test: no power row for u1}
+
+test charged-report-6 {stray line} -body {
+    egwatt::charged::parse_report "[case_text charged_clk.rpt]No paths found.\n" u1 test
+} -returnCodes error -result {test: cannot read line 'No paths found.'}
+
+test charged-report-7 {power row of another instance} -body {
+    set text [string map {"e-06 u1" "e-06 u2"} [case_text charged_clk.rpt]]
+    egwatt::charged::parse_report $text u1 test
+} -returnCodes error -result {test: cannot read line ' 2.400000e-06 0.000000e+00 1.640000e-10 2.400164e-06 u2'}
+
+test charged-report-8 {parts that do not add to the total} -body {
+    set text [string map {2.400164e-06 2.500164e-06} [case_text charged_clk.rpt]]
+    egwatt::charged::parse_report $text u1 test
+} -returnCodes error -result {test: power parts add to 2.400164e-06 W, the total is 2.500164e-06 W}
+
+test charged-report-9 {power table twice} -body {
+    set text [case_text charged_clk.rpt]
+    egwatt::charged::parse_report $text$text u1 test
+} -returnCodes error -result {test: activity of CLK appears twice}
+
+test charged-report-10 {units line missing} -body {
+    regsub {\n[^\n]*\(Watts\)} [case_text charged_clk.rpt] "" text
+    egwatt::charged::parse_report $text u1 test
+} -returnCodes error -result {test: power rule out of place}
+
+# ----------------------------------------------------------------------
+# Activities and slews as OpenSTA saw them
+# ----------------------------------------------------------------------
+
+proc clock_text {map} {
+    return [string map $map [case_text charged_clk.rpt]]
+}
+
+proc confirm_clock {text} {
+    egwatt::charged::confirm_run [egwatt::charged::parse_report $text u1 test] $::clock_run [probe_pins] test
+}
+
+test charged-confirm-1 {clock run and data run as asked} -body {
+    egwatt::charged::confirm_run [egwatt::charged::parse_report [case_text charged_clk.rpt] u1 test] \
+        $clock_run [probe_pins] test
+    egwatt::charged::confirm_run [egwatt::charged::parse_report [case_text charged_data.rpt] u1 test] \
+        $data_run [probe_pins] test
+} -result {}
+
+test charged-confirm-2 {output level from D instead of its own pin} -body {
+    confirm_clock [clock_text {"0.000 user" "0.000 propagated"}]
+} -returnCodes error -result {test: u1/QN has activity 0.00000e+00 /s, duty 0.000 (propagated), expected 0 /s, duty 0 (user)}
+
+test charged-confirm-3 {output at half duty} -body {
+    confirm_clock [clock_text {"0.000 user" "0.500 user"}]
+} -returnCodes error -match glob -result {test: u1/QN has activity * duty 0.500 (user), expected 0 /s, duty 0 (user)}
+
+test charged-confirm-4 {held level other than the when} -body {
+    egwatt::charged::confirm_run [egwatt::charged::parse_report [case_text charged_data.rpt] u1 test] \
+        [dict replace $data_run levels {CLK 1 QN 1}] [probe_pins] test
+} -returnCodes error -match glob -result {test: u1/CLK has activity * duty 0.000 (propagated), expected 0 /s, duty 1 (propagated)}
+
+test charged-confirm-5 {clock rate a thousandth} -body {
+    confirm_clock [clock_text {"2.00000e+09 0.500 clock" "2.00000e+06 0.500 clock"}]
+} -returnCodes error -result {test: u1/CLK has activity 2.00000e+06 /s, duty 0.500 (clock), expected 2e+09 /s, duty 0.5 (clock)}
+
+test charged-confirm-6 {ideal clock without slew} -body {
+    confirm_clock [clock_text {"slew u1/CLK 20.000000 20.000000" "slew u1/CLK 0.000000 0.000000"}]
+} -returnCodes error -result {test: u1/CLK rise slew is 0.000000 ps, expected 20.0 ps}
+
+test charged-confirm-7 {activity of a pin missing} -body {
+    regsub {activity u1/D [^\n]*\n} [case_text charged_clk.rpt] "" text
+    confirm_clock $text
+} -returnCodes error -result {test: activities of {CLK QN}, expected {CLK D QN}}
+
+test charged-confirm-8 {switching power with the output held} -body {
+    confirm_clock [clock_text {"0.000000e+00 1.640000e-10 2.400164e-06" "1.000000e-09 1.640000e-10 2.401164e-06"}]
+} -returnCodes error -result {test: switching power 1.000000e-09 W with every output held}
+
+test charged-confirm-9 {internal power in a leakage run} -body {
+    set report [egwatt::charged::parse_report [case_text charged_clk.rpt] u1 test]
+    dict set report activity CLK density 0.0
+    dict set report activity CLK origin propagated
+    dict set report activity CLK duty 1.000
+    set run [dict create label {(CLK * D * !QN)} kind leakage toggle "" levels {CLK 1 D 1 QN 0} reference 195]
+    egwatt::charged::confirm_run $report $run [probe_pins] test
+} -returnCodes error -result {test: internal power 2.400000e-06 W with every pin held}
+
+test charged-confirm-10 {rate and slew just inside their tolerances} -body {
+    confirm_clock [clock_text {"2.00000e+09 0.500 clock" "2.00001e+09 0.500 clock"
+                               "slew u1/CLK 20.000000 20.000000" "slew u1/CLK 20.019000 19.981000"}]
+} -result {}
+
+test charged-confirm-11 {rate just past its tolerance} -body {
+    confirm_clock [clock_text {"2.00000e+09 0.500 clock" "2.00003e+09 0.500 clock"}]
+} -returnCodes error -result {test: u1/CLK has activity 2.00003e+09 /s, duty 0.500 (clock), expected 2e+09 /s, duty 0.5 (clock)}
+
+test charged-confirm-12 {fall slew just past its tolerance} -body {
+    confirm_clock [clock_text {"slew u1/CLK 20.000000 20.000000" "slew u1/CLK 20.000000 19.979000"}]
+} -returnCodes error -result {test: u1/CLK fall slew is 19.979000 ps, expected 20.0 ps}
+
+test charged-confirm-13 {held duty one printed step off} -body {
+    confirm_clock [clock_text {"0.00000e+00 1.000 propagated" "0.00000e+00 0.999 propagated"}]
+} -returnCodes error -result {test: u1/D has activity 0.00000e+00 /s, duty 0.999 (propagated), expected 0 /s, duty 1 (propagated)}
+
+# ----------------------------------------------------------------------
+# Charge units
+# ----------------------------------------------------------------------
+
+# 2.4 uW for 1000 ps is 2.4 fJ, and 164 pW of leakage is 164 pW.
+test charged-charge-1 {energy a period and leakage} -body {
+    set report [egwatt::charged::parse_report [case_text charged_clk.rpt] u1 test]
+    list [format %.6f [egwatt::charged::charge $report $clock_run]] \
+         [format %.3f [egwatt::charged::charge $report [dict replace $clock_run kind leakage]]]
+} -result {2.400000 164.000}
+
+# ----------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------
+
+proc verdict {result} {
+    set worst [dict get $result worst]
+    return [list [dict get $result pass] [dict get $worst label] [format %.3f [dict get $worst percent]]]
+}
+
+test charged-compare-1 {just inside 1 % on both sides} -body {
+    lassign [egwatt::charged::compare {{a 1.0098 1.0} {b 0.9901 1.0} {c 2.0 2.0}} \
+                 {{s 100.98 100.0} {t 99.01 100.0}}] events leakage
+    list [verdict $events] [verdict $leakage]
+} -result {{1 b 0.990} {1 t 0.990}}
+
+test charged-compare-2 {just past 1 % above} -body {
+    lassign [egwatt::charged::compare {{a 1.0101 1.0} {b 1.0 1.0}} {{s 101.01 100.0}}] events leakage
+    list [verdict $events] [verdict $leakage]
+} -result {{0 a 1.010} {0 s 1.010}}
+
+test charged-compare-3 {just past 1 % below} -body {
+    lassign [egwatt::charged::compare {{a 1.0 1.0} {b 0.9899 1.0}} {{s 100.0 100.0} {t 98.99 100.0}}] events leakage
+    list [verdict $events] [verdict $leakage]
+} -result {{0 b 1.010} {0 t 1.010}}
+
+test charged-compare-4 {worst row, larger error first} -body {
+    verdict [lindex [egwatt::charged::compare {{a 1.008 1.0} {b 0.997 1.0}} {{s 1.0 1.0}}] 0]
+} -result {1 a 0.800}
+
+test charged-compare-5 {worst row, larger error last} -body {
+    verdict [lindex [egwatt::charged::compare {{b 0.997 1.0} {a 1.008 1.0}} {{s 1.0 1.0}}] 0]
+} -result {1 a 0.800}
+
+test charged-compare-6 {worst row, errors exchanged} -body {
+    verdict [lindex [egwatt::charged::compare {{a 1.003 1.0} {b 0.992 1.0}} {{s 1.0 1.0}}] 0]
+} -result {1 b 0.800}
+
+test charged-compare-7 {worst leakage row in both orders} -body {
+    list [verdict [lindex [egwatt::charged::compare {{a 1.0 1.0}} {{s 100.5 100.0} {t 99.7 100.0}}] 1]] \
+         [verdict [lindex [egwatt::charged::compare {{a 1.0 1.0}} {{t 99.7 100.0} {s 100.5 100.0}}] 1]] \
+         [verdict [lindex [egwatt::charged::compare {{a 1.0 1.0}} {{s 100.3 100.0} {t 99.5 100.0}}] 1]]
+} -result {{1 s 0.500} {1 s 0.500} {1 t 0.500}}
+
+test charged-compare-8 {no absolute floor: a tiny energy off by 2 %} -body {
+    verdict [lindex [egwatt::charged::compare {{a 0.00102 0.001}} {{s 1.0 1.0}}] 0]
+} -result {0 a 2.000}
+
+test charged-compare-9 {value not a number} -body {
+    egwatt::charged::compare {{a 1.O 1.0}} {{s 1.0 1.0}}
+} -returnCodes error -result {comparison of '1.O' with '1.0': not a number}
+
+test charged-compare-10 {no leakage row} -body {
+    egwatt::charged::compare {{a 1.0 1.0}} {}
+} -returnCodes error -result {charged per state, leakage: nothing to compare}
+
+# ----------------------------------------------------------------------
+# Runs from the written cell and the model
+# ----------------------------------------------------------------------
+
+test charged-plan-1 {every group and state, arc edges counted 0} -body {
+    lmap run [egwatt::charged::plan [probe_cell] [probe_model]] {
+        list [dict get $run label] [dict get $run toggle] [dict get $run levels] \
+             [format %.4f [dict get $run reference]]
+    }
+} -result {{{CLK/(D * !QN)} CLK {D 1 QN 0} 2.4000} {{CLK/(D * QN)} CLK {D 1 QN 1} 1.7000} {{CLK/(!D * QN)} CLK {D 0 QN 1} 4.2000} {{CLK/(!D * !QN)} CLK {D 0 QN 0} 2.9000} {{D/(CLK * QN)} D {CLK 1 QN 1} 0.2400} {{D/(CLK * !QN)} D {CLK 1 QN 0} 0.3600} {{D/(!CLK * QN)} D {CLK 0 QN 1} 0.5200} {{D/(!CLK * !QN)} D {CLK 0 QN 0} 0.6800} {{(!CLK * !D * QN)} {} {CLK 0 D 0 QN 1} 100.0000} {{(!CLK * !D * !QN)} {} {CLK 0 D 0 QN 0} 110.0000} {{(!CLK * D * QN)} {} {CLK 0 D 1 QN 1} 121.0000} {{(!CLK * D * !QN)} {} {CLK 0 D 1 QN 0} 133.0000} {{(CLK * !D * QN)} {} {CLK 1 D 0 QN 1} 146.0000} {{(CLK * !D * !QN)} {} {CLK 1 D 0 QN 0} 161.0000} {{(CLK * D * QN)} {} {CLK 1 D 1 QN 1} 177.0000} {{(CLK * D * !QN)} {} {CLK 1 D 1 QN 0} 195.0000}}
+
+test charged-plan-2 {model when spelt in another order} -body {
+    set model [probe_model]
+    set events [dict get $model held D {(!CLK * QN)}]
+    dict unset model held D {(!CLK * QN)}
+    dict set model held D {(QN*!CLK)} $events
+    dict get [lindex [egwatt::charged::plan [probe_cell] $model] 6] reference
+} -result 0.52
+
+test charged-plan-3 {held state of the model not written} -body {
+    set model [probe_model]
+    dict set model held D {(!CLK * !QN * X)} [dict get $model held D {(!CLK * !QN)}]
+    egwatt::charged::plan [probe_cell] $model
+} -returnCodes error -result {held states of pin D not written: (!CLK * !QN * X)}
+
+test charged-plan-4 {written state missing from the model} -body {
+    set model [probe_model]
+    dict unset model held D {(CLK * !QN)}
+    egwatt::charged::plan [probe_cell] $model
+} -returnCodes error -result {written when '(CLK * !QN)' of pin D matches 0 held states of the model}
+
+test charged-plan-5 {rise and fall exchanged in the model} -body {
+    set model [probe_model]
+    set events [dict get $model held CLK {(D * !QN)}]
+    dict set model held CLK {(D * !QN)} [dict create rise [dict get $events fall] fall [dict get $events rise]]
+    egwatt::charged::plan [probe_cell] $model
+} -returnCodes error -result {model: CLK (D * !QN) rise does not start from the levels of '(D * !QN)' with CLK at 0}
+
+test charged-plan-6 {no point at 20 ps} -body {
+    set model [probe_model]
+    dict set model held D {(CLK * QN)} fall slews {5 40 80}
+    egwatt::charged::plan [probe_cell] $model
+} -returnCodes error -result {model: D (CLK * QN) fall has no point at 20.0 ps}
+
+test charged-plan-7 {garbled energy} -body {
+    set model [probe_model]
+    dict set model held D {(CLK * QN)} fall energy {0.104 0.1e 0.195}
+    egwatt::charged::plan [probe_cell] $model
+} -returnCodes error -result {model: D (CLK * QN) fall has energy '0.1e' at 20.0 ps}
+
+test charged-plan-8 {energy missing from a held event} -body {
+    set model [probe_model]
+    dict unset model held CLK {(D * QN)} fall energy
+    egwatt::charged::plan [probe_cell] $model
+} -returnCodes error -result {model: CLK (D * QN) fall has no energy}
+
+test charged-plan-9 {unknown event kind} -body {
+    set model [probe_model]
+    dict set model held CLK {(D * QN)} rise kind hidden
+    egwatt::charged::plan [probe_cell] $model
+} -returnCodes error -result {model: CLK (D * QN) rise has kind 'hidden'}
+
+test charged-plan-10 {written pin without groups} -body {
+    set text [case_text charged_probe.lib]
+    regsub {(capacitance : 0\.56;\n).*?(\n    \}\n    pin \(QN\))} $text {\1\2} text
+    set cell [lindex [egwatt::lib::parse [egwatt::lib::cell_text $text DFFHQNx1_ASAP7_75t_R]] 0]
+    egwatt::charged::plan $cell [probe_model]
+} -returnCodes error -result {written pin D has no internal_power group}
+
+test charged-plan-11 {model without leakage states} -body {
+    set model [probe_model]
+    dict unset model leakage
+    egwatt::charged::plan [probe_cell] $model
+} -returnCodes error -result {model has no leakage states}
+
+test charged-plan-12 {leakage state without an output level} -body {
+    set model [probe_model]
+    dict set model leakage {(CLK * D * QN)} values {CLK 1 D 1}
+    egwatt::charged::plan [probe_cell] $model
+} -returnCodes error -result {model: leakage state (CLK * D * QN) has no level of QN}
+
+test charged-plan-13 {held levels as driver variables} -body {
+    set variables [egwatt::charged::run_variables $data_run [probe_pins] lib.lib net.v]
+    list [dict get $variables clock_port] [dict get $variables toggle_port] \
+         [dict get $variables held_ports] [dict get $variables held_pins]
+} -result {{} d {clk 0} {QN 1}}
+
+# ----------------------------------------------------------------------
+# OpenSTA runs on the probe library
+# ----------------------------------------------------------------------
+
+# Hand calculation for D/(!CLK * QN): OpenSTA averages the 20 ps rise
+# and fall energies, (0.23 + 0.29) / 2 = 0.26 fJ, and charges them at
+# two transitions a nanosecond with the when at probability 1, so
+# 0.26 fJ x 2e9 /s = 0.52 uW, or 0.52 fJ in the 1000 ps period. For
+# CLK/(D * QN) the rise is on the output arc and written 0, so OpenSTA
+# charges (0 + 1.70) / 2 x 2 = 1.70 fJ. With QN at half duty either
+# state would read the mean of two groups (0.44 and 2.30 fJ), and an
+# ideal clock would read the tables at 0 ps (1.76 fJ for CLK/(D * !QN)).
+test charged-sta-1 {probe library against its model} -body {
+    lassign [egwatt::charged::check tt_0p70v_25c DFFHQNx1_ASAP7_75t_R \
+                 [case_path charged_probe.lib] [probe_model] [run_folder probe]] events leakage
+    list [dict get $events pass] [dict get $leakage pass] [rows_of $events] [rows_of $leakage]
+} -result {1 1 {{{CLK/(D * !QN)} 2.4000} {{CLK/(D * QN)} 1.7000} {{CLK/(!D * QN)} 4.2000} {{CLK/(!D * !QN)} 2.9000} {{D/(CLK * QN)} 0.2400} {{D/(CLK * !QN)} 0.3600} {{D/(!CLK * QN)} 0.5200} {{D/(!CLK * !QN)} 0.6800}} {{{(!CLK * !D * QN)} 100.0000} {{(!CLK * !D * !QN)} 110.0000} {{(!CLK * D * QN)} 121.0000} {{(!CLK * D * !QN)} 133.0000} {{(CLK * !D * QN)} 146.0000} {{(CLK * !D * !QN)} 161.0000} {{(CLK * D * QN)} 177.0000} {{(CLK * D * !QN)} 195.0000}}}
+
+test charged-sta-2 {model energy 1.3 % above the written one} -body {
+    set model [probe_model]
+    dict set model held D {(!CLK * QN)} rise energy {0.184 0.2369 0.345}
+    set events [lindex [egwatt::charged::check tt_0p70v_25c DFFHQNx1_ASAP7_75t_R \
+                            [case_path charged_probe.lib] $model [run_folder shifted]] 0]
+    verdict $events
+} -result {0 {D/(!CLK * QN)} 1.310}
+
+test charged-sta-3 {library in ns: the clock rate is off by 1000} -body {
+    set library [probe_library nanosecond.lib {time_unit : "1ps"} {time_unit : "1ns"}]
+    egwatt::charged::check tt_0p70v_25c DFFHQNx1_ASAP7_75t_R $library [probe_model] [run_folder nanosecond]
+} -returnCodes error -result {charged per state, CLK/(D * !QN): u1/CLK has activity 2.00000e+06 /s, duty 0.500 (clock), expected 2e+09 /s, duty 0.5 (clock)}
+
+test charged-sta-4 {library that OpenSTA cannot read} -body {
+    set library [probe_library broken.lib {voltage_map (VDD, 0.7);} {voltage_map (VDD, 0.7;}]
+    egwatt::charged::check tt_0p70v_25c DFFHQNx1_ASAP7_75t_R $library [probe_model] [run_folder broken]
+} -returnCodes error -match glob -result {sta failed (*sta.log): child process exited abnormally*syntax error}
+
+test charged-sta-5 {library missing} -body {
+    egwatt::charged::check tt_0p70v_25c DFFHQNx1_ASAP7_75t_R [case_path charged_none.lib] \
+        [probe_model] [run_folder missing]
+} -returnCodes error -match glob -result {written library */charged_none.lib is missing}
+
+test charged-sta-6 {model of another corner} -body {
+    egwatt::charged::check ss_0p63v_125c DFFHQNx1_ASAP7_75t_R [case_path charged_probe.lib] \
+        [probe_model] [run_folder corner]
+} -returnCodes error -result {charged per state: the model is not of corner ss_0p63v_125c}
+
+test charged-sta-7 {cell not in the library} -body {
+    set model [dict replace [probe_model] cell DFFHQNx2_ASAP7_75t_R]
+    egwatt::charged::check tt_0p70v_25c DFFHQNx2_ASAP7_75t_R [case_path charged_probe.lib] \
+        $model [run_folder cell]
+} -returnCodes error -match glob -result {*charged_probe.lib has no cell DFFHQNx2_ASAP7_75t_R}
+
+cleanupTests

@@ -1,0 +1,312 @@
+# ----------------------------------------------------------------------
+# events.test      event table, event bench decks, index points
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+# the package, also when this file runs in its own interpreter
+set project [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $project tcl]
+package require egwatt
+namespace eval egwatt [list source [file join $project config cells.tcl]]
+
+proc event_of {cell label} {
+    foreach event [egwatt::logic::events [egwatt::cell $cell]] {
+        if {[dict get $event label] eq $label} { return $event }
+    }
+    error "no event $label"
+}
+
+# ----------------------------------------------------------------------
+# Event table
+# ----------------------------------------------------------------------
+
+# The counts table of the method document, by cell.
+proc documented_counts {} {
+    set counts [dict create]
+    set text [egwatt::read_text [file join $::project doc method.rst]]
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+_ASAP7_75t_R)\s+(\d+)\s+(\d+)\s+(\d+)\s+(\d+)\s*$} $line -> cell states edges arc held]} {
+            dict set counts $cell [dict create states $states edges $edges arc $arc held $held]
+        }
+    }
+    return $counts
+}
+
+test events-counts-1 {every cell of the cell list against the method document} -body {
+    set documented [documented_counts]
+    set differ {}
+    foreach cell [dict keys $egwatt::cells] {
+        if {![dict exists $documented $cell]} {
+            lappend differ "$cell: not in the document"
+            continue
+        }
+        set derived [egwatt::logic::event_counts [egwatt::cell $cell]]
+        if {$derived ne [dict get $documented $cell]} {
+            lappend differ "$cell: derived {$derived}, documented {[dict get $documented $cell]}"
+        }
+    }
+    list [dict size $documented] $differ
+} -result {6 {}}
+
+test events-flop-1 {flop clock rise: held where next state equals the stored value} -body {
+    lmap label {clk_rise_clk0_d1_qn0 clk_rise_clk0_d1_qn1 clk_rise_clk0_d0_qn0} {
+        set event [event_of DFFHQNx1_ASAP7_75t_R $label]
+        list [dict get $event kind] [dict get $event switches] [dict get $event when]
+    }
+} -result {{held {} {(D * !QN)}} {arc {QN fall} {(D * QN)}} {arc {QN rise} {(!D * !QN)}}}
+
+test events-flop-2 {flop clock fall with D unequal to the stored value is held} -body {
+    set event [event_of DFFHQNx1_ASAP7_75t_R clk_fall_clk1_d1_qn1]
+    list [dict get $event kind] [dict get $event stored] [dict get $event after_stored] [dict get $event when]
+} -result {held 0 0 {(D * QN)}}
+
+test events-flop-3 {data whens name the clock and the output} -body {
+    lsort -unique [lmap event [egwatt::logic::events [egwatt::cell DFFHQNx1_ASAP7_75t_R]] {
+        if {[dict get $event pin] ne "D"} { continue }
+        dict get $event when
+    }]
+} -result {{(!CLK * !QN)} {(!CLK * QN)} {(CLK * !QN)} {(CLK * QN)}}
+
+test events-latch-1 {transparent latch: a data edge switches Q} -body {
+    set event [event_of DHLx1_ASAP7_75t_R d_rise_clk1_d0_q0]
+    list [dict get $event kind] [dict get $event switches] [dict get $event after]
+} -result {arc {Q rise} {CLK 1 D 1 Q 1}}
+
+test events-latch-2 {latch that opens on the clock fall holds under a data edge with CLK high} -body {
+    dict get [event_of DLLx2_ASAP7_75t_R d_rise_clk1_d0_q0] kind
+} -result held
+
+test events-gate-1 {clock gate whens name inputs only} -body {
+    set named {}
+    foreach event [egwatt::logic::events [egwatt::cell ICGx1_ASAP7_75t_R]] {
+        if {[string match *GCLK* [dict get $event when]]} { lappend named [dict get $event label] }
+    }
+    set named
+} -result {}
+
+test events-gate-2 {clock gate: an enable edge with CLK low moves the latch, GCLK held} -body {
+    set event [event_of ICGx1_ASAP7_75t_R ena_rise_ena0_se0_clk0_gclk0]
+    list [dict get $event kind] [dict get $event stored] [dict get $event after_stored]
+} -result {held 0 1}
+
+test events-print-1 {printed table: a header, a title row and one row an edge} -body {
+    set lines [egwatt::logic::event_lines [egwatt::cell DFFHQNx1_ASAP7_75t_R]]
+    list [llength $lines] [lindex $lines 0] [regexp {^CLK1_D1_QN1\s+CLK\s+fall\s+CLK0_D1_QN1\s+held\s+CLK fall\s+\(D \* QN\)$} [lindex $lines end-3]]
+} -result {18 {DFFHQNx1_ASAP7_75t_R: 8 states, 16 edges, 2 arc events, 14 held events} 1}
+
+test events-capacitance-1 {capacitance cases: clock with D equal to the stored value, data in every state} -body {
+    lmap event [egwatt::bench::capacitance_cases [egwatt::logic::events [egwatt::cell DFFHQNx1_ASAP7_75t_R]]] {
+        dict get $event label
+    }
+} -result {clk_rise_clk0_d0_qn1 d_rise_clk0_d0_qn1 d_rise_clk0_d0_qn0 clk_rise_clk0_d1_qn0 d_rise_clk1_d0_qn1 d_rise_clk1_d0_qn0}
+
+# ----------------------------------------------------------------------
+# Held-event decks, rendered without simulating
+# ----------------------------------------------------------------------
+
+set corner [dict create name tt_test model_file /model.pm temp 25 vdd 0.7]
+
+proc deck_of {cell label} {
+    set event [event_of $cell $label]
+    set point [egwatt::bench::event_point p1 $event 20.0 0.72]
+    egwatt::bench::event_deck $::corner [egwatt::cell $cell] /cell.sp $event [list $point] 1.0 "" 1 /state.nodeset
+}
+
+proc source_lines {deck} {
+    lmap line [split $deck \n] {
+        if {![regexp {^[vc][A-Z]+ } $line]} { continue }
+        set line
+    }
+}
+
+test events-deck-1 {clock gate, CLK rise with the gate closed: ENA and SE low, CLK ramps, GCLK loaded} -body {
+    source_lines [deck_of ICGx1_ASAP7_75t_R clk_rise_ena0_se0_clk0_gclk0]
+} -result {{vENA ENA 0 0} {vSE SE 0 0} {vCLK CLK 0 pwl(0 0 {tedge} 0 {tedge+slew/0.8} {vdd})} {cGCLK GCLK 0 {cload}}}
+
+test events-deck-2 {scan flop, SE fall with CLK high: the others at their state levels} -body {
+    source_lines [deck_of SDFHx1_ASAP7_75t_R se_fall_clk1_se1_d1_si0_qn0]
+} -result {{vCLK CLK 0 0.7} {vSE SE 0 pwl(0 {vdd} {tedge} {vdd} {tedge+slew/0.8} 0)} {vD D 0 0.7} {vSI SI 0 0} {cQN QN 0 {cload}}}
+
+test events-deck-3 {held point measures energy and the output, no delay} -body {
+    set deck [deck_of SDFHx1_ASAP7_75t_R se_fall_clk1_se1_d1_si0_qn0]
+    list [regexp -line {^meas tran tin when v\(se\)=0.35 fall=1 td=49p$} $deck] \
+        [regexp {tout} $deck] [regexp -line {^meas tran high_qn max v\(qn\)} $deck] \
+        [regexp -line {^\.include "/state.nodeset"$} $deck]
+} -result {1 0 1 1}
+
+test events-deck-4 {arc point measures delay on the switching output} -body {
+    set deck [deck_of DFFHQNx1_ASAP7_75t_R clk_rise_clk0_d0_qn0]
+    regexp -line {^meas tran tout when v\(qn\)=0.35 rise=1 td=49p$} $deck
+} -result 1
+
+# ----------------------------------------------------------------------
+# Event results
+# ----------------------------------------------------------------------
+
+# A made-up held record at 0.7 V: the output stays at 0.7 V, the VDD
+# charge is -1 fC at every window, so the energy is 0.7 fJ less leakage.
+proc held_record {after high} {
+    set values [dict create before_qn 0.7 after_qn $after low_qn 0.68 high_qn $high tin 60e-12 imin -2e-5]
+    for {set k 0} {$k <= 5} {incr k} { dict set values q$k -1e-15 }
+    return [dict create bench made_up key none order {p} \
+                points [dict create p [dict create values $values failed {} errors {}]]]
+}
+
+test events-result-1 {held result: energy less leakage, no delay, excursion kept} -body {
+    set point [egwatt::bench::event_point p [event_of DFFHQNx1_ASAP7_75t_R d_rise_clk1_d0_qn1] 20.0 0.72]
+    set result [egwatt::bench::event_result [held_record 0.7 0.71] $point 0.7 1000.0 1000.0]
+    list [format %.6f [dict get $result energy]] [dict exists $result delay] [format %.3f [dict get $result excursion]]
+} -result {0.699848 0 0.020}
+
+test events-result-2 {a held output that moved fails} -body {
+    set point [egwatt::bench::event_point p [event_of DFFHQNx1_ASAP7_75t_R d_rise_clk1_d0_qn1] 20.0 0.72]
+    egwatt::bench::event_result [held_record 0.2 0.7] $point 0.7 1000.0 1000.0
+} -returnCodes error -result {made_up point p: QN went from 0.7 V to 0.2 V, expected 0.7 V to 0.7 V}
+
+# A made-up record with a slow tail: 0.47 fJ at the base window and
+# 0.0015 fJ more at each extension, a peak of 50 uA. At 20 ps and
+# 0.72 fF the first extension is 76 ps long, so the mean tail current
+# is 28 nA, under 0.1 % of the peak.
+proc tail_record {before after} {
+    set values [dict create before_qn $before after_qn $after low_qn 0.0 high_qn 0.7 \
+                    tin 62.5e-12 tout 80e-12 tlow 70e-12 thigh 95e-12 imin -5e-5]
+    for {set k 0} {$k <= 5} {incr k} { dict set values q$k [expr {-(0.47 + 0.0015 * $k) / 0.7 * 1e-15}] }
+    return [dict create bench made_up key none order {p} \
+                points [dict create p [dict create values $values failed {} errors {}]]]
+}
+
+test events-result-3 {a held point with a settled tail closes at its base window} -body {
+    set point [egwatt::bench::event_point p [event_of DFFHQNx1_ASAP7_75t_R d_fall_clk0_d1_qn1] 20.0 0.72]
+    set result [egwatt::bench::event_result [tail_record 0.7 0.7] $point 0.7 0.0 0.0]
+    list [dict get $result closing] [dict get $result closed_by] [format %.4f [dict get $result energy]]
+} -result {0 settled 0.4700}
+
+test events-result-4 {an arc point with the same tail must converge, so it fails} -body {
+    set point [egwatt::bench::event_point p [event_of DFFHQNx1_ASAP7_75t_R clk_rise_clk0_d1_qn1] 20.0 0.72]
+    egwatt::bench::event_result [tail_record 0.7 0.0] $point 0.7 0.0 0.0
+} -returnCodes error -match glob -result {made_up point p: energy window did not close*}
+
+# ----------------------------------------------------------------------
+# Index points
+# ----------------------------------------------------------------------
+
+# A synthetic held table: energy is 1 fJ up to 162.5 ps and grows by
+# 0.01 fJ a ps beyond, so that a table on {5, 320} misses at 162.5 ps
+# and a table with 162.5 added is exact. The measure command counts
+# the points it is asked for.
+proc kinked {slew} { expr {$slew <= 162.5 ? 1.0 : 1.0 + 0.01 * ($slew - 162.5)} }
+proc synthetic_measure {shape name points} {
+    incr ::measured [llength $points]
+    set results [dict create]
+    foreach point $points {
+        dict set results [dict get $point label] [dict create energy [$shape [dict get $point slew]]]
+    }
+    return $results
+}
+
+proc refine {shape slews} {
+    set event [event_of DFFHQNx1_ASAP7_75t_R clk_fall_clk1_d1_qn0]
+    set loads {0.72}
+    set ::measured 0
+    set results [synthetic_measure $shape grid [egwatt::event_grid [list $event] $slews $loads]]
+    set added [egwatt::refine_grid held [list $event] {energy} [list synthetic_measure $shape] slews loads results]
+    list [lmap entry $added {dict get $entry value}] $slews $::measured \
+        [dict exists $results [egwatt::bench::point_label $event 162.5 0.72]]
+}
+
+test events-refine-1 {a missed middle joins the index and is run} -body {
+    refine kinked {5.0 320.0}
+} -result {162.5 {5.0 162.5 320.0} 6 1}
+
+test events-refine-2 {a table that meets the rule gains no point} -body {
+    proc straight {slew} { expr {1.0 + 0.001 * $slew} }
+    refine straight {5.0 320.0}
+} -result {{} {5.0 320.0} 3 0}
+
+test events-refine-3 {a miss in the last round is an error} -body {
+    proc curved {slew} { expr {1.0 + 1e-5 * $slew * $slew} }
+    refine curved {5.0 320.0}
+} -returnCodes error -match glob -result {held: interpolation still misses after 2 rounds of index points*}
+
+test events-refine-4 {the probe just past half the energy bound adds a point, just inside does not} -body {
+    # middle 162.5 ps: the table reads 1.0 fJ, the probe 1.026 (2.6 %) or 1.024 (2.4 %)
+    proc past {slew} { expr {$slew == 162.5 ? 1.026 : 1.0} }
+    proc inside {slew} { expr {$slew == 162.5 ? 1.024 : 1.0} }
+    list [lindex [refine past {5.0 320.0}] 0] [lindex [refine inside {5.0 320.0}] 0]
+} -result {162.5 {}}
+
+# A real table: the CLK fall of DFFHQNx1 at tt_0p70v_25c with D unequal
+# to the stored value (the master flips), on the index {5, 320} ps.
+# Its energy bends with the slew, so the middle at 162.5 ps misses and
+# is added and run; the rounds are raised for this coarse index so that
+# the table can close.
+test events-refine-real-1 {ngspice: a real held table gains an index point and runs it} -setup {
+    namespace eval egwatt [list source [file join $::project config corners.tcl]]
+    set saved $egwatt::refine_rounds
+    set egwatt::refine_rounds 4
+} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    set corner [egwatt::corner tt_0p70v_25c]
+    set netlist [egwatt::prepare_netlist DFFHQNx1_ASAP7_75t_R]
+    set leakage [egwatt::leakage::operating_points $corner $cell $netlist]
+    set event [event_of DFFHQNx1_ASAP7_75t_R clk_fall_clk1_d1_qn1]
+    set measure [list apply {{corner cell netlist leakage name points} {
+        egwatt::bench::measure_points $corner $cell $netlist test.$name $points 1.0 $leakage
+    }} $corner $cell $netlist $leakage]
+    set slews {5.0 320.0}
+    set loads {0.72}
+    set results [{*}$measure grid [egwatt::event_grid [list $event] $slews $loads]]
+    set added [egwatt::refine_grid held [list $event] {energy} $measure slews loads results]
+    set first [lindex $added 0]
+    list [dict get $first value] [dict get $first round] [expr {[llength $slews] > 2}] \
+        [dict exists $results [egwatt::bench::point_label $event 162.5 0.72]]
+} -cleanup {
+    set egwatt::refine_rounds $saved
+} -result {162.5 1 1 1}
+
+# ----------------------------------------------------------------------
+# Written held groups
+# ----------------------------------------------------------------------
+
+set held_model {
+    D {
+        {(!CLK * QN)} {rise {kind held slews {5 20 320} energy {0.1 0.2 0.4}} fall {kind held slews {5 20 320} energy {0.3 0.5 0.9}}}
+    }
+    CLK {
+        {(D * QN)} {rise {kind arc arc {QN fall}} fall {kind held slews {5 20 320} energy {1.1 1.2 1.6}}}
+    }
+}
+
+test events-liberty-1 {an arc edge is a scalar 0, a held edge a passive table} -body {
+    set text [egwatt::liberty::held_text [dict get $held_model CLK]]
+    list [regexp {when : "\(D \* QN\)";} $text] [regexp {rise_power \(scalar\) \{\s+values \("0"\);} $text] \
+        [regexp {fall_power \(passive_power_template_7x1\) \{\s+index_1 \("5, 20, 320"\);\s+values \( \\\s+"1.1, 1.2, 1.6" \\\s+\);} $text]
+} -result {1 1 1}
+
+test events-liberty-2 {a group without one of its edges fails} -body {
+    egwatt::liberty::held_text {{(D * QN)} {fall {kind held slews {5} energy {1}}}}
+} -returnCodes error -result {internal power group (D * QN) has no rise event}
+
+proc held_cell {} {
+    set text "cell (x) \{\n  pin (D) \{\n[egwatt::liberty::held_text [dict get $::held_model D]]  \}\n  pin (CLK) \{\n[egwatt::liberty::held_text [dict get $::held_model CLK]]  \}\n\}\n"
+    return [lindex [egwatt::lib::parse $text held] 0]
+}
+
+test events-written-1 {written groups read back, and a 1-D lookup off the grid in the first and last interval} -body {
+    set rise [egwatt::check::held_table [held_cell] D {(!CLK * QN)} rise_power]
+    set fall [egwatt::check::held_table [held_cell] D {(!CLK * QN)} fall_power]
+    lmap value [list [egwatt::check::lookup_slew $rise 12.5] [egwatt::check::lookup_slew $rise 170.0] \
+                    [egwatt::check::lookup_slew $fall 12.5] [egwatt::check::lookup_slew $fall 170.0]] {format %.4f $value}
+} -result {0.1500 0.3000 0.4000 0.7000}
+
+test events-written-2 {a when that is not written fails} -body {
+    egwatt::check::held_table [held_cell] D {(CLK * QN)} rise_power
+} -returnCodes error -result {written pin D has 0 internal_power groups with when (CLK * QN), expected one}
+
+test events-written-3 {a scalar reads as one value} -body {
+    dict get [egwatt::check::held_table [held_cell] CLK {(D * QN)} rise_power] values
+} -result 0.0
+
+cleanupTests

@@ -15,7 +15,17 @@ The two commands below are the whole interface.
 | `make check` | the unit tests, the CI sample afresh, the own accuracy checks, Yosys mapping and the OpenSTA link, the timed paths, `signoff run signoff/sample.toml`, and the pending list |
 
 `make CELLS=... CORNERS=...` runs another set. `RUN="srun -n1 -c1"` prefixes each session for a
-cluster scheduler. `make samples` rewrites the committed sample in `lib/`.
+cluster scheduler. `make samples` rewrites the committed sample in `lib/`. A characterisation prints
+one line as each bench starts, with the cell and corner.
+
+The launcher `bin/egwatt` also runs single steps, as listed below.
+
+| Command | What it does |
+|---|---|
+| `bin/egwatt events CELL` | prints the event table of a cell: every single input edge from every settled state, whether it switches an output (arc) or holds them (held), and the pin and when it is booked on |
+| `bin/egwatt characterize CELL CORNER` | one cell at one corner, into `build/lib/CORNER/CELL.lib` |
+| `bin/egwatt check CORNER CELL` | the own checks of one cell on the merged library of a corner |
+| `bin/egwatt block CORNER` | the 1 GHz block power check at one corner |
 
 ## 2. Tools
 
