@@ -15,7 +15,7 @@ SOURCES := $(wildcard tcl/egwatt/*.tcl decks/*.sp config/*.tcl)
 
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
-.PHONY: all check unit sample own synth paths signoff pending samples clean
+.PHONY: all check unit sample own synth paths blocks signoff pending samples clean
 
 CELL_LIBS   := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/lib/$(corner)/$(cell).lib))
 CORNER_LIBS := $(foreach corner,$(CORNERS),build/lib/egwatt_$(corner).lib)
@@ -35,7 +35,7 @@ $(CORNER_LIBS): build/lib/egwatt_%.lib: $$(foreach cell,$$(CELLS),build/lib/$$*/
 
 check: unit
 	$(MAKE) sample
-	$(MAKE) own synth paths
+	$(MAKE) own synth paths blocks
 	$(MAKE) signoff
 	$(MAKE) pending
 
@@ -61,6 +61,12 @@ paths: $(foreach corner,$(SAMPLE_CORNERS),build/paths/$(corner).done)
 
 build/paths/%.done: build/lib/egwatt_%.lib
 	$(EGWATT) path $*
+	@mkdir -p $(dir $@) && touch $@
+
+blocks: $(foreach corner,$(SAMPLE_CORNERS),build/block/$(corner).done)
+
+build/block/%.done: build/lib/egwatt_%.lib
+	$(EGWATT) block $*
 	@mkdir -p $(dir $@) && touch $@
 
 signoff: sample

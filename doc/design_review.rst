@@ -21,13 +21,19 @@ A row whose covering part is not built yet keeps its item on ``signoff/pending``
      - high
      - A flop clock fall with D different from Q was booked nowhere. The clock pin is booked by
        edge, with fall_power in every (next state, Q) combination.
-     - Not built yet: the hidden clock power bench. Listed on ``signoff/pending``.
+     - The event table gives the clock pin a fall group in every (D, QN) state, and the fall with
+       D unequal to the stored value is a held event (``events-flop-2`` in ``tests/events.test``).
+       Its tables are characterised at both sample corners and pass the held bookkeeping,
+       off-grid and second-simulation checks in ``make check``. The divide-by-2 case of the 1 GHz
+       block power check (``bin/egwatt block``) clocks that fall on every cycle.
    * - R2
      - high
      - OpenSTA misreads a clock-pin when that names GCLK or IQ. Clock-pin whens name input pins
        only, flop whens name QN or Q, and the ICG's IQ-dependent fall energy goes to GCLK's fall arc.
-     - Leakage whens of this release name CLK, D and QN only (leakage states check). The OpenSTA
-       charged-per-state test is not built yet and is listed.
+     - Whens of DFFHQNx1 name CLK, D and QN only, and whens of the clock gate name its inputs only
+       (``events-flop-1``, ``events-flop-3`` and ``events-gate-1`` in ``tests/events.test``). The
+       charged-per-state check in ``make check`` holds one DFFHQNx1 in OpenSTA in each held-event
+       and leakage state at both sample corners and compares the charge within 1 %.
    * - R3
      - high
      - A constraint search read its fail side as a failed measure. Pass or fail comes from a value

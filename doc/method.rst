@@ -223,9 +223,27 @@ kit arc and held energy medians         median 40 %         every entry at a shi
                                                             entry twice its VDD group (section 10)
 kit leakage median                      median 40 %         every when-state at a shipped corner,
                                                             kit VDD and VSS groups summed
+charged per state, held events          1 %                 every internal_power group of every
+                                                            input pin, rise plus fall at 20 ps
+charged per state, leakage              1 %                 every when-state
 timed path                              10 %                DFFHQNx1 to DFFHQNx1 through a wire
                                                             capacitor, both QN edges
 ======================================  ==================  ======================================
+
+The charged-per-state check runs OpenSTA's ``report_power`` on one DFFHQNx1 instance, with one
+state held in each run. The toggled pin makes one rise and one fall every 1000 ps with a 20 ps input
+transition. Its internal power times the period must equal that state's rise plus fall energy in
+the model, and an edge that switches the output counts 0. A leakage run holds every pin and compares
+the reported leakage with the measured leakage of that state. The clock pin is driven by a
+propagated 1 GHz clock, because OpenSTA reads the tables of an ideal clock at 0 ps. The data pin is
+driven by ``set_power_activity -activity 2`` against a virtual clock of the same period. Inputs are
+held by ``set_power_activity -input_ports`` at activity 0 and duty 0 or 1, because the power engine
+ignores ``set_case_analysis`` and ``set_logic_zero``. QN is held by ``set_power_activity -pins`` on
+the instance pin, because OpenSTA otherwise gives a register output the duty of its D input and so
+cannot hold the states in which QN equals D. Each run prints every pin's activity and duty as
+OpenSTA sees them, and a run whose activities, toggled slew or report lines differ from the request
+is an error. OpenSTA charges the mean of a group's rise and fall, so this check sees their sum, and
+a rise and fall exchanged within one group is left to the bookkeeping and second-simulation checks.
 
 The energy bound has a floor of 0.01 fJ rather than 0.05 fJ, because at 0.567 V one D edge is
 about 0.066 fJ and 0.05 fJ would let a factor of 2 pass. The rise and fall energies of the

@@ -8,9 +8,6 @@ namespace import ::tcltest::*
 # the package, also when this file runs in its own interpreter
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require egwatt
-if {[info commands egwatt::check_block] eq ""} {
-    source [file join $egwatt::home block.tcl]
-}
 
 proc case_path {name} {
     return [file join [testsDirectory] cases $name]
@@ -34,7 +31,7 @@ proc report {name} {
 }
 
 proc record {name {map {}}} {
-    set record [egwatt::measure::parse [string map $map [case_text block_${name}_tt.log]]]
+    set record [egwatt::measure::parse [string map $map [case_text block_${name}_tt.out]]]
     dict set record bench block_$name
     return $record
 }
@@ -271,7 +268,7 @@ test block-spice-7 {supply charge missing} -body {
 } -returnCodes error -result {block_held point held: measure qrun is missing}
 
 test block-spice-8 {failed measure} -body {
-    set text [case_text block_held_tt.log]
+    set text [case_text block_held_tt.out]
     regsub -line {^qstopped .*$} $text { meas tran qstopped integ i(vdd) from=12250p to=14250p failed!} text
     set record [egwatt::measure::parse $text]
     dict set record bench block_held

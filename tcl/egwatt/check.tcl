@@ -493,7 +493,7 @@ proc egwatt::check::second_simulation {corner cell model cell_group} {
 
 proc egwatt::check::report_line {result} {
     set worst [dict get $result worst]
-    return [format "%-34s %-10s worst %-14s %9.4g%% (%g against %g)  median %7.3g%%  bound %s" \
+    return [format "%-34s %-5s worst %-32s %9.4g%% (%g against %g)  median %7.3g%%  bound %s" \
                 [dict get $result name] [expr {[dict get $result pass] ? "pass" : "MISS"}] \
                 [dict get $worst label] [dict get $worst percent] [dict get $worst value] \
                 [dict get $worst reference] [dict get $result median] [dict get $result bound]]

@@ -12,7 +12,7 @@ The two commands below are the whole interface.
 | Command | What it does |
 |---|---|
 | `make` | characterises every built cell of `config/cells.tcl` at every corner of `config/corners.tcl`, one ngspice session per cell and corner (`make -j N`), and merges each corner into `build/lib/egwatt_CORNER.lib` |
-| `make check` | the unit tests, the CI sample afresh, the own accuracy checks, Yosys mapping and the OpenSTA link, the timed paths, `signoff run signoff/sample.toml`, and the pending list |
+| `make check` | the unit tests, the CI sample afresh, the own accuracy checks, Yosys mapping and the OpenSTA link, the timed paths, the 1 GHz block power checks, `signoff run signoff/sample.toml`, and the pending list |
 
 `make CELLS=... CORNERS=...` runs another set. `RUN="srun -n1 -c1"` prefixes each session for a
 cluster scheduler. `make samples` rewrites the committed sample in `lib/`. A characterisation prints
