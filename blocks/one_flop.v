@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------
-// one_flop.v      one DFFHQNx1 flop for the power charge check
+// one_flop.v      one DFFHQNx1 with its pins at ports
 // ----------------------------------------------------------------------
 
 module one_flop (clk, d, qn);

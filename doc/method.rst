@@ -374,3 +374,44 @@ kit's model cards and says so in every log.
 The source currents of an operating point do not balance exactly in ngspice (0.52 pA of 21 pA in
 the NAND2xp33 state with both inputs low), and the operating points lie within 1.5 % of their
 holds, well inside the offset.
+
+11. Block Power at 1 GHz
+========================
+
+The block power check clocks one DFFHQNx1 at 1 GHz (20 ps clock ramps, 1 fF of wire on QN) at both
+sample corners in two blocks: a held flop, whose D is held high, and a divide-by-2, whose QN drives
+its own D. The ngspice run starts from the state writer's node voltages, clocks one settling period
+and ten measured periods, and then stops the clock low for 2 ns. The dynamic power is the mean VDD
+power over the ten periods less the mean over the stopped span. OpenSTA's internal plus switching
+power of the instance must lie within 10 % of it.
+
+OpenSTA charges 0.5 C V\ :sup:`2` a transition to the instance whose output drives a net. Here that
+is the QN net with its wire and, in the divider, the D pin. The clock and held data nets are driven
+by ports, which no instance pays for. In the ngspice run VDD pays for the QN net, D pin included,
+through the QN driver, and the clock pin's input charge is paid by the ideal clock source, which is
+not VDD. OpenSTA's activity propagation starts at ports, so the divider's loop nets get a global
+activity of one transition a period at duty 0.5, and the activities that OpenSTA reports are
+checked against that.
+
+The figures of the runs named in the accuracy report are given below, in uW. The visited weighting
+charges the same library tables by the states that each block really passes through.
+
+=================  ========  =======  ========  ========  ==========  ==========
+Block, corner      ngspice   OpenSTA  Error     Visited   Visited     Verdict
+                   dynamic                      weighting error
+=================  ========  =======  ========  ========  ==========  ==========
+held, ss_0p63v     0.9247    0.9656   +4.4 %    0.9656    +4.4 %      pass
+divide-by-2, ss    1.9371    2.1362   +10.3 %   1.9237    -0.7 %      listed miss
+held, tt_0p70v     1.1699    1.2162   +4.0 %    1.2162    +4.0 %      pass
+divide-by-2, tt    2.4326    2.6845   +10.4 %   2.4173    -0.6 %      listed miss
+=================  ========  =======  ========  ========  ==========  ==========
+
+The divider misses because OpenSTA weighs the when-states of a pin as independent, while in the
+divider D always equals QN. Every clock rise switches QN (its energy is on the arc), every clock
+fall has D unequal to the stored value, and every D edge comes with CLK high. OpenSTA instead puts
+a quarter of the clock edges in each (D, QN) group and half of the D edges at CLK low, where they
+cost 0.27 to 0.48 fJ against -0.08 to +0.09 fJ with CLK high. Weighted by the visited states, the
+same tables lie within 0.7 % of ngspice, so the booking is kept and each corner's divider case
+stands on ``signoff/pending`` with its measured error. A listed case that passes fails the check
+until its row is removed. The held flop reads about 4 % high at both corners, which was not studied
+further.

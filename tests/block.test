@@ -184,7 +184,7 @@ test block-given-1 {held port by its level} -body {
     set variables [egwatt::block::sta_variables held probe.lib]
     list [dict get $variables top] [dict get $variables held_ports] [dict get $variables loop_activity] \
         [file tail [dict get $variables netlist]]
-} -result {held_flop {d 1} {} held_flop.v}
+} -result {one_flop {d 1} {} one_flop.v}
 
 test block-given-2 {loop nets by a global activity} -body {
     set variables [egwatt::block::sta_variables divide_by_2 probe.lib]

@@ -41,7 +41,7 @@ namespace eval egwatt::block {
     # settles has its stopped span compared with the library.
     variable cases {
         held {
-            top       held_flop
+            top       one_flop
             start     {CLK 0 D 1 QN 0}
             data      held
             net_pins  {}
@@ -317,7 +317,6 @@ proc egwatt::block::parse_report {text instance net where} {
     set range "($number)(?:-($number))?"
     set result [dict create activity {} slew {}]
     set section ""
-    set header 0
     foreach line [split $text "\n"] {
         set line [string trimright $line]
         if {$line eq ""} { continue }
@@ -331,17 +330,7 @@ proc egwatt::block::parse_report {text instance net where} {
         switch -- $section {
             "" {
                 # activities and slews
-                if {[regexp "^activity $instance/(\\S+) ($number) ($number) (\\S+)\$" $line -> pin density duty origin]} {
-                    if {[dict exists $result activity $pin]} {
-                        egwatt::fail "$where: activity of $pin appears twice"
-                    }
-                    dict set result activity $pin [dict create density $density duty $duty origin $origin]
-                } elseif {[regexp "^slew $instance/(\\S+) ($number) ($number)\$" $line -> pin rise fall]} {
-                    if {[dict exists $result slew $pin]} {
-                        egwatt::fail "$where: slew of $pin appears twice"
-                    }
-                    dict set result slew $pin [dict create rise $rise fall $fall]
-                } else {
+                if {![egwatt::path::pin_line $line $instance result $where]} {
                     egwatt::fail "$where: cannot read line '$line'"
                 }
             }
@@ -363,25 +352,7 @@ proc egwatt::block::parse_report {text instance net where} {
             }
             power {
                 # power table
-                if {[regexp {^\s*Internal\s+Switching\s+Leakage\s+Total$} $line]} {
-                    if {$header != 0} { egwatt::fail "$where: power table starts twice" }
-                    set header 1
-                } elseif {[regexp {^\s*Power\s+Power\s+Power\s+Power \(Watts\)$} $line]} {
-                    if {$header != 1} { egwatt::fail "$where: power units out of place" }
-                    set header 2
-                } elseif {[regexp {^-+$} $line]} {
-                    if {$header != 2} { egwatt::fail "$where: power rule out of place" }
-                    set header 3
-                } elseif {[regexp "^\\s*($number) ($number) ($number) ($number) $instance\$" \
-                               $line -> internal switching leakage total]} {
-                    if {$header != 3} { egwatt::fail "$where: power row out of place" }
-                    if {[dict exists $result internal_w]} {
-                        egwatt::fail "$where: power of $instance appears twice"
-                    }
-                    foreach key {internal switching leakage total} {
-                        dict set result ${key}_w [set $key]
-                    }
-                } else {
+                if {![egwatt::path::power_line $line $instance result $where]} {
                     egwatt::fail "$where: cannot read power line '$line'"
                 }
             }
@@ -393,16 +364,7 @@ proc egwatt::block::parse_report {text instance net where} {
     if {![dict exists $result load_ff]} {
         egwatt::fail "$where: no total capacitance of net $net"
     }
-    if {![dict exists $result internal_w]} {
-        egwatt::fail "$where: no power row for $instance"
-    }
-
-    # parts against the total
-    set sum [expr {[dict get $result internal_w] + [dict get $result switching_w] + [dict get $result leakage_w]}]
-    set total [dict get $result total_w]
-    if {abs($sum - $total) > 1e-5 * max(abs($total), 1e-15)} {
-        egwatt::fail [format "%s: power parts add to %.6e W, the total is %s W" $where $sum $total]
-    }
+    egwatt::path::power_total $result $instance $where
     return $result
 }
 

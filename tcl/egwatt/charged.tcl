@@ -273,55 +273,18 @@ proc egwatt::charged::run_sta {folder variables} {
 
 # report lines, read strictly
 proc egwatt::charged::parse_report {text instance where} {
-    set number {[-+]?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
     set result [dict create activity {} slew {}]
-    set header 0
     foreach line [split $text "\n"] {
         set line [string trimright $line]
         if {$line eq ""} { continue }
-        if {[regexp "^activity $instance/(\\S+) ($number) ($number) (\\S+)\$" $line -> pin density duty origin]} {
-            if {[dict exists $result activity $pin]} {
-                egwatt::fail "$where: activity of $pin appears twice"
-            }
-            dict set result activity $pin [dict create density $density duty $duty origin $origin]
-        } elseif {[regexp "^slew $instance/(\\S+) ($number) ($number)\$" $line -> pin rise fall]} {
-            if {[dict exists $result slew $pin]} {
-                egwatt::fail "$where: slew of $pin appears twice"
-            }
-            dict set result slew $pin [dict create rise $rise fall $fall]
-        } elseif {[regexp {^\s*Internal\s+Switching\s+Leakage\s+Total$} $line]} {
-            if {$header != 0} { egwatt::fail "$where: power table starts twice" }
-            set header 1
-        } elseif {[regexp {^\s*Power\s+Power\s+Power\s+Power \(Watts\)$} $line]} {
-            if {$header != 1} { egwatt::fail "$where: power units out of place" }
-            set header 2
-        } elseif {[regexp {^-+$} $line]} {
-            if {$header != 2} { egwatt::fail "$where: power rule out of place" }
-            set header 3
-        } elseif {[regexp "^\\s*($number) ($number) ($number) ($number) $instance\$" \
-                       $line -> internal switching leakage total]} {
-            if {$header != 3} { egwatt::fail "$where: power row out of place" }
-            if {[dict exists $result internal_w]} {
-                egwatt::fail "$where: power of $instance appears twice"
-            }
-            dict set result internal_w $internal
-            dict set result switching_w $switching
-            dict set result leakage_w $leakage
-            dict set result total_w $total
-        } else {
+        if {![egwatt::path::pin_line $line $instance result $where] &&
+            ![egwatt::path::power_line $line $instance result $where]} {
             egwatt::fail "$where: cannot read line '$line'"
         }
     }
-    if {![dict exists $result internal_w]} {
-        egwatt::fail "$where: no power row for $instance"
-    }
+    egwatt::path::power_total $result $instance $where
     if {[dict size [dict get $result activity]] == 0} {
         egwatt::fail "$where: no activity lines"
-    }
-    set sum [expr {[dict get $result internal_w] + [dict get $result switching_w] + [dict get $result leakage_w]}]
-    set total [dict get $result total_w]
-    if {abs($sum - $total) > 1e-5 * max(abs($total), 1e-15)} {
-        egwatt::fail [format "%s: power parts add to %.6e W, the total is %s W" $where $sum $total]
     }
     return $result
 }

@@ -104,6 +104,75 @@ proc egwatt::path::driver {path variables script} {
 }
 
 # ----------------------------------------------------------------------
+# OpenSTA power reports
+# ----------------------------------------------------------------------
+
+# Reads one pin line that the power scripts print for an instance
+# ("activity INST/PIN density duty origin", "slew INST/PIN rise fall")
+# into the result; returns 0 for any other line.
+proc egwatt::path::pin_line {line instance result_var where} {
+    upvar 1 $result_var result
+    set number {[-+]?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
+    if {[regexp "^activity $instance/(\\S+) ($number) ($number) (\\S+)\$" $line -> pin density duty origin]} {
+        if {[dict exists $result activity $pin]} {
+            egwatt::fail "$where: activity of $pin appears twice"
+        }
+        dict set result activity $pin [dict create density $density duty $duty origin $origin]
+        return 1
+    }
+    if {[regexp "^slew $instance/(\\S+) ($number) ($number)\$" $line -> pin rise fall]} {
+        if {[dict exists $result slew $pin]} {
+            egwatt::fail "$where: slew of $pin appears twice"
+        }
+        dict set result slew $pin [dict create rise $rise fall $fall]
+        return 1
+    }
+    return 0
+}
+
+# Reads one line of report_power -instances into the result, in the
+# order header, units, rule, row; returns 0 for any other line.
+proc egwatt::path::power_line {line instance result_var where} {
+    upvar 1 $result_var result
+    set number {[-+]?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
+    set header [expr {[dict exists $result power_header] ? [dict get $result power_header] : 0}]
+    if {[regexp {^\s*Internal\s+Switching\s+Leakage\s+Total$} $line]} {
+        if {$header != 0} { egwatt::fail "$where: power table starts twice" }
+        dict set result power_header 1
+    } elseif {[regexp {^\s*Power\s+Power\s+Power\s+Power \(Watts\)$} $line]} {
+        if {$header != 1} { egwatt::fail "$where: power units out of place" }
+        dict set result power_header 2
+    } elseif {[regexp {^-+$} $line]} {
+        if {$header != 2} { egwatt::fail "$where: power rule out of place" }
+        dict set result power_header 3
+    } elseif {[regexp "^\\s*($number) ($number) ($number) ($number) $instance\$" \
+                   $line -> internal switching leakage total]} {
+        if {$header != 3} { egwatt::fail "$where: power row out of place" }
+        if {[dict exists $result internal_w]} {
+            egwatt::fail "$where: power of $instance appears twice"
+        }
+        foreach key {internal switching leakage total} {
+            dict set result ${key}_w [set $key]
+        }
+    } else {
+        return 0
+    }
+    return 1
+}
+
+# The power row must be there and its parts must add to its total.
+proc egwatt::path::power_total {result instance where} {
+    if {![dict exists $result internal_w]} {
+        egwatt::fail "$where: no power row for $instance"
+    }
+    set sum [expr {[dict get $result internal_w] + [dict get $result switching_w] + [dict get $result leakage_w]}]
+    set total [dict get $result total_w]
+    if {abs($sum - $total) > 1e-5 * max(abs($total), 1e-15)} {
+        egwatt::fail [format "%s: power parts add to %.6e W, the total is %s W" $where $sum $total]
+    }
+}
+
+# ----------------------------------------------------------------------
 # Yosys mapping and OpenSTA link
 # ----------------------------------------------------------------------
 
