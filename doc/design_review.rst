@@ -253,3 +253,75 @@ The reviewer's findings, with the fix made and the test that covers each, are gi
 The reviewer found nothing wrong with N1 (KLU and the sparse solver agree within 0.3 % with the
 floor at TT and FF 0 C, and a rise arc moves by under 0.001 %), N2 for DFFHQNx1, and the 10 ns
 step of the hold. No bound was eased by the changes.
+
+3. Review of the Hidden-Power Changes
+=====================================
+
+The hidden-power issue changed the design in the places listed below. One reviewer who had no part
+in the changes read them with the code and the built libraries of both sample corners, and ran
+ngspice probes of the event decks and a count of the clock gate's groups.
+
+=====  ===================================================================================
+Item   Description
+=====  ===================================================================================
+D1     One event bench for arc and held events, derived from the cell function. A held event
+       is booked on its pin under the when of the state before the edge, the two edges of a
+       pin in one state form one group, and an arc edge of a group is written as 0.
+D2     Held events are simulated with the first header load (0.72 fF) on the held output, at
+       the header slews, with index points added where linear lookup misses.
+D3     A held event's window also closes where the supply current has settled into a slow
+       subthreshold tail. An arc's window must converge.
+D4     The second simulation of a settled held point reads its closing window, and the arc
+       points of the second simulation are picked by slew and load, not by table position.
+D5     The capacitance bench takes its cases from the held events of the event table.
+D6     The state writer serves latches and the clock gate.
+=====  ===================================================================================
+
+The reviewer's findings, with the fix made and the test that covers each, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 45
+
+   * - Row
+     - Severity
+     - Finding and fix
+     - Covered by
+   * - E1
+     - medium
+     - The settled close drops a tail that is booked nowhere, because leakage is the settled DC
+       value. Run on to 1 us at tt_0p70v_25c, the D fall with CLK low gains 0.0216 fJ (4.5 %)
+       after its closing window and the CLK fall that flips the master with D low 0.0309 fJ
+       (2.7 %). The rule would also have accepted an extension that adds 3.2 % of a small event.
+       The method now states the unbooked share, and a settled extension must also change the
+       energy by less than 1 %.
+     - ``window-settle-8`` in ``tests/power.test``. The unbooked tail is measured by the review's
+       runs only and has no own check.
+   * - E2
+     - medium
+     - The clock gate's whens, which may name inputs only, do not separate its states. 8 of its 12
+       groups would hold two events of one edge that differ in the latch's stored value, and
+       writing the latch flip under the enabled CLK fall would charge it on every enabled cycle
+       (the case of R12). The method no longer presents a derived booking for the clock gate, and
+       the characteriser stops on two events that share a group.
+     - ``events-groups-2`` in ``tests/events.test``: the group check, which ``characterize_power``
+       makes before any run, fails on the clock gate's events. Its booking is listed with R12 on
+       ``signoff/pending``.
+   * - E3
+     - low
+     - The Liberty writer failed on a latch group with one edge, all of whose edges switch Q. A
+       group of arc edges only is no longer written, and an edge that no settled state of the
+       group allows is written as 0.
+     - ``events-liberty-2`` to ``events-liberty-4`` in ``tests/events.test``.
+   * - E4
+     - low
+     - The method's table of own checks lacked the held rows and described the second simulation
+       as reading the longest window throughout. Both were brought up to date.
+     - ``doc/method.rst``, section 7.
+
+The reviewer found D1 and D2 sound for the flops (16 events of DFFHQNx1, 64 complete groups of
+SDFHx1 with no collision, the scalar 0 on arc edges as OpenSTA's input-pin formula needs it), D4
+consistent (a converged held group simulated again at half step to its longest window lay 0.70 %
+above the written value), D5 right for the six flop cases, and D6 able to reach every state of
+DHLx1, DLLx2 and ICGx1 with the output checked. The three other corners, DFFHQNx3, SDFHx1's benches
+and signoff were not part of the review. No bound was eased by the changes.

@@ -71,15 +71,22 @@ window does not close are run again together with all windows, and the window is
 four times. A window that does not close then is an error that names the bench and point, and no
 value is written for it. The retry ladder serves aborts only.
 
-A held event's window also closes at the first length from which the mean VDD current over the next
-extension, after leakage, lies under 0.1 % of the event's peak VDD current. After an edge, internal
+A held event's window also closes at the first length from which the next extension, after
+leakage, draws a mean VDD current under 0.1 % of the event's peak VDD current and changes the
+energy by less than 1 %. After an edge, internal
 nodes that are held only by off transistors settle by subthreshold current for microseconds, so the
 energy of a small held event grows by a nearly constant amount at each extension and never meets the
 0.2 % rule. At tt_0p70v_25c a D fall with CLK low (0.474 fJ at 20 ps) gains 0.0015 fJ at each
 extension. The event bench's deck for that point, run on to 20 ns in the development tree after
 commit 021311e, drew 5.2 nA from VDD at 1 ns and 0.44 nA at 20 ns against 0.23 nA of settled
-leakage, and 0.016 fJ (3.4 %) more than leakage after 0.2 ns. That tail is left to the state's
-leakage and is not booked as event energy. An arc's window must converge, because a current that has
+leakage, and 0.016 fJ (3.4 %) more than leakage after 0.2 ns. That tail is booked nowhere: the
+leakage of a state is its settled DC value, which the tail never reaches within the window. Runs
+of the same decks on to 1 us for the Egwatt Design Review (section 3, row E1) found
+0.0216 fJ (4.5 %) after the closing window for that D fall and 0.0309 fJ (2.7 %) for the CLK fall
+that flips the master with D low, so the written held energies lie up to 4.5 % under the energy
+of an event whose state then holds for a microsecond. At 1 GHz the tail is cut by the next edge,
+and the held flop of the block power check (section 11) reads 4 % above ngspice without it. An
+arc's window must converge, because a current that has
 fallen to a small share of its peak can still be the load charging its last millivolts (0.26 mV of
 a 46.08 fF load adds 0.0085 fJ). The model records for each point whether its window converged or
 settled.
@@ -104,12 +111,17 @@ ICGx1_ASAP7_75t_R             12      36     7    29
 ============================  ======  =====  ===  ====
 
 Events are booked as shown below. A held event is booked on its own pin in an ``internal_power``
-group whose ``when`` is the state before the edge, named by the other inputs and the output (the
-clock gate's whens name inputs only, because OpenSTA does not read GCLK as a state). The two edges
-of a pin in one state form one group, and an edge of that group which switches an output is written
-as a scalar 0, because its energy is on the output's arc. For a flop this gives the clock pin a
+group whose ``when`` is the state before the edge, named by the other inputs and the output. The
+two edges of a pin in one state form one group, and an edge of that group which switches an output
+is written as a scalar 0, because its energy is on the output's arc. An edge that no settled state
+of the group allows (a transparent latch's data edge from the other level) is a scalar 0 too, and
+a group whose edges all switch an output is not written. For a flop this gives the clock pin a
 group for every (D, QN) combination, so that a clock fall that flips the master while QN holds is
-booked too.
+booked too. The clock gate's whens may name its inputs only, because OpenSTA does not read GCLK as
+a state, and then they do not separate its states: 8 of its 12 groups would hold two events of one
+edge that differ in the latch's stored value. Its booking is therefore not derived by this rule and
+comes with the clock-gate benches (design review R12), and the characteriser stops on two events
+that share a group.
 
 =============================  ===============================  ==============  ====================
 Event                          Booked on                        Condition       Table

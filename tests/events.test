@@ -91,6 +91,15 @@ test events-gate-2 {clock gate: an enable edge with CLK low moves the latch, GCL
     list [dict get $event kind] [dict get $event stored] [dict get $event after_stored]
 } -result {held 0 1}
 
+test events-groups-1 {flop and latch groups hold one event of each edge} -body {
+    list [egwatt::group_events [egwatt::cell DFFHQNx1_ASAP7_75t_R] [egwatt::logic::events [egwatt::cell DFFHQNx1_ASAP7_75t_R]]] \
+        [egwatt::group_events [egwatt::cell DHLx1_ASAP7_75t_R] [egwatt::logic::events [egwatt::cell DHLx1_ASAP7_75t_R]]]
+} -result {16 12}
+
+test events-groups-2 {clock gate whens of inputs only do not separate its states} -body {
+    egwatt::group_events [egwatt::cell ICGx1_ASAP7_75t_R] [egwatt::logic::events [egwatt::cell ICGx1_ASAP7_75t_R]]
+} -returnCodes error -match glob -result {ICGx1_ASAP7_75t_R: events * and * are both a * of * under the when *}
+
 test events-print-1 {printed table: a header, a title row and one row an edge} -body {
     set lines [egwatt::logic::event_lines [egwatt::cell DFFHQNx1_ASAP7_75t_R]]
     list [llength $lines] [lindex $lines 0] [regexp {^CLK1_D1_QN1\s+CLK\s+fall\s+CLK0_D1_QN1\s+held\s+CLK fall\s+\(D \* QN\)$} [lindex $lines end-3]]
@@ -285,9 +294,18 @@ test events-liberty-1 {an arc edge is a scalar 0, a held edge a passive table} -
         [regexp {fall_power \(passive_power_template_7x1\) \{\s+index_1 \("5, 20, 320"\);\s+values \( \\\s+"1.1, 1.2, 1.6" \\\s+\);} $text]
 } -result {1 1 1}
 
-test events-liberty-2 {a group without one of its edges fails} -body {
-    egwatt::liberty::held_text {{(D * QN)} {fall {kind held slews {5} energy {1}}}}
-} -returnCodes error -result {internal power group (D * QN) has no rise event}
+test events-liberty-2 {an edge that no state allows is a scalar 0} -body {
+    set text [egwatt::liberty::held_text {{(D * QN)} {fall {kind held slews {5 10} energy {1 2}}}}]
+    list [regexp {rise_power \(scalar\) \{\s+values \("0"\);} $text] [regexp {fall_power \(passive} $text]
+} -result {1 1}
+
+test events-liberty-3 {a group of arc edges only is left out} -body {
+    egwatt::liberty::held_text {{(CLK * !Q)} {rise {kind arc arc {Q rise}}}}
+} -result {}
+
+test events-liberty-4 {an unknown edge fails} -body {
+    egwatt::liberty::held_text {{(D * QN)} {up {kind held slews {5} energy {1}}}}
+} -returnCodes error -result {internal power group (D * QN) has an edge 'up'}
 
 proc held_cell {} {
     set text "cell (x) \{\n  pin (D) \{\n[egwatt::liberty::held_text [dict get $::held_model D]]  \}\n  pin (CLK) \{\n[egwatt::liberty::held_text [dict get $::held_model CLK]]  \}\n\}\n"

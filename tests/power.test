@@ -115,6 +115,14 @@ test window-settle-2 {a falling current is judged by its size} -body {
     egwatt::power::settled_extensions {1.0 0.998285} {100.0 150.0} 0.7 -0.05
 } -result 1
 
+# At a peak of 1 mA the current bound (1 uA) is far off; an extension
+# changing 0.3 fJ by 0.00299 fJ (just under 1 %) settles, by 0.00301
+# fJ (just over) does not.
+test window-settle-8 {the settled extension's energy just under and just over 1 % of the event} -body {
+    list [egwatt::power::settled_extensions {0.3 0.30299} {100.0 150.0} 0.7 1.0] \
+        [egwatt::power::settled_extensions {0.3 0.30301} {100.0 150.0} 0.7 1.0]
+} -result {1 0}
+
 test window-settle-3 {a settled extension closes a window that did not converge} -body {
     egwatt::power::close_window {0.3 0.3017 0.3034} test {0 1}
 } -result {index 1 reason settled}
@@ -127,15 +135,16 @@ test window-settle-5 {an unsettled tail that never converges is an error} -body 
     egwatt::power::close_window {0.3 0.302 0.304 0.306 0.308 0.310 0.312} test {0 0 0 0 0 0}
 } -returnCodes error -result {test: energy window did not close after 5 windows}
 
-# Synthetic traces: a 1 ps wide pulse of 0.05 mA at 50 ps, then a tail.
-# A tail of 50 nA x (100 ps / (t - 50 ps)) adds about 0.0015 fJ at every
-# extension, so the window never converges, and its mean current over
-# the first extension (44 nA) lies under 0.1 % of the peak (50 nA). A
-# steady tail of 60 nA neither converges nor settles.
+# Synthetic traces: a 20 ps wide pulse of 0.05 mA at 50 ps (0.35 fJ),
+# then a tail. A tail of 50 nA x (100 ps / (t - 50 ps)) adds about
+# 0.0015 fJ (0.4 %) at every extension, so the window never converges,
+# and its mean current over the first extension (44 nA) lies under
+# 0.1 % of the peak (50 nA). A steady tail of 60 nA neither converges
+# nor settles.
 proc tail_trace {shape} {
-    set times {0.0 49.0 50.0 51.0}
+    set times {0.0 40.0 50.0 60.0}
     set currents {0.0 0.0 0.05 0.0}
-    for {set t 52.0} {$t <= 2000.0} {set t [expr {$t * 1.02}]} {
+    for {set t 61.0} {$t <= 2000.0} {set t [expr {$t * 1.02}]} {
         lappend times $t
         lappend currents [expr {$shape eq "falling" ? 5e-5 * 100.0 / ($t - 50.0) : 6e-5}]
     }

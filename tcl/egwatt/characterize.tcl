@@ -162,6 +162,20 @@ proc egwatt::arc_events {cell events} {
     return $arcs
 }
 
+# Each internal power group of an input pin holds at most one event of
+# each edge; whens that do not separate the states fail before any run.
+proc egwatt::group_events {cell events} {
+    set seen [dict create]
+    foreach event $events {
+        set key [list [dict get $event pin] [dict get $event when] [dict get $event edge]]
+        if {[dict exists $seen $key]} {
+            fail "[dict get $cell name]: events [dict get $seen $key] and [dict get $event label] are both a [dict get $event edge] of [dict get $event pin] under the when [dict get $event when]"
+        }
+        dict set seen $key [dict get $event label]
+    }
+    return [dict size $seen]
+}
+
 proc egwatt::characterize_power {args} {
     variable capacitance_slew_ps
     set options [parse_args characterize_power $args {cell corner} {}]
@@ -173,6 +187,7 @@ proc egwatt::characterize_power {args} {
     }
     set events [logic::events $cell]
     set arc_events [arc_events $cell $events]
+    group_events $cell $events
     set corner [corner [dict get $options corner]]
     set corner_name [dict get $corner name]
     confirm_cells [list $name]
@@ -217,9 +232,6 @@ proc egwatt::characterize_power {args} {
         set pin [dict get $event pin]
         set when [dict get $event when]
         set edge [dict get $event edge]
-        if {[dict exists $held $pin $when $edge]} {
-            fail "$name: two $edge events of $pin share the when $when"
-        }
         set entry [dict create kind [dict get $event kind] event [dict get $event label] \
                        before [dict get $event before] after [dict get $event after]]
         if {[dict get $event kind] eq "arc"} {

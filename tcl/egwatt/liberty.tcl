@@ -109,14 +109,25 @@ proc egwatt::liberty::pin_text {name body} {
 
 # Internal power groups of an input pin, one for each when. An edge
 # that switches an output is written as 0, because its energy is on
-# the output's arc.
+# the output's arc, and so is an edge that no settled state of the when
+# allows (a transparent latch's data edge from the other level). A when
+# with no held edge gets no group.
 proc egwatt::liberty::held_text {groups} {
     set text ""
     dict for {when edges} $groups {
+        set held 0
+        dict for {edge entry} $edges {
+            if {$edge ni {rise fall}} {
+                egwatt::fail "internal power group $when has an edge '$edge'"
+            }
+            if {[dict get $entry kind] eq "held"} { set held 1 }
+        }
+        if {!$held} { continue }
         append text "      internal_power () \{\n        when : \"$when\";\n        related_pg_pin : VDD;\n"
         foreach edge {rise fall} {
             if {![dict exists $edges $edge]} {
-                egwatt::fail "internal power group $when has no $edge event"
+                append text "        ${edge}_power (scalar) \{\n          values (\"0\");\n        \}\n"
+                continue
             }
             set entry [dict get $edges $edge]
             if {[dict get $entry kind] eq "arc"} {

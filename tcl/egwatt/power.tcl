@@ -9,8 +9,10 @@ namespace eval egwatt::power {
     variable extensions      4
     variable close_relative  0.002
     variable close_absolute  0.001
-    # settled: mean net VDD current over an extension, share of the peak
+    # settled: mean net VDD current over an extension, share of the peak,
+    # and the extension's energy, share of the event
     variable settle_share    0.001
+    variable settle_energy   0.01
 }
 
 # Window lengths from the opening: the base window and its extensions,
@@ -82,17 +84,20 @@ proc egwatt::power::close_window {energies bench {settled {}}} {
 
 # Settled flags of the extensions: the mean net VDD current over each
 # extension (energy change over supply and extension length) lies under
-# settle_share of the peak VDD current. Energies in fJ, lengths in ps,
-# peak in mA.
+# settle_share of the peak VDD current, and the extension changes the
+# energy by less than settle_energy of it. Energies in fJ, lengths in
+# ps, peak in mA.
 proc egwatt::power::settled_extensions {energies lengths vdd peak_ma} {
     variable settle_share
+    variable settle_energy
     set flags {}
     for {set k 0} {$k + 1 < [llength $energies]} {incr k} {
-        set change [expr {[lindex $energies [expr {$k + 1}]] - [lindex $energies $k]}]
+        set here [lindex $energies $k]
+        set change [expr {[lindex $energies [expr {$k + 1}]] - $here}]
         set span [expr {[lindex $lengths [expr {$k + 1}]] - [lindex $lengths $k]}]
         # fJ / (V ps) = mA
         set current [expr {abs($change) / ($vdd * $span)}]
-        lappend flags [expr {$current < $settle_share * abs($peak_ma)}]
+        lappend flags [expr {$current < $settle_share * abs($peak_ma) && abs($change) < $settle_energy * abs($here)}]
     }
     return $flags
 }

@@ -66,3 +66,19 @@ The repository is laid out as shown below.
 | lib/ | committed Liberty sample |
 | reports/ | short reports, each naming the run that made it |
 | doc/ | method and design review |
+
+## 5. Power in OpenSTA
+
+Each flop's input pins carry one `internal_power` group for each state of the other pins: CLK's
+groups name D and QN, and D's name CLK and QN. A clock rise that switches QN is written as 0 on CLK,
+because its energy is on QN's arc. OpenSTA 3.1 reads these tables as described below.
+
+- Its power engine ignores `set_case_analysis` and `set_logic_zero`. A held input is set with
+  `set_power_activity -input_ports d -activity 0 -duty 1` (or duty 0), and a held flop output with
+  `set_power_activity -pins u1/QN -activity 0 -duty 0` (or 1), or from a VCD or SAIF file.
+- An ideal clock reaches the clock pin with a slew of 0 ps. Use `set_propagated_clock` with
+  `set_input_transition` on the clock port, so that the tables are read at the real slew.
+- It weighs the when-states of a pin as independent: the duty of a when is the product of the
+  duties of the pins it names. Where the design ties D to QN, as a divide-by-2 does, it charges
+  about 10 % too much (section 11 of `doc/method.rst`). Exact duties of each pin from a VCD or
+  SAIF file leave that product in place.

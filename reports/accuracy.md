@@ -1,10 +1,11 @@
 # Accuracy of the CI Sample
 
-The figures below come from runs of `.ci/run` on clean clones of commits 7dcee88 and 8081177 on
-2026-12-20, with the locked specification folder beside them, HOME empty, and each run held to two cores by
-`taskset -c 0,1`. Both runs printed the same figures. `make -j2 check` took 928 s in the first and
-1053 s in the second, while other simulations ran on the remaining cores of the machine. The cell
-is DFFHQNx1_ASAP7_75t_R, characterised afresh at both sample corners.
+The figures below come from a run of `.ci/run` on a clean clone of commit 400fbfc on 2026-12-20, with
+the locked specification folder beside it, HOME empty, and the run held to two cores by
+`taskset -c 0,1`. The cell is DFFHQNx1_ASAP7_75t_R, characterised afresh at both sample corners
+with its arcs, its 14 held events (clock and data edges with QN held), leakage and capacitance.
+`make -j2 check` took 865 s and the whole of `.ci/run` 14 min 30 s, against the 60-minute limit of
+CI.
 
 ## 1. Own Checks
 
@@ -15,57 +16,62 @@ check passed at both corners.
 |---|---|---|---|---|---|
 | delay against direct runs (9 points an edge) | 5 % or 2 ps | 1.06 % (1.7 ps) | 0.33 % | 1.12 % (1.2 ps) | 0.41 % |
 | slew against direct runs | 5 % or 2 ps | 0.90 % | 0.23 % | 0.75 % | 0.19 % |
-| energy against direct runs, rise and fall apart | 5 % or 0.01 fJ | 0.28 % | 0.07 % | 0.22 % | 0.10 % |
-| second simulation energy (2 points an edge) | 1 % or 0.001 fJ | 0.32 % | 0.14 % | 0.36 % | 0.25 % |
-| second simulation peak VDD current | 5 % | 0.11 % | 0.04 % | 0.14 % | 0.05 % |
-| leakage against the long hold (8 states) | 5 % or 1 pW | 0.014 % | 0.002 % | 0.15 % | 0.05 % |
-| bench bookkeeping (98 grid points) | 0.1 % | 0.00006 % | 0.00003 % | 0.0005 % | 0.00004 % |
+| arc energy against direct runs, rise and fall apart | 5 % or 0.01 fJ | 0.28 % | 0.07 % | 0.22 % | 0.10 % |
+| held energy against direct runs, rises (3 points a table) | 5 % or 0.01 fJ | 1.18 % | 0.11 % | 1.08 % | 0.29 % |
+| held energy against direct runs, falls | 5 % or 0.01 fJ | 0.39 % | 0.10 % | 1.62 % (0.0015 fJ) | 0.13 % |
+| second simulation arc energy (2 points an edge) | 1 % or 0.001 fJ | 0.32 % | 0.14 % | 0.36 % | 0.25 % |
+| second simulation held energy (40 ps, each pin's rise and fall) | 1 % or 0.001 fJ | 0.34 % | 0.12 % | 0.24 % | 0.09 % |
+| second simulation peak VDD current | 5 % | 0.11 % | 0.05 % | 0.16 % | 0.05 % |
+| leakage against the long hold (8 states) | 5 % or 1 pW | 0.013 % | 0.002 % | 0.15 % | 0.05 % |
+| bench bookkeeping, arcs (98 grid points) | 0.1 % | 0.00006 % | 0.00003 % | 0.0005 % | 0.00004 % |
+| bench bookkeeping, held (98 points) | 0.1 % | 0.0002 % | 0.00004 % | 0.0004 % | 0.00004 % |
 | leakage states (8 whens) | 0.1 % | 0.0001 % | 0.00004 % | 0.0003 % | 0.0002 % |
-| kit energy median (98 entries) | median 40 % | not shipped | | 13.3 % | 11.1 % |
+| charged per state in OpenSTA, held events (8 groups) | 1 % | 0.0002 % | 0.00004 % | 0.0004 % | 0.00006 % |
+| charged per state in OpenSTA, leakage (8 states) | 1 % | 0.0001 % | 0.00004 % | 0.0003 % | 0.0002 % |
+| kit arc energy median (98 entries) | median 40 % | not shipped | | 5.05 % | 1.36 % |
+| kit held energy median (98 entries) | median 40 % | not shipped | | 10.6 % | 1.51 % |
 | kit leakage median (8 states) | median 40 % | not shipped | | 30.4 % | 27.0 % |
 | timed path, DFFHQNx1 to DFFHQNx1, 3 fF wire | 10 % | 0.87 % (fall) | | 0.73 % (fall) | |
 
-The kit figure of an entry is the sum of its VDD and VSS groups at the same when. The written
-energies lie 10 to 14 % below the kit's and the written leakage 20 to 30 % below, all on the same
-side. The bookkeeping and leakage-state errors are the rounding of the six-digit Liberty numbers.
+Kit energies are twice the kit's VDD group and kit leakage its VDD and VSS groups summed (method,
+section 10). The histograms are in `reports/kit_median_tt_0p70v_25c.txt`. The bookkeeping,
+leakage-state and charged-per-state errors are the rounding of the six-digit Liberty numbers.
 
-## 2. Sign-off
+## 2. Block Power at 1 GHz
+
+OpenSTA internal plus switching power of one DFFHQNx1 against the ngspice VDD power less the
+leakage of a clock-stopped span of the same run, in uW.
+
+| Block, corner | ngspice dynamic | OpenSTA | Error | Visited weighting | Verdict |
+|---|---|---|---|---|---|
+| held flop, ss_0p63v_125c | 0.92473 | 0.96558 | +4.42 % | 0.96559 (+4.42 %) | pass |
+| divide-by-2, ss_0p63v_125c | 1.9371 | 2.1362 | +10.28 % | 1.9237 (-0.69 %) | listed miss |
+| held flop, tt_0p70v_25c | 1.1699 | 1.2162 | +3.96 % | 1.2162 (+3.96 %) | pass |
+| divide-by-2, tt_0p70v_25c | 2.4326 | 2.6845 | +10.35 % | 2.4173 (-0.63 %) | listed miss |
+
+The divider's miss comes from OpenSTA's weighting of the when-states as independent while the
+divider holds D equal to QN (method, section 11). Both divider cases stand on `signoff/pending`
+with these figures. The library written before the held events (commit 021311e) was charged 0 uW
+of internal power for the held flop at tt_0p70v_25c, against 1.1699 uW in ngspice.
+
+## 3. Sign-off
 
 `signoff run signoff/sample.toml` ended in SIGNOFF OPEN. The only failing items were the two
 `liberty` items of ICGx1 (not in the library), which stand on `signoff/pending`. The `arcs` check
-passed 28 of 28 items, `reference` passed, and both planted faults were caught.
+passed 32 of 32 items, among them the rise plus fall energy of CLK and of D at each corner,
+`reference` passed, and all three planted faults were caught.
 
-## 3. Index Points and Step
+## 4. Index Points and Step
 
-No index point was added at either corner: every probe at the interval middles met half the
-bound of the off-grid check. The halving test chose a 1 ps step at both corners.
+No index point was added at either corner: every probe at the interval middles of the arc and held
+tables met half the bound of the off-grid check. The halving test chose a 1 ps step at both
+corners. The add-and-rerun path ran in the unit test `events-refine-real-1`, on the held table of
+the CLK fall with D unequal to the stored value at tt_0p70v_25c with the index cut to {5, 320} ps,
+where the middle at 162.5 ps was added and run.
 
-## 4. Time
+## 5. Earlier Runs and Other Corners
 
-`make -j2 check` took 928 s and 1053 s in the runs above. The two corners are characterised side by
-side, and the SS corner is the longer: in a separate `make -j2 sample` on this machine the pair took
-606 s of wall time. The 60-minute limit of CI is therefore met with more than 40 minutes to spare on
-two cores.
-
-## 5. Other Corners
-
-`make` characterises DFFHQNx1 at the three other corners of `config/corners.tcl` as well. These
-corners are not part of CI. They were run on 2026-12-20 in the development tree (commits after
-7dcee88), with `bin/egwatt check` at each corner and `signoff run signoff/egwatt.toml`, which ended
-in SIGNOFF OPEN with only the five cells not built yet failing (`arcs` 73 of 73, `reference` 3 of 3).
-
-| Check | ss_0p567v_125c worst | ss_0p63v_100c worst | ff_0p77v_0c worst |
-|---|---|---|---|
-| delay against direct runs | 1.07 % | 1.07 % | 1.16 % |
-| slew against direct runs | 1.05 % | 0.92 % | 0.73 % |
-| energy against direct runs | 0.23 % | 0.23 % | 0.99 % |
-| second simulation energy | 0.39 % | 0.33 % | 0.30 % |
-| second simulation peak VDD current | 0.10 % | 0.11 % | 0.70 % |
-| leakage against the long hold | 0.010 % | 0.036 % | 0.54 % |
-| bench bookkeeping | 0.00008 % | 0.00007 % | 0.0004 % |
-| kit energy median | not shipped | 11.4 % | 11.6 % |
-| kit leakage median | not shipped | 23.9 % | 19.9 % |
-
-At ff_0p77v_0c one leakage hold did not settle in 32 us and settled in the extended hold to 128 us.
-The halving test chose a 2 ps step at ff_0p77v_0c and 1 ps elsewhere. No index point was added at
-any corner.
+Runs of `.ci/run` on commits 7dcee88, 8081177 and 8ed654b, before the held events, gave the arc,
+leakage and timed-path figures above at the rounding given. At the three corners outside CI
+(ss_0p567v_125c, ss_0p63v_100c, ff_0p77v_0c) DFFHQNx1 was characterised and checked on those
+earlier commits, with its arcs and leakage only. Its held events have not been run there.
