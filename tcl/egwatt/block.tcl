@@ -372,17 +372,10 @@ proc egwatt::block::run_sta {corner_name name library} {
     variable instance
     variable net
     set variables [sta_variables $name $library]
-    set script [file join $egwatt::root sta block_power.tcl]
     egwatt::path::need_file "block netlist" [dict get $variables netlist]
-    egwatt::path::need_file "OpenSTA script" $script
-    set folder [file join $egwatt::build block $corner_name $name]
-    set driver [egwatt::path::driver [file join $folder sta_run.tcl] $variables $script]
-    set log [file join $folder sta.log]
-    set text [egwatt::path::run_tool sta $log [list sta -no_init -no_splash -exit $driver]]
-    set found [egwatt::path::complaints $text]
-    if {[llength $found] > 0} {
-        egwatt::fail "sta block power at $corner_name ($log): [join $found {; }]"
-    }
+    set text [egwatt::path::run_sta "block power at $corner_name" \
+                  [file join $egwatt::build block $corner_name $name] $variables \
+                  [file join $egwatt::root sta block_power.tcl]]
     return [parse_report $text $instance $net "OpenSTA $name at $corner_name"]
 }
 

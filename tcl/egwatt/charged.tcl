@@ -255,16 +255,8 @@ proc egwatt::charged::run_variables {run pins library netlist} {
 }
 
 proc egwatt::charged::run_sta {folder variables} {
-    set script [file join $egwatt::root sta charged.tcl]
-    egwatt::path::need_file "OpenSTA script" $script
-    set driver [egwatt::path::driver [file join $folder sta_run.tcl] $variables $script]
-    set log [file join $folder sta.log]
-    set text [egwatt::path::run_tool sta $log [list sta -no_init -no_splash -exit $driver]]
-    set found [egwatt::path::complaints $text]
-    if {[llength $found] > 0} {
-        egwatt::fail "sta charge run ($log): [join $found {; }]"
-    }
-    return $text
+    return [egwatt::path::run_sta "charge run" $folder $variables \
+                [file join $egwatt::root sta charged.tcl]]
 }
 
 # ----------------------------------------------------------------------

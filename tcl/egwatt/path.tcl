@@ -103,6 +103,20 @@ proc egwatt::path::driver {path variables script} {
     return $path
 }
 
+# Runs an OpenSTA script in a folder with the variables set, and
+# returns its output; any warning or error is an error naming what.
+proc egwatt::path::run_sta {what folder variables script} {
+    need_file "OpenSTA script" $script
+    set driver [driver [file join $folder sta_run.tcl] $variables $script]
+    set log [file join $folder sta.log]
+    set text [run_tool sta $log [list sta -no_init -no_splash -exit $driver]]
+    set found [complaints $text]
+    if {[llength $found] > 0} {
+        egwatt::fail "sta $what ($log): [join $found {; }]"
+    }
+    return $text
+}
+
 # ----------------------------------------------------------------------
 # OpenSTA power reports
 # ----------------------------------------------------------------------
@@ -409,19 +423,10 @@ proc egwatt::path::sta_arrivals {corner library} {
     variable clock_slew_ps
     variable wire_ff
     set netlist [file join $egwatt::root blocks $top.v]
-    set script [file join $egwatt::root sta path.tcl]
     need_file "block netlist" $netlist
-    need_file "OpenSTA script" $script
-    set folder [file join $egwatt::build path $corner]
-    set driver [driver [file join $folder sta_run.tcl] [dict create \
+    set text [run_sta "timed path at $corner" [file join $egwatt::build path $corner] [dict create \
         liberty $library netlist $netlist top $top period_ps $period_ps \
-        clock_slew_ps $clock_slew_ps wire_ff $wire_ff] $script]
-    set log [file join $folder sta.log]
-    set text [run_tool sta $log [list sta -no_init -no_splash -exit $driver]]
-    set found [complaints $text]
-    if {[llength $found] > 0} {
-        egwatt::fail "sta timed path at $corner ($log): [join $found {; }]"
-    }
+        clock_slew_ps $clock_slew_ps wire_ff $wire_ff] [file join $egwatt::root sta path.tcl]]
     return [parse_report $text $clock_slew_ps]
 }
 
