@@ -289,6 +289,34 @@ test check-bookkeeping-4 {closing window's measure missing} -body {
     egwatt::check::bookkeeping_row $record $point [dict replace $result closing 3] 0.7
 } -returnCodes error -result {arc.rise point rise_s1_l2: measure q3 is missing}
 
+
+# ----------------------------------------------------------------------
+# Held tables and second simulation points
+# ----------------------------------------------------------------------
+
+set held_model {cell x held {
+    CLK {{(D * QN)} {rise {kind arc} fall {kind held slews {5 40} energy {1 2}}}}
+    D   {{(CLK * QN)} {rise {kind held slews {5 20} energy {0.1 0.2}} fall {kind held slews {5 40} energy {0.3 0.4}}}}
+}}
+
+test check-held-1 {held tables in model order, arc edges left out} -body {
+    lmap entry [egwatt::check::held_tables $held_model] { lrange $entry 0 2 }
+} -result {{CLK {(D * QN)} fall} {D {(CLK * QN)} rise} {D {(CLK * QN)} fall}}
+
+test check-held-2 {a model with no held table fails} -body {
+    egwatt::check::held_tables {cell x held {CLK {{(D * QN)} {rise {kind arc}}}}}
+} -returnCodes error -result {model of x has no held table}
+
+test check-held-3 {a when written twice on one pin fails} -body {
+    set text "cell (x) \{\n  pin (D) \{\n    internal_power () \{\n      when : \"(CLK)\";\n      rise_power (scalar) \{ values (\"0\"); \}\n    \}\n    internal_power () \{\n      when : \"(CLK)\";\n      rise_power (scalar) \{ values (\"0\"); \}\n    \}\n  \}\n\}\n"
+    egwatt::check::held_table [lindex [egwatt::lib::parse $text twice] 0] D (CLK) rise_power
+} -returnCodes error -result {written pin D has 2 internal_power groups with when (CLK), expected one}
+
+test check-second-1 {an arc point of the second simulation that is not on the grid fails before any run} -body {
+    set model [dict create cell DFFHQNx1_ASAP7_75t_R arcs {slews {5 20 320} loads {5.76 46.08} output QN} held {}]
+    egwatt::check::second_simulation {name c vdd 0.7} [dict create name DFFHQNx1_ASAP7_75t_R] $model {}
+} -returnCodes error -result {second simulation: (40.0 ps, 5.76 fF) is not a grid point of the arcs}
+
 rename lookup {}
 rename verdict {}
 
