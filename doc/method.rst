@@ -7,13 +7,13 @@ Egwatt Characterisation Method
 
 Egwatt characterises one cell at one corner in a fixed order. The netlist is cut from the kit
 netlist and prepared for ngspice, the leakage of every when-state is measured, the time step is
-fixed by a halving test, the arc bench runs the full header grid for both output edges, and the
-capacitance bench measures each input pin. The results are stored as a model in
+fixed by a halving test, the event bench runs the full header grid for both output edges and every
+held event at each header slew, and the capacitance bench measures each input pin. The results are stored as a model in
 ``build/model/CORNER/CELL.dict``, from which the Liberty writer produces ``build/lib/CORNER/CELL.lib``.
 
 Each bench renders one deck from a template in ``decks/`` and runs it as one ngspice session in
 its own run folder ``build/runs/CELL/CORNER/BENCH``. A session is cached under the SHA-256 of its
-deck text, the prepared netlist, the model file and any node file it includes.
+deck text, the prepared netlist, the model file, ``bsimcmg.osdi`` and any node file it includes.
 
 2. Netlist and Solver
 =====================
@@ -71,25 +71,23 @@ window does not close are run again together with all windows, and the window is
 four times. A window that does not close then is an error that names the bench and point, and no
 value is written for it. The retry ladder serves aborts only.
 
-A held event's window also closes at the first length from which the next extension, after
-leakage, draws a mean VDD current under 0.1 % of the event's peak VDD current and changes the
-energy by less than 1 %. After an edge, internal
-nodes that are held only by off transistors settle by subthreshold current for microseconds, so the
-energy of a small held event grows by a nearly constant amount at each extension and never meets the
-0.2 % rule. At tt_0p70v_25c a D fall with CLK low (0.474 fJ at 20 ps) gains 0.0015 fJ at each
-extension. The event bench's deck for that point, run on to 20 ns in the development tree after
-commit 021311e, drew 5.2 nA from VDD at 1 ns and 0.44 nA at 20 ns against 0.23 nA of settled
-leakage, and 0.016 fJ (3.4 %) more than leakage after 0.2 ns. That tail is booked nowhere: the
-leakage of a state is its settled DC value, which the tail never reaches within the window. Runs
-of the same decks on to 1 us for the Egwatt Design Review (section 3, row E1) found
-0.0216 fJ (4.5 %) after the closing window for that D fall and 0.0309 fJ (2.7 %) for the CLK fall
-that flips the master with D low, so the written held energies lie up to 4.5 % under the energy
-of an event whose state then holds for a microsecond. At 1 GHz the tail is cut by the next edge,
-and the held flop of the block power check (section 11) reads 4 % above ngspice without it. An
-arc's window must converge, because a current that has
-fallen to a small share of its peak can still be the load charging its last millivolts (0.26 mV of
-a 46.08 fF load adds 0.0085 fJ). The model records for each point whether its window converged or
-settled.
+A held event's window also closes at the first length from which the next extension, after leakage,
+draws a mean VDD current under 0.1 % of the event's peak VDD current and changes the energy by less
+than 1 %. After an edge, internal nodes that are held only by off transistors settle by subthreshold
+current for microseconds, so the energy of a small held event grows by a nearly constant amount at
+each extension and never meets the 0.2 % rule. At tt_0p70v_25c a D fall with CLK low (0.474 fJ at 20
+ps) gains 0.0015 fJ at each extension. The event bench's deck for that point, run on to 20 ns in the
+development tree after commit 021311e, drew 5.2 nA from VDD at 1 ns and 0.44 nA at 20 ns against
+0.23 nA of settled leakage, and 0.016 fJ (3.4 %) more than leakage after 0.2 ns. That tail is booked
+nowhere, because the leakage of a state is its settled DC value, which the tail does not reach
+within the window. Runs of the same decks on to 1 us for the Egwatt Design Review (section 3, row
+E1) found 0.0216 fJ (4.5 %) after the closing window for that D fall and 0.0309 fJ (2.7 %) for the
+CLK fall that flips the master with D low. The written held energies therefore lie up to 4.5 % under
+the energy of an event whose state then holds for a microsecond. At 1 GHz the next edge cuts the
+tail short, and the held flop of the block power check (section 11) reads 4 % above ngspice with the
+tail left out. An arc's window must converge, because a current that has fallen to a small share of
+its peak can still be the load charging its last millivolts (0.26 mV of a 46.08 fF load adds 0.0085
+fJ). The model records for each point whether its window converged or settled.
 
 Events are derived from the cell function, as the leakage states are. From every settled state
 (every combination of the inputs and the stored value that the storage element allows) each input
@@ -123,19 +121,19 @@ edge that differ in the latch's stored value. Its booking is therefore not deriv
 comes with the clock-gate benches (design review R12), and the characteriser stops on two events
 that share a group.
 
-=============================  ===============================  ==============  ====================
-Event                          Booked on                        Condition       Table
-=============================  ===============================  ==============  ====================
-Flop clock rise that switches  output pin, ``related_pin CLK``  none            ``rise_power`` or
-the output                                                                      ``fall_power`` by
-                                                                                output edge, slew x
-                                                                                load
-Flop clock rise with the       CLK ``rise_power``               D and QN        input slew
+=============================  ===============================  ===============  ====================
+Event                          Booked on                        Condition        Table
+=============================  ===============================  ===============  ====================
+Flop clock rise that switches  output pin, ``related_pin CLK``  none             ``rise_power`` or
+the output                                                                       ``fall_power`` by
+                                                                                 output edge, slew x
+                                                                                 load
+Flop clock rise with the       CLK ``rise_power``               D and QN         input slew
 output held
-Flop clock fall                CLK ``fall_power``               every (D, QN)   input slew
-Data edge                      D ``rise_power``,                every (CLK, QN) input slew
+Flop clock fall                CLK ``fall_power``               every (D, QN)    input slew
+Data edge                      D ``rise_power``,                every (CLK, QN)  input slew
                                ``fall_power``
-=============================  ===============================  ==============  ====================
+=============================  ===============================  ===============  ====================
 
 A held event is simulated at the first load of the header (0.72 fF) on the output, which does not
 move. Its energy is the VDD energy over the window less the leakage of the state before the input's
@@ -408,15 +406,15 @@ checked against that.
 The figures of the runs named in the accuracy report are given below, in uW. The visited weighting
 charges the same library tables by the states that each block really passes through.
 
-=================  ========  =======  ========  ========  ==========  ==========
-Block, corner      ngspice   OpenSTA  Error     Visited   Visited     Verdict
-                   dynamic                      weighting error
-=================  ========  =======  ========  ========  ==========  ==========
-held, ss_0p63v     0.9247    0.9656   +4.4 %    0.9656    +4.4 %      pass
-divide-by-2, ss    1.9371    2.1362   +10.3 %   1.9237    -0.7 %      listed miss
-held, tt_0p70v     1.1699    1.2162   +4.0 %    1.2162    +4.0 %      pass
-divide-by-2, tt    2.4326    2.6845   +10.4 %   2.4173    -0.6 %      listed miss
-=================  ========  =======  ========  ========  ==========  ==========
+=================  ========  =======  ========  ==========  ==========  ===========
+Block, corner      ngspice   OpenSTA  Error     Visited     Visited     Verdict
+                   dynamic                      weighting   error
+=================  ========  =======  ========  ==========  ==========  ===========
+held, ss_0p63v     0.9247    0.9656   +4.4 %    0.9656      +4.4 %      pass
+divide-by-2, ss    1.9371    2.1362   +10.3 %   1.9237      -0.7 %      listed miss
+held, tt_0p70v     1.1699    1.2162   +4.0 %    1.2162      +4.0 %      pass
+divide-by-2, tt    2.4326    2.6845   +10.4 %   2.4173      -0.6 %      listed miss
+=================  ========  =======  ========  ==========  ==========  ===========
 
 The divider misses because OpenSTA weighs the when-states of a pin as independent, while in the
 divider D always equals QN. Every clock rise switches QN (its energy is on the arc), every clock
