@@ -423,5 +423,13 @@ a quarter of the clock edges in each (D, QN) group and half of the D edges at CL
 cost 0.27 to 0.48 fJ against -0.08 to +0.09 fJ with CLK high. Weighted by the visited states, the
 same tables lie within 0.7 % of ngspice, so the booking is kept and each corner's divider case
 stands on ``signoff/pending`` with its measured error. A listed case that passes fails the check
-until its row is removed. The held flop reads about 4 % high at both corners, which was not studied
-further.
+until its row is removed.
+
+The held flop reads about 4 % high at both corners. Each event bench starts from the DC-settled
+state before its edge, while at 1 GHz the state lasts 500 ps. The tenth period of the held-flop run
+at tt_0p70v_25c, split at its edges (deck of this check with two more integrals, development tree
+after commit 00fd5f6), drew 0.478 fJ over the 500 ps from the clock rise and 0.692 fJ over the 500
+ps from the fall, against 0.500 and 0.716 fJ written for those events. Internal nodes held only by
+off transistors drift to their DC values over a long hold, and the next edge pays to move them back.
+This is the other side of the tail of section 3, so a held energy is written for a state held long
+before its edge and cut short after it.

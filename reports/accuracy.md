@@ -50,7 +50,9 @@ leakage of a clock-stopped span of the same run, in uW.
 | divide-by-2, tt_0p70v_25c | 2.4326 | 2.6845 | +10.35 % | 2.4173 (-0.63 %) | listed miss |
 
 The divider's miss comes from OpenSTA's weighting of the when-states as independent while the
-divider holds D equal to QN (method, section 11). Both divider cases stand on `signoff/pending`
+divider holds D equal to QN (method, section 11). The held flop's 4 % comes from the event benches
+starting in the DC-settled state: split at its edges, the tenth period of the TT run drew 0.478 and
+0.692 fJ against 0.500 and 0.716 fJ written (method, section 11). Both divider cases stand on `signoff/pending`
 with these figures. The library written before the held events (commit 021311e) was charged 0 uW
 of internal power for the held flop at tt_0p70v_25c, against 1.1699 uW in ngspice.
 
