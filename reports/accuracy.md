@@ -71,9 +71,29 @@ corners. The add-and-rerun path ran in the unit test `events-refine-real-1`, on 
 the CLK fall with D unequal to the stored value at tt_0p70v_25c with the index cut to {5, 320} ps,
 where the middle at 162.5 ps was added and run.
 
-## 5. Earlier Runs and Other Corners
+## 5. Other Corners
 
-Runs of `.ci/run` on commits 7dcee88, 8081177 and 8ed654b, before the held events, gave the arc,
-leakage and timed-path figures above at the rounding given. At the three corners outside CI
-(ss_0p567v_125c, ss_0p63v_100c, ff_0p77v_0c) DFFHQNx1 was characterised and checked on those
-earlier commits, with its arcs and leakage only. Its held events have not been run there.
+`make` characterises DFFHQNx1 at the three other corners of `config/corners.tcl` as well, with the
+same arcs and held events. These corners are not part of CI. They were run on 2026-12-20 in the
+development tree at commit 9aa7f25 (`make -j3` for the three corners, then `bin/egwatt check` at
+each), and every own check passed. No index point was added at any of them.
+
+| Check | ss_0p567v_125c worst | ss_0p63v_100c worst | ff_0p77v_0c worst |
+|---|---|---|---|
+| delay against direct runs | 1.07 % | 1.07 % | 1.16 % |
+| slew against direct runs | 1.05 % | 0.92 % | 0.72 % |
+| arc energy against direct runs | 0.23 % | 0.23 % | 0.99 % |
+| held energy against direct runs, rises | 0.91 % | 1.04 % | 1.60 % |
+| held energy against direct runs, falls | 0.79 % | 1.08 % | 2.81 % (0.0036 fJ) |
+| second simulation arc energy | 0.39 % | 0.33 % | 0.30 % |
+| second simulation held energy | 0.31 % | 0.32 % | 0.47 % |
+| second simulation peak VDD current | 0.10 % | 0.15 % | 0.70 % |
+| leakage against the long hold | 0.010 % | 0.037 % | 0.54 % |
+| bench bookkeeping, arcs and held | 0.0003 % | 0.0002 % | 0.0004 % |
+| charged per state in OpenSTA, held events and leakage | 0.0001 % | 0.0008 % | 0.007 % |
+| kit arc energy median | not shipped | 2.28 % | 1.60 % |
+| kit held energy median | not shipped | 2.56 % | 1.86 % |
+| kit leakage median | not shipped | 23.9 % | 19.9 % |
+
+Runs of `.ci/run` on commits 400fbfc, f041a15 and 9aa7f25 printed the same check lines as the
+run named at the top. The last took 782 s for `make -j2 check` and 13 min 6 s in all.
