@@ -319,6 +319,11 @@ test events-written-1 {written groups read back, and a 1-D lookup off the grid i
                     [egwatt::check::lookup_slew $fall 12.5] [egwatt::check::lookup_slew $fall 170.0]] {format %.4f $value}
 } -result {0.1500 0.3000 0.4000 0.7000}
 
+test events-written-4 {a scalar of more than one value and a table of two rows fail} -body {
+    list [catch {egwatt::check::lookup_slew {values {{1 2}}} 10.0} one] $one \
+        [catch {egwatt::check::lookup_slew {index_1 {5 10} values {{1 2} {3 4}}} 10.0} two] $two
+} -result {1 {scalar power table has values {{1 2}}} 1 {passive power table has 2 rows}}
+
 test events-written-2 {a when that is not written fails} -body {
     egwatt::check::held_table [held_cell] D {(CLK * QN)} rise_power
 } -returnCodes error -result {written pin D has 0 internal_power groups with when (CLK * QN), expected one}

@@ -156,33 +156,12 @@ proc egwatt::block::library_tables {lib_file cell} {
     return $result
 }
 
-# passive or scalar table at one slew
-proc egwatt::block::passive_energy {table slew} {
-    set rows [dict get $table values]
-    if {![dict exists $table index_1]} {
-        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != 1} {
-            egwatt::fail "scalar power table has values {$rows}"
-        }
-        return [lindex $rows 0 0]
-    }
-    if {[llength $rows] != 1} {
-        egwatt::fail "passive power table has [llength $rows] rows"
-    }
-    return [egwatt::interp::linear [dict get $table index_1] [lindex $rows 0] $slew]
-}
-
-proc egwatt::block::arc_value {table slew load} {
-    return [egwatt::interp::bilinear [dict get $table index_1] [dict get $table index_2] \
-                [dict get $table values] $slew $load]
-}
-
 # one group of a pin, matched by level
 proc egwatt::block::find_group {tables pin when} {
-    set levels [lsort -stride 2 [egwatt::check::when_values $when]]
+    set levels [egwatt::check::when_values $when]
     set found {}
     foreach group [dict get $tables groups] {
-        if {[dict get $group pin] eq $pin &&
-            [lsort -stride 2 [dict get $group levels]] eq $levels} {
+        if {[dict get $group pin] eq $pin && [egwatt::check::same_values [dict get $group levels] $levels]} {
             lappend found $group
         }
     }
@@ -211,7 +190,7 @@ proc egwatt::block::visited_weighting {tables case slews load clock} {
         }
         if {![dict exists $parts $pin]} { dict set parts $pin 0.0 }
         dict set parts $pin [expr {[dict get $parts $pin]
-                                   + $rate * [passive_energy [dict get $group $edge] [dict get $slews $pin $edge]]}]
+                                   + $rate * [egwatt::check::lookup_slew [dict get $group $edge] [dict get $slews $pin $edge]]}]
     }
     return [weighting_total [dict merge $parts [output_energy $tables $case $slews $load $clock]]]
 }
@@ -240,7 +219,7 @@ proc egwatt::block::independent_weighting {tables case slews load clock} {
             if {![dict exists $slews $pin $edge]} {
                 egwatt::fail "no $edge slew of pin $pin"
             }
-            set mean [expr {$mean + 0.5 * [passive_energy [dict get $group $edge] [dict get $slews $pin $edge]]}]
+            set mean [expr {$mean + 0.5 * [egwatt::check::lookup_slew [dict get $group $edge] [dict get $slews $pin $edge]]}]
         }
         if {![dict exists $parts $pin]} { dict set parts $pin 0.0 }
         dict set parts $pin [expr {[dict get $parts $pin] + $mean * $chance * [lindex [dict get $activity $pin] 0]}]
@@ -261,7 +240,7 @@ proc egwatt::block::output_energy {tables case slews load clock} {
             if {![dict exists $slews $clock $edge]} {
                 egwatt::fail "no $edge slew of pin $clock"
             }
-            set value [arc_value [dict get $edges $edge] [dict get $slews $clock $edge] $load]
+            set value [egwatt::check::lookup [dict get $edges $edge] [dict get $slews $clock $edge] $load]
             set energy [expr {$energy + 0.5 * $transitions * $value}]
         }
         dict set parts $output $energy
@@ -676,7 +655,7 @@ proc egwatt::block::measure_case {corner_name name library tables} {
         foreach edge {rise fall} {
             set edge_load [expr {$load - [dict get $tables capacitance $pin capacitance]
                                  + [dict get $tables capacitance $pin ${edge}_capacitance]}]
-            set expected [arc_value [dict get $tables transitions QN $edge] [dict get $slews CLK $edge] $edge_load]
+            set expected [egwatt::check::lookup [dict get $tables transitions QN $edge] [dict get $slews CLK $edge] $edge_load]
             set seen [dict get $slews $pin $edge]
             if {abs($seen - $expected) > 0.01 * $slew_pct * $expected + 0.001} {
                 egwatt::fail "OpenSTA $where: $pin $edge slew is $seen ps, the library gives $expected ps"

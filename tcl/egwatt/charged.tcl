@@ -67,15 +67,6 @@ proc egwatt::charged::written_whens {cell_group pin} {
 # Model
 # ----------------------------------------------------------------------
 
-proc egwatt::charged::same_levels {levels values} {
-    dict for {pin level} $levels {
-        if {![dict exists $values $pin] || [dict get $values $pin] != $level} {
-            return 0
-        }
-    }
-    return 1
-}
-
 # Whens are matched by their levels, so the model may spell a state
 # with other spacing or term order.
 proc egwatt::charged::model_events {model pin when} {
@@ -104,7 +95,7 @@ proc egwatt::charged::model_events {model pin when} {
         set before [expr {$edge eq "rise" ? 0 : 1}]
         set event [dict get $events $edge]
         if {![dict exists $event before] ||
-            ![same_levels [dict merge $levels [dict create $pin $before]] [dict get $event before]]} {
+            ![egwatt::check::meets [dict merge $levels [dict create $pin $before]] [dict get $event before]]} {
             egwatt::fail "model: $pin $key $edge does not start from the levels of '$when' with $pin at $before"
         }
     }

@@ -148,11 +148,19 @@ proc egwatt::check::held_table {cell_group pin when group} {
     return [egwatt::lib::table $table]
 }
 
-# Linear lookup of a one-dimensional table.
+# Linear lookup of a passive table; a scalar reads as its one value.
 proc egwatt::check::lookup_slew {table slew} {
-    set values [dict get $table values]
-    if {[llength $values] == 1} { set values [lindex $values 0] }
-    return [egwatt::interp::linear [dict get $table index_1] $values $slew]
+    set rows [dict get $table values]
+    if {![dict exists $table index_1]} {
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != 1} {
+            egwatt::fail "scalar power table has values {$rows}"
+        }
+        return [lindex $rows 0 0]
+    }
+    if {[llength $rows] != 1} {
+        egwatt::fail "passive power table has [llength $rows] rows"
+    }
+    return [egwatt::interp::linear [dict get $table index_1] [lindex $rows 0] $slew]
 }
 
 # Events of a cell by label.
