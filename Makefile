@@ -2,20 +2,23 @@
 # Makefile      characterisation, library merge and checks
 # ----------------------------------------------------------------------
 
-# cells built so far, and the corners of config/corners.tcl
-BUILT_CELLS  := DFFHQNx1_ASAP7_75t_R
-ALL_CORNERS  := ss_0p63v_125c ss_0p567v_125c ss_0p63v_100c tt_0p70v_25c ff_0p77v_0c
-SAMPLE_CORNERS := ss_0p63v_125c tt_0p70v_25c
+EGWATT := bin/egwatt
+
+# Sets of config/cells.tcl and config/corners.tcl. A failed lookup stops
+# make, because an empty list would build nothing and pass.
+egwatt_list = $(shell $(EGWATT) list $(1))$(if $(filter 0,$(.SHELLSTATUS)),,$(error $(EGWATT) list $(1) failed))
+BUILT_CELLS    := $(call egwatt_list,cells built)
+ALL_CORNERS    := $(call egwatt_list,corners release)
+SAMPLE_CORNERS := $(call egwatt_list,corners sample)
 
 CELLS   ?= $(BUILT_CELLS)
 CORNERS ?= $(ALL_CORNERS)
 RUN     ?=
-EGWATT  := bin/egwatt
-SOURCES := $(wildcard tcl/egwatt/*.tcl decks/*.sp config/*.tcl)
+SOURCES := $(filter-out config/library.tcl,$(wildcard tcl/egwatt/*.tcl decks/*.sp config/*.tcl))
 
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
-.PHONY: all check unit sample own synth paths blocks signoff pending samples clean
+.PHONY: all check unit sample own bench synth paths blocks signoff pending samples clean
 
 CELL_LIBS   := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/lib/$(corner)/$(cell).lib))
 CORNER_LIBS := $(foreach corner,$(CORNERS),build/lib/egwatt_$(corner).lib)
@@ -36,6 +39,7 @@ $(CORNER_LIBS): build/lib/egwatt_%.lib: $$(foreach cell,$$(CELLS),build/lib/$$*/
 check: unit
 	$(MAKE) sample
 	$(MAKE) own synth paths blocks
+	$(MAKE) bench
 	$(MAKE) signoff
 	$(MAKE) pending
 
@@ -50,6 +54,10 @@ own: $(foreach corner,$(SAMPLE_CORNERS),build/checks/$(corner).done)
 build/checks/%.done: build/lib/egwatt_%.lib
 	for cell in $(BUILT_CELLS); do $(EGWATT) check $* $$cell || exit 1; done
 	@mkdir -p $(dir $@) && touch $@
+
+# work of the sample's benches against their least work
+bench: $(foreach corner,$(SAMPLE_CORNERS),build/checks/$(corner).done)
+	$(EGWATT) cost -cells "$(BUILT_CELLS)" $(SAMPLE_CORNERS)
 
 synth: $(foreach corner,$(SAMPLE_CORNERS),build/synth/$(corner).done)
 

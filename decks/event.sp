@@ -21,11 +21,8 @@ vss VSS 0 0
 * output loads
 @LOADS@
 
-xdut @PORTS@ @CELL@
+* time as a voltage, for the pauses of the control loop
+vtick tick 0 pwl(0 0 1 1)
 
-.control
-pre_osdi @OSDI@
-set num_threads=1
-@POINTS@
-.endc
+xdut @PORTS@ @CELL@
 .end

@@ -1,4 +1,7 @@
 * @CELL@ state writer at @CORNER@, state @WHEN@
+* ----------------------------------------------------------------------
+* state.sp      four input phases that store a state
+* ----------------------------------------------------------------------
 .include "@MODEL@"
 .include "@NETLIST@"
 .option @OPTIONS@
@@ -12,13 +15,4 @@ vss VSS 0 0
 @INPUTS@
 
 xdut @PORTS@ @CELL@
-
-.control
-pre_osdi @OSDI@
-set num_threads=1
-echo "point = state"
-tran 1p @STOP@p 0 1p
-meas tran vout find v(@OUTPUT@) at=@STOP@p
-wrnodev @FILE@
-.endc
 .end

@@ -11,9 +11,12 @@ fixed by a halving test, the event bench runs the full header grid for both outp
 held event at each header slew, and the capacitance bench measures each input pin. The results are stored as a model in
 ``build/model/CORNER/CELL.dict``, from which the Liberty writer produces ``build/lib/CORNER/CELL.lib``.
 
-Each bench renders one deck from a template in ``decks/`` and runs it as one ngspice session in
-its own run folder ``build/runs/CELL/CORNER/BENCH``. A session is cached under the SHA-256 of its
-deck text, the prepared netlist, the model file, ``bsimcmg.osdi`` and any node file it includes.
+One cell at one corner runs in one ngspice process, started in its run folder
+``build/runs/CELL/CORNER`` with ``bsimcmg.osdi`` loaded once. Each bench is one circuit rendered from
+a template in ``decks/`` and read into that process, and its points are driven from Tcl (section
+12). A bench's record is cached under the SHA-256 of its circuit, its points, the code and settings
+that drive them, the prepared netlist, the model file, ``bsimcmg.osdi`` and any node file it
+includes, so a rerun with nothing changed starts no ngspice at all.
 
 2. Netlist and Solver
 =====================
@@ -66,10 +69,11 @@ The window opens 10 ps before the input ramp. Its base length is 10 ps plus the 
 50 % longer changes the internal energy (after the leakage and the load's C V\ :sup:`2`) by less
 than 0.2 % or 0.001 fJ, whichever is larger. The rule is applied to the internal energy because the
 load's C V\ :sup:`2` of a rising output (22.6 fJ at 46.08 fF and 0.7 V) would otherwise loosen the
-relative bound twentyfold. The first run simulates the base window and one extension. Points whose
-window does not close are run again together with all windows, and the window is extended at most
-four times. A window that does not close then is an error that names the bench and point, and no
-value is written for it. The retry ladder serves aborts only.
+relative bound twentyfold. The transient of a point pauses where the base window and one extension
+have been simulated, the rule is tested, and the run resumes by one more extension while the window
+is open, so that no point is simulated twice. The window is extended at most four times. A window
+that does not close then is an error that names the bench and point, and no value is written for
+it. The retry ladder serves aborts only.
 
 A held event's window also closes at the first length from which the next extension, after leakage,
 draws a mean VDD current under 0.1 % of the event's peak VDD current and changes the energy by less
@@ -156,9 +160,12 @@ event        stored state from a node file, every input at  VDD charge over the 
              its state level and one input edge, at each    current, every output at both ends of
              (slew, load) of an arc or each slew of a held  the run; delay and slew by the header
              event                                          thresholds where an output switches
-leakage      state reached by a short transient, node       power from every source at a DC
-             voltages written as ``.nodeset``, then a DC    operating point, outputs checked against
-             operating point                                the state
+state        the four writer phases of one when-state, at   node voltages at the end, kept in the
+             no load, once per cell and corner              record and written as ``.ic`` and
+                                                            ``.nodeset`` files
+leakage      the state's node voltages as ``.nodeset``,     power from every source at a DC
+             then a DC operating point                      operating point, outputs checked against
+                                                            the state
 capacitance  input rise and fall with the outputs held, in  input charge over the swing, greatest
              the held events of the event table whose       over the states, rise and fall apart
              edge and its return both hold the outputs
@@ -171,7 +178,8 @@ written by a short transient at no load, so that the output is settled into any 
 edge. Its input sources are those of the state writer at the state's levels, with the edge pin's
 ramp in place of its level, so one deck template serves every cell. Each output is checked at the
 opening of the window and at the end of the run, and the largest excursion of a held output is kept
-in the model. One session runs the points of one event. The capacitance bench uses a 40 ps slew.
+in the model. One bench holds the points of one event at one step. The capacitance bench uses a
+40 ps slew. Every bench that starts from a state reads the node file of that state's writer.
 
 A failed measure or an ngspice error that the retry ladder does not clear voids the value. The
 value is never defaulted, and the cell is then left out at that corner.
@@ -194,9 +202,9 @@ are not the geometric middles at which the off-grid check compares.
 The second method of the leakage check holds each state for 32 us at a 10 ns maximum step, after
 the same state writer. Averages are taken over the second half of holds of 1, 2, 4, 8, 16 and
 32 us. A state is settled from the first length whose average, and every later one, lies within
-0.5 % of the 32 us average, which is the value compared. When a state is not settled at 16 us, the
-session runs again with holds to 128 us, and a state not settled at 64 us then is an error that
-names the state. A hold of 0.5 to 1 us would be too short at 25 C, because slow internal
+0.5 % of the 32 us average, which is the value compared. The hold starts from the node file of
+the state writer and pauses just past 32 us to be judged. When a state is not settled at 16 us, the
+same run resumes to 128 us, and a state not settled at 64 us then is an error that names the state. A hold of 0.5 to 1 us would be too short at 25 C, because slow internal
 nodes keep the average flat for a while and then move it (one DFFHQNx1 state read 135.8 pW up to
 1 us and 146.7 pW after 2 us).
 

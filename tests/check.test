@@ -266,27 +266,27 @@ set held_event {label h pin D edge rise kind held switches {} outputs QN}
 
 test check-bookkeeping-1 {rise point: leakage and C V^2 taken off} -body {
     set point [egwatt::bench::event_point rise_s1_l2 $rise_event 10.0 2.0]
-    format %.6f [egwatt::check::bookkeeping_row $record $point $result 0.7]
+    format %.6f [egwatt::check::bookkeeping_row $record $point [dict replace $result label [dict get $point label]] 0.7]
 } -result 0.419560
 
 test check-bookkeeping-2 {fall point: leakage taken off} -body {
     set point [egwatt::bench::event_point fall_s1_l2 $fall_event 10.0 2.0]
-    format %.6f [egwatt::check::bookkeeping_row $record $point $result 0.7]
+    format %.6f [egwatt::check::bookkeeping_row $record $point [dict replace $result label [dict get $point label]] 0.7]
 } -result 1.399560
 
 test check-bookkeeping-5 {held point: leakage taken off, no load term} -body {
     set point [egwatt::bench::event_point rise_s1_l2 $held_event 10.0 2.0]
-    format %.6f [egwatt::check::bookkeeping_row $record $point $result 0.7]
+    format %.6f [egwatt::check::bookkeeping_row $record $point [dict replace $result label [dict get $point label]] 0.7]
 } -result 1.399560
 
 test check-bookkeeping-3 {closing window's measure failed} -body {
     set point [egwatt::bench::event_point fall_s1_l2 $fall_event 10.0 2.0]
-    egwatt::check::bookkeeping_row $record $point [dict replace $result closing 2] 0.7
+    egwatt::check::bookkeeping_row $record $point [dict replace $result closing 2 label fall_s1_l2] 0.7
 } -returnCodes error -result {arc.rise point fall_s1_l2: measure q2 failed}
 
 test check-bookkeeping-4 {closing window's measure missing} -body {
     set point [egwatt::bench::event_point rise_s1_l2 $rise_event 10.0 2.0]
-    egwatt::check::bookkeeping_row $record $point [dict replace $result closing 3] 0.7
+    egwatt::check::bookkeeping_row $record $point [dict replace $result closing 3 label rise_s1_l2] 0.7
 } -returnCodes error -result {arc.rise point rise_s1_l2: measure q3 is missing}
 
 

@@ -376,6 +376,13 @@ test measure-fatal-5 {measure complaint is not fatal} -body {
     dict get [egwatt::measure::parse "point = a\nError: measure  q2 integ: out of interval\n"] points a errors
 } -result {}
 
+# ngspice 45 prints this for an integral whose from= lies past the data.
+test measure-parse-4 {a measure printed with an interval of nan is failed} -body {
+    set record [egwatt::measure::parse "point = a\nq0 = 1e-15 from= 4e-11 to= 2e-10\nq1                  =  0.00000e+00 from=         nan to=  3.00000e-10\n"]
+    dict set record bench b
+    list [egwatt::measure::value $record a q0] [catch {egwatt::measure::value $record a q1} message] $message
+} -result {1e-15 1 {b point a: measure q1 failed}}
+
 test measure-parse-3 {point printed twice} -body {
     dict get [egwatt::measure::parse "point = a\nq0 = 1\npoint = a\n"] errors
 } -result {{point 'a' appears twice}}

@@ -119,8 +119,7 @@ set corner [dict create name tt_test model_file /model.pm temp 25 vdd 0.7]
 
 proc deck_of {cell label} {
     set event [event_of $cell $label]
-    set point [egwatt::bench::event_point p1 $event 20.0 0.72]
-    egwatt::bench::event_deck $::corner [egwatt::cell $cell] /cell.sp $event [list $point] 1.0 "" 1 /state.nodeset
+    egwatt::bench::event_deck $::corner [egwatt::cell $cell] /cell.sp $event "" /state.nodeset
 }
 
 proc source_lines {deck} {
@@ -138,17 +137,45 @@ test events-deck-2 {scan flop, SE fall with CLK high: the others at their state 
     source_lines [deck_of SDFHx1_ASAP7_75t_R se_fall_clk1_se1_d1_si0_qn0]
 } -result {{vCLK CLK 0 0.7} {vSE SE 0 pwl(0 {vdd} {tedge} {vdd} {tedge+slew/0.8} 0)} {vD D 0 0.7} {vSI SI 0 0} {cQN QN 0 {cload}}}
 
+# Control lines that the event driver sends for one point at 20 ps and
+# 0.72 fF, with the process replaced by a recorder that prints nothing,
+# so the driver stops after its first pause.
+proc driven_lines {cell label} {
+    set event [event_of $cell $label]
+    set point [egwatt::bench::event_point p1 $event 20.0 0.72]
+    set ::sent {}
+    rename egwatt::session::send real_send
+    proc egwatt::session::send {lines where} { lappend ::sent {*}$lines; return {} }
+    try {
+        egwatt::bench::drive_event 0.7 [dict get [egwatt::cell $cell] outputs] 1.0 rule {0.0 0.0} $point here
+    } finally {
+        rename egwatt::session::send {}
+        rename real_send egwatt::session::send
+    }
+    return [join $::sent \n]
+}
+
 test events-deck-3 {held point measures energy and the output, no delay} -body {
     set deck [deck_of SDFHx1_ASAP7_75t_R se_fall_clk1_se1_d1_si0_qn0]
-    list [regexp -line {^meas tran tin when v\(se\)=0.35 fall=1 td=49p$} $deck] \
-        [regexp {tout} $deck] [regexp -line {^meas tran high_qn max v\(qn\)} $deck] \
+    set lines [driven_lines SDFHx1_ASAP7_75t_R se_fall_clk1_se1_d1_si0_qn0]
+    list [regexp -line {^meas tran tin when v\(se\)=0.35 fall=1 td=49p$} $lines] \
+        [regexp {tout} $lines] [regexp -line {^meas tran high_qn max v\(qn\)} $lines] \
         [regexp -line {^\.include "/state.nodeset"$} $deck]
 } -result {1 0 1 1}
 
 test events-deck-4 {arc point measures delay on the switching output} -body {
-    set deck [deck_of DFFHQNx1_ASAP7_75t_R clk_rise_clk0_d0_qn0]
-    regexp -line {^meas tran tout when v\(qn\)=0.35 rise=1 td=49p$} $deck
+    set lines [driven_lines DFFHQNx1_ASAP7_75t_R clk_rise_clk0_d0_qn0]
+    regexp -line {^meas tran tout when v\(qn\)=0.35 rise=1 td=49p$} $lines
 } -result 1
+
+# Base window at 20 ps and 0.72 fF: 10 + 25 + 100 + 17.28 = 152.28 ps,
+# so the first pause after one extension lies at 40 + 228.42 ps, rounded
+# up to 269 ps, and the transient's own stop at twice the longest
+# window's end, 2 x ceil(40 + 152.28 x 1.5^5) = 2 x 1197 ps.
+test events-deck-5 {first pause at the whole step past one extension, stop never reached} -body {
+    set lines [driven_lines DFFHQNx1_ASAP7_75t_R clk_rise_clk0_d0_qn0]
+    list [regexp -line -inline {^stop when .*$} $lines] [regexp -line -inline {^tran .*$} $lines]
+} -result {{{stop when v(tick) > 2.69e-10}} {{tran 1p 2394p 0 1p}}}
 
 # ----------------------------------------------------------------------
 # Event results

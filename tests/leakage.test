@@ -149,7 +149,7 @@ test hold-results-3 {last doubling just past the settle rule} -body {
     set text [string map {"1.478491e-10" "1.4860e-10"} \
                   [egwatt::read_text [case_path leakage_hold_tt.log]]]
     egwatt::leakage::hold_results $tt $dff [case_record leakage_hold $text]
-} -returnCodes error -result {leakage: DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c, state (CLK * !D * QN): the hold did not settle in 5 doublings up to 32000 ns (last change 0.50074 %)}
+} -returnCodes error -result {leakage: DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c, state (CLK * !D * QN): the hold stopped at 32000 ns without settling}
 
 test hold-results-4 {failed hold measure fails} -body {
     set text [string map {"point = CLK0_D0_QN0\n" "point = CLK0_D0_QN0\n meas tran hold3 avg supplied failed!\n"} \
@@ -258,22 +258,23 @@ set egwatt::corners $saved_corners
 # Holds extended when a state wanders
 # ----------------------------------------------------------------------
 
-# A stub session: every state holds 150 pW, but (CLK * !D * QN) wanders
-# by 0.6 % at each doubling up to 32 us and settles after 64 us when the
-# session is run with the extended doublings. The outputs sit at their
-# rails. With wander_always set, the state wanders at every length.
-proc stub_session {method corner cell netlist} {
+# A stub of the hold benches: every state holds 150 pW and its record
+# holds the six means of a run judged at 32 us, but (CLK * !D * QN)
+# wanders by 0.6 % at each doubling up to 32 us, so its run was resumed
+# to 128 us and holds eight means, settled after 64 us. With
+# wander_always set, it wanders at every length.
+proc stub_records {method corner cell netlist} {
     set points [dict create]
     set order {}
     foreach state [egwatt::leakage::states $cell] {
         set values [dict create]
-        set lengths [egwatt::leakage::hold_lengths]
-        for {set k 0} {$k < [llength $lengths]} {incr k} {
+        set wanders [expr {[dict get $state when] eq "(CLK * !D * QN)"}]
+        set count [expr {$wanders ? $::wandering_means : 6}]
+        for {set k 0} {$k < $count} {incr k} {
             set power 150.0
-            if {[dict get $state when] eq "(CLK * !D * QN)" &&
-                ($::wander_always || $k <= 5)} {
+            if {$wanders && ($::wander_always || $k <= 5)} {
                 set power [expr {150.0 * pow(1.006, $k)}]
-            } elseif {[dict get $state when] eq "(CLK * !D * QN)"} {
+            } elseif {$wanders} {
                 set power [expr {150.0 * pow(1.006, 5)}]
             }
             dict set values hold$k [expr {-$power * 1e-12}]
@@ -284,30 +285,70 @@ proc stub_session {method corner cell netlist} {
         dict set points [dict get $state label] [dict create values $values failed {} errors {}]
         lappend order [dict get $state label]
     }
-    return [dict create bench leakage_hold order $order points $points errors {}]
+    return [dict create bench hold order $order points $points errors {}]
 }
 
-test hold-extended-1 {a state that wanders to 32 us settles with more doublings} -setup {
-    set ::wander_always 0
-    rename egwatt::leakage::session real_session
-    rename stub_session egwatt::leakage::session
-} -body {
-    set state [dict get [egwatt::leakage::holds $tt $dff] "(CLK * !D * QN)"]
-    list [dict get $state hold_ns] [llength [dict get $state averages_pw]] $egwatt::leakage::hold_doublings
-} -cleanup {
-    rename egwatt::leakage::session stub_session
-    rename real_session egwatt::leakage::session
-} -result {32000.0 8 5}
+proc with_stub {body} {
+    rename egwatt::leakage::state_records real_records
+    rename stub_records egwatt::leakage::state_records
+    try {
+        uplevel 1 $body
+    } finally {
+        rename egwatt::leakage::state_records stub_records
+        rename real_records egwatt::leakage::state_records
+    }
+}
 
-test hold-extended-2 {a state that still wanders after the extension fails} -setup {
+test hold-extended-1 {a state that wanders to 32 us settles in the resumed run} -body {
+    set ::wander_always 0
+    set ::wandering_means 8
+    with_stub {
+        set holds [egwatt::leakage::holds $tt $dff]
+    }
+    set state [dict get $holds "(CLK * !D * QN)"]
+    list [dict get $state hold_ns] [llength [dict get $state averages_pw]] \
+        [llength [dict get $holds "(CLK * D * QN)" averages_pw]] [dict get $holds "(CLK * D * QN)" hold_ns]
+} -result {32000.0 8 6 1000.0}
+
+test hold-extended-2 {a state that still wanders after the extension fails} -body {
     set ::wander_always 1
-    rename egwatt::leakage::session real_session
-    rename stub_session egwatt::leakage::session
-} -body {
-    egwatt::leakage::holds $tt $dff
-} -cleanup {
-    rename egwatt::leakage::session stub_session
-    rename real_session egwatt::leakage::session
+    set ::wandering_means 8
+    with_stub {
+        egwatt::leakage::holds $tt $dff
+    }
 } -returnCodes error -match glob -result {*(CLK * !D * QN): the hold did not settle in 7 doublings up to 128000 ns*}
+
+test hold-extended-3 {a run judged unsettled at 32 us but not resumed fails} -body {
+    set ::wander_always 1
+    set ::wandering_means 6
+    with_stub {
+        egwatt::leakage::holds $tt $dff
+    }
+} -returnCodes error -match glob -result {*(CLK * !D * QN): the hold stopped at 32000 ns without settling}
+
+test hold-extended-4 {a hold with a count of means between the two judged lengths fails} -body {
+    set ::wander_always 0
+    set ::wandering_means 7
+    with_stub {
+        egwatt::leakage::holds $tt $dff
+    }
+} -returnCodes error -match glob -result {*(CLK * !D * QN): the hold has 7 means, expected 6 or 8}
+
+# ----------------------------------------------------------------------
+# Settle rule
+# ----------------------------------------------------------------------
+
+# The last mean is 100; the settle share is 0.5 %, so 99.5 lies just
+# outside it (a difference of exactly 0.5 is not within) and 99.51 inside.
+test settled-1 {settled from the first mean within 0.5 % of the last, up to the last but one} -body {
+    list [egwatt::leakage::settled_from {90.0 99.51 99.6 100.0}] \
+        [egwatt::leakage::settled_from {90.0 99.5 99.6 100.0}] \
+        [egwatt::leakage::settled_from {99.9 99.0 99.8 100.0}]
+} -result {1 2 2}
+
+test settled-2 {a last but one mean outside the share leaves the hold unsettled} -body {
+    list [egwatt::leakage::settled_from {100.0 100.0 99.4 100.0}] \
+        [egwatt::leakage::settled_from {100.0 100.0 100.6 100.0}]
+} -result {{} {}}
 
 cleanupTests

@@ -62,50 +62,106 @@ proc egwatt::bench::event_sources {cell event vdd} {
                 $vdd [dict create $pin $ramp]]
 }
 
-# Control lines for one point, at a fixed maximum step.
-proc egwatt::bench::event_lines {point vdd outputs step_ps {windows 4}} {
+# Drives one point of the event bench in the session. In mode rule the
+# transient stops at the end of each window, the window rule is tested
+# on the windows so far, and the run resumes while the window is open,
+# so that no point is simulated twice; in mode whole it runs to the
+# longest window. Stop times fall on whole steps. Returns the output.
+proc egwatt::bench::drive_event {vdd outputs step_ps mode leakage point where} {
     variable edge_ps
     set f format_number
+    lassign $leakage before_pw after_pw
     set event [dict get $point event]
     set pin [string tolower [dict get $event pin]]
-    set slew [dict get $point slew]
     set open [expr {$edge_ps - $egwatt::power::open_before_ps}]
-    set lengths [lrange [egwatt::power::window_lengths [egwatt::power::base_window $slew [dict get $point load]]] 0 $windows]
-    set stop [expr {$open + [lindex $lengths end]}]
+    set lengths [egwatt::power::window_lengths [egwatt::power::base_window [dict get $point slew] [dict get $point load]]]
+    set last [expr {[llength $lengths] - 1}]
+    set ends [lmap length $lengths {egwatt::session::whole_step [expr {$open + $length}] $step_ps}]
     set half [expr {$vdd / 2.0}]
     set td [expr {$edge_ps - 1.0}]
+    set reached [expr {$mode eq "rule" ? 1 : $last}]
 
+    # first stop
+    set lines [list "delete all" \
+                   "alterparam slew = [$f [dict get $point slew]]p" \
+                   "alterparam cload = [$f [dict get $point load]]f" \
+                   "reset"]
+    lappend lines [pause_line [lindex $ends $reached]] \
+        "tran [$f $step_ps]p [$f [expr {2 * [lindex $ends $last]}]]p 0 [$f $step_ps]p" \
+        "meas tran tin when v($pin)=[$f $half] [dict get $event edge]=1 td=[$f $td]p"
+    set output [egwatt::session::send $lines $where]
+
+    # windows so far, then the rule
+    set measured 0
+    while {![aborted $output]} {
+        set lines {}
+        for {} {$measured <= $reached} {incr measured} {
+            lappend lines "meas tran q$measured integ i(vdd) from=[$f $open]p to=[$f [expr {$open + [lindex $lengths $measured]}]]p"
+        }
+        set end [lindex $ends $reached]
+        lappend lines "meas tran imin min i(vdd) from=[$f $open]p to=[$f $end]p"
+        foreach output_pin $outputs {
+            set name [string tolower $output_pin]
+            lappend lines "meas tran before_$name find v($name) at=[$f $open]p" \
+                "meas tran after_$name find v($name) at=[$f [expr {$end - 0.5 * $step_ps}]]p" \
+                "meas tran low_$name min v($name) from=[$f $open]p to=[$f $end]p" \
+                "meas tran high_$name max v($name) from=[$f $open]p to=[$f $end]p"
+        }
+        lappend output {*}[egwatt::session::send $lines $where]
+        if {$reached == $last} { break }
+
+        set partial [egwatt::measure::parse [join [concat [list "point = [dict get $point label]"] $output] \n]]
+        dict set partial bench $where
+        dict set partial key ""
+        if {![catch {window_close $partial $point $vdd $before_pw $after_pw} message]} { break }
+        if {![string match "*did not close*" $message]} { break }
+        incr reached
+        lappend output {*}[egwatt::session::send [list "delete all" \
+            [pause_line [lindex $ends $reached]] "resume"] $where]
+    }
+
+    # output edge and work
     set lines {}
-    lappend lines "echo \"point = [dict get $point label]\""
-    lappend lines "alterparam slew = [$f $slew]p"
-    lappend lines "alterparam cload = [$f [dict get $point load]]f"
-    lappend lines "reset"
-    lappend lines "tran [$f $step_ps]p [$f $stop]p 0 [$f $step_ps]p"
-    lappend lines "meas tran tin when v($pin)=[$f $half] [dict get $event edge]=1 td=[$f $td]p"
-
-    # delay and slew only where an output switches
     if {[dict get $point output] ne ""} {
-        set output [string tolower [dict get $point output]]
+        set name [string tolower [dict get $point output]]
         set output_edge [dict get $point output_edge]
-        lappend lines "meas tran tout when v($output)=[$f $half] $output_edge=1 td=[$f $td]p"
-        lappend lines "meas tran tlow when v($output)=[$f [expr {0.1 * $vdd}]] $output_edge=1 td=[$f $td]p"
-        lappend lines "meas tran thigh when v($output)=[$f [expr {0.9 * $vdd}]] $output_edge=1 td=[$f $td]p"
+        lappend lines "meas tran tout when v($name)=[$f $half] $output_edge=1 td=[$f $td]p" \
+            "meas tran tlow when v($name)=[$f [expr {0.1 * $vdd}]] $output_edge=1 td=[$f $td]p" \
+            "meas tran thigh when v($name)=[$f [expr {0.9 * $vdd}]] $output_edge=1 td=[$f $td]p"
     }
-    set k 0
-    foreach length $lengths {
-        lappend lines "meas tran q$k integ i(vdd) from=[$f $open]p to=[$f [expr {$open + $length}]]p"
-        incr k
+    lappend lines {*}[work_lines [expr {$open + [lindex $lengths $reached]}]]
+    lappend output {*}[egwatt::session::send $lines $where]
+    return [dict create lines $output]
+}
+
+# The run pauses at the first timepoint past a time, read from the tick
+# node whose voltage is the time. A stop on time itself sets a
+# breakpoint there, and at a 0.5 ps step the step into it fell under
+# the minimum and aborted the run. The transient's own stop lies at
+# twice the longest window, so that it is never reached and sets no
+# breakpoint either.
+proc egwatt::bench::pause_line {time_ps} {
+    return "stop when v(tick) > [format %.9g [expr {1e-12 * $time_ps}]]"
+}
+
+# Whether the output of a transient holds an abort.
+proc egwatt::bench::aborted {output} {
+    foreach line $output {
+        if {[regexp {[Tt]imestep too small|simulation\(s\) aborted} $line]} {
+            return 1
+        }
     }
-    lappend lines "meas tran imin min i(vdd) from=[$f $open]p to=[$f $stop]p"
-    foreach output $outputs {
-        set output [string tolower $output]
-        lappend lines "meas tran before_$output find v($output) at=[$f $open]p"
-        # read the end state just inside the last time point
-        lappend lines "meas tran after_$output find v($output) at=[$f [expr {$stop - 0.5 * $step_ps}]]p"
-        lappend lines "meas tran low_$output min v($output) from=[$f $open]p to=[$f $stop]p"
-        lappend lines "meas tran high_$output max v($output) from=[$f $open]p to=[$f $stop]p"
-    }
-    return [join $lines "\n"]
+    return 0
+}
+
+# Lines that print the work of the run in the current plot: its
+# timepoints, those up to the time the rule needs, and its last time.
+proc egwatt::bench::work_lines {needed_ps} {
+    return [list \
+        "let timepoints = length(time)" \
+        "let least = mean(time le [format_number $needed_ps]p) * length(time)" \
+        "let simulated = time\[length(time) - 1\]" \
+        "print timepoints" "print least" "print simulated"]
 }
 
 # Reads one point of a record into energy and peak current, and delay
@@ -142,7 +198,29 @@ proc egwatt::bench::event_result {record point vdd before_pw after_pw} {
         dict set result slew [expr {1e12 * abs([{*}$value tlow] - [{*}$value thigh])}]
     }
 
-    # energy by the window rule
+    set window [window_close $record $point $vdd $before_pw $after_pw]
+    set closing [dict get $window close index]
+    set open [dict get $window open]
+    set length [lindex [dict get $window lengths] $closing]
+    set leakage [egwatt::power::leakage_energy $open [expr {$open + $length}] $tin $before_pw $after_pw]
+
+    return [dict merge $result [dict create energy [lindex [dict get $window energies] $closing] \
+                vdd_energy [lindex [dict get $window vdd_energies] $closing] leakage_energy $leakage \
+                window $length half $tin open $open closing $closing \
+                closed_by [dict get $window close reason] record [dict get $record key] label $label \
+                peak_ma [dict get $window peak_ma] excursion $excursion \
+                before_pw $before_pw after_pw $after_pw]]
+}
+
+# The window rule on the windows of a point that a record holds: the
+# internal energy of each window, and the closing window; a window not
+# closed yet is an error.
+proc egwatt::bench::window_close {record point vdd before_pw after_pw} {
+    variable edge_ps
+    set label [dict get $point label]
+    set where "[dict get $record bench] point $label"
+    set value [list egwatt::measure::value $record $label]
+    set tin [expr {1e12 * [{*}$value tin]}]
     set open [expr {$edge_ps - $egwatt::power::open_before_ps}]
     set lengths [egwatt::power::window_lengths [egwatt::power::base_window [dict get $point slew] [dict get $point load]]]
     # The rule is applied to the internal energy, so that the load's
@@ -168,26 +246,12 @@ proc egwatt::bench::event_result {record point vdd before_pw after_pw} {
     if {[dict get $point output] eq ""} {
         set settled [egwatt::power::settled_extensions $energies $lengths $vdd $peak_ma]
     }
-    set close [egwatt::power::close_window $energies $where $settled]
-    set closing [dict get $close index]
-    set length [lindex $lengths $closing]
-    set leakage [egwatt::power::leakage_energy $open [expr {$open + $length}] $tin $before_pw $after_pw]
-
-    return [dict merge $result [dict create energy [lindex $energies $closing] \
-                vdd_energy [lindex $vdd_energies $closing] leakage_energy $leakage window $length \
-                half $tin open $open closing $closing closed_by [dict get $close reason] \
-                record [dict get $record key] peak_ma $peak_ma excursion $excursion \
-                before_pw $before_pw after_pw $after_pw]]
+    return [dict create close [egwatt::power::close_window $energies $where $settled] \
+                energies $energies vdd_energies $vdd_energies lengths $lengths open $open peak_ma $peak_ma]
 }
 
-# Writes a settled state as .nodeset cards, from the leakage bench's
-# state writer at no load. Values name the pins of the state's when
-# ({CLK 0 D 1 QN 0}). A state is written once per process. Returns the
-# file.
-proc egwatt::bench::state_nodeset {corner cell netlist values} {
-    variable nodesets
-    set vdd [dict get $corner vdd]
-    set output [lindex [dict get $cell outputs] 0]
+# The when-state of a cell that the pin values name ({CLK 0 D 1 QN 0}).
+proc egwatt::bench::find_state {cell values} {
     set found {}
     foreach state [egwatt::leakage::states $cell] {
         set same 1
@@ -199,76 +263,106 @@ proc egwatt::bench::state_nodeset {corner cell netlist values} {
     if {[llength $found] != 1} {
         egwatt::fail "state writer: [dict get $cell name] has [llength $found] states for {$values}"
     }
-    set state [lindex $found 0]
-    set name "state_[string tolower [dict get $state label]]"
-    set run_dir [file join $egwatt::build runs [dict get $cell name] [dict get $corner name] $name]
-    set nodeset [file join $run_dir state.nodeset]
-    if {[info exists nodesets($nodeset)] && [file exists $nodeset]} {
-        return $nodeset
+    return [lindex $found 0]
+}
+
+# Writes a settled state once per cell and corner: the state writer
+# runs in the session at no load, its node voltages are kept in its
+# record, and the node file (.ic) and seed file (.nodeset) are written
+# from the record into the run folder's states folder. Returns the
+# seed file, or the node file for kind ic.
+proc egwatt::bench::state_nodeset {corner cell netlist values {kind nodeset}} {
+    variable nodesets
+    set state [find_state $cell $values]
+    set written [list [dict get $cell name] [dict get $corner name] $netlist [dict get $state label]]
+    if {[info exists nodesets($written)] && [file exists [dict get $nodesets($written) $kind]]} {
+        return [dict get $nodesets($written) $kind]
     }
-    file mkdir $run_dir
-    set stop [egwatt::leakage::writer_stop_ps]
+    set vdd [dict get $corner vdd]
+    set output [lindex [dict get $cell outputs] 0]
+    set name "state.[string tolower [dict get $state label]]"
+    set folder [file join $egwatt::build runs [dict get $cell name] [dict get $corner name] states]
+    set files [dict create ic [file join $folder [string tolower [dict get $state label]].ic] \
+                   nodeset [file join $folder [string tolower [dict get $state label]].nodeset]]
+
     set fields [egwatt::deck_fields $corner $cell $netlist]
     dict set fields WHEN [dict get $state when]
-    dict set fields OUTPUT [string tolower $output]
     dict set fields INPUTS [egwatt::leakage::writer_sources $cell $state $vdd]
-    dict set fields STOP [format_number $stop]
-    dict set fields FILE state.ic
-    set deck_file [file join $run_dir state.sp]
-    set log_file [file join $run_dir state.log]
-    file delete [file join $run_dir state.ic]
-    egwatt::write_atomic $deck_file [egwatt::render_deck state.sp $fields]
-    set status [egwatt::ngspice $run_dir $deck_file $log_file message]
-    set record [egwatt::measure::parse [egwatt::read_text $log_file]]
-    dict set record bench $name
-    if {$status != 0 || [llength [dict get $record errors]] > 0} {
-        egwatt::fail "state writer in $run_dir failed: $message [dict get $record errors]"
-    }
+    set circuit [egwatt::render_deck state.sp $fields]
+    set point [dict create label state stop [egwatt::leakage::writer_stop_ps] output [string tolower $output]]
+    egwatt::session::use [dict get $cell name] [dict get $corner name]
+    set record [egwatt::session::run_bench states $name $circuit [list $point] \
+                    [list egwatt::bench::drive_writer] [list [dict get $corner model_file] $netlist]]
+
     set out [egwatt::measure::value $record state vout]
     set want [expr {[dict get $state values $output] ? $vdd : 0.0}]
     if {abs($out - $want) > 0.1 * $vdd} {
-        egwatt::fail "state writer in $run_dir left the output at $out V, expected $want V"
+        egwatt::fail "state writer $name left the output at $out V, expected $want V"
     }
-    set file [file join $run_dir state.ic]
-    if {![file exists $file]} {
-        egwatt::fail "state writer in $run_dir wrote no node file"
+    if {![dict exists $record points state texts nodes]} {
+        egwatt::fail "state writer $name wrote no node voltages"
     }
-    egwatt::write_atomic $nodeset [string map {".ic " ".nodeset "} [egwatt::read_text $file]]
-    set nodesets($nodeset) 1
-    return $nodeset
+    set nodes [dict get $record points state texts nodes]
+    foreach {type text} [list ic $nodes nodeset [string map {".ic " ".nodeset "} $nodes]] {
+        set path [dict get $files $type]
+        if {![file exists $path] || [egwatt::read_text $path] ne $text} {
+            egwatt::write_atomic $path $text
+        }
+    }
+    set nodesets($written) $files
+    return [dict get $files $kind]
 }
 
-# Deck of one event's points, starting from the given node file.
-proc egwatt::bench::event_deck {corner cell netlist event points step_ps options windows nodeset} {
+# Drives the state writer: the four phases, then the node voltages at
+# the end, read back from the file that wrnodev writes.
+proc egwatt::bench::drive_writer {point where} {
+    set stop [format_number [dict get $point stop]]
+    set step [format_number $egwatt::default_step_ps]
+    # a name of the process's own, because tests and make may share the folder
+    set file "writer[pid].ic"
+    file delete [file join $egwatt::session::folder $file]
+    set output [egwatt::session::send [list \
+        "tran ${step}p ${stop}p 0 ${step}p" \
+        "meas tran vout find v([dict get $point output]) at=${stop}p" \
+        "wrnodev $file" \
+        {*}[work_lines [dict get $point stop]]] $where]
+    set path [file join $egwatt::session::folder $file]
+    if {[aborted $output] || ![file exists $path]} {
+        return [dict create lines $output]
+    }
+    set nodes [egwatt::read_text $path]
+    file delete $path
+    return [dict create lines $output texts [dict create nodes $nodes]]
+}
+
+# Circuit of one event, starting from the given seed file.
+proc egwatt::bench::event_deck {corner cell netlist event options nodeset} {
     variable edge_ps
     set vdd [dict get $corner vdd]
-    set outputs [dict get $cell outputs]
     set fields [egwatt::deck_fields $corner $cell $netlist]
     dict set fields OPTIONS [string trim "[dict get $fields OPTIONS] $options"]
     dict set fields NODESET $nodeset
     dict set fields EVENT [dict get $event label]
     dict set fields SOURCES [event_sources $cell $event $vdd]
-    dict set fields LOADS [join [lmap output $outputs {string cat "c$output $output 0 {cload}"}] "\n"]
+    dict set fields LOADS [join [lmap output [dict get $cell outputs] {string cat "c$output $output 0 {cload}"}] "\n"]
     dict set fields TEDGE "[format_number $edge_ps]p"
-    set body {}
+    return [egwatt::render_deck event.sp $fields]
+}
+
+# Runs points of one event as one bench at one step and option set, in
+# mode rule or whole (see drive_event); returns the record.
+proc egwatt::bench::run_event {corner cell netlist kind name event points step_ps options mode leakage} {
     foreach point $points {
         if {[dict get $point event label] ne [dict get $event label]} {
             egwatt::fail "point [dict get $point label] is not a point of event [dict get $event label]"
         }
-        lappend body [event_lines $point $vdd $outputs $step_ps $windows]
     }
-    dict set fields POINTS [join $body "\n\n"]
-    return [egwatt::render_deck event.sp $fields]
-}
-
-# Runs points of one event in one session at one step and option set;
-# returns the record.
-proc egwatt::bench::run_event {corner cell netlist name event points step_ps options windows} {
     set nodeset [state_nodeset $corner $cell $netlist [dict get $event before]]
-    set deck [event_deck $corner $cell $netlist $event $points $step_ps $options $windows $nodeset]
-    set tag "$name.[dict get $event label]"
-    set run_dir [file join $egwatt::build runs [dict get $cell name] [dict get $corner name] $tag]
-    return [egwatt::run_session $tag $deck $run_dir \
+    set circuit [event_deck $corner $cell $netlist $event $options $nodeset]
+    set driver [list egwatt::bench::drive_event [dict get $corner vdd] [dict get $cell outputs] \
+                    $step_ps $mode [event_leakage $cell $leakage $event]]
+    egwatt::session::use [dict get $cell name] [dict get $corner name]
+    return [egwatt::session::run_bench $kind "$name.[dict get $event label]" $circuit $points $driver \
                 [list [dict get $corner model_file] $netlist $nodeset]]
 }
 
@@ -286,13 +380,34 @@ proc egwatt::bench::event_leakage {cell leakage event} {
     return $result
 }
 
-# Measures points with the retry ladder, one session per event; returns
-# label -> result, with the setting of each.
+# Kind of a bench for the work account and the progress lines.
+proc egwatt::bench::bench_kind {name} {
+    foreach {pattern kind} {*probes* probes step* step offgrid* offgrid second* second
+                            arcs* arcs held* held} {
+        if {[string match $pattern $name]} { return $kind }
+    }
+    return [lindex [split $name .] 0]
+}
+
+# Measures points with the retry ladder, one bench per event and rung;
+# returns label -> result, with the step and options of each. A point
+# measured before in this process at the same step is not run again.
 proc egwatt::bench::measure_points {corner cell netlist name points step_ps leakage} {
     variable ladder
+    variable memo
     set vdd [dict get $corner vdd]
+    set kind [bench_kind $name]
     set results [dict create]
-    set pending $points
+    set pending {}
+    foreach point $points {
+        set identity [point_identity $corner $cell $point $step_ps]
+        if {[info exists memo($identity)]} {
+            dict set results [dict get $point label] $memo($identity)
+        } else {
+            lappend pending $point
+        }
+    }
+
     set rung 0
     set settings [list [list 1.0 ""]]
     lappend settings {*}$ladder
@@ -309,37 +424,17 @@ proc egwatt::bench::measure_points {corner cell netlist name points step_ps leak
         dict for {label group} $events {
             set event [dict get [lindex $group 0] event]
             lassign [event_leakage $cell $leakage $event] before_pw after_pw
-            set record [run_event $corner $cell $netlist $tag $event $group $step $options 1]
-            set open_points {}
-            set outcome [dict create]
+            set record [run_event $corner $cell $netlist $kind $tag $event $group $step $options rule $leakage]
             foreach point $group {
                 set status [catch {event_result $record $point $vdd $before_pw $after_pw} result]
                 if {$status != 0 && [string match "*did not close*" $result]} {
-                    lappend open_points $point
-                } else {
-                    dict set outcome [dict get $point label] [list $status $result]
+                    egwatt::fail $result
                 }
-            }
-
-            # longer windows for the points still open, in one session;
-            # a window still open then is an error
-            if {[llength $open_points] > 0} {
-                set long [run_event $corner $cell $netlist $tag.long $event $open_points $step $options 5]
-                foreach point $open_points {
-                    set status [catch {event_result $long $point $vdd $before_pw $after_pw} result]
-                    if {$status != 0 && [string match "*did not close*" $result]} {
-                        egwatt::fail $result
-                    }
-                    dict set outcome [dict get $point label] [list $status $result]
-                }
-            }
-
-            foreach point $group {
-                lassign [dict get $outcome [dict get $point label]] status result
                 if {$status == 0} {
                     dict set result step_ps $step
                     dict set result options $options
                     dict set results [dict get $point label] $result
+                    set memo([point_identity $corner $cell $point $step_ps]) $result
                 } else {
                     lappend failed $point
                     set reason([dict get $point label]) $result
@@ -355,6 +450,14 @@ proc egwatt::bench::measure_points {corner cell netlist name points step_ps leak
         egwatt::fail "[dict get $cell name] at [dict get $corner name]: $name points [join $labels {, }] failed after the retry ladder ($reason($first))"
     }
     return $results
+}
+
+# What makes two points the same run: cell, corner, event, slew, load
+# and the step asked for.
+proc egwatt::bench::point_identity {corner cell point step_ps} {
+    return [list [dict get $cell name] [dict get $corner name] [dict get $point event label] \
+                [format_number [dict get $point slew]] [format_number [dict get $point load]] \
+                [format_number $step_ps]]
 }
 
 # Halving test: at one point of each arc event the step is halved until
@@ -460,20 +563,15 @@ proc egwatt::bench::capacitance {corner cell netlist slew_ps step_ps events} {
         set nodeset [state_nodeset $corner $cell $netlist [dict get $event before]]
         set fields [egwatt::deck_fields $corner $cell $netlist]
         dict set fields NODESET $nodeset
-        dict set fields OUTPUT $output
         dict set fields LABEL $label
-        dict set fields PIN [string tolower $pin]
-        dict set fields STEP "[$f $step_ps]p"
-        dict set fields STOP "[$f $stop]p"
-        dict set fields RISE_FROM "[$f [expr {$rise_at - 10.0}]]p"
-        dict set fields RISE_TO "[$f [expr {$fall_at - 10.0}]]p"
-        dict set fields FALL_FROM "[$f [expr {$fall_at - 10.0}]]p"
-        dict set fields FALL_TO "[$f $stop]p"
         dict set fields SOURCES [egwatt::leakage::state_sources $cell \
                                      [dict create values [dict get $event before]] $vdd [dict create $pin $edges]]
-        set deck [egwatt::render_deck cap.sp $fields]
-        set run_dir [file join $egwatt::build runs [dict get $cell name] [dict get $corner name] $label]
-        set record [egwatt::run_session $label $deck $run_dir \
+        set point [dict create label $label pin [string tolower $pin] output $output step $step_ps stop $stop \
+                       rise_from [expr {$rise_at - 10.0}] rise_to [expr {$fall_at - 10.0}] \
+                       fall_from [expr {$fall_at - 10.0}] fall_to $stop]
+        egwatt::session::use [dict get $cell name] [dict get $corner name]
+        set record [egwatt::session::run_bench capacitance $label [egwatt::render_deck cap.sp $fields] \
+                        [list $point] [list egwatt::bench::drive_capacitance] \
                         [list [dict get $corner model_file] $netlist $nodeset]]
         set value [list egwatt::measure::value $record $label]
         if {[{*}$value outmax] - [{*}$value outmin] > 0.1 * $vdd} {
@@ -492,4 +590,22 @@ proc egwatt::bench::capacitance {corner cell netlist slew_ps step_ps events} {
         }
     }
     return $result
+}
+
+# Drives one capacitance case: the pin rises and falls once, the charge
+# into it is integrated over each edge.
+proc egwatt::bench::drive_capacitance {point where} {
+    set f format_number
+    set step [$f [dict get $point step]]
+    set stop [egwatt::session::whole_step [dict get $point stop] [dict get $point step]]
+    set pin [dict get $point pin]
+    set output [dict get $point output]
+    set lines [list \
+        "tran ${step}p [$f $stop]p 0 ${step}p" \
+        "meas tran qrise integ i(v$pin) from=[$f [dict get $point rise_from]]p to=[$f [dict get $point rise_to]]p" \
+        "meas tran qfall integ i(v$pin) from=[$f [dict get $point fall_from]]p to=[$f [dict get $point fall_to]]p" \
+        "meas tran outmax max v($output)" \
+        "meas tran outmin min v($output)" \
+        {*}[work_lines [dict get $point stop]]]
+    return [dict create lines [egwatt::session::send $lines $where]]
 }

@@ -549,7 +549,7 @@ proc egwatt::block::run_spice {corner_name name} {
     set folder [file join $egwatt::build runs block $corner_name $name]
     set inputs [list [dict get $fields NETLIST] [dict get $fields MODEL] [dict get $fields NODESET]]
     set start [clock milliseconds]
-    set record [egwatt::run_session block_${name}_$corner_name $deck $folder $inputs]
+    set record [egwatt::run_deck block_${name}_$corner_name $deck $folder $inputs]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set result [spice_figures $record $name [dict get $fields VDD]]
     dict set result seconds $seconds

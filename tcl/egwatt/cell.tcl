@@ -2,32 +2,34 @@
 # cell.tcl      cell definitions and kit name confirmation
 # ----------------------------------------------------------------------
 
+egwatt::define_cmd_args define_cell {NAME -pins PINS -ff|-latch|-clock_gate STORAGE -function FUNCTIONS}
 proc egwatt::define_cell {name args} {
     variable cells
     set place [caller_place]
-    if {[catch {parse_args define_cell $args {pins ff latch clock_gate function} {}} options]} {
-        fail "$place: $options"
+    set keys_allowed {-pins -ff -latch -clock_gate -function}
+    if {[catch {parse_key_args define_cell args keys $keys_allowed flags {}} message]} {
+        fail "$place: $message"
     }
-    foreach key {pins function} {
-        if {![dict exists $options $key]} {
-            fail "$place: cell $name has no -$key"
+    foreach key {-pins -function} {
+        if {![info exists keys($key)]} {
+            fail "$place: cell $name has no $key"
         }
     }
     set kinds [lmap kind {ff latch clock_gate} {
-        if {[dict exists $options $kind]} { set kind } else { continue }
+        if {[info exists keys(-$kind)]} { set kind } else { continue }
     }]
     if {[llength $kinds] != 1} {
         fail "$place: cell $name needs exactly one of -ff, -latch and -clock_gate"
     }
     set kind [lindex $kinds 0]
-    set storage [dict get $options $kind]
+    set storage $keys(-$kind)
     if {[llength $storage] < 2 || [llength $storage] % 2 != 0} {
         fail "$place: cell $name: -$kind wants {STATE STATEN key value ...}"
     }
     set state [lrange $storage 0 1]
     set attributes [lrange $storage 2 end]
-    set pins [dict get $options pins]
-    set function [dict get $options function]
+    set pins $keys(-pins)
+    set function $keys(-function)
     set outputs [dict keys $function]
     foreach output $outputs {
         if {$output ni $pins} {
@@ -44,6 +46,38 @@ proc egwatt::define_cell {name args} {
     return $name
 }
 
+egwatt::define_cmd_args define_cell_set {NAME CELLS}
+# Named cell lists, such as the cells built so far, each member a cell
+# defined before the set.
+proc egwatt::define_cell_set {name cell_names} {
+    variable cells
+    variable cell_sets
+    set place [caller_place]
+    if {[llength $cell_names] == 0} {
+        fail "$place: cell set $name is empty"
+    }
+    foreach cell_name $cell_names {
+        if {![dict exists $cells $cell_name]} {
+            fail "$place: cell set $name names cell '$cell_name', which is not defined"
+        }
+    }
+    if {[llength [lsort -unique $cell_names]] != [llength $cell_names]} {
+        fail "$place: cell set $name names a cell twice"
+    }
+    dict set cell_sets $name $cell_names
+    return $name
+}
+
+egwatt::define_cmd_args cell_set {NAME}
+proc egwatt::cell_set {name} {
+    variable cell_sets
+    if {![dict exists $cell_sets $name]} {
+        fail "unknown cell set '$name' (defined: [join [dict keys $cell_sets] {, }])"
+    }
+    return [dict get $cell_sets $name]
+}
+
+egwatt::define_cmd_args cell {NAME}
 proc egwatt::cell {name} {
     variable cells
     if {![dict exists $cells $name]} {

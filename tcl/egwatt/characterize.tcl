@@ -176,11 +176,12 @@ proc egwatt::group_events {cell events} {
     return [dict size $seen]
 }
 
+egwatt::define_cmd_args characterize_power {-cell CELL -corner CORNER}
 proc egwatt::characterize_power {args} {
     variable capacitance_slew_ps
-    set options [parse_args characterize_power $args {cell corner} {}]
-    need characterize_power $options {cell corner}
-    set cell [cell [dict get $options cell]]
+    parse_key_args characterize_power args keys {-cell -corner} flags {}
+    need characterize_power keys {-cell -corner}
+    set cell [cell $keys(-cell)]
     set name [dict get $cell name]
     if {[dict get $cell kind] ne "ff" || [llength [dict get $cell outputs]] != 1} {
         fail "characterize_power: $name is a [dict get $cell kind] cell with outputs {[dict get $cell outputs]}; only flip-flops with one output are written so far"
@@ -188,12 +189,14 @@ proc egwatt::characterize_power {args} {
     set events [logic::events $cell]
     set arc_events [arc_events $cell $events]
     group_events $cell $events
-    set corner [corner [dict get $options corner]]
+    set corner [corner $keys(-corner)]
     set corner_name [dict get $corner name]
     confirm_cells [list $name]
     set netlist [prepare_netlist $name]
     set header [dict get $corner header]
     set vdd [dict get $corner vdd]
+    session::use $name $corner_name
+    session::reset_work
 
     # leakage per when-state
     progress $name $corner_name "leakage"
@@ -260,6 +263,8 @@ proc egwatt::characterize_power {args} {
                    temp [dict get $corner temp] step $step leakage $leakage added $added \
                    capacitance $capacitance arcs $arcs held $held points $results]
     write_atomic [model_file $corner_name $name] $model
+    session::finish
+    session::write_work characterize $corner_name $name
     progress $name $corner_name "done"
     return $model
 }

@@ -270,7 +270,7 @@ proc egwatt::check::leakage_states {written measured} {
 # ----------------------------------------------------------------------
 
 proc egwatt::check::bookkeeping_row {record point result vdd} {
-    set label [dict get $point label]
+    set label [dict get $result label]
     set k [dict get $result closing]
     set charge [egwatt::measure::value $record $label q$k]
     set vdd_energy [expr {-1e15 * $vdd * $charge}]
@@ -423,8 +423,8 @@ proc egwatt::check::second_point {corner cell model netlist event slew load labe
     set original [dict get $model points $original_label]
     set step [expr {[dict get $original step_ps] / 2.0}]
     set point [egwatt::bench::event_point $label $event $slew $load]
-    set record [egwatt::bench::run_event $corner $cell $netlist second $event [list $point] \
-                    $step [dict get $original options] 5]
+    set record [egwatt::bench::run_event $corner $cell $netlist second second $event [list $point] \
+                    $step [dict get $original options] whole [dict get $model leakage]]
     lassign [egwatt::bench::event_leakage $cell [dict get $model leakage] $event] before_pw after_pw
     set lengths [egwatt::power::window_lengths [egwatt::power::base_window $slew $load]]
     set window [expr {[dict get $original closed_by] eq "settled" ? [dict get $original closing] : [llength $lengths] - 1}]
@@ -507,11 +507,12 @@ proc egwatt::check::report_line {result} {
                 [dict get $worst reference] [dict get $result median] [dict get $result bound]]
 }
 
+egwatt::define_cmd_args check_power {-cell CELL -corner CORNER ?-written?}
 proc egwatt::check_power {args} {
-    set options [parse_args check_power $args {corner cell} {written}]
-    need check_power $options {corner cell}
-    set corner [corner [dict get $options corner]]
-    set cell [cell [dict get $options cell]]
+    parse_key_args check_power args keys {-corner -cell} flags {-written}
+    need check_power keys {-corner -cell}
+    set corner [corner $keys(-corner)]
+    set cell [cell $keys(-cell)]
     set name [dict get $cell name]
     set corner_name [dict get $corner name]
     set output [lindex [dict get $cell outputs] 0]
@@ -519,15 +520,19 @@ proc egwatt::check_power {args} {
     set lib_file [file join $egwatt::build lib egwatt_$corner_name.lib]
     set cell_group [check::read_cell $lib_file $name]
 
+    session::use $name $corner_name
+    session::reset_work
     set results {}
     lappend results [check::leakage_states [check::written_leakage $cell_group] [dict get $model leakage]]
     lappend results {*}[check::bookkeeping $model $cell $cell_group]
-    if {[dict get $options written]} {
+    if {$flags(-written)} {
         return [check::conclude $corner_name $name $lib_file written $results]
     }
     lappend results {*}[check::offgrid $corner $cell $model $cell_group]
     lappend results {*}[check::second_simulation $corner $cell $model $cell_group]
     lappend results [dict get [leakage::compare [dict get $model leakage] [leakage::holds $corner $cell]] outcome]
+    session::finish
+    session::write_work check $corner_name $name
     lappend results {*}[charged::check $corner_name $name $lib_file $model]
     if {[egwatt::shipped_corner $corner]} {
         set medians [check::kit_medians $corner $cell $model $cell_group]

@@ -25,30 +25,30 @@ namespace eval egwatt {
 # define_corner
 # ----------------------------------------------------------------------
 
+egwatt::define_cmd_args define_corner {NAME -model MODEL -temp CELSIUS -supply VOLTS|-supply_factor FACTOR ?-header FILE?}
 proc egwatt::define_corner {name args} {
     variable corners
     set place [caller_place]
-    if {[catch {parse_args define_corner $args {model temp supply supply_factor header} {}} options]} {
-        fail "$place: $options"
+    set keys_allowed {-model -temp -supply -supply_factor -header}
+    if {[catch {parse_key_args define_corner args keys $keys_allowed flags {}} message]} {
+        fail "$place: $message"
     }
-    foreach key {model temp} {
-        if {![dict exists $options $key]} {
-            fail "$place: corner $name has no -$key"
+    foreach key {-model -temp} {
+        if {![info exists keys($key)]} {
+            fail "$place: corner $name has no $key"
         }
     }
-    if {[dict exists $options supply] == [dict exists $options supply_factor]} {
+    if {[info exists keys(-supply)] == [info exists keys(-supply_factor)]} {
         fail "$place: corner $name needs exactly one of -supply and -supply_factor"
     }
-    set model [dict get $options model]
+    set model $keys(-model)
     set model_file [file join [kit_dir] models ngspice $model.pm]
     if {![file exists $model_file]} {
         fail "$place: corner $name names model '$model', which the kit does not have ($model_file)"
     }
-    if {![string is double -strict [dict get $options temp]]} {
-        fail "$place: corner $name: -temp '[dict get $options temp]' is not a number"
-    }
-    if {[dict exists $options header]} {
-        set header_file [dict get $options header]
+    check_float "$place: corner $name: -temp" $keys(-temp)
+    if {[info exists keys(-header)]} {
+        set header_file $keys(-header)
     } else {
         set header_file [shipped_header $model $place]
     }
@@ -56,22 +56,18 @@ proc egwatt::define_corner {name args} {
         fail "$place: corner $name: $header"
     }
 
-    if {[dict exists $options supply]} {
-        set supply [dict get $options supply]
-        if {![string is double -strict $supply] || $supply <= 0} {
-            fail "$place: corner $name: -supply '$supply' is not a positive number"
-        }
+    if {[info exists keys(-supply)]} {
+        set supply $keys(-supply)
+        check_positive_float "$place: corner $name: -supply" $supply
     } else {
-        set factor [dict get $options supply_factor]
-        if {![string is double -strict $factor] || $factor <= 0} {
-            fail "$place: corner $name: -supply_factor '$factor' is not a positive number"
-        }
+        set factor $keys(-supply_factor)
+        check_positive_float "$place: corner $name: -supply_factor" $factor
         set supply [expr {$factor * [dict get $header nom_voltage]}]
     }
 
     dict set corners $name [dict create \
         name $name model $model model_file $model_file \
-        temp [expr {double([dict get $options temp])}] \
+        temp [expr {double($keys(-temp))}] \
         vdd [expr {double($supply)}] \
         header_file $header_file header $header place $place]
     return $name
@@ -97,6 +93,38 @@ proc egwatt::shipped_corner {corner} {
                   abs([dict get $header nom_temperature] - [dict get $corner temp]) < 1e-6}]
 }
 
+egwatt::define_cmd_args define_corner_set {NAME CORNERS}
+# Named corner lists, such as the release and sample sets, each member
+# a corner defined before the set.
+proc egwatt::define_corner_set {name corner_names} {
+    variable corners
+    variable corner_sets
+    set place [caller_place]
+    if {[llength $corner_names] == 0} {
+        fail "$place: corner set $name is empty"
+    }
+    foreach corner_name $corner_names {
+        if {![dict exists $corners $corner_name]} {
+            fail "$place: corner set $name names corner '$corner_name', which is not defined"
+        }
+    }
+    if {[llength [lsort -unique $corner_names]] != [llength $corner_names]} {
+        fail "$place: corner set $name names a corner twice"
+    }
+    dict set corner_sets $name $corner_names
+    return $name
+}
+
+egwatt::define_cmd_args corner_set {NAME}
+proc egwatt::corner_set {name} {
+    variable corner_sets
+    if {![dict exists $corner_sets $name]} {
+        fail "unknown corner set '$name' (defined: [join [dict keys $corner_sets] {, }])"
+    }
+    return [dict get $corner_sets $name]
+}
+
+egwatt::define_cmd_args corner {NAME}
 proc egwatt::corner {name} {
     variable corners
     if {![dict exists $corners $name]} {

@@ -13,10 +13,13 @@ namespace eval egwatt {
     variable build [file join $root build]
     variable corners [dict create]
     variable cells [dict create]
+    variable corner_sets [dict create]
+    variable cell_sets [dict create]
+    variable synopses [dict create]
 }
 
 # ----------------------------------------------------------------------
-# Errors and argument parsing
+# Errors and option parsing
 # ----------------------------------------------------------------------
 
 proc egwatt::fail {message} {
@@ -36,43 +39,155 @@ proc egwatt::caller_place {} {
     return "(command line)"
 }
 
-# Keys take a value, flags do not; returns a dict of both.
-proc egwatt::parse_args {command arguments keys flags} {
-    set result [dict create]
-    foreach flag $flags { dict set result $flag 0 }
+# Options are matched by exact name, and every flag is set to 0 or 1. A key
+# takes the next word even when it begins with a dash (-temp -40). No
+# egwatt command takes a positional word, so one fails here and the
+# arguments variable is always left empty.
+proc egwatt::parse_key_args {command arguments_var keys_var keys flags_var flags} {
+    upvar 1 $arguments_var arguments $keys_var key_values $flags_var flag_values
+    unset -nocomplain key_values flag_values
+    array set key_values {}
+    array set flag_values {}
+    foreach flag $flags { set flag_values($flag) 0 }
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
-        set name [string range $word 1 end]
-        if {[string index $word 0] ne "-"} {
+        if {![regexp {^-[A-Za-z]} $word]} {
             fail "$command: unexpected argument '$word'"
         }
-        if {$name in $keys} {
+        if {$word in $keys} {
             if {[llength $arguments] == 0} {
                 fail "$command: $word needs a value"
             }
-            set arguments [lassign $arguments value]
-            dict set result $name $value
-        } elseif {$name in $flags} {
-            dict set result $name 1
+            if {[info exists key_values($word)]} {
+                fail "$command: $word is given twice"
+            }
+            set arguments [lassign $arguments key_values($word)]
+        } elseif {$word in $flags} {
+            set flag_values($word) 1
         } else {
             fail "$command: unknown option $word"
         }
     }
-    return $result
 }
 
-proc egwatt::need {command options names} {
+proc egwatt::need {command keys_var names} {
+    upvar 1 $keys_var key_values
     foreach name $names {
-        if {![dict exists $options $name]} {
-            fail "$command: -$name is required"
+        if {![info exists key_values($name)]} {
+            fail "$command: $name is required"
         }
     }
 }
 
-proc egwatt::check_number {command name value} {
+# ----------------------------------------------------------------------
+# Argument checks
+# ----------------------------------------------------------------------
+
+proc egwatt::check_float {what value} {
     if {![string is double -strict $value]} {
-        fail "$command: -$name '$value' is not a number"
+        fail "$what '$value' is not a number"
     }
+}
+
+proc egwatt::check_positive_float {what value} {
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$what '$value' is not a positive number"
+    }
+}
+
+# ----------------------------------------------------------------------
+# Synopses and help
+# ----------------------------------------------------------------------
+
+# Records the synopsis of a user command and exports it, so that a
+# script can import every user command with namespace import egwatt::*.
+proc egwatt::define_cmd_args {name synopsis} {
+    variable synopses
+    dict set synopses $name $synopsis
+    namespace export $name
+}
+
+egwatt::define_cmd_args help {?COMMAND?}
+proc egwatt::help {args} {
+    variable synopses
+    if {[llength $args] > 1} {
+        fail "help: wants at most one command name"
+    }
+    if {[llength $args] == 1} {
+        set name [lindex $args 0]
+        if {![dict exists $synopses $name]} {
+            fail "help: unknown command '$name' (commands: [join [lsort [dict keys $synopses]] {, }])"
+        }
+        return "$name [dict get $synopses $name]"
+    }
+    set width [tcl::mathfunc::max {*}[lmap name [dict keys $synopses] {string length $name}]]
+    set lines [lmap name [lsort [dict keys $synopses]] {
+        format "%-*s  %s" $width $name [dict get $synopses $name]
+    }]
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------
+# Command files
+# ----------------------------------------------------------------------
+
+# Runs a user's command file at global level with every user command
+# imported. The script finds its words in argv and argc and its own path
+# in argv0, as tclsh gives them. An error is raised again with the file
+# and line of the failing command in front.
+proc egwatt::run_script {path arguments} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "$path: command file is missing or unreadable"
+    }
+    namespace eval :: { namespace import ::egwatt::* }
+    set ::argv0 $path
+    set ::argv $arguments
+    set ::argc [llength $arguments]
+    if {[catch {uplevel #0 [list source $path]} message options] == 1} {
+        set place [script_place [dict get $options -errorinfo]]
+        if {$place eq ""} {
+            # return -code error at the top of a file leaves no line in the trace
+            set message "$path: $message"
+        } elseif {![placed $message $place]} {
+            set message "$place: $message"
+        }
+        return -code error -errorcode [list EGWATT $message] \
+            -errorinfo [dict get $options -errorinfo] $message
+    }
+}
+
+# File and line of the failing command, from the innermost (file F line N)
+# entry of an error trace. Tcl counts a line in the body of a loop from the
+# loop's first line, and the loop's own line from the top of the file, so
+# the two are added.
+proc egwatt::script_place {trace} {
+    set lines [split $trace \n]
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        if {![regexp {^    \(file "(.*)" line (\d+)\)$} [lindex $lines $index] -> file line]} {
+            continue
+        }
+        for {set above [expr {$index - 1}]} {$above >= 0} {incr above -1} {
+            if {![regexp {^    \((.*)\)$} [lindex $lines $above] -> context]} {
+                continue
+            }
+            if {![regexp {^"[^"]+" body line (\d+)$} $context -> offset]} {
+                break
+            }
+            incr line [expr {$offset - 1}]
+        }
+        return "$file:$line"
+    }
+    return ""
+}
+
+# A message from define_corner or define_cell already begins with the
+# file and line of its call, taken from info frame, and is kept as it is.
+proc egwatt::placed {message place} {
+    regexp {^(.*):\d+$} $place -> file
+    if {![regexp {^([^:]+):\d+: } $message -> message_file]} {
+        return 0
+    }
+    return [expr {[file normalize $message_file] eq [file normalize $file]}]
 }
 
 # ----------------------------------------------------------------------
@@ -109,7 +224,7 @@ proc egwatt::platform_dir {} {
 foreach part {
     libparse logic corner cell netlist interp deck session measure
     power bench leakage characterize liberty check kit
-    charged path block
+    charged path block cost
 } {
     source [file join $egwatt::home $part.tcl]
 }

@@ -188,110 +188,126 @@ proc egwatt::leakage::writer_stop_ps {} {
     return [expr {3 * $phase_ps + $edge_ps + $settle_ps}]
 }
 
-# Files of one state in the run folder, lowercase because ngspice
-# lowercases file names in a control block.
-proc egwatt::leakage::state_file {state suffix} {
-    return [string tolower "[dict get $state label]$suffix"]
-}
-
-# Control lines of one state for method op or hold.
-proc egwatt::leakage::state_lines {method cell state} {
-    variable hold_step_ns
-    set step [number $egwatt::default_step_ps]
-    set nodes [state_file $state .ic]
-    set lines [list \
-        "echo \"point = [dict get $state label]\"" \
-        "source [state_file $state _tran.sp]" \
-        "tran ${step}p [number [writer_stop_ps]]p 0 ${step}p" \
-        "wrnodev $nodes"]
-
-    if {$method eq "op"} {
-        set currents [lmap pin [dict get $cell inputs] { string cat "i(v$pin)" }]
-        set voltages [lmap pin [dict get $cell outputs] { string cat "v($pin)" }]
-        lappend lines \
-            "shell sed -n s/^\[.\]ic/.nodeset/w[state_file $state .ns] $nodes" \
-            "source [state_file $state _op.sp]" \
-            "op" \
-            "print i(vdd) [join $currents] [join $voltages]"
-    } else {
-        set terms [list "v(VDD)*i(vdd)"]
-        foreach pin [dict get $cell inputs] {
-            lappend terms "v($pin)*i(v$pin)"
-        }
-        set lengths [hold_lengths]
-        set last [lindex $lengths end]
-        # stop past the last window, whose end the final short step would disturb
-        lappend lines \
-            "source [state_file $state _hold.sp]" \
-            "tran [number $hold_step_ns]n [number [expr {$last + 4 * $hold_step_ns}]]n 0 [number $hold_step_ns]n" \
-            "let supplied = -([join $terms { + }])"
-        set k 0
-        foreach length $lengths {
-            lappend lines "meas tran hold$k avg supplied from=[number [expr {$length / 2}]]n to=[number $length]n"
-            incr k
-        }
-        foreach pin [dict get $cell outputs] {
-            lappend lines "meas tran out_[string tolower $pin] find v($pin) at=[number $last]n"
-        }
-    }
-    # drop the state's two circuits and their plots
-    lappend lines "remcirc" "remcirc" "destroy all"
-    return $lines
-}
-
-proc egwatt::leakage::hold_lengths {} {
+proc egwatt::leakage::hold_lengths {{doublings ""}} {
     variable hold_first_ns
     variable hold_doublings
+    if {$doublings eq ""} { set doublings $hold_doublings }
     set lengths {}
-    for {set k 0} {$k <= $hold_doublings} {incr k} {
+    for {set k 0} {$k <= $doublings} {incr k} {
         lappend lengths [expr {$hold_first_ns * (1 << $k)}]
     }
     return $lengths
 }
 
 # ----------------------------------------------------------------------
-# Sessions
+# Benches
 # ----------------------------------------------------------------------
 
-# One session for every state of a cell at a corner. Method op seeds a
-# DC operating point with the written node voltages, method hold runs a
-# long transient from them. Returns the record.
-proc egwatt::leakage::session {method corner cell netlist} {
+# One bench for each state of a cell at a corner, from the state's node
+# voltages as the state writer left them. Method op seeds a DC
+# operating point with them, method hold runs a long transient from
+# them. Returns one record that holds every state's point.
+proc egwatt::leakage::state_records {method corner cell netlist} {
     set name [dict get $cell name]
     set vdd [dict get $corner vdd]
-    set states [states $cell]
     if {$netlist eq ""} {
         set netlist [egwatt::prepare_netlist $name]
     }
-    set bench [dict get {op leakage hold leakage_hold} $method]
-    set run_dir [file join $egwatt::build runs $name [dict get $corner name] $bench]
-    file mkdir $run_dir
-
-    # node files of an earlier run must not stand in for missing ones
-    foreach stale [glob -nocomplain -directory $run_dir *.ic *.ns] {
-        file delete $stale
-    }
-
+    set kind [dict get {op leakage hold hold} $method]
     set fields [egwatt::deck_fields $corner $cell $netlist]
-    set inputs [list [dict get $corner model_file] $netlist]
-    set decks {}
-    set lines {}
-    foreach state $states {
-        set state_fields [dict merge $fields [dict create WHEN [dict get $state when]]]
-        dict set state_fields INPUTS [writer_sources $cell $state $vdd]
-        lappend decks [state_file $state _tran.sp] [egwatt::render_deck leakage_tran.sp $state_fields]
-        dict set state_fields INPUTS [state_sources $cell $state $vdd]
-        dict set state_fields NODES [state_file $state [expr {$method eq "op" ? ".ns" : ".ic"}]]
-        lappend decks [state_file $state _$method.sp] [egwatt::render_deck leakage_$method.sp $state_fields]
-        lappend lines {*}[state_lines $method $cell $state]
+    set combined [dict create bench $kind key {} order {} points {} errors {} records {}]
+    foreach state [states $cell] {
+        set label [dict get $state label]
+        set nodes [egwatt::bench::state_nodeset $corner $cell $netlist [dict get $state values] \
+                       [expr {$method eq "op" ? "nodeset" : "ic"}]]
+        set state_fields [dict merge $fields [dict create WHEN [dict get $state when] \
+                              INPUTS [state_sources $cell $state $vdd] NODES $nodes]]
+        set point [dict create label $label \
+                       inputs [dict get $cell inputs] outputs [dict get $cell outputs]]
+        egwatt::session::use $name [dict get $corner name]
+        set record [egwatt::session::run_bench $kind "$kind.[string tolower $label]" \
+                        [egwatt::render_deck leakage_$method.sp $state_fields] [list $point] \
+                        [list egwatt::leakage::drive_$method] \
+                        [list [dict get $corner model_file] $netlist $nodes]]
+        dict lappend combined order $label
+        dict set combined points $label [dict get $record points $label]
+        dict set combined records $label [dict get $record key]
     }
-    foreach {file text} $decks {
-        egwatt::write_atomic [file join $run_dir $file] $text
-        lappend inputs [file join $run_dir $file]
-    }
+    return $combined
+}
 
-    dict set fields STATES [join $lines "\n"]
-    return [egwatt::run_session $bench [egwatt::render_deck leakage.sp $fields] $run_dir $inputs]
+# Drives one operating point: supply and input currents, and outputs.
+proc egwatt::leakage::drive_op {point where} {
+    set currents [lmap pin [dict get $point inputs] { string cat "i(v$pin)" }]
+    set voltages [lmap pin [dict get $point outputs] { string cat "v($pin)" }]
+    set output [egwatt::session::send [list "op" "print i(vdd) [join $currents] [join $voltages]" \
+                                          "let timepoints = 0" "let least = 0" "let simulated = 0" \
+                                          "print timepoints" "print least" "print simulated"] $where]
+    return [dict create lines $output]
+}
+
+# Drives one hold: the mean supplied power over the later half of each
+# doubling of the hold. The run stops past the last doubling of the
+# settle rule and is judged there; a state that has not settled is
+# resumed to the extended doublings in the same run.
+proc egwatt::leakage::drive_hold {point where} {
+    variable hold_step_ns
+    variable hold_doublings
+    variable hold_extended_doublings
+    set step [number $hold_step_ns]
+    set terms [list "v(VDD)*i(vdd)"]
+    foreach pin [dict get $point inputs] {
+        lappend terms "v($pin)*i(v$pin)"
+    }
+    set all [hold_lengths $hold_extended_doublings]
+    # stop past the last window, whose end the final short step would disturb
+    set ends [lmap length $all {expr {$length + 4 * $hold_step_ns}}]
+    set judged [list $hold_doublings $hold_extended_doublings]
+
+    set output [egwatt::session::send [list \
+        "delete all" \
+        [egwatt::bench::pause_line [expr {1e3 * [lindex $ends $hold_doublings]}]] \
+        "tran ${step}n [number [expr {2 * [lindex $ends end]}]]n 0 ${step}n"] $where]
+    set measured 0
+    foreach doublings $judged {
+        set lines [list "let supplied = -([join $terms { + }])"]
+        for {} {$measured <= $doublings} {incr measured} {
+            set length [lindex $all $measured]
+            lappend lines "meas tran hold$measured avg supplied from=[number [expr {$length / 2}]]n to=[number $length]n"
+        }
+        foreach pin [dict get $point outputs] {
+            lappend lines "meas tran out_[string tolower $pin] find v($pin) at=[number [lindex $all $doublings]]n"
+        }
+        lappend output {*}[egwatt::session::send $lines $where]
+        if {[egwatt::bench::aborted $output] || $doublings == $hold_extended_doublings} { break }
+
+        set values [dict get [egwatt::measure::parse [join [concat [list "point = hold"] $output] \n]] points hold values]
+        set averages {}
+        for {set k 0} {$k <= $doublings} {incr k} {
+            if {![dict exists $values hold$k]} { break }
+            lappend averages [dict get $values hold$k]
+        }
+        if {[llength $averages] == $doublings + 1 && [settled_from $averages] ne ""} { break }
+        lappend output {*}[egwatt::session::send [list "delete all" \
+            [egwatt::bench::pause_line [expr {1e3 * [lindex $ends $hold_extended_doublings]}]] "resume"] $where]
+    }
+    lappend output {*}[egwatt::session::send [egwatt::bench::work_lines \
+        [expr {1e3 * [lindex $all [expr {$measured - 1}]]}]] $where]
+    return [dict create lines $output]
+}
+
+# The first doubling from which every mean, up to the last but one, lies
+# within the settle share of the last; empty when the last but one does
+# not, so that small moves cannot add up.
+proc egwatt::leakage::settled_from {averages} {
+    variable hold_settle
+    set last [lindex $averages end]
+    set settled ""
+    for {set k [expr {[llength $averages] - 2}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $averages $k] - $last) >= $hold_settle * abs($last)} { break }
+        set settled $k
+    }
+    return $settled
 }
 
 # Each output must sit at the rail that its state names.
@@ -313,7 +329,7 @@ proc egwatt::leakage::check_outputs {corner cell state voltages} {
 # Leakage of every state, keyed by when: pin values, the power from
 # every source and the power from VDD alone (pW).
 proc egwatt::leakage::operating_points {corner cell {netlist ""}} {
-    return [op_results $corner $cell [session op $corner $cell $netlist]]
+    return [op_results $corner $cell [state_records op $corner $cell $netlist]]
 }
 
 # Value reader of one state's point, after its outputs were checked
@@ -353,58 +369,44 @@ proc egwatt::leakage::op_results {corner cell record} {
 # Leakage of every state by a transient hold, keyed by when: the mean
 # power from every source over the later half of the longest hold (pW),
 # with the shortest length (ns) from which every mean lies within
-# hold_settle of it. Slow internal nodes can hold the mean flat for a while and then
-# move it (at TT a DFFHQNx1 state stayed at 158 pW from 0.25 to 1 us and
-# settled at 162 pW after 2 us), so every doubling up to the last is
-# simulated and judged.
+# hold_settle of it. Slow internal nodes can hold the mean flat for a
+# while and then move it (at TT a DFFHQNx1 state stayed at 158 pW from
+# 0.25 to 1 us and settled at 162 pW after 2 us), so every doubling up
+# to the last is simulated and judged. A state that wanders for 32 us
+# (one did at ff_0p77v_0c) is resumed to the extended doublings in the
+# same run; still unsettled is an error.
 proc egwatt::leakage::holds {corner cell {netlist ""}} {
-    variable hold_doublings
-    variable hold_extended_doublings
-    set status [catch {hold_results $corner $cell [session hold $corner $cell $netlist]} result options]
-    if {$status == 0 || ![string match "*did not settle*" $result]} {
-        return -options $options $result
-    }
-
-    # A state that wanders for 32 us (one did at ff_0p77v_0c) gets the
-    # whole session again with more doublings; still unsettled is an error.
-    set saved $hold_doublings
-    set hold_doublings $hold_extended_doublings
-    try {
-        set result [hold_results $corner $cell [session hold $corner $cell $netlist]]
-    } finally {
-        set hold_doublings $saved
-    }
-    return $result
+    return [hold_results $corner $cell [state_records hold $corner $cell $netlist]]
 }
 
 proc egwatt::leakage::hold_results {corner cell record} {
     variable hold_doublings
-    variable hold_settle
-    set lengths [hold_lengths]
+    variable hold_extended_doublings
     set result [dict create]
     foreach state [states $cell] {
         set value [state_reader $corner $cell $record $state {out_%2$s}]
 
         set averages {}
-        foreach length $lengths {
+        while {[llength $averages] <= $hold_extended_doublings &&
+               [dict exists $record points [dict get $state label] values hold[llength $averages]]} {
             lappend averages [expr {1e12 * [{*}$value hold[llength $averages]]}]
         }
-        # Settled from the first length whose average, and every later
-        # one, lies within the settle share of the longest hold, so that
-        # small moves cannot add up; the longest hold is the value.
-        set last [lindex $averages end]
-        set settled ""
-        for {set k [expr {$hold_doublings - 1}]} {$k >= 0} {incr k -1} {
-            if {abs([lindex $averages $k] - $last) >= $hold_settle * abs($last)} { break }
-            set settled $k
+        set doublings [expr {[llength $averages] - 1}]
+        if {$doublings != $hold_doublings && $doublings != $hold_extended_doublings} {
+            egwatt::fail "leakage: [dict get $cell name] at [dict get $corner name], state [dict get $state when]: the hold has [llength $averages] means, expected [expr {$hold_doublings + 1}] or [expr {$hold_extended_doublings + 1}]"
+        }
+        set lengths [hold_lengths $doublings]
+        set settled [settled_from $averages]
+        if {$settled eq "" && $doublings == $hold_doublings} {
+            egwatt::fail "leakage: [dict get $cell name] at [dict get $corner name], state [dict get $state when]: the hold stopped at [number [lindex $lengths end]] ns without settling"
         }
         if {$settled eq ""} {
             set last [lindex $averages end]
             set change [expr {100.0 * abs($last - [lindex $averages end-1]) / abs($last)}]
-            egwatt::fail "leakage: [dict get $cell name] at [dict get $corner name], state [dict get $state when]: the hold did not settle in $hold_doublings doublings up to [number [lindex $lengths end]] ns (last change [number $change] %)"
+            egwatt::fail "leakage: [dict get $cell name] at [dict get $corner name], state [dict get $state when]: the hold did not settle in $doublings doublings up to [number [lindex $lengths end]] ns (last change [number $change] %)"
         }
         dict set result [dict get $state when] [dict create \
-            total_pw $last \
+            total_pw [lindex $averages end] \
             hold_ns [lindex $lengths $settled] \
             averages_pw $averages]
     }

@@ -223,24 +223,26 @@ proc egwatt::liberty::cell_text {model} {
 # Commands
 # ----------------------------------------------------------------------
 
+egwatt::define_cmd_args write_liberty {-cell CELL -corner CORNER -output FILE}
 proc egwatt::write_liberty {args} {
-    set options [parse_args write_liberty $args {corner cell output} {}]
-    need write_liberty $options {corner cell output}
-    set corner [corner [dict get $options corner]]
-    set model [read_model [dict get $options corner] [dict get $options cell]]
+    parse_key_args write_liberty args keys {-corner -cell -output} flags {}
+    need write_liberty keys {-corner -cell -output}
+    set corner [corner $keys(-corner)]
+    set model [read_model $keys(-corner) $keys(-cell)]
     set text [liberty::header_text $corner "egwatt_[dict get $corner name]"]
     append text [liberty::cell_text $model]
     append text "\}\n"
-    write_atomic [dict get $options output] $text
-    return [dict get $options output]
+    write_atomic $keys(-output) $text
+    return $keys(-output)
 }
 
+egwatt::define_cmd_args merge_liberty {-corner CORNER -files FILES -output FILE}
 # Merges the cell files of a corner under one header, cells by name.
 proc egwatt::merge_liberty {args} {
-    set options [parse_args merge_liberty $args {corner output files} {}]
-    need merge_liberty $options {corner output files}
-    set corner [corner [dict get $options corner]]
-    set files [lsort [dict get $options files]]
+    parse_key_args merge_liberty args keys {-corner -output -files} flags {}
+    need merge_liberty keys {-corner -output -files}
+    set corner [corner $keys(-corner)]
+    set files [lsort $keys(-files)]
     if {[llength $files] == 0} {
         fail "merge_liberty: no cell files for [dict get $corner name]"
     }
@@ -254,6 +256,6 @@ proc egwatt::merge_liberty {args} {
         append text "  $body\n"
     }
     append text "\}\n"
-    write_atomic [dict get $options output] $text
-    return [dict get $options output]
+    write_atomic $keys(-output) $text
+    return $keys(-output)
 }

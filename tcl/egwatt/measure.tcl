@@ -54,8 +54,15 @@ proc egwatt::measure::parse {log} {
                 [concat [dict get $points $label failed] [list [string tolower $name]]]
             continue
         }
+        # A measure whose interval begins past the data prints 0 from= nan
+        # in ngspice 45, which is a failure and not a value.
         if {[regexp {^(\S+)\s*=\s*(\S+)} $line -> name value] &&
             [string is double -strict $value]} {
+            if {[regexp {\m(from|to|at)=\s*nan} $line]} {
+                dict set points $label failed \
+                    [concat [dict get $points $label failed] [list [string tolower $name]]]
+                continue
+            }
             dict set points $label values [string tolower $name] [expr {double($value)}]
         }
     }

@@ -480,7 +480,7 @@ proc egwatt::path::spice_delays {corner_name} {
     set deck [egwatt::render_deck path.sp $fields]
     set folder [file join $egwatt::build runs path $corner_name]
     set inputs [list [dict get $fields NETLIST] [dict get $fields MODEL]]
-    set record [egwatt::run_session path_$corner_name $deck $folder $inputs]
+    set record [egwatt::run_deck path_$corner_name $deck $folder $inputs]
 
     set slew [expr {1e12 * [egwatt::measure::value $record path clock_slew]}]
     if {abs($slew - $clock_slew_ps) > 0.01 * $clock_slew_ps} {

@@ -7,25 +7,43 @@ namespace eval egwatt {
     variable file_digests [dict create]
 }
 
-# Cache key: the deck text, the digest of every file it reads and the
+namespace eval egwatt::session {
+    # simulator, started in pipe mode
+    variable program        ngspice
+    variable channel        ""
+    variable folder         ""
+    variable sequence       0
+    # output kept for an error report
+    variable tail_lines     12
+    variable tail           {}
+    # cell and corner of the progress lines
+    variable context        ""
+    # bench kind -> timepoints, least timepoints, simulated ps, points
+    variable work           [dict create]
+}
+
+# ----------------------------------------------------------------------
+# Cache keys
+# ----------------------------------------------------------------------
+
+# Cache key: the bench text, the digest of every file it reads and the
 # digest of the kit's OSDI model. The project's own path is taken out,
 # so that a copy of the project finds the records of its original.
-proc egwatt::session_key {deck inputs} {
+proc egwatt::session_key {text inputs} {
     variable root
     set token [sha2::SHA256Init]
-    sha2::SHA256Update $token [string map [list $root @ROOT@] $deck]
+    sha2::SHA256Update $token [string map [list $root @ROOT@] $text]
     foreach path [concat $inputs [list [osdi_file]]] {
         sha2::SHA256Update $token "\0[file tail $path]\0[file_digest $path]"
     }
     return [sha2::Hex [sha2::SHA256Final $token]]
 }
 
-# Digest of one session input, kept for the process by path, size and
-# mtime, because pure-Tcl SHA-256 takes seconds on the OSDI model. A
-# file changed less than two seconds ago is hashed afresh and not kept,
-# because a second write in the same second leaves size and mtime alike.
+# Digest of one session input by sha256sum, kept for the process by
+# path, size and mtime. A file changed less than two seconds ago is
+# hashed afresh and not kept, because a second write in the same second
+# leaves size and mtime alike.
 proc egwatt::file_digest {path {now ""}} {
-    variable root
     variable file_digests
     if {![file isfile $path] || ![file readable $path]} {
         fail "session input $path is missing"
@@ -42,9 +60,12 @@ proc egwatt::file_digest {path {now ""}} {
         }
     }
 
-    set channel [open $path rb]
-    set digest [sha2::sha256 -hex -- [string map [list $root @ROOT@] [read $channel]]]
-    close $channel
+    if {[catch {exec sha256sum -b $path} line]} {
+        fail "session input $path: sha256sum failed: $line"
+    }
+    if {![regexp {^([0-9a-f]{64}) } $line -> digest]} {
+        fail "session input $path: sha256sum printed '$line'"
+    }
     if {$now > $status(mtime) + 1} {
         dict set file_digests $path [list {*}$stamp $digest]
     } else {
@@ -53,9 +74,14 @@ proc egwatt::file_digest {path {now ""}} {
     return $digest
 }
 
-# Runs one deck in its own folder unless its record is cached, and
-# returns the parsed record. Any ngspice error stops with the bench name.
-proc egwatt::run_session {bench deck run_dir inputs} {
+# ----------------------------------------------------------------------
+# Batch decks
+# ----------------------------------------------------------------------
+
+# Runs one whole deck with its own .control block in its own folder
+# unless its record is cached, and returns the parsed record. Used by
+# the block and path studies, whose decks are single transients.
+proc egwatt::run_deck {bench deck run_dir inputs} {
     variable build
     set key [session_key $deck $inputs]
     set cached [file join $build cache $key.json]
@@ -91,9 +117,9 @@ proc egwatt::run_session {bench deck run_dir inputs} {
     return $record
 }
 
-# Runs ngspice in the run folder, because ngspice lowercases file names
-# given in a control block and so needs them relative. Returns the
-# exit status and sets the message.
+# Runs ngspice in batch mode in the run folder, because ngspice
+# lowercases file names given in a control block and so needs them
+# relative. Returns the exit status and sets the message.
 proc egwatt::ngspice {run_dir deck_file log_file message_var} {
     upvar 1 $message_var message
     set here [pwd]
@@ -101,6 +127,314 @@ proc egwatt::ngspice {run_dir deck_file log_file message_var} {
     set status [catch {exec ngspice -b [file tail $deck_file] >& [file tail $log_file]} message]
     cd $here
     return $status
+}
+
+# ----------------------------------------------------------------------
+# One ngspice process per cell and corner
+# ----------------------------------------------------------------------
+
+# Sets the run folder and the names of the progress lines. A process of
+# another folder is ended; the new one starts at the first bench that
+# is not cached, so that a cached rerun starts no ngspice at all.
+proc egwatt::session::use {cell corner} {
+    variable folder
+    variable context
+    set wanted [file join $egwatt::build runs $cell $corner]
+    if {$wanted ne $folder} {
+        finish
+        set folder $wanted
+    }
+    set context "$cell $corner"
+}
+
+proc egwatt::session::running {} {
+    variable channel
+    return [expr {$channel ne ""}]
+}
+
+# Starts ngspice in pipe mode in the run folder and loads the OSDI model.
+proc egwatt::session::start {} {
+    variable program
+    variable channel
+    variable folder
+    variable tail
+    if {$folder eq ""} {
+        egwatt::fail "session: no cell and corner chosen before the first bench"
+    }
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set status [catch {open |[list {*}$program -p -n 2>@1] r+} opened]
+    cd $here
+    if {$status != 0} {
+        egwatt::fail "session: ngspice could not be started: $opened"
+    }
+    set channel $opened
+    fconfigure $channel -buffering line -translation lf
+    set tail {}
+    set output [send [list "osdi [egwatt::osdi_file]" "set num_threads=1"] "session start"]
+    foreach line $output {
+        if {[regexp {^Error|no such command} $line]} {
+            finish
+            egwatt::fail "session: loading [egwatt::osdi_file] failed: $line"
+        }
+    }
+}
+
+# Ends the process, if any.
+proc egwatt::session::finish {} {
+    variable channel
+    if {$channel eq ""} { return }
+    catch {puts $channel quit}
+    catch {close $channel}
+    set channel ""
+}
+
+# Sends command lines and returns the output lines up to a marker that
+# the process echoes after them. An end of the output is a crash,
+# reported with the bench and point of where and the last lines.
+proc egwatt::session::send {lines where} {
+    variable channel
+    variable sequence
+    variable tail
+    variable tail_lines
+    if {$channel eq ""} { start }
+    incr sequence
+    set marker "egwatt_done_$sequence"
+    if {[catch {
+        foreach line $lines { puts $channel $line }
+        puts $channel "echo $marker"
+        flush $channel
+    } message]} {
+        crashed $where $message
+    }
+    set output {}
+    while {1} {
+        if {[catch {gets $channel line} count]} {
+            crashed $where $count
+        }
+        if {$count < 0} {
+            crashed $where "end of output"
+        }
+        if {$line eq $marker} {
+            return $output
+        }
+        lappend output $line
+        lappend tail $line
+        if {[llength $tail] > $tail_lines} {
+            set tail [lrange $tail end-[expr {$tail_lines - 1}] end]
+        }
+    }
+}
+
+proc egwatt::session::crashed {where message} {
+    variable channel
+    variable tail
+    catch {close $channel}
+    set channel ""
+    set last [lmap line [lrange $tail end-3 end] {string trim $line}]
+    egwatt::fail "ngspice ended during $where ($message); last lines: [join $last { | }]"
+}
+
+# Rounds a stop time up to a whole number of steps, so that the last
+# step of a transient is never a sliver that aborts the run.
+proc egwatt::session::whole_step {time_ps step_ps} {
+    if {!($step_ps > 0)} {
+        egwatt::fail "step $step_ps ps is not positive"
+    }
+    set steps [expr {$time_ps / $step_ps}]
+    set whole [expr {round($steps)}]
+    if {abs($steps - $whole) > 1e-6} {
+        set whole [expr {int(ceil($steps))}]
+    }
+    return [expr {$whole * $step_ps}]
+}
+
+# ----------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------
+
+# A bench is one circuit (a deck without a control block, read into the
+# process by source) and its points. Each point is run by a driver, a
+# command prefix called with the point and a place for errors, that
+# talks to the process through send and returns a dict of the point's
+# output lines and any texts to keep (a node file); a driver may stop,
+# test and resume a transient. The cache key
+# holds the circuit, the points, the drivers' code and the input files,
+# so that a changed rule or stimulus reruns the bench. Returns the
+# record, with the kind's work added to the session's account.
+proc egwatt::session::run_bench {kind bench circuit points driver inputs} {
+    variable folder
+    set description [list $circuit [lmap point $points {dict remove $point event}] $driver \
+                         [code_digest] [driver_settings]]
+    set key [egwatt::session_key $description $inputs]
+    set cached [file join $egwatt::build cache $key.json]
+    progress $kind $bench start [llength $points]
+    if {[file exists $cached]} {
+        set record [egwatt::read_record $cached]
+        dict set record cached 1
+        account $kind $record
+        progress $kind $bench end [llength $points] $record
+        return $record
+    }
+
+    set file [string tolower "$bench.sp"]
+    egwatt::write_atomic [file join $folder $file] $circuit
+    set where "bench $bench"
+    set output [send [list "source $file"] $where]
+    set errors [source_errors $output]
+    set log {}
+    set texts [dict create]
+    if {[llength $errors] == 0} {
+        foreach point $points {
+            set label [dict get $point label]
+            set out [{*}$driver $point "$where point $label"]
+            lappend log "point = $label" {*}[dict get $out lines]
+            if {[dict exists $out texts]} {
+                dict set texts $label [dict get $out texts]
+            }
+        }
+    }
+    send [list "remcirc" "destroy all"] $where
+    set record [egwatt::measure::parse [join $log \n]]
+    dict set record bench $bench
+    dict set record key $key
+    dict for {label text} $texts {
+        dict set record points $label texts $text
+    }
+    if {[llength $errors] > 0} {
+        egwatt::fail "$where in $folder: circuit $file: [join [lrange $errors 0 2] {; }]"
+    }
+    foreach point $points {
+        if {[dict get $point label] ni [dict get $record order]} {
+            egwatt::fail "$where: point [dict get $point label] printed nothing"
+        }
+    }
+    egwatt::write_record $cached $record
+    dict set record cached 0
+    account $kind $record
+    progress $kind $bench end [llength $points] $record
+    return $record
+}
+
+# Digest of the code that drives points and applies their rules, once
+# per process, for the cache key.
+proc egwatt::session::code_digest {} {
+    variable code
+    if {[info exists code]} { return $code }
+    set text {}
+    foreach space {::egwatt::session ::egwatt::bench ::egwatt::power ::egwatt::leakage ::egwatt::measure} {
+        foreach name [lsort [info procs ${space}::*]] {
+            append text $name\0[info args $name]\0[info body $name]\0
+        }
+    }
+    set code [sha2::sha256 -hex -- $text]
+    return $code
+}
+
+# Rule settings that a driver reads, for the cache key.
+proc egwatt::session::driver_settings {} {
+    set settings [list ::egwatt::default_step_ps $egwatt::default_step_ps]
+    foreach space {::egwatt::power ::egwatt::bench ::egwatt::leakage} {
+        foreach name [lsort [info vars ${space}::*]] {
+            if {![info exists $name] || [array exists $name]} { continue }
+            if {[string match *memo* $name] || [string match *code $name]} { continue }
+            lappend settings $name [set $name]
+        }
+    }
+    return $settings
+}
+
+# Lines of a source command that void the circuit.
+proc egwatt::session::source_errors {output} {
+    set errors {}
+    foreach line $output {
+        if {[regexp {^Error|[Ss]imulation interrupted due to error|[Uu]nable to find|could not find} $line]} {
+            lappend errors [string trim $line]
+        }
+    }
+    return $errors
+}
+
+# ----------------------------------------------------------------------
+# Work account and progress
+# ----------------------------------------------------------------------
+
+# Adds the timepoints of a record's points to its kind: every point's
+# timepoints, and the least timepoints of the points that succeeded.
+# Each bench is kept under its key, so that a bench that two processes
+# read (the state writer) is counted once by the cost report.
+proc egwatt::session::account {kind record} {
+    variable work
+    set key [dict get $record key]
+    if {![dict exists $work $kind]} {
+        dict set work $kind [dict create timepoints 0 least 0 simulated_ps 0.0 points 0 runs 0 benches {}]
+    }
+    if {[dict exists $work $kind benches $key]} { return }
+    set bench [dict create timepoints 0 least 0 simulated_ps 0.0 points 0 runs 0]
+    foreach label [dict get $record order] {
+        set point [dict get $record points $label]
+        set values [dict get $point values]
+        if {[dict exists $values timepoints]} {
+            dict incr bench timepoints [expr {round([dict get $values timepoints])}]
+        }
+        if {[dict exists $values simulated]} {
+            dict set bench simulated_ps [expr {[dict get $bench simulated_ps] + 1e12 * [dict get $values simulated]}]
+        }
+        dict incr bench runs
+        if {[llength [dict get $point errors]] == 0 && [dict exists $values least]} {
+            dict incr bench least [expr {round([dict get $values least])}]
+            dict incr bench points
+        }
+    }
+    set entry [dict get $work $kind]
+    dict for {field value} $bench {
+        dict set entry $field [expr {[dict get $entry $field] + $value}]
+    }
+    dict set entry benches $key $bench
+    dict set work $kind $entry
+}
+
+# Writes the account of one process: kind -> timepoints, least,
+# simulated ps, points and runs.
+proc egwatt::session::write_work {what corner cell} {
+    variable work
+    set path [file join $egwatt::build cost $corner $cell.$what.dict]
+    egwatt::write_atomic $path "$work\n"
+    return $path
+}
+
+proc egwatt::session::reset_work {} {
+    variable work
+    set work [dict create]
+}
+
+# One line as a bench starts and as it ends: cell, corner, kind, bench,
+# points, and at the end the simulated time and timepoints.
+proc egwatt::session::progress {kind bench phase count {record ""}} {
+    variable context
+    variable work
+    set stamp [clock format [clock seconds] -format %H:%M:%S]
+    if {$phase eq "start"} {
+        puts "$stamp $context: $kind $bench: 0 of $count points"
+    } else {
+        set simulated 0.0
+        set timepoints 0
+        foreach label [dict get $record order] {
+            set values [dict get $record points $label values]
+            if {[dict exists $values simulated]} {
+                set simulated [expr {$simulated + 1e3 * [dict get $values simulated]}]
+            }
+            if {[dict exists $values timepoints]} {
+                incr timepoints [expr {round([dict get $values timepoints])}]
+            }
+        }
+        set how [expr {[dict get $record cached] ? "cached" : "run"}]
+        puts [format "%s %s: %s %s: %d of %d points, %.3f ns simulated, %d timepoints (%s)" \
+                  $stamp $context $kind $bench [llength [dict get $record order]] $count \
+                  [expr {1e6 * $simulated}] $timepoints $how]
+    }
+    flush stdout
 }
 
 # ----------------------------------------------------------------------
@@ -116,10 +450,17 @@ proc egwatt::write_record {path record} {
         }
         set failed [lmap name [dict get $record points $label failed] {json::write string $name}]
         set errors [lmap line [dict get $record points $label errors] {json::write string $line}]
+        set texts {}
+        if {[dict exists $record points $label texts]} {
+            dict for {name text} [dict get $record points $label texts] {
+                lappend texts $name [json::write string $text]
+            }
+        }
         lappend points $label [json::write object \
             values [json::write object {*}$values] \
             failed [json::write array {*}$failed] \
-            errors [json::write array {*}$errors]]
+            errors [json::write array {*}$errors] \
+            texts [json::write object {*}$texts]]
     }
     set text [json::write object \
         bench [json::write string [dict get $record bench]] \

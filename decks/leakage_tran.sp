@@ -1,15 +1,0 @@
-* @CELL@ state writer at @CORNER@, state @WHEN@
-.include "@MODEL@"
-.include "@NETLIST@"
-.option @OPTIONS@ noinit
-.temp @TEMP@
-
-vdd VDD 0 @VDD@
-vss VSS 0 0
-
-* the write levels with the clock off, a clock edge that stores the
-* value, the clocks at their state levels, then the other inputs at theirs
-@INPUTS@
-
-xdut @PORTS@ @CELL@
-.end

@@ -22,10 +22,23 @@ The launcher `bin/egwatt` also runs single steps, as listed below.
 
 | Command | What it does |
 |---|---|
+| `bin/egwatt run FILE ?ARG ...?` | runs a user's command file with every user command available unqualified |
+| `bin/egwatt help ?COMMAND?` | lists every user command with its synopsis, or prints one |
+| `bin/egwatt list corners\|cells ?SET?` | prints the corners or cells of a set, or every defined one |
 | `bin/egwatt events CELL` | prints the event table of a cell: every single input edge from every settled state, whether it switches an output (arc) or holds them (held), and the pin and when it is booked on |
 | `bin/egwatt characterize CELL CORNER` | one cell at one corner, into `build/lib/CORNER/CELL.lib` |
 | `bin/egwatt check CORNER CELL` | the own checks of one cell on the merged library of a corner |
 | `bin/egwatt block CORNER` | the 1 GHz block power check at one corner |
+
+`config/library.tcl` is the user's command file for the release libraries. It sources the corner
+file and the cell list from its own folder, characterises every cell of the set `built` at every
+corner of the set `release` into `build/lib/CORNER/CELL.lib`, and merges each corner into
+`build/lib/egwatt_CORNER.lib`, printing one line per cell and corner. A narrower run is started
+with `bin/egwatt run config/library.tcl -cells CELLS -corners CORNERS`. A command file receives
+its words in `argv` and `argc` and its own path in `argv0`, as under tclsh. An error prints one
+line with the file and line of the failing command and exits with status 1. The sets are declared
+with `define_cell_set` and `define_corner_set` in `config/`, and the Makefile reads them through
+`bin/egwatt list`.
 
 ## 2. Tools
 
