@@ -12,11 +12,16 @@ The two commands below are the whole interface.
 | Command | What it does |
 |---|---|
 | `make` | characterises every built cell of `config/cells.tcl` at every corner of `config/corners.tcl`, one ngspice session per cell and corner (`make -j N`), and merges each corner into `build/lib/egwatt_CORNER.lib` |
-| `make check` | the unit tests, the CI sample afresh, the own accuracy checks, Yosys mapping and the OpenSTA link, the timed paths, the 1 GHz block power checks, `signoff run signoff/sample.toml`, and the pending list |
+| `make check` | the unit tests, the CI sample afresh, the own accuracy checks, Yosys mapping and the OpenSTA link, the timed paths, the 1 GHz block power checks, the cost benchmark, `signoff run signoff/sample.toml`, and the pending list |
 
 `make CELLS=... CORNERS=...` runs another set. `RUN="srun -n1 -c1"` prefixes each session for a
-cluster scheduler. `make samples` rewrites the committed sample in `lib/`. A characterisation prints
-one line as each bench starts, with the cell and corner.
+cluster scheduler. `make samples` rewrites the committed sample in `lib/`. `make bench` compares the
+ngspice time points of every bench of the sample with the least its own rules need and writes
+`build/reports/cost.md`; it fails when a bench needs more than 1.2 times its least work. A
+characterisation or check prints one line as each bench starts and one as it ends, with the cell,
+corner, bench, points done of the total, simulated time, time points, and whether the bench ran or
+was read from the cache. A rerun with nothing changed reads every bench from the cache and starts
+no ngspice.
 
 The launcher `bin/egwatt` also runs single steps, as listed below.
 
@@ -29,6 +34,7 @@ The launcher `bin/egwatt` also runs single steps, as listed below.
 | `bin/egwatt characterize CELL CORNER` | one cell at one corner, into `build/lib/CORNER/CELL.lib` |
 | `bin/egwatt check CORNER CELL` | the own checks of one cell on the merged library of a corner |
 | `bin/egwatt block CORNER` | the 1 GHz block power check at one corner |
+| `bin/egwatt cost ?-cells CELLS? ?-times FILE? ?-output FILE? CORNER...` | the cost benchmark of the given corners from the work accounts in `build/cost` |
 
 `config/library.tcl` is the user's command file for the release libraries. It sources the corner
 file and the cell list from its own folder, characterises every cell of the set `built` at every
