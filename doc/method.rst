@@ -441,3 +441,63 @@ ps from the fall, against 0.500 and 0.716 fJ written for those events. Internal 
 off transistors drift to their DC values over a long hold, and the next edge pays to move them back.
 This is the other side of the tail of section 3, so a held energy is written for a state held long
 before its edge and cut short after it.
+
+12. Sessions, Cache and Cost
+============================
+
+One cell at one corner runs in one ngspice process in pipe mode (``ngspice -p``), started in the
+run folder ``build/runs/CELL/CORNER`` at the first bench that is not cached. The process loads
+``bsimcmg.osdi`` once and runs with ``set num_threads=1``. Tcl drives it one command block at a
+time and reads its output up to a marker that the process echoes after each block. The adaptive
+logic stays in Tcl: the window rule, the pauses, the retry ladder, the index probes and the settle
+rule of the leakage hold. It was not rendered into a ``.control`` block, because ngspice's control
+language has no procedures or dictionaries, so the window rule with its leakage split, load term
+and settled flags would have been written a second time in it, and that copy could not be tested
+on the synthetic traces that test the Tcl rule. The parts of a session are listed below.
+
+==============  ====================================================================================
+Part            Rule
+==============  ====================================================================================
+bench           one circuit (model, prepared netlist, node file of its starting state, sources and
+                loads) read into the process with ``source``, its points run in turn, then removed
+                with ``remcirc``. Each circuit reads the model and netlist files again, which takes
+                about 25 ms
+point driver    Tcl procedure that sends one point's commands and returns its output: events
+                (``alterparam``, ``reset``, pauses and window measures), state writer, capacitance,
+                operating point, hold
+pause           ``stop when v(tick) > T`` with ``T`` a whole number of steps, then ``resume``
+cache key       SHA-256 of the circuit, the points, the driver and its arguments, a digest of the
+                code of every driver and rule procedure, the rule settings, and the digests of the
+                prepared netlist, the model file, the node file and ``bsimcmg.osdi``
+record          ``build/cache/KEY.json``: every point's measures, written through a temporary name
+crash           an end of the process's output during a bench is an error that names the bench,
+                the point and the last lines printed
+progress        one line as each bench starts and one as it ends: cell, corner, kind, bench, points
+                done of the total, simulated time, time points, and whether it ran or was cached
+==============  ====================================================================================
+
+The tick node is a source of 1 V/s, so its voltage is the time. A stop on ``time`` itself sets a
+breakpoint, and at a 0.5 ps step the step into the breakpoint at 1873.5 ps fell under the minimum
+and aborted the TT CLK rise at 5 ps and 46.08 fF, a point that runs to its end without a pause. The
+tick node sets no breakpoint, so a paused and resumed transient takes the time points of an
+uninterrupted one. The transient's own stop lies at twice the end of the longest window and is never
+reached. A window's energy is integrated from the paused plot, whose data reach past the window's
+end.
+
+Every when-state is written once per cell and corner. The state writer's node voltages are kept in
+its record, and the node file (``.ic``) and seed file (``.nodeset``) are written from the record
+into ``build/runs/CELL/CORNER/states``. The leakage operating points, the event and capacitance
+benches, the long holds and the block study start from those files. A point already measured in
+the same process at the same step is not run again. The halving test's fine point is the next
+halving's coarse point, the point of the chosen step is a grid point, and the probe of a coordinate
+that joins an axis is a point of the new row or column.
+
+Each process writes its work to ``build/cost/CORNER/CELL.PROCESS.dict``: for every kind of bench,
+the ngspice time points of every point, including points voided by an abort, and the least time
+points of the points that succeeded. The least work of a point is what its own rule needs (Egwatt
+Design Review, R10): an event point simulated once to 1.5 times its closing window, since the rule
+knows that a window has closed only there, the second simulation at half the step to its longest
+window, a leakage hold to the last length its settle rule judges, and the state writer and
+capacitance runs to their fixed stop. A bench read by two processes, such as a state writer, is
+counted once. ``make bench`` compares every kind with its least work, within 1.2 times, and writes
+the report of ``reports/cost.md``.

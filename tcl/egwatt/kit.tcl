@@ -523,7 +523,7 @@ proc egwatt::check::gate_session {corner cell netlist} {
             "print [join $printed]" {*}$hold "remcirc" "destroy all"
     }
     dict set fields STATES [join $lines \n]
-    return [egwatt::run_deck gate_leakage [egwatt::render_deck leakage.sp $fields] $run_dir $inputs]
+    return [egwatt::run_deck gate_leakage [egwatt::render_deck gate_leakage.sp $fields] $run_dir $inputs]
 }
 
 # power per state
