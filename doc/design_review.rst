@@ -129,8 +129,9 @@ A row whose covering part is not built yet keeps its item on ``signoff/pending``
        its own rules need. Each point is simulated once to 1.5 times its closing window at the
        chosen step, the second simulation runs at half step to its longest window, and each hold
        runs to the length its settle rule needs.
-     - Not built yet: the cost benchmark, which holds every bench within 1.2 times that least work.
-       Listed on ``signoff/pending``.
+     - The cost benchmark, ``make bench`` in ``make check`` (``tcl/egwatt/cost.tcl``,
+       ``tests/cost.test``): every kind of bench of the sample at both sample corners within 1.2
+       times its least work, counted in ngspice time points, in ``reports/cost.md``.
    * - R11
      - high
      - The kit medians compared different bookings. The kit puts about half of each rail's energy on

@@ -461,17 +461,24 @@ Part            Rule
 bench           one circuit (model, prepared netlist, node file of its starting state, sources and
                 loads) read into the process with ``source``, its points run in turn, then removed
                 with ``remcirc``. Each circuit reads the model and netlist files again, which takes
-                about 25 ms
+                about 25 ms. A point's plot is freed once its work is read
 point driver    Tcl procedure that sends one point's commands and returns its output: events
                 (``alterparam``, ``reset``, pauses and window measures), state writer, capacitance,
                 operating point, hold
 pause           ``stop when v(tick) > T`` with ``T`` a whole number of steps, then ``resume``
 cache key       SHA-256 of the circuit, the points, the driver and its arguments, a digest of the
-                code of every driver and rule procedure, the rule settings, and the digests of the
-                prepared netlist, the model file, the node file and ``bsimcmg.osdi``
+                code of every driver, rule and record procedure with its argument defaults, the
+                rule settings, the simulator's command with the digest of its executable, and the
+                digests of the prepared netlist, the model file, the node file and
+                ``bsimcmg.osdi``
 record          ``build/cache/KEY.json``: every point's measures, written through a temporary name
 crash           an end of the process's output during a bench is an error that names the bench,
-                the point and the last lines printed
+                the point and the last lines printed. An undefined parameter in a circuit, on
+                which ngspice asks whether to run anyway and waits, is answered no and is an error
+measure         a measure line counts only where its printed interval is the one asked for,
+                because ngspice cuts an interval that runs past the data to its end without a word;
+                a number with a scale suffix is never written with an exponent, which ngspice would
+                read without the suffix
 progress        one line as each bench starts and one as it ends: cell, corner, kind, bench, points
                 done of the total, simulated time, time points, and whether it ran or was cached
 ==============  ====================================================================================
@@ -493,11 +500,14 @@ halving's coarse point, the point of the chosen step is a grid point, and the pr
 that joins an axis is a point of the new row or column.
 
 Each process writes its work to ``build/cost/CORNER/CELL.PROCESS.dict``: for every kind of bench,
-the ngspice time points of every point, including points voided by an abort, and the least time
-points of the points that succeeded. The least work of a point is what its own rule needs (Egwatt
-Design Review, R10): an event point simulated once to 1.5 times its closing window, since the rule
-knows that a window has closed only there, the second simulation at half the step to its longest
-window, a leakage hold to the last length its settle rule judges, and the state writer and
-capacitance runs to their fixed stop. A bench read by two processes, such as a state writer, is
-counted once. ``make bench`` compares every kind with its least work, within 1.2 times, and writes
-the report of ``reports/cost.md``.
+the ngspice time points of every point as the run reports them, including points voided by an abort,
+and the least time points of the points that succeeded. The least work of a point is what its own
+rule needs (Egwatt Design Review, R10), worked out from the rule and not read from the run: the time
+that the rule needs in whole maximum steps of the step asked for. That time is 1.5 times the closing
+window for an event point, since the rule knows that a window has closed only there, the longest
+window at half the point's step for the second simulation, the last length its settle rule judges
+for a leakage hold, and the fixed stop for the state writer and the capacitance bench. A point run
+again on the retry ladder at a smaller step is counted against the step asked for. A run always
+takes a few more points than the least, after each breakpoint of its sources. A bench read by two
+processes, such as a state writer, is counted once. ``make bench`` compares every kind with its
+least work, within 1.2 times, and writes the report of ``reports/cost.md``.

@@ -165,6 +165,13 @@ test cost-cells-1 {every named cell needs its characterisation and check account
         [string match "*: no account of SDFHx1_ASAP7_75t_R from its characterize process" $message]
 } -result {2 1 1}
 
+test cost-cells-3 {an account of a cell not named is not summed} -body {
+    set folder [file join [case_path cost_report] tt_0p70v_25c]
+    set all [dict get [egwatt::cost::read_corner $folder] kinds arcs timepoints]
+    set named [dict get [egwatt::cost::read_corner $folder DFFHQNx1_ASAP7_75t_R] kinds arcs timepoints]
+    list $all $named
+} -result {11725 6000}
+
 test cost-cells-2 {a cell with its characterisation account but no check account fails} -body {
     egwatt::cost::read_corner [file join [case_path cost_report] tt_0p70v_25c] SDFHx1_ASAP7_75t_R
 } -returnCodes error -match glob -result {*: no account of SDFHx1_ASAP7_75t_R from its check process}

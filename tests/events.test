@@ -142,7 +142,7 @@ test events-deck-2 {scan flop, SE fall with CLK high: the others at their state 
 # so the driver stops after its first pause.
 proc driven_lines {cell label} {
     set event [event_of $cell $label]
-    set point [egwatt::bench::event_point p1 $event 20.0 0.72]
+    set point [dict replace [egwatt::bench::event_point p1 $event 20.0 0.72] least_step 1.0]
     set ::sent {}
     rename egwatt::session::send real_send
     proc egwatt::session::send {lines where} { lappend ::sent {*}$lines; return {} }

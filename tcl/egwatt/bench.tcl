@@ -23,6 +23,17 @@ proc egwatt::bench::format_number {value} {
     return [format %.6g $value]
 }
 
+# A number with a scale suffix (20p, 0.72f). ngspice ignores a suffix
+# after an exponent (3.2e+07p reads as 3.2e7 s), so a value that would
+# print with one is an error.
+proc egwatt::bench::scaled {value suffix} {
+    set text [format_number $value]
+    if {[string match -nocase *e* $text]} {
+        egwatt::fail "$value$suffix cannot be written for ngspice with a scale suffix"
+    }
+    return $text$suffix
+}
+
 # ----------------------------------------------------------------------
 # Event bench
 # ----------------------------------------------------------------------
@@ -81,14 +92,14 @@ proc egwatt::bench::drive_event {vdd outputs step_ps mode leakage point where} {
     set td [expr {$edge_ps - 1.0}]
     set reached [expr {$mode eq "rule" ? 1 : $last}]
 
-    # first stop
+    # point and first pause
     set lines [list "delete all" \
-                   "alterparam slew = [$f [dict get $point slew]]p" \
-                   "alterparam cload = [$f [dict get $point load]]f" \
+                   "alterparam slew = [scaled [dict get $point slew] p]" \
+                   "alterparam cload = [scaled [dict get $point load] f]" \
                    "reset"]
     lappend lines [pause_line [lindex $ends $reached]] \
-        "tran [$f $step_ps]p [$f [expr {2 * [lindex $ends $last]}]]p 0 [$f $step_ps]p" \
-        "meas tran tin when v($pin)=[$f $half] [dict get $event edge]=1 td=[$f $td]p"
+        "tran [scaled $step_ps p] [scaled [expr {2 * [lindex $ends $last]}] p] 0 [scaled $step_ps p]" \
+        "meas tran tin when v($pin)=[$f $half] [dict get $event edge]=1 td=[scaled $td p]"
     set output [egwatt::session::send $lines $where]
 
     # windows so far, then the rule
@@ -96,16 +107,16 @@ proc egwatt::bench::drive_event {vdd outputs step_ps mode leakage point where} {
     while {![aborted $output]} {
         set lines {}
         for {} {$measured <= $reached} {incr measured} {
-            lappend lines "meas tran q$measured integ i(vdd) from=[$f $open]p to=[$f [expr {$open + [lindex $lengths $measured]}]]p"
+            lappend lines "meas tran q$measured integ i(vdd) from=[scaled $open p] to=[scaled [expr {$open + [lindex $lengths $measured]}] p]"
         }
         set end [lindex $ends $reached]
-        lappend lines "meas tran imin min i(vdd) from=[$f $open]p to=[$f $end]p"
+        lappend lines "meas tran imin min i(vdd) from=[scaled $open p] to=[scaled $end p]"
         foreach output_pin $outputs {
             set name [string tolower $output_pin]
-            lappend lines "meas tran before_$name find v($name) at=[$f $open]p" \
-                "meas tran after_$name find v($name) at=[$f [expr {$end - 0.5 * $step_ps}]]p" \
-                "meas tran low_$name min v($name) from=[$f $open]p to=[$f $end]p" \
-                "meas tran high_$name max v($name) from=[$f $open]p to=[$f $end]p"
+            lappend lines "meas tran before_$name find v($name) at=[scaled $open p]" \
+                "meas tran after_$name find v($name) at=[scaled [expr {$end - 0.5 * $step_ps}] p]" \
+                "meas tran low_$name min v($name) from=[scaled $open p] to=[scaled $end p]" \
+                "meas tran high_$name max v($name) from=[scaled $open p] to=[scaled $end p]"
         }
         lappend output {*}[egwatt::session::send $lines $where]
         if {$reached == $last} { break }
@@ -125,11 +136,11 @@ proc egwatt::bench::drive_event {vdd outputs step_ps mode leakage point where} {
     if {[dict get $point output] ne ""} {
         set name [string tolower [dict get $point output]]
         set output_edge [dict get $point output_edge]
-        lappend lines "meas tran tout when v($name)=[$f $half] $output_edge=1 td=[$f $td]p" \
-            "meas tran tlow when v($name)=[$f [expr {0.1 * $vdd}]] $output_edge=1 td=[$f $td]p" \
-            "meas tran thigh when v($name)=[$f [expr {0.9 * $vdd}]] $output_edge=1 td=[$f $td]p"
+        lappend lines "meas tran tout when v($name)=[$f $half] $output_edge=1 td=[scaled $td p]" \
+            "meas tran tlow when v($name)=[$f [expr {0.1 * $vdd}]] $output_edge=1 td=[scaled $td p]" \
+            "meas tran thigh when v($name)=[$f [expr {0.9 * $vdd}]] $output_edge=1 td=[scaled $td p]"
     }
-    lappend lines {*}[work_lines [expr {$open + [lindex $lengths $reached]}]]
+    lappend lines {*}[work_lines [expr {$open + [lindex $lengths $reached]}] [dict get $point least_step]]
     lappend output {*}[egwatt::session::send $lines $where]
     return [dict create lines $output]
 }
@@ -144,24 +155,31 @@ proc egwatt::bench::pause_line {time_ps} {
     return "stop when v(tick) > [format %.9g [expr {1e-12 * $time_ps}]]"
 }
 
-# Whether the output of a transient holds an abort.
+# Whether the output of a transient holds an abort. ngspice words an
+# abort in a resumed run "simulation aborted". A doAnalyses line alone is
+# no abort: a run that recovered from a step without convergence printed
+# one at its pause and resumed.
 proc egwatt::bench::aborted {output} {
     foreach line $output {
-        if {[regexp {[Tt]imestep too small|simulation\(s\) aborted} $line]} {
+        if {[regexp {[Tt]imestep too small|simulation(\(s\))? aborted|matrix is singular} $line]} {
             return 1
         }
     }
     return 0
 }
 
-# Lines that print the work of the run in the current plot: its
-# timepoints, those up to the time the rule needs, and its last time.
-proc egwatt::bench::work_lines {needed_ps} {
+# Lines that print the work of the run and then free its plot: the
+# time points simulated, the least time points that the rule needs (the
+# needed time in whole maximum steps of the given step, worked out here
+# and not read from the run), and the last time.
+proc egwatt::bench::work_lines {needed_ps step_ps} {
+    set least [expr {int(ceil($needed_ps / $step_ps - 1e-6))}]
     return [list \
         "let timepoints = length(time)" \
-        "let least = mean(time le [format_number $needed_ps]p) * length(time)" \
+        "let least = $least" \
         "let simulated = time\[length(time) - 1\]" \
-        "print timepoints" "print least" "print simulated"]
+        "print timepoints" "print least" "print simulated" \
+        "destroy all"]
 }
 
 # Reads one point of a record into energy and peak current, and delay
@@ -316,16 +334,16 @@ proc egwatt::bench::state_nodeset {corner cell netlist values {kind nodeset}} {
 # Drives the state writer: the four phases, then the node voltages at
 # the end, read back from the file that wrnodev writes.
 proc egwatt::bench::drive_writer {point where} {
-    set stop [format_number [dict get $point stop]]
-    set step [format_number $egwatt::default_step_ps]
+    set stop [scaled [egwatt::session::whole_step [dict get $point stop] $egwatt::default_step_ps] p]
+    set step [scaled $egwatt::default_step_ps p]
     # a name of the process's own, because tests and make may share the folder
     set file "writer[pid].ic"
     file delete [file join $egwatt::session::folder $file]
     set output [egwatt::session::send [list \
-        "tran ${step}p ${stop}p 0 ${step}p" \
-        "meas tran vout find v([dict get $point output]) at=${stop}p" \
+        "tran $step $stop 0 $step" \
+        "meas tran vout find v([dict get $point output]) at=$stop" \
         "wrnodev $file" \
-        {*}[work_lines [dict get $point stop]]] $where]
+        {*}[work_lines [dict get $point stop] $egwatt::default_step_ps]] $where]
     set path [file join $egwatt::session::folder $file]
     if {[aborted $output] || ![file exists $path]} {
         return [dict create lines $output]
@@ -345,7 +363,7 @@ proc egwatt::bench::event_deck {corner cell netlist event options nodeset} {
     dict set fields EVENT [dict get $event label]
     dict set fields SOURCES [event_sources $cell $event $vdd]
     dict set fields LOADS [join [lmap output [dict get $cell outputs] {string cat "c$output $output 0 {cload}"}] "\n"]
-    dict set fields TEDGE "[format_number $edge_ps]p"
+    dict set fields TEDGE "[scaled $edge_ps p]"
     return [egwatt::render_deck event.sp $fields]
 }
 
@@ -407,6 +425,9 @@ proc egwatt::bench::measure_points {corner cell netlist name points step_ps leak
             lappend pending $point
         }
     }
+
+    # least work at the step asked for, also on a rung of the ladder
+    set pending [lmap point $pending {dict set point least_step $step_ps}]
 
     set rung 0
     set settings [list [list 1.0 ""]]
@@ -548,7 +569,7 @@ proc egwatt::bench::capacitance {corner cell netlist slew_ps step_ps events} {
     set fall_at [expr {$rise_at + $ramp + 250.0}]
     set stop [expr {$fall_at + $ramp + 250.0}]
     set f format_number
-    set edges "pwl(0 0 [$f $rise_at]p 0 [$f [expr {$rise_at + $ramp}]]p [$f $vdd] [$f $fall_at]p [$f $vdd] [$f [expr {$fall_at + $ramp}]]p 0)"
+    set edges "pwl(0 0 [scaled $rise_at p] 0 [scaled [expr {$rise_at + $ramp}] p] [$f $vdd] [scaled $fall_at p] [$f $vdd] [scaled [expr {$fall_at + $ramp}] p] 0)"
 
     set cases [capacitance_cases $events]
     set result [dict create]
@@ -601,11 +622,11 @@ proc egwatt::bench::drive_capacitance {point where} {
     set pin [dict get $point pin]
     set output [dict get $point output]
     set lines [list \
-        "tran ${step}p [$f $stop]p 0 ${step}p" \
-        "meas tran qrise integ i(v$pin) from=[$f [dict get $point rise_from]]p to=[$f [dict get $point rise_to]]p" \
-        "meas tran qfall integ i(v$pin) from=[$f [dict get $point fall_from]]p to=[$f [dict get $point fall_to]]p" \
+        "tran ${step}p [scaled $stop p] 0 ${step}p" \
+        "meas tran qrise integ i(v$pin) from=[scaled [dict get $point rise_from] p] to=[scaled [dict get $point rise_to] p]" \
+        "meas tran qfall integ i(v$pin) from=[scaled [dict get $point fall_from] p] to=[scaled [dict get $point fall_to] p]" \
         "meas tran outmax max v($output)" \
         "meas tran outmin min v($output)" \
-        {*}[work_lines [dict get $point stop]]]
+        {*}[work_lines [dict get $point stop] [dict get $point step]]]
     return [dict create lines [egwatt::session::send $lines $where]]
 }

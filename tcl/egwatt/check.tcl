@@ -422,7 +422,7 @@ proc egwatt::check::second_point {corner cell model netlist event slew load labe
     }
     set original [dict get $model points $original_label]
     set step [expr {[dict get $original step_ps] / 2.0}]
-    set point [egwatt::bench::event_point $label $event $slew $load]
+    set point [dict replace [egwatt::bench::event_point $label $event $slew $load] least_step $step]
     set record [egwatt::bench::run_event $corner $cell $netlist second second $event [list $point] \
                     $step [dict get $original options] whole [dict get $model leakage]]
     lassign [egwatt::bench::event_leakage $cell [dict get $model leakage] $event] before_pw after_pw

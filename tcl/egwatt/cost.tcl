@@ -114,7 +114,8 @@ proc egwatt::cost::check_fields {where what entry} {
     }
 }
 
-# accounts of a corner; each of the cells must have both processes
+# accounts of a corner; each of the cells, where named, must have both
+# processes, and only their accounts are read
 proc egwatt::cost::read_corner {folder {cells {}}} {
     variable fields
     if {![file isdirectory $folder]} {
@@ -130,6 +131,14 @@ proc egwatt::cost::read_corner {folder {cells {}}} {
                 egwatt::fail "$folder: no account of $cell from its $process process"
             }
         }
+    }
+
+    # only the named cells, so that the account of a cell built earlier is not summed
+    if {[llength $cells] > 0} {
+        set paths [lmap path $paths {
+            if {[lindex [split [file tail $path] .] 0] ni $cells} { continue }
+            set path
+        }]
     }
     # A bench read by two processes (the state writer, by the
     # characterisation and the check) is counted once, by its key.

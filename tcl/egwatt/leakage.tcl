@@ -242,7 +242,8 @@ proc egwatt::leakage::drive_op {point where} {
     set voltages [lmap pin [dict get $point outputs] { string cat "v($pin)" }]
     set output [egwatt::session::send [list "op" "print i(vdd) [join $currents] [join $voltages]" \
                                           "let timepoints = 0" "let least = 0" "let simulated = 0" \
-                                          "print timepoints" "print least" "print simulated"] $where]
+                                          "print timepoints" "print least" "print simulated" \
+                                          "destroy all"] $where]
     return [dict create lines $output]
 }
 
@@ -261,22 +262,22 @@ proc egwatt::leakage::drive_hold {point where} {
     }
     set all [hold_lengths $hold_extended_doublings]
     # stop past the last window, whose end the final short step would disturb
-    set ends [lmap length $all {expr {$length + 4 * $hold_step_ns}}]
+    set ends [lmap length $all {egwatt::session::whole_step [expr {$length + 4 * $hold_step_ns}] $hold_step_ns}]
     set judged [list $hold_doublings $hold_extended_doublings]
 
     set output [egwatt::session::send [list \
         "delete all" \
         [egwatt::bench::pause_line [expr {1e3 * [lindex $ends $hold_doublings]}]] \
-        "tran ${step}n [number [expr {2 * [lindex $ends end]}]]n 0 ${step}n"] $where]
+        "tran ${step}n [egwatt::bench::scaled [expr {2 * [lindex $ends end]}] n] 0 ${step}n"] $where]
     set measured 0
     foreach doublings $judged {
         set lines [list "let supplied = -([join $terms { + }])"]
         for {} {$measured <= $doublings} {incr measured} {
             set length [lindex $all $measured]
-            lappend lines "meas tran hold$measured avg supplied from=[number [expr {$length / 2}]]n to=[number $length]n"
+            lappend lines "meas tran hold$measured avg supplied from=[egwatt::bench::scaled [expr {$length / 2}] n] to=[egwatt::bench::scaled $length n]"
         }
         foreach pin [dict get $point outputs] {
-            lappend lines "meas tran out_[string tolower $pin] find v($pin) at=[number [lindex $all $doublings]]n"
+            lappend lines "meas tran out_[string tolower $pin] find v($pin) at=[egwatt::bench::scaled [lindex $all $doublings] n]"
         }
         lappend output {*}[egwatt::session::send $lines $where]
         if {[egwatt::bench::aborted $output] || $doublings == $hold_extended_doublings} { break }
@@ -292,7 +293,7 @@ proc egwatt::leakage::drive_hold {point where} {
             [egwatt::bench::pause_line [expr {1e3 * [lindex $ends $hold_extended_doublings]}]] "resume"] $where]
     }
     lappend output {*}[egwatt::session::send [egwatt::bench::work_lines \
-        [expr {1e3 * [lindex $all [expr {$measured - 1}]]}]] $where]
+        [expr {1e3 * [lindex $all [expr {$measured - 1}]]}] [expr {1e3 * $hold_step_ns}]] $where]
     return [dict create lines $output]
 }
 

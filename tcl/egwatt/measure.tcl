@@ -7,7 +7,8 @@ namespace eval egwatt::measure {
     variable fatal {
         {^Error: (?!measure)}
         {[Tt]imestep too small}
-        {simulation\(s\) aborted}
+        {simulation(\(s\))? aborted}
+        {matrix is singular}
         {^Fatal}
         {[Ss]ingular matrix}
         {could not find}
@@ -49,6 +50,12 @@ proc egwatt::measure::parse {log} {
             continue
         }
         if {$label eq ""} { continue }
+
+        # interval asked for by an echoed measure command
+        if {[regexp {^ngspice \d+ -> meas\S*\s+\S+\s+(\S+)\s(.*)$} $line -> name request]} {
+            set asked([string tolower $name]) [interval $request]
+            continue
+        }
         if {[regexp {^\s*meas\S*\s+\S+\s+(\S+)\s.*failed!$} $line -> name]} {
             dict set points $label failed \
                 [concat [dict get $points $label failed] [list [string tolower $name]]]
@@ -63,6 +70,19 @@ proc egwatt::measure::parse {log} {
                     [concat [dict get $points $label failed] [list [string tolower $name]]]
                 continue
             }
+            # ngspice cuts an interval that runs past the data to its end
+            # without a word, so a printed end before the one asked for
+            # fails the measure
+            set key [string tolower $name]
+            if {[info exists asked($key)] && [cut_short $asked($key) [interval $line]]} {
+                dict set points $label failed \
+                    [concat [dict get $points $label failed] [list $key]]
+                dict set points $label errors \
+                    [concat [dict get $points $label errors] [list "measure $key ended at [format %.6g [dict get [interval $line] to]] s, before the [format %.6g [dict get $asked($key) to]] s asked for"]]
+                unset asked($key)
+                continue
+            }
+            unset -nocomplain asked($key)
             dict set points $label values [string tolower $name] [expr {double($value)}]
         }
     }
@@ -87,4 +107,44 @@ proc egwatt::measure::value {record label name} {
         egwatt::fail "$where: measure $name is missing"
     }
     return [dict get $record points $label values $name]
+}
+
+# The from= and to= of a measure command or of its printed line, in
+# seconds: a dict with the keys present.
+proc egwatt::measure::interval {text} {
+    set result [dict create]
+    foreach key {from to} {
+        if {[regexp "\\m$key=\\s*(\\S+)" $text -> word]} {
+            set value [number $word]
+            if {$value ne ""} { dict set result $key $value }
+        }
+    }
+    return $result
+}
+
+# Whether a printed interval ends before the end asked for, beyond the
+# six digits that ngspice prints. An average prints the first time point
+# at or after its end, so a later end is no cut.
+proc egwatt::measure::cut_short {asked printed} {
+    if {![dict exists $asked to] || ![dict exists $printed to]} {
+        return 0
+    }
+    set want [dict get $asked to]
+    set got [dict get $printed to]
+    return [expr {$got < $want - 1e-5 * abs($want) - 1e-21}]
+}
+
+# A SPICE number in seconds or units: a scale suffix counts only where
+# there is no exponent, as ngspice reads it. Empty where the text is not
+# a number.
+proc egwatt::measure::number {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?)(meg|[fpnumkgt])?} $text -> mantissa exponent suffix]} {
+        return ""
+    }
+    set value [expr {double($mantissa)}]
+    if {$exponent ne "" || $suffix eq ""} {
+        return $value
+    }
+    set scale [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} [string tolower $suffix]]
+    return [expr {$value * $scale}]
 }

@@ -170,7 +170,7 @@ proc egwatt::session::start {} {
         egwatt::fail "session: ngspice could not be started: $opened"
     }
     set channel $opened
-    fconfigure $channel -buffering line -translation lf
+    fconfigure $channel -buffering line -translation lf -blocking 0
     set tail {}
     set output [send [list "osdi [egwatt::osdi_file]" "set num_threads=1"] "session start"]
     foreach line $output {
@@ -192,12 +192,17 @@ proc egwatt::session::finish {} {
 
 # Sends command lines and returns the output lines up to a marker that
 # the process echoes after them. An end of the output is a crash,
-# reported with the bench and point of where and the last lines.
+# reported with the bench and point of where and the last lines. On a
+# circuit with an undefined parameter ngspice asks "Run Spice anyway?
+# y/n ?" and takes the next line, the marker's echo, as a wrong answer,
+# then waits for another; the parameter error that comes before the
+# question is answered no and is an error.
 proc egwatt::session::send {lines where} {
     variable channel
     variable sequence
     variable tail
     variable tail_lines
+    variable ready
     if {$channel eq ""} { start }
     incr sequence
     set marker "egwatt_done_$sequence"
@@ -209,20 +214,43 @@ proc egwatt::session::send {lines where} {
         crashed $where $message
     }
     set output {}
+    set partial ""
     while {1} {
-        if {[catch {gets $channel line} count]} {
-            crashed $where $count
+        if {[catch {read $channel} chunk]} {
+            crashed $where $chunk
         }
-        if {$count < 0} {
-            crashed $where "end of output"
+        if {$chunk eq ""} {
+            if {[eof $channel]} {
+                crashed $where "end of output"
+            }
+            if {[regexp {y/n \?\s*$} $partial]} {
+                catch {puts $channel n; flush $channel}
+                set question [string trim $partial]
+                finish
+                egwatt::fail "ngspice asked '$question' during $where; the circuit has an error"
+            }
+            fileevent $channel readable [list set ::egwatt::session::ready 1]
+            vwait ::egwatt::session::ready
+            fileevent $channel readable {}
+            continue
         }
-        if {$line eq $marker} {
-            return $output
-        }
-        lappend output $line
-        lappend tail $line
-        if {[llength $tail] > $tail_lines} {
-            set tail [lrange $tail end-[expr {$tail_lines - 1}] end]
+        append partial $chunk
+        while {[set newline [string first \n $partial]] >= 0} {
+            set line [string range $partial 0 [expr {$newline - 1}]]
+            set partial [string range $partial [expr {$newline + 1}] end]
+            if {$line eq $marker} {
+                return $output
+            }
+            if {[regexp {^(Undefined parameter|Cannot compute substitute|Numparam expansion errors)} $line]} {
+                catch {puts $channel n; flush $channel}
+                finish
+                egwatt::fail "ngspice stopped at '[string trim $line]' during $where; the circuit has an undefined parameter"
+            }
+            lappend output $line
+            lappend tail $line
+            if {[llength $tail] > $tail_lines} {
+                set tail [lrange $tail end-[expr {$tail_lines - 1}] end]
+            }
         }
     }
 }
@@ -266,7 +294,7 @@ proc egwatt::session::whole_step {time_ps step_ps} {
 proc egwatt::session::run_bench {kind bench circuit points driver inputs} {
     variable folder
     set description [list $circuit [lmap point $points {dict remove $point event}] $driver \
-                         [code_digest] [driver_settings]]
+                         [code_digest] [driver_settings] [simulator]]
     set key [egwatt::session_key $description $inputs]
     set cached [file join $egwatt::build cache $key.json]
     progress $kind $bench start [llength $points]
@@ -305,6 +333,9 @@ proc egwatt::session::run_bench {kind bench circuit points driver inputs} {
     if {[llength $errors] > 0} {
         egwatt::fail "$where in $folder: circuit $file: [join [lrange $errors 0 2] {; }]"
     }
+    if {[llength [dict get $record errors]] > 0} {
+        egwatt::fail "$where in $folder: [join [lrange [dict get $record errors] 0 2] {; }]"
+    }
     foreach point $points {
         if {[dict get $point label] ni [dict get $record order]} {
             egwatt::fail "$where: point [dict get $point label] printed nothing"
@@ -322,14 +353,38 @@ proc egwatt::session::run_bench {kind bench circuit points driver inputs} {
 proc egwatt::session::code_digest {} {
     variable code
     if {[info exists code]} { return $code }
-    set text {}
+    set names {::egwatt::write_record ::egwatt::read_record ::egwatt::session_key}
     foreach space {::egwatt::session ::egwatt::bench ::egwatt::power ::egwatt::leakage ::egwatt::measure} {
-        foreach name [lsort [info procs ${space}::*]] {
-            append text $name\0[info args $name]\0[info body $name]\0
-        }
+        lappend names {*}[lsort [info procs ${space}::*]]
+    }
+    set text {}
+    foreach name $names {
+        set arguments [lmap argument [info args $name] {
+            if {[info default $name $argument value]} { list $argument $value } else { set argument }
+        }]
+        append text $name\0$arguments\0[info body $name]\0
     }
     set code [sha2::sha256 -hex -- $text]
     return $code
+}
+
+# The simulator's command and the digest of every file it names (the
+# ngspice executable, or a stand-in script and its interpreter), once
+# per process, for the cache key, so that another ngspice reruns.
+proc egwatt::session::simulator {} {
+    variable program
+    variable simulator
+    if {[info exists simulator] && [lindex $simulator 0] eq $program} { return $simulator }
+    set identity [list $program]
+    foreach word $program {
+        set path [expr {[file exists $word] ? $word : [lindex [auto_execok $word] 0]}]
+        if {$path eq "" || ![file isfile $path]} {
+            egwatt::fail "session: the simulator $word is not found"
+        }
+        lappend identity [egwatt::file_digest [file normalize $path]]
+    }
+    set simulator $identity
+    return $simulator
 }
 
 # Rule settings that a driver reads, for the cache key.
@@ -338,7 +393,7 @@ proc egwatt::session::driver_settings {} {
     foreach space {::egwatt::power ::egwatt::bench ::egwatt::leakage} {
         foreach name [lsort [info vars ${space}::*]] {
             if {![info exists $name] || [array exists $name]} { continue }
-            if {[string match *memo* $name] || [string match *code $name]} { continue }
+            if {[string match *memo* $name] || [string match *code $name] || [string match *nodesets $name]} { continue }
             lappend settings $name [set $name]
         }
     }
@@ -420,7 +475,9 @@ proc egwatt::session::progress {kind bench phase count {record ""}} {
     } else {
         set simulated 0.0
         set timepoints 0
+        set voided 0
         foreach label [dict get $record order] {
+            if {[llength [dict get $record points $label errors]] > 0} { incr voided }
             set values [dict get $record points $label values]
             if {[dict exists $values simulated]} {
                 set simulated [expr {$simulated + 1e3 * [dict get $values simulated]}]
@@ -430,8 +487,10 @@ proc egwatt::session::progress {kind bench phase count {record ""}} {
             }
         }
         set how [expr {[dict get $record cached] ? "cached" : "run"}]
-        puts [format "%s %s: %s %s: %d of %d points, %.3f ns simulated, %d timepoints (%s)" \
-                  $stamp $context $kind $bench [llength [dict get $record order]] $count \
+        set done [expr {[llength [dict get $record order]] - $voided}]
+        set note [expr {$voided > 0 ? ", $voided voided" : ""}]
+        puts [format "%s %s: %s %s: %d of %d points%s, %.3f ns simulated, %d timepoints (%s)" \
+                  $stamp $context $kind $bench $done $count $note \
                   [expr {1e6 * $simulated}] $timepoints $how]
     }
     flush stdout
