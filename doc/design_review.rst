@@ -326,3 +326,125 @@ consistent (a converged held group simulated again at half step to its longest w
 above the written value), D5 right for the six flop cases, and D6 able to reach every state of
 DHLx1, DLLx2 and ICGx1 with the output checked. The three other corners, DFFHQNx3, SDFHx1's benches
 and signoff were not part of the review. No bound was eased by the changes.
+
+4. Review of the Session Changes
+================================
+
+The session and cost issue changed the design in the places listed below. One reviewer who had no
+part in the changes read them with the code, the accounts of a development run at both sample
+corners and the built TT library, and ran ngspice probes of paused, resumed and uninterrupted runs,
+of a hold resumed past 32 us, of circuits with errors, and of a cached rerun.
+
+=====  ===================================================================================
+Item   Description
+=====  ===================================================================================
+S1     One ngspice process in pipe mode per cell and corner, with the OSDI model loaded
+       once. Each bench is a circuit read into it, and Tcl drivers send each point's
+       commands.
+S2     The window rule is tested where the transient pauses, on a tick node whose voltage
+       is the time, and the run resumes while the window is open.
+S3     Every when-state is written once per cell and corner. Its node voltages are kept in
+       the writer's record and every bench that starts from the state reads them.
+S4     A leakage hold pauses past 32 us to be judged and resumes to 128 us in the same run
+       where a state has not settled.
+S5     Records are cached per bench, under a key that holds the drivers' code and the rule
+       settings. A point measured before in the same process at the same step is not run
+       again.
+S6     Every process writes its work in ngspice time points, and ``make bench`` compares
+       each kind of bench with its least work.
+=====  ===================================================================================
+
+The reviewer's findings, with the fix made and the test that covers each, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 45
+
+   * - Row
+     - Severity
+     - Finding and fix
+     - Covered by
+   * - G1
+     - medium
+     - A circuit with an undefined parameter hung the session. ngspice asks whether to run anyway,
+       takes the marker's echo as a wrong answer and waits for another, so a wrong template field
+       would have stopped ``make`` and CI without a word. The parameter error that comes before
+       the question is now answered no and fails with the bench named.
+     - ``session-circuit-2`` and ``session-fake-5`` in ``tests/session.test``.
+   * - G2
+     - medium
+     - The least work was counted from the run itself (its own time points up to the needed time),
+       at the step of the run and not the step asked for, so the bound could hardly fail and a
+       point run again at half the step read 1.00. The least is now the needed time in whole
+       maximum steps of the step asked for, worked out in Tcl, and a point on the retry ladder is
+       counted against the step asked for. The ratios of the development run moved from 1.000 to
+       1.003 up to 1.005 to 1.033, the points that a run takes after each source breakpoint.
+     - ``session-rule-5``, ``session-least-1`` and ``session-ladder-1`` in ``tests/session.test``.
+   * - G3
+     - medium
+     - The least time of a hold was written as ``3.2e+07p``, which ngspice reads as 3.2e7 s
+       because it ignores a scale suffix after an exponent, so the hold's least counted every time
+       point. Any time of 1e6 units or more would have been misread the same way. A number with a
+       suffix is now never written with an exponent, which is an error.
+     - ``session-scaled-1``, ``session-scaled-2``, ``session-fake-4`` and ``session-hold-1`` in
+       ``tests/session.test``.
+   * - G4
+     - medium
+     - The simulator was not in the cache key, so another ngspice on the path would have returned
+       old records, and the code digest left out argument defaults. The key now holds the
+       simulator's command with the digest of its executable, and the digest holds defaults and
+       the record procedures. The digest still covers every procedure of the session, bench, power,
+       leakage and measure parts, so an edit to a progress line also reruns every bench, which was
+       kept as the safe side.
+     - ``session-cache-8`` and ``session-cache-6`` in ``tests/session.test``.
+   * - G5
+     - low
+     - An abort during a resumed run is worded "simulation aborted" and was not seen as an abort.
+       Integrals would then have been cut at the end of the data without a word, since ngspice
+       prints the shorter interval with a normal value. That wording and "matrix is singular" now
+       void the point, and a measure whose printed end lies before the end asked for fails. An
+       average prints the first time point at or after its end, so only an earlier end counts.
+       The reviewer proposed voiding on any ``doAnalyses`` line too, but a run that recovered from
+       a step without convergence printed one at a normal pause, so that line alone is no abort.
+     - ``session-abort-1``, ``session-abort-2``, ``session-fake-1`` to ``session-fake-3`` in
+       ``tests/session.test``, ``measure-parse-4`` in ``tests/core.test``. The min and max
+       measures print ``0 at 0`` past the data with no interval, which this check cannot see. The
+       drivers end every min and max at the pause.
+   * - G6
+     - low
+     - Every point's plot stayed in memory until its bench ended, and the characterisation
+       processes reached 1.3 to 1.4 GB. The plot is now freed once the point's work is read. The
+       ngspice process of a TT characterisation then held 48 MB in its arc grid.
+     - ``session-least-2`` in ``tests/session.test``.
+   * - G7
+     - low
+     - The hold and capacitance drivers and the retry ladder had no test through the session, and
+       the stand-in simulator differed from ngspice 45 in its measure intervals, abort wording,
+       question and number reading. The stand-in was brought to ngspice 45's output as probed,
+       and the missing tests were added.
+     - ``session-hold-1`` to ``session-hold-3``, ``session-capacitance-1`` and
+       ``session-ladder-1`` in ``tests/session.test``.
+   * - G8
+     - low
+     - The cost report summed every account in a corner's folder, also of a cell built earlier,
+       and named the commit at report time. With ``-cells`` it now reads the named cells only,
+       and each must have both accounts. The commit of the report and of the accounts are the same
+       in ``make check``. The wall times in ``reports/cost.md`` come from the run it names.
+     - ``cost-cells-1`` to ``cost-cells-3`` in ``tests/cost.test``.
+   * - G9
+     - low
+     - A record with a point printed twice was kept, the writer and hold stops were whole steps
+       only by their constants, and the progress line counted voided points as done. The record
+       error now fails the bench, both stops go through the whole-step rounding, and the progress
+       line names the voided points.
+     - ``session-progress-2`` in ``tests/session.test``.
+
+The reviewer found the pauses sound. A run paused and resumed on the tick node took the same time
+points as an uninterrupted run, its window integrals and peak current agreed to every printed
+digit, and the tick node changed no value. The hold resumed past 32 us gave the same first six
+means as the old uninterrupted 128 us run and the last two within 0.007 %. A settled state is now
+compared at its 32 us value, where the old rerun took every state to 128 us. Points reused within
+a process could be read by the bookkeeping check, a cached rerun started no ngspice, and a crash, a
+failed source, a missing include and a missing input each failed with the bench named. The three
+other corners, a real abort in a resumed run, a real crash and the command set were not part of the
+review. No bound was eased by the changes.
