@@ -50,40 +50,17 @@ egwatt::define_cmd_args define_cell_set {NAME CELLS}
 # Named cell lists, such as the cells built so far, each member a cell
 # defined before the set.
 proc egwatt::define_cell_set {name cell_names} {
-    variable cells
-    variable cell_sets
-    set place [caller_place]
-    if {[llength $cell_names] == 0} {
-        fail "$place: cell set $name is empty"
-    }
-    foreach cell_name $cell_names {
-        if {![dict exists $cells $cell_name]} {
-            fail "$place: cell set $name names cell '$cell_name', which is not defined"
-        }
-    }
-    if {[llength [lsort -unique $cell_names]] != [llength $cell_names]} {
-        fail "$place: cell set $name names a cell twice"
-    }
-    dict set cell_sets $name $cell_names
-    return $name
+    return [define_set cell $name $cell_names [caller_place]]
 }
 
 egwatt::define_cmd_args cell_set {NAME}
 proc egwatt::cell_set {name} {
-    variable cell_sets
-    if {![dict exists $cell_sets $name]} {
-        fail "unknown cell set '$name' (defined: [join [dict keys $cell_sets] {, }])"
-    }
-    return [dict get $cell_sets $name]
+    return [defined cell_sets "cell set" $name]
 }
 
 egwatt::define_cmd_args cell {NAME}
 proc egwatt::cell {name} {
-    variable cells
-    if {![dict exists $cells $name]} {
-        fail "unknown cell '$name' (defined: [join [dict keys $cells] {, }])"
-    }
-    return [dict get $cells $name]
+    return [defined cells cell $name]
 }
 
 proc egwatt::kit_netlist {} {

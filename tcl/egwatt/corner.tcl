@@ -97,40 +97,17 @@ egwatt::define_cmd_args define_corner_set {NAME CORNERS}
 # Named corner lists, such as the release and sample sets, each member
 # a corner defined before the set.
 proc egwatt::define_corner_set {name corner_names} {
-    variable corners
-    variable corner_sets
-    set place [caller_place]
-    if {[llength $corner_names] == 0} {
-        fail "$place: corner set $name is empty"
-    }
-    foreach corner_name $corner_names {
-        if {![dict exists $corners $corner_name]} {
-            fail "$place: corner set $name names corner '$corner_name', which is not defined"
-        }
-    }
-    if {[llength [lsort -unique $corner_names]] != [llength $corner_names]} {
-        fail "$place: corner set $name names a corner twice"
-    }
-    dict set corner_sets $name $corner_names
-    return $name
+    return [define_set corner $name $corner_names [caller_place]]
 }
 
 egwatt::define_cmd_args corner_set {NAME}
 proc egwatt::corner_set {name} {
-    variable corner_sets
-    if {![dict exists $corner_sets $name]} {
-        fail "unknown corner set '$name' (defined: [join [dict keys $corner_sets] {, }])"
-    }
-    return [dict get $corner_sets $name]
+    return [defined corner_sets "corner set" $name]
 }
 
 egwatt::define_cmd_args corner {NAME}
 proc egwatt::corner {name} {
-    variable corners
-    if {![dict exists $corners $name]} {
-        fail "unknown corner '$name' (defined: [join [dict keys $corners] {, }])"
-    }
-    return [dict get $corners $name]
+    return [defined corners corner $name]
 }
 
 # ----------------------------------------------------------------------

@@ -96,6 +96,43 @@ proc egwatt::check_positive_float {what value} {
 }
 
 # ----------------------------------------------------------------------
+# Cells, corners and their sets
+# ----------------------------------------------------------------------
+
+# A named set of cells or corners (kind cell or corner), each member
+# defined before the set, none twice; place is the file and line of the
+# call.
+proc egwatt::define_set {kind name members place} {
+    variable ${kind}s
+    variable ${kind}_sets
+    set known [set ${kind}s]
+    if {[llength $members] == 0} {
+        fail "$place: $kind set $name is empty"
+    }
+    foreach member $members {
+        if {![dict exists $known $member]} {
+            fail "$place: $kind set $name names $kind '$member', which is not defined"
+        }
+    }
+    if {[llength [lsort -unique $members]] != [llength $members]} {
+        fail "$place: $kind set $name names a $kind twice"
+    }
+    dict set ${kind}_sets $name $members
+    return $name
+}
+
+# The entry of a name in one of the tables cells, corners, cell_sets or
+# corner_sets; an unknown name fails with the names defined.
+proc egwatt::defined {table what name} {
+    variable $table
+    set entries [set $table]
+    if {![dict exists $entries $name]} {
+        fail "unknown $what '$name' (defined: [join [dict keys $entries] {, }])"
+    }
+    return [dict get $entries $name]
+}
+
+# ----------------------------------------------------------------------
 # Synopses and help
 # ----------------------------------------------------------------------
 
