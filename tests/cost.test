@@ -249,8 +249,8 @@ test cost-report-4 {the wall times section comes from the times file} -body {
 
 | Run | Seconds |
 |---|---:|
-| `make check` from an empty build | 865 |
-| `make` with every bench cached | 12.5 |
+| `make -j2 check` from an empty build | 865 |
+| `make -j2 sample` after touching config/corners.tcl, every bench cached | 12.5 |
 }
 
 # ----------------------------------------------------------------------

@@ -22,8 +22,8 @@ namespace eval egwatt::cost {
     variable counts {timepoints least points runs}
     # wall time keys
     variable times_keys {
-        cold_check_s  "`make check` from an empty build"
-        cached_make_s "`make` with every bench cached"
+        cold_check_s  "`make -j2 check` from an empty build"
+        cached_make_s "`make -j2 sample` after touching config/corners.tcl, every bench cached"
     }
 }
 
@@ -339,9 +339,10 @@ proc egwatt::cost::report_text {corners times commit dirty date} {
         "" "## 1. Bound" "" \
         "Each bench kind must stay within $bound times its least work (Egwatt Design Review, R10)." \
         "The work of a kind is every ngspice time point it simulated, with the points voided by an" \
-        "abort and run again on the retry ladder. Its least work counts, for the points that" \
-        "succeeded, the time points up to the time that their own rule needs. The leakage operating" \
-        "points are DC solutions with no time point, so they have no ratio." \
+        "abort and run again on the retry ladder. Its least work is, for the points that succeeded," \
+        "the time that their own rule needs in whole maximum steps of the step asked for, so a run" \
+        "takes a few more points than its least after each breakpoint of its sources. The leakage" \
+        "operating points are DC solutions with no time point, so they have no ratio." \
         "" "## 2. Work per Corner" ""]
 
     # one table per corner

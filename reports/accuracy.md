@@ -97,3 +97,28 @@ each), and every own check passed. No index point was added at any of them.
 
 Runs of `.ci/run` on commits 400fbfc, f041a15 and 9aa7f25 printed the same check lines as the
 run named at the top. The last took 782 s for `make -j2 check` and 13 min 6 s in all.
+
+## 6. Runs after the Session Change
+
+The session change (one ngspice process per cell and corner, the window rule tested where the
+transient pauses) was run against the libraries written before it. A clean build of commit 57c8376
+wrote both sample libraries, and `.ci/run` on a clean clone of commit 35e8626 on 2026-12-21 (held
+to two cores, HOME empty, the specification folder beside it) wrote them again. Every index, table
+value, capacitance and leakage value of both libraries was equal, with a largest difference of 0 in
+every table. The own checks printed the same lines as before the change, apart from the long
+leakage hold, which now pauses at 32 us in a run whose own stop lies at 256 us. Its worst state
+read 162.357 pW at tt_0p70v_25c, where the run before the change read 162.366 pW (0.006 %), and the
+check's worst error moved from 0.154 % to 0.148 % at tt_0p70v_25c and from 0.0134 % to 0.0137 % at
+ss_0p63v_125c.
+
+That run took 551 s for `make -j2 check` and 555 s in all, against 782 to 865 s for `make -j2
+check` before the change. A `make -j2 sample` after touching `config/corners.tcl` then took 4 s,
+and every bench of it was read from the cache with no ngspice started. The work of every bench
+against its least work is in `reports/cost.md`.
+
+The three other corners were run again in the development tree at commit 0329df3 (`make -j3` for
+the three corners, then `bin/egwatt check` at each). Their libraries equal those written before the
+change in every value, and every own check passed with the figures of section 5, apart from the
+leakage hold at ff_0p77v_0c (worst 0.55 %, was 0.54 %). There the hold of state (CLK * !D * QN)
+had not settled at 32 us and was resumed to 128 us in the same run, the path that replaced the
+rerun of the whole session.
