@@ -57,7 +57,7 @@ build/checks/%.done: build/lib/egwatt_%.lib
 
 # work of the sample's benches against their least work
 bench: $(foreach corner,$(SAMPLE_CORNERS),build/checks/$(corner).done)
-	$(EGWATT) cost -cells "$(BUILT_CELLS)" $(SAMPLE_CORNERS)
+	$(EGWATT) cost -cells "$(BUILT_CELLS)" -corners "$(SAMPLE_CORNERS)"
 
 synth: $(foreach corner,$(SAMPLE_CORNERS),build/synth/$(corner).done)
 

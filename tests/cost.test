@@ -264,7 +264,7 @@ test cost-command-1 {a kind past the bound fails the command after the report an
     set output [file join [temporaryDirectory] cost_past.md]
     file delete $output
 } -body {
-    set status [catch {egwatt::cost::command [list -output $output tt_0p70v_25c] [case_path cost_past]} message]
+    set status [catch {egwatt::cost::command [list -output $output -corners tt_0p70v_25c] [case_path cost_past]} message]
     list $status $message [file exists $output]
 } -cleanup {
     file delete $output
@@ -274,27 +274,27 @@ test cost-command-1 {a kind past the bound fails the command after the report an
 test cost-command-2 {a kind inside the bound passes and returns the report path} -setup {
     set output [file join [temporaryDirectory] cost_inside.md]
 } -body {
-    set path [egwatt::cost::command [list -output $output tt_0p70v_25c] [case_path cost_inside]]
+    set path [egwatt::cost::command [list -output $output -corners tt_0p70v_25c] [case_path cost_inside]]
     list [expr {$path eq $output}] [regexp {Every bench kind is within} [egwatt::read_text $output]]
 } -cleanup {
     file delete $output
 } -match glob -output {*worst: arcs 1.1999, bound 1.2, pass*} -result {1 1}
 
 test cost-command-3 {a corner that is not defined fails} -body {
-    egwatt::cost::command {nokit} [case_path cost_inside]
+    egwatt::cost::command {-corners nokit} [case_path cost_inside]
 } -returnCodes error -match glob -result {unknown corner 'nokit'*}
 
-test cost-command-4 {an unknown option and a missing corner fail} -body {
-    list [catch {egwatt::cost::command {-format md tt_0p70v_25c}} first] $first \
+test cost-command-4 {an unknown option, a key without a value and a missing corner list fail} -body {
+    list [catch {egwatt::cost::command {-format md -corners tt_0p70v_25c}} first] $first \
         [catch {egwatt::cost::command {-times}} second] $second \
         [catch {egwatt::cost::command {-output x.md}} third] $third
-} -result {1 {cost: unknown option -format} 1 {cost: -times needs a value} 1 {cost: no corner given}}
+} -result {1 {cost: unknown option -format} 1 {cost: -times needs a value} 1 {cost: -corners is required}}
 
 test cost-command-5 {a times file given by option that is missing fails before any report} -setup {
     set output [file join [temporaryDirectory] cost_times.md]
     file delete $output
 } -body {
-    list [catch {egwatt::cost::command [list -times [case_path cost_times_none.txt] -output $output tt_0p70v_25c] \
+    list [catch {egwatt::cost::command [list -times [case_path cost_times_none.txt] -output $output -corners tt_0p70v_25c] \
                      [case_path cost_inside]} message] [string match *cost_times_none.txt* $message] [file exists $output]
 } -result {1 1 0}
 

@@ -229,6 +229,7 @@ proc egwatt::characterize_power {args} {
     }
 
     # held events over slew, at the first load
+    progress $name $corner_name "held events"
     set held [dict create]
     set held_load [lindex [dict get $header loads] 0]
     foreach event $events {
@@ -242,7 +243,6 @@ proc egwatt::characterize_power {args} {
             dict set held $pin $when $edge $entry
             continue
         }
-        progress $name $corner_name "held [dict get $event label]"
         set event_slews [dict get $header slews]
         set event_loads [list $held_load]
         set points [{*}$measure_step held [event_grid [list $event] $event_slews $event_loads]]
@@ -269,7 +269,8 @@ proc egwatt::characterize_power {args} {
     return $model
 }
 
-# One line of progress for a long run.
+# One line as each stage of a characterisation starts; each bench
+# prints its own lines (session::progress).
 proc egwatt::progress {cell corner what} {
     puts "[clock format [clock seconds] -format %H:%M:%S] $cell $corner: $what"
     flush stdout

@@ -446,38 +446,21 @@ proc egwatt::cost::command {words {root ""}} {
     if {$root eq ""} { set root [file join $egwatt::build cost] }
 
     # options and corners
-    set options [dict create]
-    while {[string match -* [lindex $words 0]]} {
-        set words [lassign $words option]
-        if {$option ni {-times -output -cells}} {
-            egwatt::fail "cost: unknown option $option"
-        }
-        if {[llength $words] == 0} {
-            egwatt::fail "cost: $option needs a value"
-        }
-        if {[dict exists $options $option]} {
-            egwatt::fail "cost: $option is given twice"
-        }
-        set words [lassign $words value]
-        dict set options $option $value
-    }
-    if {[llength $words] == 0} {
-        egwatt::fail "cost: no corner given"
-    }
-    set output [expr {[dict exists $options -output] ? [dict get $options -output]
-                      : [file join $egwatt::build reports cost.md]}]
+    egwatt::parse_key_args cost words keys {-corners -cells -times -output} flags {}
+    egwatt::need cost keys {-corners}
+    set output [expr {[info exists keys(-output)] ? $keys(-output) : [file join $egwatt::build reports cost.md]}]
+    set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : {}}]
 
     # accounts and times
     set corners [dict create]
-    foreach corner $words {
+    foreach corner $keys(-corners) {
         egwatt::corner $corner
         if {[dict exists $corners $corner]} {
             egwatt::fail "cost: corner $corner is given twice"
         }
-        set cells [expr {[dict exists $options -cells] ? [dict get $options -cells] : {}}]
         dict set corners $corner [read_corner [file join $root $corner] $cells]
     }
-    set times [expr {[dict exists $options -times] ? [read_times [dict get $options -times]] : {}}]
+    set times [expr {[info exists keys(-times)] ? [read_times $keys(-times)] : {}}]
 
     # report, tables, verdict
     lassign [commit] commit dirty

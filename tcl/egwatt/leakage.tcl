@@ -215,7 +215,7 @@ proc egwatt::leakage::state_records {method corner cell netlist} {
     }
     set kind [dict get {op leakage hold hold} $method]
     set fields [egwatt::deck_fields $corner $cell $netlist]
-    set combined [dict create bench $kind key {} order {} points {} errors {} records {}]
+    set combined [dict create bench $kind key {} order {} points {} errors {}]
     foreach state [states $cell] {
         set label [dict get $state label]
         set nodes [egwatt::bench::state_nodeset $corner $cell $netlist [dict get $state values] \
@@ -231,7 +231,6 @@ proc egwatt::leakage::state_records {method corner cell netlist} {
                         [list [dict get $corner model_file] $netlist $nodes]]
         dict lappend combined order $label
         dict set combined points $label [dict get $record points $label]
-        dict set combined records $label [dict get $record key]
     }
     return $combined
 }

@@ -26,13 +26,15 @@ namespace eval egwatt::session {
 # Cache keys
 # ----------------------------------------------------------------------
 
-# Cache key: the bench text, the digest of every file it reads and the
-# digest of the kit's OSDI model. The project's own path is taken out,
-# so that a copy of the project finds the records of its original.
+# Cache key: the bench text, the simulator, the digest of every file
+# the bench reads and the digest of the kit's OSDI model. The project's
+# own path is taken out, so that a copy of the project finds the records
+# of its original.
 proc egwatt::session_key {text inputs} {
     variable root
     set token [sha2::SHA256Init]
     sha2::SHA256Update $token [string map [list $root @ROOT@] $text]
+    sha2::SHA256Update $token "\0[session::simulator]"
     foreach path [concat $inputs [list [osdi_file]]] {
         sha2::SHA256Update $token "\0[file tail $path]\0[file_digest $path]"
     }
@@ -124,7 +126,7 @@ proc egwatt::ngspice {run_dir deck_file log_file message_var} {
     upvar 1 $message_var message
     set here [pwd]
     cd $run_dir
-    set status [catch {exec ngspice -b [file tail $deck_file] >& [file tail $log_file]} message]
+    set status [catch {exec {*}$session::program -b [file tail $deck_file] >& [file tail $log_file]} message]
     cd $here
     return $status
 }
@@ -287,14 +289,14 @@ proc egwatt::session::whole_step {time_ps step_ps} {
 # command prefix called with the point and a place for errors, that
 # talks to the process through send and returns a dict of the point's
 # output lines and any texts to keep (a node file); a driver may stop,
-# test and resume a transient. The cache key
-# holds the circuit, the points, the drivers' code and the input files,
-# so that a changed rule or stimulus reruns the bench. Returns the
-# record, with the kind's work added to the session's account.
+# test and resume a transient. The cache key holds the circuit, the
+# points, the drivers' code and the input files, so that a changed rule
+# or stimulus reruns the bench. Returns the record, with the kind's work
+# added to the session's account.
 proc egwatt::session::run_bench {kind bench circuit points driver inputs} {
     variable folder
     set description [list $circuit [lmap point $points {dict remove $point event}] $driver \
-                         [code_digest] [driver_settings] [simulator]]
+                         [code_digest] [driver_settings]]
     set key [egwatt::session_key $description $inputs]
     set cached [file join $egwatt::build cache $key.json]
     progress $kind $bench start [llength $points]
@@ -392,8 +394,8 @@ proc egwatt::session::driver_settings {} {
     set settings [list ::egwatt::default_step_ps $egwatt::default_step_ps]
     foreach space {::egwatt::power ::egwatt::bench ::egwatt::leakage} {
         foreach name [lsort [info vars ${space}::*]] {
+            # the memos of points and states are arrays
             if {![info exists $name] || [array exists $name]} { continue }
-            if {[string match *memo* $name] || [string match *code $name] || [string match *nodesets $name]} { continue }
             lappend settings $name [set $name]
         }
     }
@@ -451,7 +453,7 @@ proc egwatt::session::account {kind record} {
 }
 
 # Writes the account of one process: kind -> timepoints, least,
-# simulated ps, points and runs.
+# simulated ps, points, runs and the same figures of each bench by key.
 proc egwatt::session::write_work {what corner cell} {
     variable work
     set path [file join $egwatt::build cost $corner $cell.$what.dict]
@@ -468,7 +470,6 @@ proc egwatt::session::reset_work {} {
 # points, and at the end the simulated time and timepoints.
 proc egwatt::session::progress {kind bench phase count {record ""}} {
     variable context
-    variable work
     set stamp [clock format [clock seconds] -format %H:%M:%S]
     if {$phase eq "start"} {
         puts "$stamp $context: $kind $bench: 0 of $count points"
@@ -480,7 +481,7 @@ proc egwatt::session::progress {kind bench phase count {record ""}} {
             if {[llength [dict get $record points $label errors]] > 0} { incr voided }
             set values [dict get $record points $label values]
             if {[dict exists $values simulated]} {
-                set simulated [expr {$simulated + 1e3 * [dict get $values simulated]}]
+                set simulated [expr {$simulated + 1e9 * [dict get $values simulated]}]
             }
             if {[dict exists $values timepoints]} {
                 incr timepoints [expr {round([dict get $values timepoints])}]
@@ -491,7 +492,7 @@ proc egwatt::session::progress {kind bench phase count {record ""}} {
         set note [expr {$voided > 0 ? ", $voided voided" : ""}]
         puts [format "%s %s: %s %s: %d of %d points%s, %.3f ns simulated, %d timepoints (%s)" \
                   $stamp $context $kind $bench $done $count $note \
-                  [expr {1e6 * $simulated}] $timepoints $how]
+                  $simulated $timepoints $how]
     }
     flush stdout
 }

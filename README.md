@@ -34,7 +34,7 @@ The launcher `bin/egwatt` also runs single steps, as listed below.
 | `bin/egwatt characterize CELL CORNER` | one cell at one corner, into `build/lib/CORNER/CELL.lib` |
 | `bin/egwatt check CORNER CELL` | the own checks of one cell on the merged library of a corner |
 | `bin/egwatt block CORNER` | the 1 GHz block power check at one corner |
-| `bin/egwatt cost ?-cells CELLS? ?-times FILE? ?-output FILE? CORNER...` | the cost benchmark of the given corners from the work accounts in `build/cost` |
+| `bin/egwatt cost -corners CORNERS ?-cells CELLS? ?-times FILE? ?-output FILE?` | the cost benchmark of the given corners from the work accounts in `build/cost` |
 
 `config/library.tcl` is the user's command file for the release libraries. It sources the corner
 file and the cell list from its own folder, characterises every cell of the set `built` at every
