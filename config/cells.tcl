@@ -22,5 +22,5 @@ define_cell ICGx1_ASAP7_75t_R -pins {VSS VDD ENA SE CLK GCLK} \
                  enable_pin ENA test_pin SE clock_pin CLK out_pin GCLK} \
     -function {GCLK "CLK * IQ"}
 
-# Cells built so far. The other five are defined and not characterised yet.
-define_cell_set built {DFFHQNx1_ASAP7_75t_R}
+# Cells built so far. The other four are defined and not characterised yet.
+define_cell_set built {DFFHQNx1_ASAP7_75t_R ICGx1_ASAP7_75t_R}

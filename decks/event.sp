@@ -15,7 +15,7 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * inputs at the stored state's levels, the edge pin ramps at tedge;
-* the operating point starts in the state of the nodeset file
+* the operating point holds the state writer's node voltages
 @SOURCES@
 
 * output loads

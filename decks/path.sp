@@ -1,22 +1,21 @@
-egwatt timed path @CELL@ to @CELL@ at @CORNER@
+egwatt timed path @TOP@ at @CORNER@
 * ----------------------------------------------------------------------
-* path.sp      two flops through a wire capacitor
+* path.sp      timed path block from stored start states
 * ----------------------------------------------------------------------
 
-.include @MODEL@
-.include @NETLIST@
+.include "@MODEL@"
+@NETLISTS@
+.include "@NODESET@"
 .option @OPTIONS@
 .temp @TEMP@
 
 * supply and stimulus
 Vdd   vdd 0 @VDD@
-Vclk  clk 0 PULSE(0 @VDD@ @CLOCK_DELAY@p @RAMP@p @RAMP@p @CLOCK_HIGH@p @PERIOD@p)
-Vd    d   0 PWL(0 @VDD@ @DATA_FALL@p @VDD@ @DATA_FALL_END@p 0 @DATA_RISE@p 0 @DATA_RISE_END@p @VDD@)
+@SOURCES@
 
-* path under test
-Xu1   @U1@ @CELL@
-Xu2   @U2@ @CELL@
-Cwire n1 0 @WIRE@f
+* block under test and its wires
+@INSTANCES@
+@WIRES@
 
 .control
 pre_osdi @OSDI@
@@ -24,9 +23,7 @@ set num_threads=1
 tran @STEP@p @STOP@p 0 @STEP@p
 
 echo point = path
-meas tran clock_slew TRIG v(clk) VAL=@LOW@ RISE=1 TD=@RISE_WINDOW@p TARG v(clk) VAL=@HIGH@ RISE=1 TD=@RISE_WINDOW@p
-meas tran rise_delay TRIG v(clk) VAL=@HALF@ RISE=1 TD=@RISE_WINDOW@p TARG v(n1) VAL=@HALF@ RISE=1 TD=@RISE_WINDOW@p
-meas tran fall_delay TRIG v(clk) VAL=@HALF@ RISE=1 TD=@FALL_WINDOW@p TARG v(n1) VAL=@HALF@ FALL=1 TD=@FALL_WINDOW@p
+@MEASURES@
 .endc
 
 .end

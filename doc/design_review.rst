@@ -153,8 +153,14 @@ A row whose covering part is not built yet keeps its item on ``signoff/pending``
        of GCLK would fail. Both events are measured first and no table is negative. Where the excess
        is negative, the latch flip is booked on the ENA or SE edge that arms it (in their CLK-high
        groups) and the whole enabled fall on GCLK.
-     - Not built yet: the ICG benches, with the ICG's bookkeeping, charged-per-state and block checks
-       and signoff's energy check. Listed on ``signoff/pending``.
+     - The clock-gate booking (``events-groups-2`` to ``events-groups-7`` in
+       ``tests/events.test``), and at both sample corners the held bookkeeping, the armed-cycle
+       check, the charged-per-state check and the clock-gated block cases of ``make check``, in the
+       clean-clone run named in ``reports/accuracy.md``. The measured energies are in
+       ``doc/method.rst`` section 3: the excess on GCLK would have been -0.283 fJ at tt_0p70v_25c.
+       Signoff's energy check simulates an ENA or SE edge alone, so it reads the arming groups
+       without the flip that they book; those two items stand on ``signoff/pending`` as ``tool:``
+       rows (section 5, H7).
    * - R13
      - medium
      - OpenSTA ignores SE for the gated clock. With the kit's ICGx1 driving three DFFHQNx1 at 1 GHz,
@@ -163,7 +169,11 @@ A row whose covering part is not built yet keeps its item on ``signoff/pending``
        the enable pin, so no booking can repair it. The clock-gated block check gains a case with
        ENA low and SE high, kept as a listed miss with its measured error, and the documentation
        states that test mode needs GCLK activity from a VCD or ``set_power_activity``.
-     - Not built yet: that case of the clock-gated block check. Listed on ``signoff/pending``.
+     - The block cases ``gated_test_mode`` (on OpenSTA's own activities, listed on
+       ``signoff/pending`` at -42.6 % at both sample corners) and ``gated_test_mode_gclk`` (GCLK's
+       activity set on the gate's pin, +1.5 and +1.7 %) of ``bin/egwatt block`` in ``make check``,
+       in the clean-clone run named in ``reports/accuracy.md``. The README states in section 5 how
+       a user sets test-mode activity.
 
 2. Review of the Design Changes
 ===============================
@@ -448,3 +458,127 @@ a process could be read by the bookkeeping check, a cached rerun started no ngsp
 failed source, a missing include and a missing input each failed with the bench named. The three
 other corners, a real abort in a resumed run, a real crash and the command set were not part of the
 review. No bound was eased by the changes.
+
+5. Review of the Clock-Gate Changes
+===================================
+
+The clock-gate issue characterised ICGx1 at both sample corners and changed the design in the
+places listed below. One reviewer who had no part in the changes read them with the code, the
+models and written libraries of a development run at both sample corners, and the own, kit and
+block reports, and ran ngspice probes of the gate at 1 GHz with ENA toggling, per-edge runs at
+ff_0p77v_0c and ss_0p567v_125c, and OpenSTA on the gate and the gated bank.
+
+=====  ===================================================================================
+Item   Description
+=====  ===================================================================================
+K1     The clock gate is written as a ``clock_gating_integrated_cell`` with a latch group,
+       the ``clock_gate_*_pin`` flags and GCLK = CLK * IQ with one combinational positive
+       unate arc from CLK. OpenSTA 3.1 and Yosys 0.69 read a latch group and the kit's
+       statetable alike (GCLK activity, timing through the gate, ``clockgate`` selection).
+K2     Each (pin, when, edge) group books the event from the state whose stored value its
+       data input gives. The excess of an armed CLK fall, which flips the latch, over what
+       OpenSTA charges it is booked on the ENA or SE edge with CLK high that armed it. Held
+       tables are sums of signed terms, and a table that an excess makes negative stops
+       the run.
+K3     An arc with several side states is timed by the slowest, by its delays summed over
+       the four corners of the grid, and its energy is that of the slowest settled state.
+K4     The settle test of a held window uses the larger of the drawn and returned peak
+       currents, and a held window that meets neither rule after four extensions closes
+       at the fourth when that extension moved less than 0.005 fJ.
+K5     Every event bench starts from the state writer's node voltages held through the
+       operating point, not from the DC state.
+K6     Held tables are checked term by term (bookkeeping, off-grid, second simulation),
+       and a new check runs each armed cycle (the arming edge and the flipping CLK fall)
+       in one transient against what the written groups charge.
+K7     The charged-per-state check holds GCLK by its pin activity and toggles it where
+       the clock's edges are GCLK's arcs.
+K8     The kit medians compare each library's charge for an event, and arming and enabled
+       clock cycles as wholes.
+K9     The 1 GHz block check gains the clock-gated bank with ENA high, ENA low and test
+       mode, each low or test case with and without GCLK's activity on the gate's pin.
+K10    The timed path check gains an ICG to DFF block, and Yosys maps a clock-gated bank
+       with ``clockgate -liberty`` onto the written ICGx1.
+=====  ===================================================================================
+
+The reviewer's findings, with the fix made and the test or run that covers each, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 45
+
+   * - Row
+     - Severity
+     - Finding and fix
+     - Covered by
+   * - H1
+     - high
+     - The second simulation missed at both corners on the GCLK rise at 40 ps and 5.76 fF (2.80 %
+       at tt_0p70v_25c, 1.95 % at ss_0p63v_125c, bound 1 % or 0.001 fJ). The GCLK rise is 0.066 fJ
+       after its load's C V\ :sup:`2` and gains about 0.0004 fJ at every extension, under the
+       0.001 fJ floor, so its window closed at once and the longest window read 2.7 % more. The
+       step was not the cause (0.06615 and 0.06620 fJ at 0.5 and 0.25 ps). An arc whose window
+       converges only under the absolute floor is now read at the longest window.
+     - ``window-close-15`` to ``window-close-19`` in ``tests/power.test``, and the second
+       simulation at both sample corners in ``make check``.
+   * - H2
+     - high
+     - A normal clock-gate workload, ENA toggling every cycle 150 ps after the CLK rise at 1 GHz,
+       was not in the block check. OpenSTA's clock-gate rule gives GCLK the density CLK x P(ENA)
+       plus ENA x P(CLK), 1.5e9 against 1.0e9 in the circuit, and read +39.4 % on the gated bank at
+       tt_0p70v_25c (+0.86 % with GCLK annotated).
+     - The block cases ``gated_ena_toggle`` (listed at +39.4 and +39.5 %) and
+       ``gated_ena_toggle_gclk`` (+0.8 and +0.9 %) of ``bin/egwatt block`` at both sample corners.
+   * - H3
+     - medium
+     - The first gated CLK rise after a disabling flip returns about 0.05 fJ less than booked
+       (0.242 against 0.292 fJ at tt_0p70v_25c, 500 ps after the flip), so an enable and disable
+       pair draws about 0.057 fJ (2 %) more than its booking at both corners. Not fixed: the
+       booking writes one gated rise. The error is shown by the toggling block case.
+     - The visited weighting of ``gated_ena_toggle_gclk`` (+0.4 % at ss_0p63v_125c, +0.5 % at
+       tt_0p70v_25c), which holds the effect within the block bound but does not isolate it.
+   * - H4
+     - medium
+     - The armed-cycle check compares what the tables already hold, at equal slews of the two
+       edges and a full window apart, so it cannot see the booking's slew pairing. The flip is
+       booked at ENA's slew: with ENA at 320 ps and CLK at 20 ps (tt_0p70v_25c) the ENA rise group
+       charges 1.6095 fJ against 1.4232 fJ measured (+13 %), and the ENA fall 0.1890 against
+       0.3095 fJ. Not fixed: a table on ENA's slew cannot hold the clock's slew. Named as a miss.
+     - Not covered. The figures are the reviewer's direct runs.
+   * - H5
+     - medium
+     - The listed ENA-low block rows quoted the figures and cause of a run before K5, and the
+       stated cause (the clock's activity for every clock-network pin) was wrong. With ENA held
+       low the rule gives GCLK no activity and the flops keep the clock's own, while at an ENA
+       duty of 0.01 they take the propagated 2e7 a second. The rows, comments and documents now
+       give the current figures and cause. The verdict still does not compare a row's figures
+       with the run.
+     - ``signoff/pending`` rows of ``gated_ena_low``, read by ``bin/egwatt block``.
+   * - H6
+     - medium
+     - The divide-by-2 passes at +9.8 and +9.9 % for the same cause that made it miss before
+       (OpenSTA's independent weighting, about 10.7 % above the visited weighting), after K5 lowered
+       the flop's held energies. It now stands as a pass close to its bound, with the cause stated
+       in ``doc/method.rst`` section 11.
+     - ``bin/egwatt block`` at both sample corners.
+   * - H7
+     - low
+     - The figures in ``doc/method.rst`` section 3 and the signoff report predated K5, and the
+       pending list still held the ICGx1 liberty rows. The documents now give the figures of the
+       run named in the accuracy report, the liberty rows are gone, and signoff's two energy items
+       of ENA and SE stand as ``tool:`` rows.
+     - ``signoff run signoff/sample.toml`` in ``make check``.
+   * - H8
+     - low
+     - The ENA fall (!SE * CLK) table is thin at the release corners: 0.300 and 0.110 fJ at 20
+       and 320 ps at ff_0p77v_0c, with a trend that crosses zero near 500 ps, where OpenSTA's
+       extrapolation would turn negative. Not fixed.
+     - Not covered in CI. ``make release`` with ICGx1 at ff_0p77v_0c.
+   * - H9
+     - low
+     - The events that the booking does not make exact were listed without their cost. An ENA
+       glitch of 1, 0, 1 while CLK is high is charged 1.595 fJ against about 0.46 fJ in the
+       circuit. Not fixed: the cost is stated in ``doc/method.rst`` section 3.
+     - Not covered.
+
+The reviewer did not review the timed path and Yosys mapping (K10) or the kit comparison (K8)
+beyond its report. No bound was eased by the changes.

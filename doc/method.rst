@@ -77,7 +77,14 @@ it. The retry ladder serves aborts only.
 
 A held event's window also closes at the first length from which the next extension, after leakage,
 draws a mean VDD current under 0.1 % of the event's peak VDD current and changes the energy by less
-than 1 %. After an edge, internal nodes that are held only by off transistors settle by subthreshold
+than 1 %. The peak is the larger of the current drawn from VDD and the current returned to it,
+because a clock edge that switches no output can return more charge than it draws (the ICGx1 CLK
+rise with the gate closed, at tt_0p70v_25c and 20 ps, returns 24.6 uA at its peak and draws 0.33
+uA). A held window that meets neither rule after four extensions closes at the fourth when that
+extension moved the energy by less than 0.005 fJ, the energy bound of the halving test and so the
+resolution of the step itself. That case arises where an event's net energy is small against the
+charge it moves: the same gated CLK rise at 320 ps moves 0.31 fJ, nets -0.13 fJ, and gains about
+0.002 fJ at every extension. After an edge, internal nodes that are held only by off transistors settle by subthreshold
 current for microseconds, so the energy of a small held event grows by a nearly constant amount at
 each extension and never meets the 0.2 % rule. At tt_0p70v_25c a D fall with CLK low (0.474 fJ at 20
 ps) gains 0.0015 fJ at each extension. The event bench's deck for that point, run on to 20 ns in the
@@ -91,7 +98,7 @@ the energy of an event whose state then holds for a microsecond. At 1 GHz the ne
 tail short, and the held flop of the block power check (section 11) reads 4 % above ngspice with the
 tail left out. An arc's window must converge, because a current that has fallen to a small share of
 its peak can still be the load charging its last millivolts (0.26 mV of a 46.08 fF load adds 0.0085
-fJ). The model records for each point whether its window converged or settled.
+fJ). The model records for each point whether its window converged, settled or closed on the tail.
 
 Events are derived from the cell function, as the leakage states are. From every settled state
 (every combination of the inputs and the stored value that the storage element allows) each input
@@ -119,11 +126,72 @@ is written as a scalar 0, because its energy is on the output's arc. An edge tha
 of the group allows (a transparent latch's data edge from the other level) is a scalar 0 too, and
 a group whose edges all switch an output is not written. For a flop this gives the clock pin a
 group for every (D, QN) combination, so that a clock fall that flips the master while QN holds is
-booked too. The clock gate's whens may name its inputs only, because OpenSTA does not read GCLK as
-a state, and then they do not separate its states: 8 of its 12 groups would hold two events of one
-edge that differ in the latch's stored value. Its booking is therefore not derived by this rule and
-comes with the clock-gate benches (design review R12), and the characteriser stops on two events
-that share a group.
+booked too.
+
+A latch or clock gate that is opaque keeps its stored value while its data input moves, so a state
+can hold a stored value that its data input would not give. Such a state is armed: the next
+opening of the latch flips it. The clock gate's whens may name its inputs only, because OpenSTA
+does not read GCLK as a state, and then a CLK-high group holds two events of one edge that differ
+in the latch's stored value. Each group books the event of the state whose stored value its data
+input gives (the settled event). OpenSTA charges an armed event the value of its group and, where
+GCLK switches, GCLK's arc, and the rest of its energy (its excess) is booked on the ENA or SE edge
+with CLK high that armed it from a settled state. A CLK fall group is not the place for the excess,
+because it also holds the settled fall of every clock cycle, and GCLK's fall is not either, because
+the excess there comes out negative (design review R12): the CLK fall that flips the latch to 1
+with GCLK held low costs more than the enabled GCLK fall. The booking of the clock gate is given
+below. A table that an excess would make negative stops the characterisation.
+
+==================================  ====================================================================
+Group                               Booked energy
+==================================  ====================================================================
+GCLK rise, related CLK              CLK rise with the gate enabled (slew x load)
+GCLK fall, related CLK              CLK fall with the gate enabled and the latch held at 1 (slew x load)
+CLK rise and fall, (!ENA * !SE)     the gated clock edges
+CLK rise and fall, other whens      scalar 0, the edges are GCLK's arcs
+ENA and SE edges with CLK low       the edge itself, the latch following its data input
+ENA rise (!SE * CLK), SE rise       the edge with the latch at 0, plus the CLK fall that then flips the
+(!ENA * CLK)                        latch to 1 with GCLK held low
+ENA fall (!SE * CLK), SE fall       the edge with the latch at 1, plus the CLK fall that then flips the
+(!ENA * CLK)                        latch to 0 as GCLK falls, less the gated CLK fall and GCLK's fall
+ENA and SE edges, other CLK-high    the edge itself, with the latch at its settled value
+whens
+==================================  ====================================================================
+
+The events that decide the booking were measured first. Their energies at 20 ps and 0.72 fF are
+given below in fJ, from the models of the run named in the accuracy report. An excess on GCLK's
+fall would have been the enabled fall less the flipping fall, -0.283 fJ at tt_0p70v_25c and -0.219
+fJ at ss_0p63v_125c (review R12 estimated -0.28 fJ from the kit's tables), so the flips are booked
+on their arming edges, and every written table that holds an excess is positive.
+
+===========================================================  ============  =============
+Event                                                        tt_0p70v_25c  ss_0p63v_125c
+===========================================================  ============  =============
+CLK rise, gate closed (returns charge to VDD)                -0.2921       -0.2174
+CLK fall, gate closed                                        0.6237        0.4822
+CLK rise, gate enabled (GCLK rise, after the load's C V^2)   0.0459        0.0543
+CLK fall, gate enabled, latch held at 1 (GCLK fall)          1.0011        0.7843
+CLK fall that flips the latch to 1, GCLK held low            1.2838        1.0037
+CLK fall that flips the latch to 0 as GCLK falls             1.4763        1.1512
+ENA rise with CLK high, latch at 0                           0.0763        0.0604
+ENA fall with CLK high, latch at 1                           0.3836        0.2964
+Written ENA rise (!SE * CLK)                                 1.3601        1.0641
+Written ENA fall (!SE * CLK)                                 0.2351        0.1810
+===========================================================  ============  =============
+
+The booking is exact for every clock cycle in which ENA and SE change at most once while CLK is
+high, which is how a clock gate is driven: enabled and gated cycles, the cycle that enables the
+gate and the one that disables it. It is not exact for an ENA or SE edge that undoes an earlier one
+within the same CLK-high phase, which is charged both arming excesses, and for the CLK fall that
+flips the latch after both ENA and SE rose while CLK was high, which is charged nothing beyond its
+arming edges. ``bin/egwatt events ICGx1_ASAP7_75t_R`` lists these events, and the model keeps them
+as ``unbooked``. An ENA glitch of 1, 0, 1 while CLK is high with the latch at 1 is charged 1.595 fJ
+at tt_0p70v_25c and 20 ps (1.245 fJ at ss_0p63v_125c), against 0.411 fJ (0.326 fJ) drawn by its two
+edges, each measured on its own by the event bench at the corner's step (a probe run of the
+unbooked events beside the models of the run named in the accuracy report). The
+flip booked on an arming edge is the flip at the same slew as that edge, so a table on ENA's slew
+holds a flip whose energy depends on CLK's. With ENA at 320 ps and CLK at 20 ps at tt_0p70v_25c the
+enable cycle is charged 1.6095 fJ against 1.4232 fJ in one run of both edges (Egwatt Design Review,
+section 5, H4).
 
 =============================  ===============================  ===============  ====================
 Event                          Booked on                        Condition        Table
@@ -173,12 +241,22 @@ capacitance  input rise and fall with the outputs held, in  input charge over th
 
 The input driver is a straight ramp from 0 to 100 % in slew / 0.8. Delay is measured between the
 50 % points and slew between the 10 % and 90 % points, with ``slew_derate_from_library`` 1. The
-event bench starts from a DC operating point seeded with the node voltages of the stored state,
-written by a short transient at no load, so that the output is settled into any load before the
-edge. Its input sources are those of the state writer at the state's levels, with the edge pin's
+event bench starts from an operating point that holds the node voltages of the stored state,
+written by a short transient at no load (four phases of 200 ps, then 300 ps to settle, ``.ic``), so that the
+output is settled into any load before the edge and the cell's slowly settling internal nodes lie
+where a clocked cell leaves them, not at their DC levels (section 11). Its input sources are those of the state writer at the state's levels, with the edge pin's
 ramp in place of its level, so one deck template serves every cell. Each output is checked at the
 opening of the window and at the end of the run, and the largest excursion of a held output is kept
-in the model. One bench holds the points of one event at one step. The capacitance bench uses a
+in the model. One bench holds the points of one event at one step.
+
+An output edge that several states reach (ICGx1's GCLK rise from three, its fall from four) is
+first run at the four corners of the grid from each state. The slowest state by its summed delays
+gives the delay and slew tables, and the slowest of the settled states, whose stored value their
+data input gives, gives the energy table, because OpenSTA charges the output's table for every
+enabled edge of a running gate. Both run on the whole grid. For ICGx1 the fall is timed from the
+state with ENA and SE low, where the latch flips to 0 as GCLK falls, 0.53 ps a corner slower at
+tt_0p70v_25c and 0.67 ps at ss_0p63v_125c than the settled states, and the three rising states
+differ by less than 0.001 ps. The capacitance bench uses a
 40 ps slew. Every bench that starts from a state reads the node file of that state's writer.
 
 A failed measure or an ngspice error that the retry ladder does not clear voids the value. The
@@ -223,7 +301,13 @@ delay and slew against direct runs      5 % or 2 ps         geometric middles of
 energy against direct runs              5 % or 0.01 fJ      the same points, rise and fall apart
 held energy against direct runs         5 % or 0.01 fJ      geometric middles of the first, middle
                                                             and last slew interval of every held
-                                                            table, rise and fall apart
+                                                            table, rise and fall apart, each term
+                                                            of a booked sum run on its own
+armed cycles against direct runs        5 % or 0.01 fJ      every held table that books an armed
+                                                            flip, at the same three slews: the
+                                                            arming edge and the flipping CLK fall
+                                                            in one run, against the groups that
+                                                            charge them
 second simulation energy                1 % or 0.001 fJ     grid points (40 ps, 5.76 fF) and
                                                             (320 ps, 46.08 fF), both edges, at half
                                                             the point's step, longest window
@@ -242,26 +326,55 @@ kit arc and held energy medians         median 40 %         every entry at a shi
 kit leakage median                      median 40 %         every when-state at a shipped corner,
                                                             kit VDD and VSS groups summed
 charged per state, held events          1 %                 every internal_power group of every
-                                                            input pin, rise plus fall at 20 ps
+                                                            input pin, booked rise plus fall at
+                                                            20 ps, and each clock-gate CLK state
+                                                            whose edges are GCLK's arcs, with the
+                                                            GCLK tables at 0.72 fF
 charged per state, leakage              1 %                 every when-state
 timed path                              10 %                DFFHQNx1 to DFFHQNx1 through a wire
-                                                            capacitor, both QN edges
+                                                            capacitor, both QN edges. ICGx1 to
+                                                            DFFHQNx1: the GCLK rise at the flop
+                                                            at both launches and its QN for both
+                                                            edges, from the clock port
 ======================================  ==================  ======================================
 
-The charged-per-state check runs OpenSTA's ``report_power`` on one DFFHQNx1 instance, with one
-state held in each run. The toggled pin makes one rise and one fall every 1000 ps with a 20 ps input
-transition. Its internal power times the period must equal that state's rise plus fall energy in
-the model, and an edge that switches the output counts 0. A leakage run holds every pin and compares
-the reported leakage with the measured leakage of that state. The clock pin is driven by a
-propagated 1 GHz clock, because OpenSTA reads the tables of an ideal clock at 0 ps. The data pin is
-driven by ``set_power_activity -activity 2`` against a virtual clock of the same period. Inputs are
-held by ``set_power_activity -input_ports`` at activity 0 and duty 0 or 1, because the power engine
-ignores ``set_case_analysis`` and ``set_logic_zero``. QN is held by ``set_power_activity -pins`` on
-the instance pin, because OpenSTA otherwise gives a register output the duty of its D input and so
-cannot hold the states in which QN equals D. Each run prints every pin's activity and duty as
-OpenSTA sees them, and a run whose activities, toggled slew or report lines differ from the request
-is an error. OpenSTA charges the mean of a group's rise and fall, so this check sees their sum, and
-a rise and fall exchanged within one group is left to the bookkeeping and second-simulation checks.
+The charged-per-state check runs OpenSTA's ``report_power`` on one instance of the cell, with one
+state held in each run. The block is written from the cell definition with every signal pin at a
+port. The toggled input makes one rise and one fall every 1000 ps with a 20 ps input transition,
+and every output drives 0.72 fF, the load of the held tables. OpenSTA charges the mean of a group's
+rise and fall, so the internal power times the period must equal the group's booked rise plus fall
+in the model, each the sum of its terms at 20 ps. An edge that switches an output counts 0. A clock
+gate's CLK group with ENA or SE high has both edges on GCLK's arcs and no written group; its run
+toggles GCLK, and the instance's internal power must equal GCLK's rise and fall tables at 20 ps and
+0.72 fF. A leakage run holds every pin and compares the reported leakage with the measured leakage
+of that state. The clock pin is driven by a propagated 1 GHz clock, because OpenSTA reads the
+tables of an ideal clock at 0 ps. Any other toggled input is driven by ``set_power_activity
+-activity 2`` against a virtual clock of the same period. Inputs are held by ``set_power_activity
+-input_ports`` at activity 0, because the power engine ignores ``set_case_analysis`` and
+``set_logic_zero``. Every output carries its own pin activity: held at the when's level, or at the
+mean of its levels in the two booked events where the when does not name it, and toggled at
+activity 2 and duty 0.5 where both edges switch it. Without it a flop's QN would take the duty of
+its D input, and the clock gate's GCLK would take OpenSTA's clock-gate rule. Each run prints every
+pin's activity and duty and every output's load as OpenSTA sees them, and a run whose activities,
+toggled slew, loads, switching power or report lines differ from the request is an error. A rise
+and fall exchanged within one group is left to the bookkeeping and second-simulation checks.
+
+With GCLK left to the clock-gate rule, OpenSTA reads a leakage when that names GCLK by GCLK's duty
+P(CLK) x P(ENA). It then charges the test-mode state (CLK high, ENA low, SE high, GCLK high) the
+leakage of its GCLK-low state, 231.06 against 249.41 pW at tt_0p70v_25c, and in a running design
+weighs a CLK-high state and its armed twin as independent. A probe in ``tests/charged.test`` runs
+these states without the pin activity and asserts the misreading. The leakage whens keep GCLK,
+because with GCLK's activity given, by a VCD or ``set_power_activity -pins``, every state is charged
+right. Weighted as OpenSTA weighs them, the state leakages of the tt_0p70v_25c model of the run
+named in the accuracy report give the cell's leakage 2 % low with ENA held high and no annotation,
+and 4 % low in test mode.
+
+The armed-cycle check runs, for every held table that books an armed flip, the arming ENA or SE
+edge and, a longest window later, the CLK fall that flips the latch, in one transient from the
+state writer's node voltages, and compares the VDD energy less the leakage of the three states with
+what the written groups charge for the two edges (the arming group, the CLK fall group of the flip
+and GCLK's fall where it falls). It shows that the booked terms add up in one circuit. It does not
+see the pairing of slews, because the flip is booked at the arming pin's slew (section 3).
 
 The energy bound has a floor of 0.01 fJ rather than 0.05 fJ, because at 0.567 V one D edge is
 about 0.066 fJ and 0.05 fJ would let a factor of 2 pass. The rise and fall energies of the
@@ -288,7 +401,10 @@ The rules below come from the Egwatt Design Review (section 1) and bind the benc
 ==============
 
 Every when-state is derived from the cell function. For DFFHQNx1 there are eight (CLK, D and the
-stored value, named through QN). Each ``leakage_power`` group carries its when string and
+stored value, named through QN). For ICGx1 there are twelve: four with CLK low, where the latch
+follows ENA + SE, and eight with CLK high, where the stored value is named through GCLK. A CLK-high
+state whose stored value differs from ENA + SE is held only until the next CLK fall, and its
+leakage is written as any other. Each ``leakage_power`` group carries its when string and
 ``related_pg_pin : VDD``, and ``cell_leakage_power`` is the mean over the states.
 
 10. Comparison with the Kit
@@ -358,7 +474,41 @@ kit leakage      8        27.0 %  27.0 %
 A median finds a wrong booking or a factor of 2 across a verdict. It does not find one exchanged
 table. With the D tables at CLK low exchanged, the held median moves only from 1.5 to 3.7 %.
 
-10.2 Leakage Offset
+10.2 Clock Gate Cycles
+----------------------
+
+The clock gate is compared event by event, as the flop is. Each library charges an event the groups
+on the edge's pin whose when the state before the edge meets and, for an arc event, the GCLK group
+related to CLK whose when it meets. The kit's whens name GCLK, and Egwatt's name the inputs only.
+The two libraries book some events in different places, so those events are compared within
+cycles, each library's charge summed over the cycle. An arming cycle is an ENA or SE edge with CLK
+high from a settled state into an armed one, followed by the CLK fall that flips the latch. Egwatt
+books the flip on the arming edge, and the kit books it on a CLK fall group of GCLK-low states or
+on the GCLK fall group of (!ENA * !SE). A clock cycle is a CLK rise that switches GCLK followed by
+the CLK fall that switches it back, because the kit writes the CLK rise and the GCLK rise as 0 and
+books the cycle on the GCLK fall. Every other event from a settled state is compared alone and must
+be booked in the same places by both libraries. The nine events from an armed state outside these
+cycles are the unbooked events of section 3 and are not compared. An arming cycle is compared at
+the first load, with the held energies, and a clock cycle with the arc energies at every written
+slew and load. The compared items of ICGx1 and their errors at tt_0p70v_25c (report
+``kit_median_tt_0p70v_25c_ICGx1_ASAP7_75t_R.txt`` of the run named in the accuracy report) are given
+below.
+
+=========================================================  ======  ============  ========  ======
+Compared as                                                Items   Verdict       Median    Worst
+=========================================================  ======  ============  ========  ======
+alone: data edges with CLK low, gated CLK rise and fall,   14      held energy   0.3 to    6113 %
+data edges with CLK high that keep the latch settled                             345 %
+enabling cycle, ENA or SE rise with CLK high, CLK fall     2       held energy   1.6 %     4.0 %
+disabling cycle, ENA or SE fall with CLK high, CLK fall    2       held energy   1.1 %     4.6 %
+enabled clock cycle, CLK rise and fall, ENA + SE = 1       3       arc energy    1.7 %     15.1 %
+=========================================================  ======  ============  ========  ======
+
+The medians of ICGx1 against the kit are 1.7 % for arc energy (147 entries), 3.0 % for held energy
+(126) and 26.3 % for leakage (12). The items with errors of 46 % and more are the four ENA edges
+with SE high, which Egwatt writes under 0.001 fJ, so a small difference is a large share.
+
+10.3 Leakage Offset
 -------------------
 
 Egwatt's leakage of every DFFHQNx1 state at tt_0p70v_25c lies 23 to 30 % below the kit's, with a
@@ -396,51 +546,91 @@ holds, well inside the offset.
 11. Block Power at 1 GHz
 ========================
 
-The block power check clocks one DFFHQNx1 at 1 GHz (20 ps clock ramps, 1 fF of wire on QN) at both
-sample corners in two blocks: a held flop, whose D is held high, and a divide-by-2, whose QN drives
-its own D. The ngspice run starts from the state writer's node voltages, clocks one settling period
-and ten measured periods, and then stops the clock low for 2 ns. The dynamic power is the mean VDD
-power over the ten periods less the mean over the stopped span. OpenSTA's internal plus switching
-power of the instance must lie within 10 % of it.
+The block power check clocks its blocks at 1 GHz (20 ps clock ramps) at both sample corners. Two
+blocks hold one DFFHQNx1 with 1 fF of wire on QN: a held flop, whose D is held high, and a
+divide-by-2, whose QN drives its own D. The clock-gated block has ICGx1 drive the clock pins of
+three DFFHQNx1 through 2 fF of wire on GCLK, with D held high. Each ngspice run starts every
+instance from its state writer's node voltages, clocks one settling period and ten measured
+periods, and then stops the clock low for 2 ns. The dynamic power is the mean VDD power over the
+ten periods less the mean over the stopped span. OpenSTA's internal plus switching power of the
+instances must lie within 10 % of it.
 
 OpenSTA charges 0.5 C V\ :sup:`2` a transition to the instance whose output drives a net. Here that
-is the QN net with its wire and, in the divider, the D pin. The clock and held data nets are driven
-by ports, which no instance pays for. In the ngspice run VDD pays for the QN net, D pin included,
-through the QN driver, and the clock pin's input charge is paid by the ideal clock source, which is
-not VDD. OpenSTA's activity propagation starts at ports, so the divider's loop nets get a global
-activity of one transition a period at duty 0.5, and the activities that OpenSTA reports are
-checked against that.
+is the QN net with its wire and, in the divider, the D pin, or the GCLK net with its wire and three
+clock pins, booked to the clock gate. The clock and held data nets are driven by ports, which no
+instance pays for. In the ngspice run VDD pays for the same nets through their drivers, and the
+clock pin's input charge is paid by the ideal clock source, which is not VDD. OpenSTA's activity
+propagation starts at ports, so the divider's loop nets get a global activity of one transition a
+period at duty 0.5, and the activities that OpenSTA reports are checked against the request.
+
+The clock-gated block runs in three held conditions: ENA high with SE low, ENA and SE low, and test
+mode with ENA low and SE high. OpenSTA 3.1 gives GCLK the activity of CLK times the duty of ENA and never
+reads SE. With ENA held low that rule gives GCLK no activity, and the flops' clock pins behind the
+gate then keep the clock's own activity (at an ENA duty of 0.01 they take the propagated 2e7
+transitions a second). With ENA low OpenSTA therefore charges the flops as clocked, and in test mode
+it charges the gate's GCLK arcs and the GCLK net nothing. Both cases are run on OpenSTA's own
+activities and stand on ``signoff/pending`` with their measured error. Each is run again with
+GCLK's activity set on the gate's pin by ``set_power_activity -pins`` (activity 0 with ENA low, one
+rise and one fall a period in test mode), as a VCD or SAIF file of the block would give it, and
+that run must pass.
 
 The figures of the runs named in the accuracy report are given below, in uW. The visited weighting
-charges the same library tables by the states that each block really passes through.
+charges the same library tables by the states that each block really passes through. A listed
+case whose visited weighting misses, or that passes, fails the check.
 
-=================  ========  =======  ========  ==========  ==========  ===========
-Block, corner      ngspice   OpenSTA  Error     Visited     Visited     Verdict
-                   dynamic                      weighting   error
-=================  ========  =======  ========  ==========  ==========  ===========
-held, ss_0p63v     0.9247    0.9656   +4.4 %    0.9656      +4.4 %      pass
-divide-by-2, ss    1.9371    2.1362   +10.3 %   1.9237      -0.7 %      listed miss
-held, tt_0p70v     1.1699    1.2162   +4.0 %    1.2162      +4.0 %      pass
-divide-by-2, tt    2.4326    2.6845   +10.4 %   2.4173      -0.6 %      listed miss
-=================  ========  =======  ========  ==========  ==========  ===========
+==========================  ========  =======  ========  ==========  ========  ===========
+Block, corner               ngspice   OpenSTA  Error     Visited     Visited   Verdict
+                            dynamic                      weighting   error
+==========================  ========  =======  ========  ==========  ========  ===========
+held, ss_0p63v              0.9247    0.9516   +2.9 %    0.9516      +2.9 %    pass
+divide-by-2, ss             1.9371    2.1274   +9.8 %    1.9228      -0.7 %    pass
+gated, ENA high, ss         4.9246    5.0058   +1.7 %    5.0058      +1.7 %    pass
+gated, ENA low, ss          0.2633    3.0893   +1073 %   0.2649      +0.6 %    listed miss
+gated, ENA low, GCLK given  0.2633    0.2649   +0.6 %    0.2649      +0.6 %    pass
+gated, test mode, ss        4.9246    2.8245   -42.6 %   5.0058      +1.7 %    listed miss
+gated, test, GCLK given     4.9246    5.0058   +1.7 %    5.0058      +1.7 %    pass
+gated, ENA toggled, ss      3.2442    4.5230   +39.4 %   3.2579      +0.4 %    listed miss
+gated, toggled, GCLK given  3.2442    3.2716   +0.8 %    3.2579      +0.4 %    pass
+held, tt_0p70v              1.1699    1.2005   +2.6 %    1.2005      +2.6 %    pass
+divide-by-2, tt             2.4326    2.6727   +9.9 %    2.4133      -0.8 %    pass
+gated, ENA high, tt         6.2305    6.3249   +1.5 %    6.3249      +1.5 %    pass
+gated, ENA low, tt          0.3293    3.9076   +1087 %   0.3316      +0.7 %    listed miss
+gated, ENA low, GCLK given  0.3293    0.3316   +0.7 %    0.3316      +0.7 %    pass
+gated, test mode, tt        6.2305    3.5761   -42.6 %   6.3249      +1.5 %    listed miss
+gated, test, GCLK given     6.2305    6.3249   +1.5 %    6.3249      +1.5 %    pass
+gated, ENA toggled, tt      4.1039    5.7231   +39.5 %   4.1258      +0.5 %    listed miss
+gated, toggled, GCLK given  4.1039    4.1418   +0.9 %    4.1258      +0.5 %    pass
+==========================  ========  =======  ========  ==========  ========  ===========
 
-The divider misses because OpenSTA weighs the when-states of a pin as independent, while in the
-divider D always equals QN. Every clock rise switches QN (its energy is on the arc), every clock
-fall has D unequal to the stored value, and every D edge comes with CLK high. OpenSTA instead puts
-a quarter of the clock edges in each (D, QN) group and half of the D edges at CLK low, where they
-cost 0.27 to 0.48 fJ against -0.08 to +0.09 fJ with CLK high. Weighted by the visited states, the
-same tables lie within 0.7 % of ngspice, so the booking is kept and each corner's divider case
-stands on ``signoff/pending`` with its measured error. A listed case that passes fails the check
-until its row is removed.
+The divider lies close to the bound because OpenSTA weighs the when-states of a pin as
+independent, while in the divider D always equals QN. Every clock rise switches QN (its energy is
+on the arc), every clock fall has D unequal to the stored value, and every D edge comes with CLK
+high. OpenSTA instead puts a quarter of the clock edges in each (D, QN) group and half of the D
+edges at CLK low, where they cost 0.27 to 0.48 fJ against -0.08 to +0.09 fJ with CLK high. Weighted
+by the visited states, the same tables lie within 0.8 % of ngspice.
 
-The held flop reads about 4 % high at both corners. Each event bench starts from the DC-settled
-state before its edge, while at 1 GHz the state lasts 500 ps. The tenth period of the held-flop run
-at tt_0p70v_25c, split at its edges (deck of this check with two more integrals, development tree
-after commit 00fd5f6), drew 0.478 fJ over the 500 ps from the clock rise and 0.692 fJ over the 500
-ps from the fall, against 0.500 and 0.716 fJ written for those events. Internal nodes held only by
-off transistors drift to their DC values over a long hold, and the next edge pays to move them back.
-This is the other side of the tail of section 3, so a held energy is written for a state held long
-before its edge and cut short after it.
+A fourth condition toggles ENA 150 ps after each clock rise with SE low, so that ENA rises and falls
+while CLK is high and GCLK pulses in every other period. OpenSTA's clock-gate rule gives GCLK the
+density of CLK times P(ENA) plus that of ENA times P(CLK), 1.5 transitions a period where the circuit
+makes one, and charges GCLK's arcs, the GCLK net and the flops' clock pins 1.5 times. The case
+stands on ``signoff/pending`` at 39.4 % high. With GCLK's activity set on the pin (one rise and one
+fall every two periods at duty 0.25; the circuit's GCLK is high 0.249 of the time at tt_0p70v_25c
+and 0.248 at ss_0p63v_125c), OpenSTA lies within 0.93 %. The toggled gate does not settle within
+the 1.25 ns quiet span (2.4 nW from 1.25 to 2.25 ns after the last clock fall at tt_0p70v_25c,
+against 0.22 nW of leakage), so its stopped span is not compared with the library, and the error
+this leaves in the dynamic figure is about 0.04 %.
+
+Test mode is 42.6 % low rather than the 84 % that the Egwatt Design Review (R13) estimated with
+the kit's library, because the flops' clock pins keep the clock's activity in OpenSTA. Only the
+gate's GCLK arcs and the GCLK net are lost.
+
+Every event bench starts from the state writer's node voltages (section 4). Before that rule the
+events started from the DC state, and the held flop read 4.0 to 4.4 % high, the divider 10.3 %,
+and the gated clock with ENA low 12.6 % (tt_0p70v_25c) in the visited weighting. Nodes held only by
+off transistors take microseconds to reach their DC levels. At tt_0p70v_25c the ICGx1 CLK rise with
+the gate closed costs -0.261 fJ from the DC state and -0.293 fJ in every period of a clock of 50 MHz
+to 2 GHz (a transient of the gate alone with ENA and SE low, clocked for five periods at half
+periods of 250 ps to 10 ns), and -0.292 fJ from the state writer's node voltages.
 
 12. Sessions, Cache and Cost
 ============================
@@ -504,8 +694,9 @@ the ngspice time points of every point as the run reports them, including points
 and the least time points of the points that succeeded. The least work of a point is what its own
 rule needs (Egwatt Design Review, R10), worked out from the rule and not read from the run: the time
 that the rule needs in whole maximum steps of the step asked for. That time is 1.5 times the closing
-window for an event point, since the rule knows that a window has closed only there, the longest
-window at half the point's step for the second simulation, the last length its settle rule judges
+window for an event point, since the rule knows that a window has closed only there (the longest
+window itself for an arc read there), the longest window at half the point's step for the second
+simulation, the end of the flip's longest window for an armed cycle, the last length its settle rule judges
 for a leakage hold, and the fixed stop for the state writer and the capacitance bench. A point run
 again on the retry ladder at a smaller step is counted against the step asked for. A run always
 takes a few more points than the least, after each breakpoint of its sources. A bench read by two

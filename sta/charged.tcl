@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------
-# charged.tcl      OpenSTA power of one flop in a held state
+# charged.tcl      OpenSTA power of one cell in a held state
 # ----------------------------------------------------------------------
 
 # The caller sets liberty, netlist, top, instance, period_ps, slew_ps,
-# clock_port, toggle_port, held_ports, held_pins and report_pins, in
-# the library's units.
+# load_ff, clock_port, toggle_port, held_ports, held_pins, toggled_pins
+# and report_pins, in the library's units.
 
 # design
 read_liberty $liberty
@@ -23,15 +23,17 @@ if {$clock_port ne ""} {
     create_clock -name rate -period $period_ps
 }
 set_input_transition $slew_ps [all_inputs]
+set_load $load_ff [all_outputs]
 if {$toggle_port ne ""} {
     set_power_activity -input_ports [get_ports $toggle_port] -activity 2 -duty 0.5
 }
 
 # held levels
 # The power engine reads no set_case_analysis or set_logic_zero, so
-# every level is a duty of 0 or 1 at zero activity. A register output
-# takes its activity from its D input unless the pin carries its own,
-# so the output is held by a pin activity apart from D.
+# every level is a duty at zero activity. A register output takes its
+# activity from its D input, and a clock gate's output from the
+# clock-gate rule, unless the pin carries its own, so each output is
+# held by a pin activity.
 foreach {port level} $held_ports {
     set_power_activity -input_ports [get_ports $port] -activity 0 -duty $level
 }
@@ -39,10 +41,23 @@ foreach {pin level} $held_pins {
     set_power_activity -pins [get_pins $instance/$pin] -activity 0 -duty $level
 }
 
-# activities, slews and power of the instance
+# toggled outputs
+# A pin activity here too, because the clock-gate rule reads the enable
+# pin alone and never the test pin.
+foreach pin $toggled_pins {
+    set_power_activity -pins [get_pins $instance/$pin] -activity 2 -duty 0.5
+}
+
+# activities, slews, loads and power of the instance
+# The load is the net's capacitance in farads, read through the Net
+# object because no get_property gives it.
 foreach pin $report_pins {
     set object [get_pins $instance/$pin]
     puts "activity $instance/$pin [get_property $object activity]"
     puts "slew $instance/$pin [get_property $object slew_max_rise] [get_property $object slew_max_fall]"
+    if {[get_property $object direction] eq "output"} {
+        set net [get_nets -of_objects $object]
+        puts [format "load %s/%s %.6e" $instance $pin [$net capacitance [sta::cmd_scene] max]]
+    }
 }
 report_power -instances [get_cells $instance] -digits 6

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# link.tcl      OpenSTA link of the mapped register bank
+# link.tcl      OpenSTA link of a mapped register bank
 # ----------------------------------------------------------------------
 
 # The caller sets written_liberty, kit_liberty, netlist and top.
@@ -14,7 +14,7 @@ foreach library $kit_liberty {
 }
 unsuppress_msg 1212
 
-# written flop library
+# written library
 set kit_names [lmap library [get_libs *] { get_name $library }]
 read_liberty $written_liberty
 set written_names [lmap library [get_libs *] {
@@ -32,7 +32,8 @@ link_design $top
 
 # every instance bound to a library cell
 set instances 0
-set flops 0
+set written 0
+array set counts {}
 foreach instance [get_cells *] {
     set cell [get_lib_cells -quiet -of_objects $instance]
     if {[llength $cell] != 1} {
@@ -40,7 +41,8 @@ foreach instance [get_cells *] {
     }
     incr instances
     if {[get_name [get_property $cell library]] eq $written_name} {
-        incr flops
+        incr written
+        incr counts([get_name $cell])
     }
 }
 
@@ -52,4 +54,7 @@ report_checks -path_delay max -format end
 
 puts "library $written_name"
 puts "instances $instances"
-puts "flops $flops"
+puts "written $written"
+foreach name [lsort [array names counts]] {
+    puts "cell $name $counts($name)"
+}

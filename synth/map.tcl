@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------------
-# map.tcl      Yosys mapping onto the written flop library
+# map.tcl      Yosys mapping onto the written library
 # ----------------------------------------------------------------------
 
-# yosys -c map.tcl -- DESIGN TOP FLOPLIB OUTPUT COMBLIB...
-if {$argc < 5} {
-    error "usage: yosys -c map.tcl -- DESIGN TOP FLOPLIB OUTPUT COMBLIB..."
+# yosys -c map.tcl -- ?-clock_gate? DESIGN TOP FLOPLIB OUTPUT COMBLIB...
+set arguments $argv
+set gating [expr {[lindex $arguments 0] eq "-clock_gate"}]
+if {$gating} { set arguments [lrange $arguments 1 end] }
+if {[llength $arguments] < 5} {
+    error "usage: yosys -c map.tcl -- ?-clock_gate? DESIGN TOP FLOPLIB OUTPUT COMBLIB..."
 }
-set combinational [lassign $argv design top flops output]
+set combinational [lassign $arguments design top flops output]
 
 # cells as black boxes, so that checks know their pin directions
 set libraries [concat [list $flops] $combinational]
@@ -18,7 +21,13 @@ foreach library $libraries {
 yosys read_verilog $design
 yosys synth -flatten -top $top
 
-# flops from the written library only
+# clock gates and flops from the written library only
+# clockgate takes the ICG by its clock gating flags and ties the test
+# pin low. It must run before dfflibmap, which would otherwise turn the
+# enables into multiplexers.
+if {$gating} {
+    yosys clockgate -liberty $flops
+}
 yosys dfflibmap -liberty $flops
 
 # logic from the kit's combinational library

@@ -15,6 +15,9 @@ if {[info commands egwatt::charged::check] eq ""} {
     source [file join $project tcl egwatt charged.tcl]
 }
 
+# cell definitions
+namespace eval egwatt [list source [file join $project config cells.tcl]]
+
 proc case_path {name} {
     return [file join [testsDirectory] cases $name]
 }
@@ -32,7 +35,7 @@ proc probe_cell {} {
 }
 
 proc probe_pins {} {
-    return [egwatt::charged::cell_pins [probe_cell]]
+    return [egwatt::charged::cell_roles [egwatt::cell DFFHQNx1_ASAP7_75t_R] [probe_cell]]
 }
 
 # A copy of the probe library with one text replaced, in the temporary folder.
@@ -58,9 +61,9 @@ proc rows_of {result} {
 
 # runs of the D/(!CLK * QN) state and the clock state of the stored reports
 set clock_run [dict create label {CLK/(D * !QN)} kind event toggle CLK \
-                   levels {D 1 QN 0} reference 2.40]
+                   levels {D 1 QN 0} toggled {} free {} load 0.72 reference 2.40]
 set data_run [dict create label {D/(!CLK * QN)} kind event toggle D \
-                  levels {CLK 0 QN 1} reference 0.52]
+                  levels {CLK 0 QN 1} toggled {} free {} load 0.72 reference 0.52]
 
 # ----------------------------------------------------------------------
 # Report reading
@@ -70,8 +73,8 @@ test charged-report-1 {clock run report} -body {
     set report [egwatt::charged::parse_report [case_text charged_clk.rpt] u1 test]
     list [dict get $report internal_w] [dict get $report switching_w] \
          [dict get $report leakage_w] [dict get $report activity QN] \
-         [dict get $report slew CLK]
-} -result {2.400000e-06 0.000000e+00 1.640000e-10 {density 0.00000e+00 duty 0.000 origin user} {rise 20.000000 fall 20.000000}}
+         [dict get $report slew CLK] [dict get $report load]
+} -result {2.400000e-06 0.000000e+00 1.640000e-10 {density 0.00000e+00 duty 0.000 origin user} {rise 20.000000 fall 20.000000} {QN 7.200000e-16}}
 
 test charged-report-2 {power row missing} -body {
     set text [case_text charged_clk.rpt]
@@ -126,14 +129,14 @@ proc clock_text {map} {
 }
 
 proc confirm_clock {text} {
-    egwatt::charged::confirm_run [egwatt::charged::parse_report $text u1 test] $::clock_run [probe_pins] test
+    egwatt::charged::confirm_run [egwatt::charged::parse_report $text u1 test] $::clock_run [probe_pins] 0.7 test
 }
 
 test charged-confirm-1 {clock run and data run as asked} -body {
     egwatt::charged::confirm_run [egwatt::charged::parse_report [case_text charged_clk.rpt] u1 test] \
-        $clock_run [probe_pins] test
+        $clock_run [probe_pins] 0.7 test
     egwatt::charged::confirm_run [egwatt::charged::parse_report [case_text charged_data.rpt] u1 test] \
-        $data_run [probe_pins] test
+        $data_run [probe_pins] 0.7 test
 } -result {}
 
 test charged-confirm-2 {output level from D instead of its own pin} -body {
@@ -146,7 +149,7 @@ test charged-confirm-3 {output at half duty} -body {
 
 test charged-confirm-4 {held level other than the when} -body {
     egwatt::charged::confirm_run [egwatt::charged::parse_report [case_text charged_data.rpt] u1 test] \
-        [dict replace $data_run levels {CLK 1 QN 1}] [probe_pins] test
+        [dict replace $data_run levels {CLK 1 QN 1}] [probe_pins] 0.7 test
 } -returnCodes error -match glob -result {test: u1/CLK has activity * duty 0.000 (propagated), expected 0 /s, duty 1 (propagated)}
 
 test charged-confirm-5 {clock rate a thousandth} -body {
@@ -171,8 +174,9 @@ test charged-confirm-9 {internal power in a leakage run} -body {
     dict set report activity CLK density 0.0
     dict set report activity CLK origin propagated
     dict set report activity CLK duty 1.000
-    set run [dict create label {(CLK * D * !QN)} kind leakage toggle "" levels {CLK 1 D 1 QN 0} reference 195]
-    egwatt::charged::confirm_run $report $run [probe_pins] test
+    set run [dict create label {(CLK * D * !QN)} kind leakage toggle "" levels {CLK 1 D 1 QN 0} \
+                 toggled {} free {} load 0.72 reference 195]
+    egwatt::charged::confirm_run $report $run [probe_pins] 0.7 test
 } -returnCodes error -result {test: internal power 2.400000e-06 W with every pin held}
 
 test charged-confirm-10 {rate and slew just inside their tolerances} -body {
@@ -263,7 +267,7 @@ test charged-compare-10 {no leakage row} -body {
 # ----------------------------------------------------------------------
 
 test charged-plan-1 {every group and state, arc edges counted 0} -body {
-    lmap run [egwatt::charged::plan [probe_cell] [probe_model]] {
+    lmap run [egwatt::charged::plan [probe_cell] [probe_model] [probe_pins]] {
         list [dict get $run label] [dict get $run toggle] [dict get $run levels] \
              [format %.4f [dict get $run reference]]
     }
@@ -274,69 +278,69 @@ test charged-plan-2 {model when spelt in another order} -body {
     set events [dict get $model held D {(!CLK * QN)}]
     dict unset model held D {(!CLK * QN)}
     dict set model held D {(QN*!CLK)} $events
-    dict get [lindex [egwatt::charged::plan [probe_cell] $model] 6] reference
+    dict get [lindex [egwatt::charged::plan [probe_cell] $model [probe_pins]] 6] reference
 } -result 0.52
 
 test charged-plan-3 {held state of the model not written} -body {
     set model [probe_model]
     dict set model held D {(!CLK * !QN * X)} [dict get $model held D {(!CLK * !QN)}]
-    egwatt::charged::plan [probe_cell] $model
+    egwatt::charged::plan [probe_cell] $model [probe_pins]
 } -returnCodes error -result {held states of pin D not written: (!CLK * !QN * X)}
 
 test charged-plan-4 {written state missing from the model} -body {
     set model [probe_model]
     dict unset model held D {(CLK * !QN)}
-    egwatt::charged::plan [probe_cell] $model
+    egwatt::charged::plan [probe_cell] $model [probe_pins]
 } -returnCodes error -result {written when '(CLK * !QN)' of pin D matches 0 held states of the model}
 
 test charged-plan-5 {rise and fall exchanged in the model} -body {
     set model [probe_model]
     set events [dict get $model held CLK {(D * !QN)}]
     dict set model held CLK {(D * !QN)} [dict create rise [dict get $events fall] fall [dict get $events rise]]
-    egwatt::charged::plan [probe_cell] $model
+    egwatt::charged::plan [probe_cell] $model [probe_pins]
 } -returnCodes error -result {model: CLK (D * !QN) rise does not start from the levels of '(D * !QN)' with CLK at 0}
 
 test charged-plan-6 {no point at 20 ps} -body {
     set model [probe_model]
     dict set model held D {(CLK * QN)} fall slews {5 40 80}
-    egwatt::charged::plan [probe_cell] $model
+    egwatt::charged::plan [probe_cell] $model [probe_pins]
 } -returnCodes error -result {model: D (CLK * QN) fall has no point at 20.0 ps}
 
 test charged-plan-7 {garbled energy} -body {
     set model [probe_model]
     dict set model held D {(CLK * QN)} fall energy {0.104 0.1e 0.195}
-    egwatt::charged::plan [probe_cell] $model
+    egwatt::charged::plan [probe_cell] $model [probe_pins]
 } -returnCodes error -result {model: D (CLK * QN) fall has energy '0.1e' at 20.0 ps}
 
 test charged-plan-8 {energy missing from a held event} -body {
     set model [probe_model]
     dict unset model held CLK {(D * QN)} fall energy
-    egwatt::charged::plan [probe_cell] $model
+    egwatt::charged::plan [probe_cell] $model [probe_pins]
 } -returnCodes error -result {model: CLK (D * QN) fall has no energy}
 
 test charged-plan-9 {unknown event kind} -body {
     set model [probe_model]
     dict set model held CLK {(D * QN)} rise kind hidden
-    egwatt::charged::plan [probe_cell] $model
+    egwatt::charged::plan [probe_cell] $model [probe_pins]
 } -returnCodes error -result {model: CLK (D * QN) rise has kind 'hidden'}
 
 test charged-plan-10 {written pin without groups} -body {
     set text [case_text charged_probe.lib]
     regsub {(capacitance : 0\.56;\n).*?(\n    \}\n    pin \(QN\))} $text {\1\2} text
     set cell [lindex [egwatt::lib::parse [egwatt::lib::cell_text $text DFFHQNx1_ASAP7_75t_R]] 0]
-    egwatt::charged::plan $cell [probe_model]
+    egwatt::charged::plan $cell [probe_model] [probe_pins]
 } -returnCodes error -result {written pin D has no internal_power group}
 
 test charged-plan-11 {model without leakage states} -body {
     set model [probe_model]
     dict unset model leakage
-    egwatt::charged::plan [probe_cell] $model
+    egwatt::charged::plan [probe_cell] $model [probe_pins]
 } -returnCodes error -result {model has no leakage states}
 
 test charged-plan-12 {leakage state without an output level} -body {
     set model [probe_model]
     dict set model leakage {(CLK * D * QN)} values {CLK 1 D 1}
-    egwatt::charged::plan [probe_cell] $model
+    egwatt::charged::plan [probe_cell] $model [probe_pins]
 } -returnCodes error -result {model: leakage state (CLK * D * QN) has no level of QN}
 
 test charged-plan-13 {held levels as driver variables} -body {
@@ -392,9 +396,290 @@ test charged-sta-6 {model of another corner} -body {
 } -returnCodes error -result {charged per state: the model is not of corner ss_0p63v_125c}
 
 test charged-sta-7 {cell not in the library} -body {
+    set model [dict replace [probe_model] cell DFFHQNx3_ASAP7_75t_R]
+    egwatt::charged::check tt_0p70v_25c DFFHQNx3_ASAP7_75t_R [case_path charged_probe.lib] \
+        $model [run_folder cell]
+} -returnCodes error -match glob -result {*charged_probe.lib has no cell DFFHQNx3_ASAP7_75t_R}
+
+test charged-sta-8 {cell not defined} -body {
     set model [dict replace [probe_model] cell DFFHQNx2_ASAP7_75t_R]
     egwatt::charged::check tt_0p70v_25c DFFHQNx2_ASAP7_75t_R [case_path charged_probe.lib] \
-        $model [run_folder cell]
-} -returnCodes error -match glob -result {*charged_probe.lib has no cell DFFHQNx2_ASAP7_75t_R}
+        $model [run_folder undefined]
+} -returnCodes error -match glob -result {unknown cell 'DFFHQNx2_ASAP7_75t_R'*}
+
+# ----------------------------------------------------------------------
+# Clock gate: roles, block and runs
+# ----------------------------------------------------------------------
+
+proc icg_model {} {
+    return [case_text charged_icg.dict]
+}
+
+proc icg_cell {} {
+    return [egwatt::check::read_cell [case_path charged_icg.lib] ICGx1_ASAP7_75t_R]
+}
+
+proc icg_roles {} {
+    return [egwatt::charged::cell_roles [egwatt::cell ICGx1_ASAP7_75t_R] [icg_cell]]
+}
+
+proc icg_plan {model} {
+    return [egwatt::charged::plan [icg_cell] $model [icg_roles]]
+}
+
+proc icg_run {model label} {
+    foreach run [icg_plan $model] {
+        if {[dict get $run label] eq $label} { return $run }
+    }
+    error "no run $label"
+}
+
+proc icg_text {map} {
+    return [string map $map [case_text charged_icg_clk.rpt]]
+}
+
+# the stored CLK/(!ENA * SE) run, GCLK toggled by its pin activity
+proc confirm_icg {text} {
+    set run [icg_run [icg_model] {CLK/(!ENA * SE) with GCLK arcs}]
+    egwatt::charged::confirm_run [egwatt::charged::parse_report $text u1 test] $run [icg_roles] 0.7 test
+}
+
+test charged-roles-1 {pin roles from the definitions} -body {
+    list [probe_pins] [icg_roles]
+} -result {{inputs {CLK D} outputs QN clocks CLK} {inputs {ENA SE CLK} outputs GCLK clocks CLK}}
+
+test charged-roles-2 {written clock pin without its clock flag} -body {
+    set text [string map {"clock : true;\n" ""} [case_text charged_icg.lib]]
+    set cell [lindex [egwatt::lib::parse [egwatt::lib::cell_text $text ICGx1_ASAP7_75t_R]] 0]
+    egwatt::charged::cell_roles [egwatt::cell ICGx1_ASAP7_75t_R] $cell
+} -returnCodes error -result {written cell ICGx1_ASAP7_75t_R has clocks {}, its definition {CLK}}
+
+test charged-roles-3 {written cell with an output of another name} -body {
+    set text [string map {"pin (GCLK)" "pin (Q)"} [case_text charged_icg.lib]]
+    set cell [lindex [egwatt::lib::parse [egwatt::lib::cell_text $text ICGx1_ASAP7_75t_R]] 0]
+    egwatt::charged::cell_roles [egwatt::cell ICGx1_ASAP7_75t_R] $cell
+} -returnCodes error -result {written cell ICGx1_ASAP7_75t_R has outputs {Q}, its definition {GCLK}}
+
+test charged-netlist-1 {block of the clock gate} -body {
+    set path [egwatt::charged::write_netlist [run_folder netlist] ICGx1_ASAP7_75t_R [icg_roles]]
+    egwatt::read_text $path
+} -result {// one_cell.v      one ICGx1_ASAP7_75t_R with its pins at ports
+
+module one_cell (ena, se, clk, gclk);
+    input  ena;
+    input  se;
+    input  clk;
+    output gclk;
+
+    ICGx1_ASAP7_75t_R u1 (.ENA(ena), .SE(se), .CLK(clk), .GCLK(gclk));
+endmodule
+}
+
+# GCLK is held at its mean level over the two events where neither
+# edge switches it (0.5 under CLK high with the latch armed), and
+# toggled where both CLK edges switch it.
+test charged-icg-plan-1 {every group and state of the clock gate} -body {
+    lmap run [icg_plan [icg_model]] {
+        list [dict get $run label] [dict get $run toggle] [dict get $run levels] \
+             [dict get $run toggled] [format %.4f [dict get $run reference]]
+    }
+} -result {{{ENA/(!SE * !CLK)} ENA {SE 0 CLK 0 GCLK 0} {} 1.6100} {{ENA/(!SE * CLK) with armed flips on rise and fall} ENA {SE 0 CLK 1 GCLK 0.5} {} 1.4600} {{ENA/(SE * !CLK)} ENA {SE 1 CLK 0 GCLK 0} {} 0.4400} {{ENA/(SE * CLK)} ENA {SE 1 CLK 1 GCLK 1} {} 0.1100} {{SE/(!ENA * !CLK)} SE {ENA 0 CLK 0 GCLK 0} {} 1.6200} {{SE/(!ENA * CLK) with armed flips on rise and fall} SE {ENA 0 CLK 1 GCLK 0.5} {} 1.5000} {{SE/(ENA * !CLK)} SE {ENA 1 CLK 0 GCLK 0} {} 0.4600} {{SE/(ENA * CLK)} SE {ENA 1 CLK 1 GCLK 1} {} 0.1500} {{CLK/(!ENA * !SE)} CLK {ENA 0 SE 0 GCLK 0} {} 0.3700} {{CLK/(ENA * !SE) with GCLK arcs} CLK {ENA 1 SE 0} GCLK 1.1000} {{CLK/(!ENA * SE) with GCLK arcs} CLK {ENA 0 SE 1} GCLK 1.1000} {{CLK/(ENA * SE) with GCLK arcs} CLK {ENA 1 SE 1} GCLK 1.1000} {{(!ENA * !SE * !CLK * !GCLK)} {} {ENA 0 SE 0 CLK 0 GCLK 0} {} 100.0000} {{(!ENA * SE * !CLK * !GCLK)} {} {ENA 0 SE 1 CLK 0 GCLK 0} {} 112.0000} {{(ENA * !SE * !CLK * !GCLK)} {} {ENA 1 SE 0 CLK 0 GCLK 0} {} 122.0000} {{(ENA * SE * !CLK * !GCLK)} {} {ENA 1 SE 1 CLK 0 GCLK 0} {} 135.0000} {{(!ENA * !SE * CLK * !GCLK)} {} {ENA 0 SE 0 CLK 1 GCLK 0} {} 147.0000} {{(!ENA * !SE * CLK * GCLK)} {} {ENA 0 SE 0 CLK 1 GCLK 1} {} 157.0000} {{(!ENA * SE * CLK * !GCLK)} {} {ENA 0 SE 1 CLK 1 GCLK 0} {} 170.0000} {{(!ENA * SE * CLK * GCLK)} {} {ENA 0 SE 1 CLK 1 GCLK 1} {} 182.0000} {{(ENA * !SE * CLK * !GCLK)} {} {ENA 1 SE 0 CLK 1 GCLK 0} {} 192.0000} {{(ENA * !SE * CLK * GCLK)} {} {ENA 1 SE 0 CLK 1 GCLK 1} {} 205.0000} {{(ENA * SE * CLK * !GCLK)} {} {ENA 1 SE 1 CLK 1 GCLK 0} {} 217.0000} {{(ENA * SE * CLK * GCLK)} {} {ENA 1 SE 1 CLK 1 GCLK 1} {} 227.0000}}
+
+# Hand calculation for ENA/(!SE * CLK) at 20 ps. The rise books the ENA
+# rise (0.04 fJ) and the latch flip from 0 to 1 at the next CLK fall
+# (1.28 fJ), 1.32 fJ. The fall books the ENA fall (0.35 fJ) and the flip
+# with GCLK falling (1.47 fJ), less what OpenSTA charges that flip on
+# its own: the CLK fall under (!ENA * !SE) (0.63 fJ) and the GCLK fall
+# table (1.05 fJ), so 0.35 + 1.47 - 0.63 - 1.05 = 0.14 fJ. The group
+# is compared at 1.32 + 0.14 = 1.46 fJ.
+test charged-icg-plan-2 {booked sum of a group of four terms} -body {
+    set model [icg_model]
+    set events [dict get $model held ENA {(!SE * CLK)}]
+    list [format %.4f [egwatt::charged::event_energy rise [dict get $events rise] 20.0 $model]] \
+         [format %.4f [egwatt::charged::event_energy fall [dict get $events fall] 20.0 $model]] \
+         [format %.4f [dict get [icg_run $model {ENA/(!SE * CLK) with armed flips on rise and fall}] reference]]
+} -result {1.3200 0.1400 1.4600}
+
+test charged-icg-plan-3 {terms that do not add to the stored energy} -body {
+    set model [icg_model]
+    dict set model points clk_fall_ena0_se0_clk1_gclk0_s20_l0.72 energy 0.62
+    icg_plan $model
+} -returnCodes error -result {model: ENA (!SE * CLK) fall stores 0.14 fJ at 20.0 ps, its terms add to 0.15 fJ}
+
+test charged-icg-plan-4 {term without its point} -body {
+    set model [icg_model]
+    dict unset model points clk_fall_ena1_se0_clk1_gclk0_s20_l0.72
+    icg_plan $model
+} -returnCodes error -result {model: ENA (!SE * CLK) rise has no point clk_fall_ena1_se0_clk1_gclk0_s20_l0.72}
+
+test charged-icg-plan-5 {term with a garbled sign} -body {
+    set model [icg_model]
+    dict set model held SE {(!ENA * CLK)} rise terms {{se_rise_ena0_se0_clk1_gclk0 1} {clk_fall_ena0_se1_clk1_gclk0 +}}
+    icg_plan $model
+} -returnCodes error -result {model: SE (!ENA * CLK) rise has term 'clk_fall_ena0_se1_clk1_gclk0 +'}
+
+# GCLK arcs at 20 ps and 0.72 fF: rise 0.05 fJ and fall 1.05 fJ, with
+# both CLK edges written 0, so 1.10 fJ.
+test charged-icg-plan-6 {GCLK arcs of a toggled CLK} -body {
+    set run [icg_run [icg_model] {CLK/(!ENA * SE) with GCLK arcs}]
+    list [dict get $run levels] [dict get $run toggled] [format %.4f [dict get $run reference]]
+} -result {{ENA 0 SE 1} GCLK 1.1000}
+
+test charged-icg-plan-7 {GCLK switched by one CLK edge only} -body {
+    set model [icg_model]
+    dict set model held CLK {(ENA * SE)} fall after GCLK 1
+    icg_plan $model
+} -returnCodes error -result {model: CLK (ENA * SE) neither holds nor toggles GCLK}
+
+test charged-icg-plan-8 {held event that the library does not write} -body {
+    set model [icg_model]
+    dict set model held CLK {(ENA * SE)} rise [dict get $model held CLK {(!ENA * !SE)} rise]
+    dict set model held CLK {(ENA * SE)} rise before {ENA 1 SE 1 CLK 0 GCLK 0}
+    icg_plan $model
+} -returnCodes error -result {held states of pin CLK not written: (ENA * SE)}
+
+test charged-icg-plan-9 {arc tables without the held load} -body {
+    set model [icg_model]
+    dict set model arcs loads {1.44 2.88}
+    icg_plan $model
+} -returnCodes error -result {model: GCLK arc table has no point at 0.72 fF}
+
+test charged-icg-plan-10 {arc tables of another related pin} -body {
+    set model [icg_model]
+    dict set model arcs related ENA
+    icg_plan $model
+} -returnCodes error -result {model: arcs are of GCLK related ENA, not GCLK related CLK}
+
+test charged-icg-plan-11 {held events at two loads} -body {
+    set model [icg_model]
+    dict set model held SE {(ENA * CLK)} fall load 1.44
+    icg_plan $model
+} -returnCodes error -result {model: held events at loads {0.72 1.44}, one is needed}
+
+test charged-icg-plan-12 {held levels and toggled pins as driver variables} -body {
+    set run [icg_run [icg_model] {CLK/(!ENA * SE) with GCLK arcs}]
+    set variables [egwatt::charged::run_variables $run [icg_roles] lib.lib net.v]
+    list [dict get $variables clock_port] [dict get $variables held_ports] \
+         [dict get $variables held_pins] [dict get $variables toggled_pins] [dict get $variables load_ff]
+} -result {clk {ena 0 se 1} {} GCLK 0.72}
+
+# ----------------------------------------------------------------------
+# Clock gate: the stored report of a toggled CLK
+# ----------------------------------------------------------------------
+
+test charged-icg-confirm-1 {CLK and GCLK toggled as asked} -body {
+    confirm_icg [case_text charged_icg_clk.rpt]
+} -result {}
+
+test charged-icg-confirm-2 {GCLK left to the clock-gate rule} -body {
+    confirm_icg [icg_text {"activity u1/GCLK 2.00000e+09 0.500 user" "activity u1/GCLK 0.00000e+00 0.000 propagated"}]
+} -returnCodes error -result {test: u1/GCLK has activity 0.00000e+00 /s, duty 0.000 (propagated), expected 2e+09 /s, duty 0.5 (user)}
+
+test charged-icg-confirm-3 {load line missing} -body {
+    regsub {load u1/GCLK [^\n]*\n} [case_text charged_icg_clk.rpt] "" text
+    confirm_icg $text
+} -returnCodes error -result {test: no load of u1/GCLK}
+
+test charged-icg-confirm-4 {garbled load line} -body {
+    confirm_icg [icg_text {7.200000e-16 7.2O0000e-16}]
+} -returnCodes error -result {test: cannot read line 'load u1/GCLK 7.2O0000e-16'}
+
+test charged-icg-confirm-5 {load line twice} -body {
+    confirm_icg [icg_text {"load u1/GCLK 7.200000e-16" "load u1/GCLK 7.200000e-16\nload u1/GCLK 7.200000e-16"}]
+} -returnCodes error -result {test: load of GCLK appears twice}
+
+test charged-icg-confirm-6 {load in pF read as fF} -body {
+    confirm_icg [icg_text {7.200000e-16 7.200000e-13}]
+} -returnCodes error -result {test: u1/GCLK has a load of 7.200000e-13 F, expected 7.2e-16 F}
+
+test charged-icg-confirm-7 {switching just past its tolerance} -body {
+    confirm_icg [icg_text {3.528000e-07 3.528040e-07 1.453141e-06 1.453145e-06}]
+} -returnCodes error -result {test: switching power 3.528040e-07 W, expected 3.528000e-07 W from the toggled outputs}
+
+test charged-icg-confirm-8 {switching just inside its tolerance} -body {
+    confirm_icg [icg_text {3.528000e-07 3.528030e-07 1.453141e-06 1.453144e-06}]
+} -result {}
+
+test charged-icg-confirm-9 {GCLK held where it toggles} -body {
+    set run [icg_run [icg_model] {CLK/(!ENA * SE) with GCLK arcs}]
+    dict set run toggled {}
+    dict set run levels GCLK 1
+    egwatt::charged::confirm_run [egwatt::charged::parse_report [case_text charged_icg_clk.rpt] u1 test] \
+        $run [icg_roles] 0.7 test
+} -returnCodes error -result {test: u1/GCLK has activity 2.00000e+09 /s, duty 0.500 (user), expected 0 /s, duty 1 (user)}
+
+# ----------------------------------------------------------------------
+# Clock gate: OpenSTA runs on the probe library
+# ----------------------------------------------------------------------
+
+# Each held run charges the written group alone: ENA/(!SE * !CLK) is
+# (0.73 + 0.88) / 2 x 2 = 1.61 fJ. A CLK run with ENA or SE high reads
+# the CLK group at 0 and the GCLK tables at the 0.72 fF load.
+test charged-icg-sta-1 {clock gate probe library against its model} -body {
+    lassign [egwatt::charged::check tt_0p70v_25c ICGx1_ASAP7_75t_R \
+                 [case_path charged_icg.lib] [icg_model] [run_folder icg]] events leakage
+    list [dict get $events pass] [dict get $leakage pass] [rows_of $events] [rows_of $leakage]
+} -result {1 1 {{{ENA/(!SE * !CLK)} 1.6100} {{ENA/(!SE * CLK) with armed flips on rise and fall} 1.4600} {{ENA/(SE * !CLK)} 0.4400} {{ENA/(SE * CLK)} 0.1100} {{SE/(!ENA * !CLK)} 1.6200} {{SE/(!ENA * CLK) with armed flips on rise and fall} 1.5000} {{SE/(ENA * !CLK)} 0.4600} {{SE/(ENA * CLK)} 0.1500} {{CLK/(!ENA * !SE)} 0.3700} {{CLK/(ENA * !SE) with GCLK arcs} 1.1000} {{CLK/(!ENA * SE) with GCLK arcs} 1.1000} {{CLK/(ENA * SE) with GCLK arcs} 1.1000}} {{{(!ENA * !SE * !CLK * !GCLK)} 100.0000} {{(!ENA * SE * !CLK * !GCLK)} 112.0000} {{(ENA * !SE * !CLK * !GCLK)} 122.0000} {{(ENA * SE * !CLK * !GCLK)} 135.0000} {{(!ENA * !SE * CLK * !GCLK)} 147.0000} {{(!ENA * !SE * CLK * GCLK)} 157.0000} {{(!ENA * SE * CLK * !GCLK)} 170.0000} {{(!ENA * SE * CLK * GCLK)} 182.0000} {{(ENA * !SE * CLK * !GCLK)} 192.0000} {{(ENA * !SE * CLK * GCLK)} 205.0000} {{(ENA * SE * CLK * !GCLK)} 217.0000} {{(ENA * SE * CLK * GCLK)} 227.0000}}}
+
+# The GCLK fall table read 1.039 fJ in the model makes the reference
+# 1.089 fJ, and OpenSTA's 1.10 fJ is 1.0101 % above it.
+test charged-icg-sta-2 {GCLK arcs just past 1 %} -body {
+    set model [icg_model]
+    dict set model arcs fall energy {{0.84 0.85} {1.039 1.06} {1.575 1.585}}
+    set events [lindex [egwatt::charged::check tt_0p70v_25c ICGx1_ASAP7_75t_R \
+                            [case_path charged_icg.lib] $model [run_folder icg_arcs]] 0]
+    verdict $events
+} -result {0 {CLK/(ENA * !SE) with GCLK arcs} 1.010}
+
+test charged-icg-sta-3 {armed group just past 1 %} -body {
+    set model [icg_model]
+    dict set model points clk_fall_ena1_se0_clk1_gclk0_s20_l0.72 energy 1.295
+    dict set model held ENA {(!SE * CLK)} rise energy {1.056 1.335 1.98}
+    set events [lindex [egwatt::charged::check tt_0p70v_25c ICGx1_ASAP7_75t_R \
+                            [case_path charged_icg.lib] $model [run_folder icg_armed]] 0]
+    verdict $events
+} -result {0 {ENA/(!SE * CLK) with armed flips on rise and fall} 1.017}
+
+test charged-icg-sta-4 {test-mode leakage just past 1 %} -body {
+    set model [icg_model]
+    dict set model leakage {(!ENA * SE * CLK * GCLK)} total_pw 180.18
+    set leakage [lindex [egwatt::charged::check tt_0p70v_25c ICGx1_ASAP7_75t_R \
+                             [case_path charged_icg.lib] $model [run_folder icg_leakage]] 1]
+    verdict $leakage
+} -result {0 {(!ENA * SE * CLK * GCLK)} 1.010}
+
+test charged-icg-sta-5 {library in pF: the GCLK load is off by 1000} -body {
+    set library [makeFile [string map {"capacitive_load_unit (1,ff)" "capacitive_load_unit (1,pf)"} \
+                               [case_text charged_icg.lib]] picofarad.lib]
+    egwatt::charged::check tt_0p70v_25c ICGx1_ASAP7_75t_R $library [icg_model] [run_folder picofarad]
+} -returnCodes error -result {charged per state, ENA/(!SE * !CLK): u1/GCLK has a load of 7.200000e-13 F, expected 7.2e-16 F}
+
+# ----------------------------------------------------------------------
+# Clock-gate rule probe
+# ----------------------------------------------------------------------
+
+# With GCLK left to the clock-gate rule, OpenSTA gives GCLK a duty of
+# P(CLK) x P(ENA) and never reads SE. The test-mode state with CLK high,
+# ENA low, SE high and GCLK high is then charged the 170 pW of its
+# !GCLK state instead of 182 pW, a CLK toggling under SE alone charges
+# no GCLK energy, and an ENA toggling under CLK high charges a GCLK
+# toggle that the cell never makes (0.5 x 0.72 fF x 0.7 V squared x 2
+# = 0.3528 fJ of switching a period).
+test charged-probe-1 {what the clock-gate rule charges} -body {
+    set rows [egwatt::charged::probe tt_0p70v_25c ICGx1_ASAP7_75t_R \
+                  [case_path charged_icg.lib] [icg_model] [run_folder probe]]
+    lmap row $rows {
+        if {abs([dict get $row charge] - [dict get $row reference]) < 1e-9 &&
+            ([dict get $row switching] == 0.0 || [dict get $row toggled] ne "")} { continue }
+        list [dict get $row label] [format %.4f [dict get $row charge]] \
+             [format %.4f [dict get $row reference]] [format %.4f [dict get $row switching]] \
+             [dict get $row duty] [dict get $row origin]
+    }
+} -result {{{ENA/(!SE * CLK) with armed flips on rise and fall} 1.4600 1.4600 0.3528 0.500 propagated} {{ENA/(SE * CLK)} 0.1100 0.1100 0.3528 0.500 propagated} {{CLK/(!ENA * SE) with GCLK arcs} 0.0000 1.1000 0.0000 0.000 propagated} {{(!ENA * !SE * CLK * GCLK)} 147.0000 157.0000 0.0000 0.000 propagated} {{(!ENA * SE * CLK * GCLK)} 170.0000 182.0000 0.0000 0.000 propagated} {{(ENA * !SE * CLK * !GCLK)} 205.0000 192.0000 0.0000 1.000 propagated} {{(ENA * SE * CLK * !GCLK)} 227.0000 217.0000 0.0000 1.000 propagated}}
+
+test charged-probe-2 {probe of a flop} -body {
+    egwatt::charged::probe tt_0p70v_25c DFFHQNx1_ASAP7_75t_R [case_path charged_probe.lib] \
+        [probe_model] [run_folder probe_flop]
+} -returnCodes error -result {clock-gate probe: DFFHQNx1_ASAP7_75t_R is not a clock gate}
 
 cleanupTests

@@ -461,13 +461,13 @@ rename case_library {}
 # the cell list, for the tests below
 namespace eval egwatt [list source [file join [file dirname [testsDirectory]] config cells.tcl]]
 
-test characterize-kind-1 {a scan flop is refused before any run} -body {
+test characterize-kind-1 {a scan flop's arcs from several side states pass, and an unknown corner stops it} -body {
     egwatt::characterize_power -cell SDFHx1_ASAP7_75t_R -corner nokit
-} -returnCodes error -match glob -result {SDFHx1_ASAP7_75t_R: QN rise has more than one arc event (*); side-state selection is not built yet}
+} -returnCodes error -match glob -result {unknown corner 'nokit'*}
 
 test characterize-kind-2 {a latch is refused before any run} -body {
     egwatt::characterize_power -cell DHLx1_ASAP7_75t_R -corner nokit
-} -returnCodes error -result {characterize_power: DHLx1_ASAP7_75t_R is a latch cell with outputs {Q}; only flip-flops with one output are written so far}
+} -returnCodes error -result {characterize_power: DHLx1_ASAP7_75t_R is a latch cell with outputs {Q}; only flip-flops and clock gates with one output are written so far}
 
 test corner-shipped-3 {a corner is shipped when the header's nominal conditions are its own} -body {
     set header [dict create nom_voltage 0.63 nom_temperature 100.0]
@@ -506,5 +506,55 @@ test runner-skip-1 {one skipped test fails the run} -body {
 test runner-skip-2 {no skipped test passes the run} -body {
     run_runner runner_pass.test
 } -result {0 {1 passed, 0 failed, 0 skipped}}
+
+# ----------------------------------------------------------------------
+# Liberty writer
+# ----------------------------------------------------------------------
+
+# A made-up model of two slews and two loads, every table a constant,
+# for the cell kind's groups and attributes only.
+proc writer_model {cell_name} {
+    set cell [egwatt::cell $cell_name]
+    set table {{1.0 2.0} {3.0 4.0}}
+    set arcs [dict create slews {5.0 320.0} loads {0.72 46.08} related [lindex [dict get $cell inputs] end] \
+                  output [lindex [dict get $cell outputs] 0]]
+    foreach edge {rise fall} {
+        foreach field {delay slew energy} { dict set arcs $edge $field $table }
+    }
+    set capacitance [dict create]
+    foreach pin [dict get $cell inputs] { dict set capacitance $pin {rise 0.4 fall 0.5} }
+    set leakage [dict create "([join [dict get $cell inputs] { * }])" {total_pw 100.0}]
+    return [dict create cell $cell_name arcs $arcs capacitance $capacitance leakage $leakage held {}]
+}
+
+test liberty-gate-1 {a clock gate is written with its category, latch group and pin roles} -body {
+    set text [egwatt::liberty::cell_text [writer_model ICGx1_ASAP7_75t_R]]
+    set cell [lindex [egwatt::lib::parse $text writer] 0]
+    set latch [egwatt::lib::first $cell latch]
+    set gclk [egwatt::lib::child $cell pin GCLK]
+    set timing [egwatt::lib::first $gclk timing]
+    list [egwatt::lib::attr $cell clock_gating_integrated_cell] [dict get $latch args] \
+        [egwatt::lib::attr $latch enable] [egwatt::lib::attr $latch data_in] \
+        [egwatt::lib::attr [egwatt::lib::child $cell pin ENA] clock_gate_enable_pin] \
+        [egwatt::lib::attr [egwatt::lib::child $cell pin SE] clock_gate_test_pin] \
+        [egwatt::lib::attr [egwatt::lib::child $cell pin CLK] clock_gate_clock_pin] \
+        [egwatt::lib::attr [egwatt::lib::child $cell pin CLK] clock] \
+        [egwatt::lib::attr $gclk clock_gate_out_pin] [egwatt::lib::attr $gclk function] \
+        [egwatt::lib::attr $timing timing_type] [egwatt::lib::attr $timing timing_sense] \
+        [llength [egwatt::lib::children $cell ff]]
+} -result {latch_posedge_precontrol {IQ IQN} !CLK {ENA + SE} true true true true true {CLK * IQ} combinational positive_unate 0}
+
+test liberty-gate-2 {a flop keeps its ff group and edge arc, with no clock gate attribute} -body {
+    set text [egwatt::liberty::cell_text [writer_model DFFHQNx1_ASAP7_75t_R]]
+    set cell [lindex [egwatt::lib::parse $text writer] 0]
+    set timing [egwatt::lib::first [egwatt::lib::child $cell pin QN] timing]
+    list [egwatt::lib::attr $cell clock_gating_integrated_cell none] [llength [egwatt::lib::children $cell ff]] \
+        [egwatt::lib::attr $timing timing_type] [egwatt::lib::attr $timing timing_sense] \
+        [egwatt::lib::attr [egwatt::lib::child $cell pin CLK] clock_gate_clock_pin none]
+} -result {none 1 rising_edge non_unate none}
+
+test liberty-gate-3 {a latch cell is refused by the writer} -body {
+    egwatt::liberty::cell_text [writer_model DHLx1_ASAP7_75t_R]
+} -returnCodes error -result {liberty: DHLx1_ASAP7_75t_R is a latch cell, which the writer does not build}
 
 cleanupTests

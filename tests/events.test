@@ -91,14 +91,62 @@ test events-gate-2 {clock gate: an enable edge with CLK low moves the latch, GCL
     list [dict get $event kind] [dict get $event stored] [dict get $event after_stored]
 } -result {held 0 1}
 
-test events-groups-1 {flop and latch groups hold one event of each edge} -body {
-    list [egwatt::group_events [egwatt::cell DFFHQNx1_ASAP7_75t_R] [egwatt::logic::events [egwatt::cell DFFHQNx1_ASAP7_75t_R]]] \
-        [egwatt::group_events [egwatt::cell DHLx1_ASAP7_75t_R] [egwatt::logic::events [egwatt::cell DHLx1_ASAP7_75t_R]]]
-} -result {16 12}
+test events-groups-1 {flop groups each book their one event} -body {
+    set booking [egwatt::logic::bookings [egwatt::cell DFFHQNx1_ASAP7_75t_R] \
+                     [egwatt::logic::events [egwatt::cell DFFHQNx1_ASAP7_75t_R]] {}]
+    set single 0
+    dict for {key group} [dict get $booking groups] {
+        if {[dict get $group terms] eq [list [list [dict get $group event] 1]] ||
+            ([dict get $group kind] eq "arc" && [dict get $group terms] eq "")} { incr single }
+    }
+    list [dict size [dict get $booking groups]] $single [dict get $booking unbooked]
+} -result {16 16 {}}
 
-test events-groups-2 {clock gate whens of inputs only do not separate its states} -body {
-    egwatt::group_events [egwatt::cell ICGx1_ASAP7_75t_R] [egwatt::logic::events [egwatt::cell ICGx1_ASAP7_75t_R]]
-} -returnCodes error -match glob -result {ICGx1_ASAP7_75t_R: events * and * are both a * of * under the when *}
+proc icg_booking {} {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    return [egwatt::logic::bookings $cell [egwatt::logic::events $cell] \
+                {rise clk_rise_ena1_se0_clk0_gclk0 fall clk_fall_ena1_se0_clk1_gclk1}]
+}
+
+test events-groups-2 {clock gate: an armed 0 to 1 flip is booked on the enable rise that armed it} -body {
+    dict get [icg_booking] groups [list ENA {(!SE * CLK)} rise] terms
+} -result {{ena_rise_ena0_se0_clk1_gclk0 1} {clk_fall_ena1_se0_clk1_gclk0 1}}
+
+test events-groups-3 {clock gate: a disabling flip books its excess over the gated fall and GCLK's fall} -body {
+    dict get [icg_booking] groups [list SE {(!ENA * CLK)} fall] terms
+} -result {{se_fall_ena0_se1_clk1_gclk1 1} {clk_fall_ena0_se0_clk1_gclk1 1} {clk_fall_ena0_se0_clk1_gclk0 -1} {clk_fall_ena1_se0_clk1_gclk1 -1}}
+
+test events-groups-4 {clock gate: enabled clock edges are arcs on CLK, gated ones held} -body {
+    set groups [dict get [icg_booking] groups]
+    lmap key {{CLK {(ENA * !SE)} fall} {CLK {(!ENA * SE)} rise} {CLK {(!ENA * !SE)} rise} {CLK {(!ENA * !SE)} fall}} {
+        dict get $groups $key kind
+    }
+} -result {arc arc held held}
+
+test events-groups-5 {clock gate: events whose charge the booking does not make exact} -body {
+    lsort [dict get [icg_booking] unbooked]
+} -result {clk_fall_ena1_se1_clk1_gclk0 ena_fall_ena1_se0_clk1_gclk0 ena_fall_ena1_se1_clk1_gclk0 ena_rise_ena0_se0_clk1_gclk1 ena_rise_ena0_se1_clk1_gclk0 se_fall_ena0_se1_clk1_gclk0 se_fall_ena1_se1_clk1_gclk0 se_rise_ena0_se0_clk1_gclk1 se_rise_ena1_se0_clk1_gclk0}
+
+test events-groups-6 {a disabling flip needs the output's arc energy event} -body {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    egwatt::logic::bookings $cell [egwatt::logic::events $cell] {rise clk_rise_ena1_se0_clk0_gclk0}
+} -returnCodes error -result {no arc energy event for GCLK fall}
+
+test events-groups-7 {a group with two settled events fails} -body {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    set events [lmap event [egwatt::logic::events $cell] {
+        if {[dict get $event label] eq "ena_rise_ena0_se0_clk1_gclk1"} { dict set event stored 0 }
+        set event
+    }]
+    egwatt::logic::bookings $cell $events {rise clk_rise_ena1_se0_clk0_gclk0 fall clk_fall_ena1_se0_clk1_gclk1}
+} -returnCodes error -match glob -result {ICGx1_ASAP7_75t_R: ENA rise under (!SE * CLK) has 2 events from a settled state (*), one is needed}
+
+test events-settled-1 {settled input: stored value against the data input, both ways} -body {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    lmap label {clk_fall_ena1_se0_clk1_gclk0 clk_fall_ena1_se0_clk1_gclk1 clk_fall_ena0_se0_clk1_gclk1 clk_fall_ena0_se0_clk1_gclk0} {
+        egwatt::logic::settled_input $cell [event_of ICGx1_ASAP7_75t_R $label]
+    }
+} -result {0 1 0 1}
 
 test events-print-1 {printed table: a header, a title row and one row an edge} -body {
     set lines [egwatt::logic::event_lines [egwatt::cell DFFHQNx1_ASAP7_75t_R]]
@@ -184,7 +232,7 @@ test events-deck-5 {first pause at the whole step past one extension, stop never
 # A made-up held record at 0.7 V: the output stays at 0.7 V, the VDD
 # charge is -1 fC at every window, so the energy is 0.7 fJ less leakage.
 proc held_record {after high} {
-    set values [dict create before_qn 0.7 after_qn $after low_qn 0.68 high_qn $high tin 60e-12 imin -2e-5]
+    set values [dict create before_qn 0.7 after_qn $after low_qn 0.68 high_qn $high tin 60e-12 imin -2e-5 imax 1e-7]
     for {set k 0} {$k <= 5} {incr k} { dict set values q$k -1e-15 }
     return [dict create bench made_up key none order {p} \
                 points [dict create p [dict create values $values failed {} errors {}]]]
@@ -205,10 +253,10 @@ test events-result-2 {a held output that moved fails} -body {
 # 0.0015 fJ more at each extension, a peak of 50 uA. At 20 ps and
 # 0.72 fF the first extension is 76 ps long, so the mean tail current
 # is 28 nA, under 0.1 % of the peak.
-proc tail_record {before after} {
+proc tail_record {before after {imin -5e-5} {imax 1e-7} {gain 0.0015}} {
     set values [dict create before_qn $before after_qn $after low_qn 0.0 high_qn 0.7 \
-                    tin 62.5e-12 tout 80e-12 tlow 70e-12 thigh 95e-12 imin -5e-5]
-    for {set k 0} {$k <= 5} {incr k} { dict set values q$k [expr {-(0.47 + 0.0015 * $k) / 0.7 * 1e-15}] }
+                    tin 62.5e-12 tout 80e-12 tlow 70e-12 thigh 95e-12 imin $imin imax $imax]
+    for {set k 0} {$k <= 5} {incr k} { dict set values q$k [expr {-(0.47 + $gain * $k) / 0.7 * 1e-15}] }
     return [dict create bench made_up key none order {p} \
                 points [dict create p [dict create values $values failed {} errors {}]]]
 }
@@ -222,6 +270,23 @@ test events-result-3 {a held point with a settled tail closes at its base window
 test events-result-4 {an arc point with the same tail must converge, so it fails} -body {
     set point [egwatt::bench::event_point p [event_of DFFHQNx1_ASAP7_75t_R clk_rise_clk0_d1_qn1] 20.0 0.72]
     egwatt::bench::event_result [tail_record 0.7 0.0] $point 0.7 0.0 0.0
+} -returnCodes error -match glob -result {made_up point p: energy window did not close*}
+
+test events-result-5 {a tail judged against the larger returned peak settles} -body {
+    set point [egwatt::bench::event_point p [event_of DFFHQNx1_ASAP7_75t_R d_fall_clk0_d1_qn1] 20.0 0.72]
+    set result [egwatt::bench::event_result [tail_record 0.7 0.7 -1e-7 5e-5] $point 0.7 0.0 0.0]
+    list [dict get $result closing] [dict get $result closed_by]
+} -result {0 settled}
+
+test events-result-6 {the same tail with both peaks small closes on the tail at the last extension} -body {
+    set point [egwatt::bench::event_point p [event_of DFFHQNx1_ASAP7_75t_R d_fall_clk0_d1_qn1] 20.0 0.72]
+    set result [egwatt::bench::event_result [tail_record 0.7 0.7 -1e-7 1e-7] $point 0.7 0.0 0.0]
+    list [dict get $result closing] [dict get $result closed_by]
+} -result {4 tail}
+
+test events-result-7 {a tail of 0.006 fJ an extension with small peaks does not close} -body {
+    set point [egwatt::bench::event_point p [event_of DFFHQNx1_ASAP7_75t_R d_fall_clk0_d1_qn1] 20.0 0.72]
+    egwatt::bench::event_result [tail_record 0.7 0.7 -1e-7 1e-7 0.006] $point 0.7 0.0 0.0
 } -returnCodes error -match glob -result {made_up point p: energy window did not close*}
 
 # ----------------------------------------------------------------------
@@ -358,5 +423,56 @@ test events-written-2 {a when that is not written fails} -body {
 test events-written-3 {a scalar reads as one value} -body {
     dict get [egwatt::check::held_table [held_cell] CLK {(D * QN)} rise_power] values
 } -result 0.0
+
+
+# ----------------------------------------------------------------------
+# Side states
+# ----------------------------------------------------------------------
+
+# Synthetic delays: each event's delay is its entry in the dict, the
+# same at every grid corner.
+proc side_measure {delays name points} {
+    set results [dict create]
+    foreach point $points {
+        dict set results [dict get $point label] [dict create delay [dict get $delays [dict get $point event label]]]
+    }
+    return $results
+}
+
+proc icg_arcs {} {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    return [egwatt::arc_events $cell [egwatt::logic::events $cell]]
+}
+
+test events-sides-1 {the slowest side state times the arc, the slowest settled one books its energy} -body {
+    set delays {clk_rise_ena0_se1_clk0_gclk0 17.2 clk_rise_ena1_se0_clk0_gclk0 17.3 clk_rise_ena1_se1_clk0_gclk0 17.1
+                clk_fall_ena0_se0_clk1_gclk1 18.0 clk_fall_ena0_se1_clk1_gclk1 17.0 clk_fall_ena1_se0_clk1_gclk1 17.5
+                clk_fall_ena1_se1_clk1_gclk1 17.4}
+    lassign [egwatt::side_states [egwatt::cell ICGx1_ASAP7_75t_R] [icg_arcs] {5 320} {0.72 46.08} \
+                 [list side_measure $delays]] sides
+    lmap edge {rise fall} { list [dict get $sides $edge timing] [dict get $sides $edge energy] }
+} -result {{clk_rise_ena1_se0_clk0_gclk0 clk_rise_ena1_se0_clk0_gclk0} {clk_fall_ena0_se0_clk1_gclk1 clk_fall_ena1_se0_clk1_gclk1}}
+
+test events-sides-2 {unequal delays in the other order pick the other states} -body {
+    set delays {clk_rise_ena0_se1_clk0_gclk0 17.3 clk_rise_ena1_se0_clk0_gclk0 17.2 clk_rise_ena1_se1_clk0_gclk0 17.1
+                clk_fall_ena0_se0_clk1_gclk1 17.0 clk_fall_ena0_se1_clk1_gclk1 17.5 clk_fall_ena1_se0_clk1_gclk1 17.4
+                clk_fall_ena1_se1_clk1_gclk1 17.45}
+    lassign [egwatt::side_states [egwatt::cell ICGx1_ASAP7_75t_R] [icg_arcs] {5 320} {0.72 46.08} \
+                 [list side_measure $delays]] sides
+    lmap edge {rise fall} { list [dict get $sides $edge timing] [dict get $sides $edge energy] }
+} -result {{clk_rise_ena0_se1_clk0_gclk0 clk_rise_ena0_se1_clk0_gclk0} {clk_fall_ena0_se1_clk1_gclk1 clk_fall_ena0_se1_clk1_gclk1}}
+
+test events-sides-3 {a flop's single arc per edge runs no selection} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    set ::measured 0
+    lassign [egwatt::side_states $cell [egwatt::arc_events $cell [egwatt::logic::events $cell]] {5 320} {0.72 46.08} \
+                 {apply {{name points} { error "no run expected" }}}] sides results
+    list [dict get $sides rise timing] [dict get $sides fall energy] [dict size $results]
+} -result {clk_rise_clk0_d0_qn0 clk_rise_clk0_d1_qn1 0}
+
+test events-sides-4 {a missing delay in a side state's result fails} -body {
+    egwatt::side_states [egwatt::cell ICGx1_ASAP7_75t_R] [icg_arcs] {5 320} {0.72 46.08} \
+        {apply {{name points} { set r {}; foreach p $points { dict set r [dict get $p label] {energy 1.0} }; set r }}}
+} -returnCodes error -match glob -result {*delay*}
 
 cleanupTests

@@ -87,6 +87,46 @@ test window-close-7 {never closing is an error} -body {
     egwatt::power::closing_window {0.0 0.01 0.02 0.03 0.04 0.05} test
 } -returnCodes error -result {test: energy window did not close after 5 windows}
 
+# A held event's slow tail: the energy gains a nearly constant amount at
+# each extension. Settled flags all 0, so only the tail rule can close.
+test window-close-11 {held tail: the last extension under 0.005 fJ closes there} -body {
+    egwatt::power::close_window {-0.1321 -0.1275 -0.1245 -0.1221 -0.1199 -0.1150} test {0 0 0 0 0}
+} -result {index 4 reason tail}
+
+test window-close-12 {held tail just past 0.005 fJ at the last extension is an error} -body {
+    egwatt::power::close_window {-0.1321 -0.1275 -0.1245 -0.1221 -0.1199 -0.1148} test {0 0 0 0 0}
+} -returnCodes error -result {test: energy window did not close after 5 windows}
+
+test window-close-13 {an arc with the same tail has no tail rule} -body {
+    egwatt::power::close_window {-0.1321 -0.1275 -0.1245 -0.1221 -0.1199 -0.1150} test
+} -returnCodes error -result {test: energy window did not close after 5 windows}
+
+test window-close-14 {a held run paused before the last extension is not closed by the tail rule} -body {
+    egwatt::power::close_window {-0.1321 -0.1275 -0.1245 -0.1221} test {0 0 0}
+} -returnCodes error -result {test: energy window did not close after 3 windows}
+
+# An arc converging under the absolute floor is read at the longest
+# window: 0.2 % of 0.066 fJ is under 0.001 fJ.
+test window-close-15 {arc converged under the floor reads the longest window} -body {
+    egwatt::power::close_window {0.0640 0.0643 0.0647 0.0650 0.0654 0.0658} test {} 1
+} -result {index 5 reason floor}
+
+test window-close-16 {arc converged under the floor before its last window stays open} -body {
+    egwatt::power::close_window {0.0640 0.0643 0.0647} test {} 1
+} -returnCodes error -result {test: energy window did not close after 3 windows (converged under the floor, read at the longest)}
+
+test window-close-17 {arc converged by the relative bound closes there, just above 0.5 fJ} -body {
+    egwatt::power::close_window {0.5010 0.50199 0.6 0.7 0.8 0.9} test {} 1
+} -result {index 0 reason converged}
+
+test window-close-18 {arc just under 0.5 fJ is under the floor and reads the longest window} -body {
+    egwatt::power::close_window {0.4990 0.49990 0.6 0.7 0.8 0.9} test {} 1
+} -result {index 5 reason floor}
+
+test window-close-19 {a held event converging under the floor closes there} -body {
+    egwatt::power::close_window {0.0640 0.0643 0.0647 0.0650 0.0654 0.0658} test {0 0 0 0 0} 0
+} -result {index 0 reason converged}
+
 test window-close-8 {energy that is not a number} -body {
     egwatt::power::closing_window {1.0 abc 1.0} test
 } -returnCodes error -result {test: window energy 'abc' is not a number}
@@ -131,8 +171,8 @@ test window-settle-4 {convergence is tested before settling at the same window} 
     egwatt::power::close_window {1.0 1.0005 1.0010} test {1 1}
 } -result {index 0 reason converged}
 
-test window-settle-5 {an unsettled tail that never converges is an error} -body {
-    egwatt::power::close_window {0.3 0.302 0.304 0.306 0.308 0.310 0.312} test {0 0 0 0 0 0}
+test window-settle-5 {an unsettled tail of 0.006 fJ an extension never closes} -body {
+    egwatt::power::close_window {0.3 0.306 0.312 0.318 0.324 0.330 0.336} test {0 0 0 0 0 0}
 } -returnCodes error -result {test: energy window did not close after 5 windows}
 
 # Synthetic traces: a 20 ps wide pulse of 0.05 mA at 50 ps (0.35 fJ),
@@ -201,7 +241,7 @@ rename leakage_trace {}
 proc rising_record {tail} {
     set vdd 0.7
     set values [dict create before_qn 0.0 after_qn 0.7 low_qn 0.0 high_qn 0.7 \
-                    tin 55e-12 tout 150e-12 tlow 100e-12 thigh 300e-12 imin -1e-6]
+                    tin 55e-12 tout 150e-12 tlow 100e-12 thigh 300e-12 imin -1e-6 imax 1e-8]
     for {set k 0} {$k <= 5} {incr k} {
         set energy [expr {46.08 * $vdd * $vdd + 1.0 + $tail * $k}]
         dict set values q$k [expr {-$energy / $vdd * 1e-15}]

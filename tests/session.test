@@ -74,8 +74,9 @@ set session_cleanup {
 # Benches on the synthetic simulator
 # ----------------------------------------------------------------------
 
-# synthetic traces, mA and ps
-set closes_at_2 "pin=clk peak=0.02 tau=10 tail=0.01 slow=50 leak=20000 output=qn:fall delay=20 transition=15"
+# synthetic traces, mA and ps; the arc that closes at window 2 draws
+# about 1.4 fJ, so that the relative bound and not the floor closes it
+set closes_at_2 "pin=clk peak=0.2 tau=10 tail=0.1 slow=50 leak=20000 output=qn:fall delay=20 transition=15"
 set closes_at_0 "pin=d peak=0.05 tau=5 leak=20000 output=qn:high"
 set never_closes "pin=clk peak=0.02 tau=10 tail=0.01 slow=2000 leak=20000 output=qn:rise"
 

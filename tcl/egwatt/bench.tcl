@@ -110,7 +110,8 @@ proc egwatt::bench::drive_event {vdd outputs step_ps mode leakage point where} {
             lappend lines "meas tran q$measured integ i(vdd) from=[scaled $open p] to=[scaled [expr {$open + [lindex $lengths $measured]}] p]"
         }
         set end [lindex $ends $reached]
-        lappend lines "meas tran imin min i(vdd) from=[scaled $open p] to=[scaled $end p]"
+        lappend lines "meas tran imin min i(vdd) from=[scaled $open p] to=[scaled $end p]" \
+            "meas tran imax max i(vdd) from=[scaled $open p] to=[scaled $end p]"
         foreach output_pin $outputs {
             set name [string tolower $output_pin]
             lappend lines "meas tran before_$name find v($name) at=[scaled $open p]" \
@@ -259,13 +260,20 @@ proc egwatt::bench::window_close {record point vdd before_pw after_pw} {
     # a small share of its peak can still be the load charging its last
     # millivolts. A held event may also close once the supply current
     # has settled into the slow tail of nodes held by off transistors.
+    # The tail is judged against the larger peak of either sense, because
+    # a clock edge that switches no output can return more charge to VDD
+    # than it draws (ICGx1 gated CLK rise at TT: 24.6 uA back, 0.33 uA
+    # drawn).
     set peak_ma [expr {-1e3 * [{*}$value imin]}]
+    set returned_ma [expr {1e3 * [{*}$value imax]}]
     set settled {}
     if {[dict get $point output] eq ""} {
-        set settled [egwatt::power::settled_extensions $energies $lengths $vdd $peak_ma]
+        set settled [egwatt::power::settled_extensions $energies $lengths $vdd [expr {max($peak_ma, $returned_ma)}]]
     }
-    return [dict create close [egwatt::power::close_window $energies $where $settled] \
-                energies $energies vdd_energies $vdd_energies lengths $lengths open $open peak_ma $peak_ma]
+    set arc [expr {[dict get $point output] ne ""}]
+    return [dict create close [egwatt::power::close_window $energies $where $settled $arc] \
+                energies $energies vdd_energies $vdd_energies lengths $lengths open $open peak_ma $peak_ma \
+                returned_ma $returned_ma]
 }
 
 # The when-state of a cell that the pin values name ({CLK 0 D 1 QN 0}).
@@ -353,7 +361,7 @@ proc egwatt::bench::drive_writer {point where} {
     return [dict create lines $output texts [dict create nodes $nodes]]
 }
 
-# Circuit of one event, starting from the given seed file.
+# Circuit of one event, starting from the given node or seed file.
 proc egwatt::bench::event_deck {corner cell netlist event options nodeset} {
     variable edge_ps
     set vdd [dict get $corner vdd]
@@ -375,7 +383,14 @@ proc egwatt::bench::run_event {corner cell netlist kind name event points step_p
             egwatt::fail "point [dict get $point label] is not a point of event [dict get $event label]"
         }
     }
-    set nodeset [state_nodeset $corner $cell $netlist [dict get $event before]]
+    # The run starts from the writer's node voltages, held through the
+    # operating point, not from the DC state that a seed file lets the
+    # operating point find. Nodes held only by off transistors take
+    # microseconds to reach their DC levels, so an edge from the DC state
+    # is not the edge of a clocked cell: the ICGx1 gated CLK rise at TT
+    # is -0.261 fJ from the DC state, -0.292 fJ from the writer's state
+    # and -0.293 fJ in every period of a 1 GHz run.
+    set nodeset [state_nodeset $corner $cell $netlist [dict get $event before] ic]
     set circuit [event_deck $corner $cell $netlist $event $options $nodeset]
     set driver [list egwatt::bench::drive_event [dict get $corner vdd] [dict get $cell outputs] \
                     $step_ps $mode [event_leakage $cell $leakage $event]]

@@ -139,41 +139,69 @@ proc egwatt::refine_grid {name events fields measure slews_var loads_var results
     egwatt::fail "$name: interpolation still misses after $refine_rounds rounds of index points ($added)"
 }
 
-# The output arcs of a cell: one arc event for each output edge, all
-# from one related pin. Other cells need side-state selection, which is
-# not built yet.
+# The arc events of a cell by output edge, each list in event order.
+# Every output edge needs one and all come from one related pin.
 proc egwatt::arc_events {cell events} {
     set name [dict get $cell name]
     set arcs [dict create]
+    set related {}
     foreach event $events {
         if {[dict get $event kind] ne "arc"} { continue }
         lassign [dict get $event switches] output output_edge
-        if {[dict exists $arcs $output_edge]} {
-            fail "$name: $output $output_edge has more than one arc event ([dict get $arcs $output_edge label], [dict get $event label]); side-state selection is not built yet"
-        }
-        dict set arcs $output_edge $event
+        dict lappend arcs $output_edge $event
+        if {[dict get $event pin] ni $related} { lappend related [dict get $event pin] }
     }
     if {[lsort [dict keys $arcs]] ne {fall rise}} {
         fail "$name: arc events for output edges {[dict keys $arcs]}, expected rise and fall"
     }
-    if {[dict get $arcs rise pin] ne [dict get $arcs fall pin]} {
-        fail "$name: arcs from [dict get $arcs rise pin] and [dict get $arcs fall pin]; one related pin per output is built so far"
+    if {[llength $related] != 1} {
+        fail "$name: arcs from {$related}; one related pin per output is built so far"
     }
     return $arcs
 }
 
-# Each internal power group of an input pin holds at most one event of
-# each edge; whens that do not separate the states fail before any run.
-proc egwatt::group_events {cell events} {
-    set seen [dict create]
-    foreach event $events {
-        set key [list [dict get $event pin] [dict get $event when] [dict get $event edge]]
-        if {[dict exists $seen $key]} {
-            fail "[dict get $cell name]: events [dict get $seen $key] and [dict get $event label] are both a [dict get $event edge] of [dict get $event pin] under the when [dict get $event when]"
+# Side states of each output edge: the timing event is the slowest
+# arc event, by its delays summed over the four corners of the grid,
+# and the energy event the slowest of those from a settled state (the
+# event that OpenSTA charges on the output's table). Returns edge ->
+# timing, energy and the delays seen.
+proc egwatt::side_states {cell arcs slews loads measure} {
+    set selection [dict create]
+    set points {}
+    dict for {edge list} $arcs {
+        if {[llength $list] == 1} { continue }
+        foreach event $list {
+            foreach slew [list [lindex $slews 0] [lindex $slews end]] {
+                foreach load [list [lindex $loads 0] [lindex $loads end]] {
+                    lappend points [bench::event_point [bench::point_label $event $slew $load] $event $slew $load]
+                }
+            }
         }
-        dict set seen $key [dict get $event label]
     }
-    return [dict size $seen]
+    set results [expr {[llength $points] > 0 ? [{*}$measure sides $points] : {}}]
+    dict for {edge list} $arcs {
+        set timing ""
+        set energy ""
+        set delays [dict create]
+        foreach event $list {
+            set label [dict get $event label]
+            set total 0.0
+            foreach point $points {
+                if {[dict get $point event label] eq $label} {
+                    set total [expr {$total + [dict get $results [dict get $point label] delay]}]
+                }
+            }
+            dict set delays $label $total
+            if {$timing eq "" || $total > [dict get $delays $timing]} { set timing $label }
+            if {[logic::settled_input $cell $event] &&
+                ($energy eq "" || $total > [dict get $delays $energy])} { set energy $label }
+        }
+        if {$energy eq ""} {
+            fail "[dict get $cell name]: no $edge arc event from a settled state"
+        }
+        dict set selection $edge [dict create timing $timing energy $energy delays $delays]
+    }
+    return [list $selection $results]
 }
 
 egwatt::define_cmd_args characterize_power {-cell CELL -corner CORNER}
@@ -183,12 +211,11 @@ proc egwatt::characterize_power {args} {
     need characterize_power keys {-cell -corner}
     set cell [cell $keys(-cell)]
     set name [dict get $cell name]
-    if {[dict get $cell kind] ne "ff" || [llength [dict get $cell outputs]] != 1} {
-        fail "characterize_power: $name is a [dict get $cell kind] cell with outputs {[dict get $cell outputs]}; only flip-flops with one output are written so far"
+    if {[dict get $cell kind] ni {ff clock_gate} || [llength [dict get $cell outputs]] != 1} {
+        fail "characterize_power: $name is a [dict get $cell kind] cell with outputs {[dict get $cell outputs]}; only flip-flops and clock gates with one output are written so far"
     }
     set events [logic::events $cell]
     set arc_events [arc_events $cell $events]
-    group_events $cell $events
     set corner [corner $keys(-corner)]
     set corner_name [dict get $corner name]
     confirm_cells [list $name]
@@ -211,48 +238,97 @@ proc egwatt::characterize_power {args} {
         {*}$measure $name $points $step $leakage
     } ::egwatt} $measure $step_ps $leakage]
 
-    # arcs over slew and load
+    # side states, then arcs over slew and load
     progress $name $corner_name "arcs"
     set slews [dict get $header slews]
     set loads [dict get $header loads]
-    set arc_list [dict values $arc_events]
-    set results [{*}$measure_step arcs [event_grid $arc_list $slews $loads]]
+    lassign [side_states $cell $arc_events $slews $loads $measure_step] sides results
+    set chosen [dict create]
+    dict for {edge list} $arc_events {
+        if {[dict exists $sides $edge]} {
+            set timing [dict get $sides $edge timing]
+            set energy [dict get $sides $edge energy]
+        } else {
+            set timing [dict get [lindex $list 0] label]
+            set energy $timing
+        }
+        foreach event $list {
+            if {[dict get $event label] in [list $timing $energy]} {
+                dict set chosen [dict get $event label] $event
+            }
+        }
+        dict set sides $edge timing $timing
+        dict set sides $edge energy $energy
+    }
+    set arc_list [dict values $chosen]
+    set results [dict merge $results [{*}$measure_step arcs [event_grid $arc_list $slews $loads]]]
     set added [refine_grid arcs $arc_list {delay slew energy} $measure_step slews loads results]
-    set arcs [dict create slews $slews loads $loads \
-                  related [dict get $arc_events rise pin] output [lindex [dict get $cell outputs] 0]]
+    set arcs [dict create slews $slews loads $loads sides $sides \
+                  related [dict get [lindex [dict get $arc_events rise] 0] pin] \
+                  output [lindex [dict get $cell outputs] 0]]
     foreach edge {rise fall} {
-        set event [dict get $arc_events $edge]
-        dict set arcs $edge event [dict get $event label]
-        foreach field {delay slew energy peak_ma} {
-            dict set arcs $edge $field [grid_rows $results $event $slews $loads $field]
+        set timing [dict get $chosen [dict get $sides $edge timing]]
+        set energy [dict get $chosen [dict get $sides $edge energy]]
+        dict set arcs $edge event [dict get $timing label]
+        dict set arcs $edge energy_event [dict get $energy label]
+        foreach field {delay slew} {
+            dict set arcs $edge $field [grid_rows $results $timing $slews $loads $field]
+        }
+        foreach field {energy peak_ma} {
+            dict set arcs $edge $field [grid_rows $results $energy $slews $loads $field]
         }
     }
 
-    # held events over slew, at the first load
+    # held events over slew at the first load, each group booked as the
+    # sum of its terms
     progress $name $corner_name "held events"
+    set booking [logic::bookings $cell $events \
+                     [dict create rise [dict get $sides rise energy] fall [dict get $sides fall energy]]]
+    set by_label [dict create]
+    foreach event $events { dict set by_label [dict get $event label] $event }
     set held [dict create]
-    set held_load [lindex [dict get $header loads] 0]
-    foreach event $events {
-        set pin [dict get $event pin]
-        set when [dict get $event when]
-        set edge [dict get $event edge]
-        set entry [dict create kind [dict get $event kind] event [dict get $event label] \
+    set held_load [lindex $loads 0]
+    dict for {key group} [dict get $booking groups] {
+        lassign $key pin when edge
+        set event [dict get $by_label [dict get $group event]]
+        set entry [dict create kind [dict get $group kind] event [dict get $group event] \
                        before [dict get $event before] after [dict get $event after]]
-        if {[dict get $event kind] eq "arc"} {
+        if {[dict get $group kind] eq "arc"} {
             dict set entry arc [dict get $event switches]
             dict set held $pin $when $edge $entry
             continue
         }
-        set event_slews [dict get $header slews]
+        set terms [dict get $group terms]
+        set term_events [lmap term $terms {dict get $by_label [lindex $term 0]}]
+        set event_slews $slews
         set event_loads [list $held_load]
-        set points [{*}$measure_step held [event_grid [list $event] $event_slews $event_loads]]
-        lappend added {*}[refine_grid held [list $event] {energy} $measure_step event_slews event_loads points]
+        set points [{*}$measure_step held [event_grid $term_events $event_slews $event_loads]]
+        lappend added {*}[refine_grid held $term_events {energy} $measure_step event_slews event_loads points]
         set results [dict merge $results $points]
         dict set entry load $held_load
         dict set entry slews $event_slews
-        foreach field {energy peak_ma} {
-            dict set entry $field [lmap row [grid_rows $points $event $event_slews $event_loads $field] {lindex $row 0}]
+        dict set entry terms $terms
+        dict set entry armed [dict get $group armed]
+        set energies [lmap slew $event_slews {
+            set sum 0.0
+            foreach term $terms {
+                lassign $term label sign
+                set point [bench::point_label [dict get $by_label $label] $slew $held_load]
+                set sum [expr {$sum + $sign * [dict get $points $point energy]}]
+            }
+            set sum
+        }]
+        if {[llength $terms] > 1} {
+            foreach value $energies {
+                if {$value < 0} {
+                    fail "$name at $corner_name: $pin $edge under $when books an armed flip ([dict get $group armed]) to a negative energy ([format %.4f $value] fJ)"
+                }
+            }
         }
+        dict set entry energy $energies
+        dict set entry peak_ma [lmap slew $event_slews {
+            dict get $points [bench::point_label $event $slew $held_load] peak_ma
+        }]
         dict set held $pin $when $edge $entry
     }
 
@@ -261,7 +337,8 @@ proc egwatt::characterize_power {args} {
 
     set model [dict create cell $name corner $corner_name vdd $vdd \
                    temp [dict get $corner temp] step $step leakage $leakage added $added \
-                   capacitance $capacitance arcs $arcs held $held points $results]
+                   capacitance $capacitance arcs $arcs held $held \
+                   unbooked [dict get $booking unbooked] points $results]
     write_atomic [model_file $corner_name $name] $model
     session::finish
     session::write_work characterize $corner_name $name

@@ -189,6 +189,25 @@ proc egwatt::check::held_tables {model} {
     return $tables
 }
 
+# Terms of a held entry as {event sign} pairs; a model written before
+# groups were booked as sums holds its one event.
+proc egwatt::check::held_terms {cell held} {
+    set terms [expr {[dict exists $held terms] ? [dict get $held terms] : [list [list [dict get $held event] 1]]}]
+    return [lmap term $terms {
+        lassign $term label sign
+        list [event_of $cell $label] $sign
+    }]
+}
+
+# Event of an arc table for a field: the timing side state for delay
+# and slew, the energy side state for energy and peak current.
+proc egwatt::check::arc_event {cell arcs edge field} {
+    if {$field in {energy peak_ma} && [dict exists $arcs $edge energy_event]} {
+        return [event_of $cell [dict get $arcs $edge energy_event]]
+    }
+    return [event_of $cell [dict get $arcs $edge event]]
+}
+
 # Leakage groups of a written cell as {when value} pairs.
 proc egwatt::check::written_leakage {cell_group} {
     set pairs {}
@@ -297,7 +316,7 @@ proc egwatt::check::bookkeeping {model cell cell_group} {
     set rows {}
     foreach edge {rise fall} {
         set table [written_table $cell_group $output ${edge}_power]
-        set event [event_of $cell [dict get $arcs $edge event]]
+        set event [arc_event $cell $arcs $edge energy]
         set i 0
         foreach slew [dict get $arcs slews] {
             set j 0
@@ -316,13 +335,18 @@ proc egwatt::check::bookkeeping {model cell cell_group} {
     foreach entry [held_tables $model] {
         lassign $entry pin when edge held
         set table [held_table $cell_group $pin $when ${edge}_power]
-        set event [event_of $cell [dict get $held event]]
+        set terms [held_terms $cell $held]
         set i 0
         foreach slew [dict get $held slews] {
-            set label [egwatt::bench::point_label $event $slew [dict get $held load]]
-            set result [dict get $model points $label]
-            set point [egwatt::bench::event_point $label $event $slew [dict get $held load]]
-            set expected [bookkeeping_row [stored_record $result] $point $result $vdd]
+            set expected 0.0
+            foreach term $terms {
+                lassign $term event sign
+                set label [egwatt::bench::point_label $event $slew [dict get $held load]]
+                set result [dict get $model points $label]
+                set point [egwatt::bench::event_point $label $event $slew [dict get $held load]]
+                set expected [expr {$expected + $sign * [bookkeeping_row [stored_record $result] $point $result $vdd]}]
+            }
+            set label [egwatt::bench::point_label [lindex $terms 0 0] $slew [dict get $held load]]
             lappend held_rows [list $label [lindex [dict get $table values] 0 $i] $expected]
             incr i
         }
@@ -343,13 +367,22 @@ proc egwatt::check::offgrid {corner cell model cell_group} {
     set arcs [dict get $model arcs]
     set output [dict get $arcs output]
     set points {}
+    set arc_points {}
     foreach edge {rise fall} {
-        set event [event_of $cell [dict get $arcs $edge event]]
+        set timing [arc_event $cell $arcs $edge delay]
+        set energy [arc_event $cell $arcs $edge energy]
         set i 0
         foreach slew [egwatt::interp::check_points [dict get $arcs slews]] {
             set j 0
             foreach load [egwatt::interp::check_points [dict get $arcs loads]] {
-                lappend points [egwatt::bench::event_point ${edge}_x${i}_y$j $event $slew $load]
+                set point [egwatt::bench::event_point ${edge}_x${i}_y$j $timing $slew $load]
+                lappend points $point
+                set energy_point $point
+                if {[dict get $energy label] ne [dict get $timing label]} {
+                    set energy_point [egwatt::bench::event_point ${edge}_e_x${i}_y$j $energy $slew $load]
+                    lappend points $energy_point
+                }
+                lappend arc_points [list $edge $point $energy_point]
                 incr j
             }
             incr i
@@ -360,12 +393,19 @@ proc egwatt::check::offgrid {corner cell model cell_group} {
     set held_points {}
     foreach entry [held_tables $model] {
         lassign $entry pin when edge held
-        set event [event_of $cell [dict get $held event]]
+        set terms [held_terms $cell $held]
         set i 0
         foreach slew [egwatt::interp::check_points [dict get $held slews]] {
-            set point [egwatt::bench::event_point [dict get $event label]_x$i $event $slew [dict get $held load]]
-            lappend held_points [list $pin $when $edge $point]
-            lappend points $point
+            set term_points {}
+            foreach term $terms {
+                lassign $term event sign
+                set point [egwatt::bench::event_point [dict get $event label]_x[format %g $slew] $event $slew [dict get $held load]]
+                lappend term_points [list $point $sign]
+                if {[dict get $point label] ni [lmap known $points {dict get $known label}]} {
+                    lappend points $point
+                }
+            }
+            lappend held_points [list $pin $when $edge $slew [dict get $held event]_x$i $term_points]
             incr i
         }
     }
@@ -374,10 +414,9 @@ proc egwatt::check::offgrid {corner cell model cell_group} {
     set direct [egwatt::bench::measure_points $corner $cell $netlist offgrid $points \
                     [dict get $model step step_ps] [dict get $model leakage]]
     set rows [dict create delay {} slew {} energy {}]
-    foreach point [lrange $points 0 [expr {[llength $points] - [llength $held_points] - 1}]] {
+    foreach entry $arc_points {
+        lassign $entry edge point energy_point
         set label [dict get $point label]
-        set edge [dict get $point output_edge]
-        set result [dict get $direct $label]
         set slew [dict get $point slew]
         set load [dict get $point load]
         set tables [dict create \
@@ -385,16 +424,21 @@ proc egwatt::check::offgrid {corner cell model cell_group} {
             slew   [written_table $cell_group $output ${edge}_transition] \
             energy [written_table $cell_group $output ${edge}_power]]
         foreach field {delay slew energy} {
-            dict lappend rows $field [list $label \
-                [lookup [dict get $tables $field] $slew $load] [dict get $result $field]]
+            set source [expr {$field eq "energy" ? $energy_point : $point}]
+            dict lappend rows $field [list [dict get $source label] \
+                [lookup [dict get $tables $field] $slew $load] [dict get $direct [dict get $source label] $field]]
         }
     }
     set held_rows [dict create rise {} fall {}]
     foreach entry $held_points {
-        lassign $entry pin when edge point
+        lassign $entry pin when edge slew label term_points
         set table [held_table $cell_group $pin $when ${edge}_power]
-        dict lappend held_rows $edge [list [dict get $point label] \
-            [lookup_slew $table [dict get $point slew]] [dict get $direct [dict get $point label] energy]]
+        set measured 0.0
+        foreach term $term_points {
+            lassign $term point sign
+            set measured [expr {$measured + $sign * [dict get $direct [dict get $point label] energy]}]
+        }
+        dict lappend held_rows $edge [list $label [lookup_slew $table $slew] $measured]
     }
     return [list \
         [compare "off-grid delay" [dict get $rows delay] $timing_pct $timing_ps] \
@@ -427,7 +471,7 @@ proc egwatt::check::second_point {corner cell model netlist event slew load labe
                     $step [dict get $original options] whole [dict get $model leakage]]
     lassign [egwatt::bench::event_leakage $cell [dict get $model leakage] $event] before_pw after_pw
     set lengths [egwatt::power::window_lengths [egwatt::power::base_window $slew $load]]
-    set window [expr {[dict get $original closed_by] eq "settled" ? [dict get $original closing] : [llength $lengths] - 1}]
+    set window [expr {[dict get $original closed_by] in {settled tail} ? [dict get $original closing] : [llength $lengths] - 1}]
     set length [lindex $lengths $window]
     set open [expr {$egwatt::bench::edge_ps - $egwatt::power::open_before_ps}]
     set half [expr {1e12 * [egwatt::measure::value $record $label tin]}]
@@ -462,7 +506,7 @@ proc egwatt::check::second_simulation {corner cell model cell_group} {
             egwatt::fail "second simulation: ($slew ps, $load fF) is not a grid point of the arcs"
         }
         foreach edge {rise fall} {
-            set event [event_of $cell [dict get $arcs $edge event]]
+            set event [arc_event $cell $arcs $edge energy]
             set label ${edge}_second_s[format %g $slew]_l[format %g $load]
             set second [second_point $corner $cell $model $netlist $event $slew $load $label]
             set written [lindex [dict get [written_table $cell_group $output ${edge}_power] values] $i $j]
@@ -482,17 +526,171 @@ proc egwatt::check::second_simulation {corner cell model cell_group} {
         if {$i < 0} {
             egwatt::fail "second simulation: $second_held_slew ps is not a grid slew of $pin $edge, when $when"
         }
-        set event [event_of $cell [dict get $held event]]
-        set label "[dict get $event label]_second"
-        set second [second_point $corner $cell $model $netlist $event $second_held_slew [dict get $held load] $label]
+        set energy 0.0
+        set first 1
+        foreach term [held_terms $cell $held] {
+            lassign $term event sign
+            set label "[dict get $event label]_second"
+            set second [second_point $corner $cell $model $netlist $event $second_held_slew [dict get $held load] $label]
+            set energy [expr {$energy + $sign * [dict get $second energy]}]
+            if {$first} {
+                lappend peak_rows [list $label [dict get $second original peak_ma] [dict get $second peak_ma]]
+                set held_label $label
+                set first 0
+            }
+        }
         set written [lindex [dict get [held_table $cell_group $pin $when ${edge}_power] values] 0 $i]
-        lappend held_rows [list $label $written [dict get $second energy]]
-        lappend peak_rows [list $label [dict get $second original peak_ma] [dict get $second peak_ma]]
+        lappend held_rows [list $held_label $written $energy]
     }
     return [list \
         [compare "second simulation energy" $energy_rows $second_energy_pct $second_energy_fj] \
         [compare "second simulation held energy" $held_rows $second_energy_pct $second_energy_fj] \
         [compare "second simulation peak current" $peak_rows $second_peak_pct 0.0]]
+}
+
+# ----------------------------------------------------------------------
+# Armed cycles: the data edge that arms a latch flip and the clock edge
+# that then flips it, simulated in one run, against what the written
+# groups charge for the two edges
+# ----------------------------------------------------------------------
+
+# Sources of a cycle: every input at its level before the arming edge,
+# the arming pin ramping at first_ps and the flipping pin at second_ps.
+proc egwatt::check::cycle_sources {cell arming flip vdd slew_ps first_ps second_ps} {
+    set f egwatt::bench::format_number
+    set ramp [expr {$slew_ps / 0.8}]
+    set waves [dict create]
+    foreach {event at} [list $arming $first_ps $flip $second_ps] {
+        set from [expr {[dict get $event before [dict get $event pin]] ? $vdd : 0.0}]
+        set to [expr {$vdd - $from}]
+        dict set waves [dict get $event pin] "pwl(0 [$f $from] [egwatt::bench::scaled $at p] [$f $from] [egwatt::bench::scaled [expr {$at + $ramp}] p] [$f $to])"
+    }
+    return [egwatt::leakage::state_sources $cell [dict create values [dict get $arming before]] $vdd $waves]
+}
+
+# Drives one cycle: the whole run, VDD charge over the arming edge's
+# span and the flip's longest window, both 50 % points, the outputs.
+proc egwatt::check::drive_cycle {point where} {
+    set f egwatt::bench::format_number
+    set s egwatt::bench::scaled
+    set step [dict get $point step]
+    set end [egwatt::session::whole_step [dict get $point end] $step]
+    set half [expr {[dict get $point vdd] / 2.0}]
+    set lines [list "tran [$s $step p] [$s $end p] 0 [$s $step p]" \
+                   "meas tran q1 integ i(vdd) from=[$s [dict get $point first_open] p] to=[$s [dict get $point second_open] p]" \
+                   "meas tran q2 integ i(vdd) from=[$s [dict get $point second_open] p] to=[$s [dict get $point close] p]" \
+                   "meas tran tin1 when v([dict get $point first_pin])=[$f $half] [dict get $point first_edge]=1" \
+                   "meas tran tin2 when v([dict get $point second_pin])=[$f $half] [dict get $point second_edge]=1"]
+    foreach output [dict get $point outputs] {
+        lappend lines "meas tran mid_$output find v($output) at=[$s [dict get $point second_open] p]" \
+            "meas tran end_$output find v($output) at=[$s [expr {$end - 0.5 * $step}] p]"
+    }
+    lappend lines {*}[egwatt::bench::work_lines $end $step]
+    return [dict create lines [egwatt::session::send $lines $where]]
+}
+
+# Every held group whose terms hold an armed flip, at the geometric
+# middles of its slew intervals, with both edges at that slew and the
+# held load on the outputs.
+proc egwatt::check::armed_cycles {corner cell model cell_group} {
+    variable energy_pct
+    variable energy_fj
+    set vdd [dict get $corner vdd]
+    set name [dict get $cell name]
+    set netlist [egwatt::prepare_netlist $name]
+    set step [dict get $model step step_ps]
+    set leakage [dict get $model leakage]
+    set pins [concat [dict get $cell inputs] [dict get $cell outputs]]
+    set arcs [dict get $model arcs]
+    set output [dict get $arcs output]
+    set open_before $egwatt::power::open_before_ps
+    set first_ps $egwatt::bench::edge_ps
+    set rows {}
+    foreach entry [held_tables $model] {
+        lassign $entry pin when edge held
+        if {![dict exists $held armed] || [llength [dict get $held armed]] == 0} { continue }
+        set arming [event_of $cell [dict get $held event]]
+        set load [dict get $held load]
+        set table [held_table $cell_group $pin $when ${edge}_power]
+        foreach flip_label [dict get $held armed] {
+            set flip [event_of $cell $flip_label]
+            if {[dict get $arming after] ne [dict get $flip before] ||
+                [dict get $arming after_stored] != [dict get $flip stored]} {
+                egwatt::fail "$name: $flip_label is not armed by [dict get $arming label]"
+            }
+            set flip_entry [dict get $model held [dict get $flip pin] [dict get $flip when] [dict get $flip edge]]
+            set flip_group ""
+            if {[dict get $flip_entry kind] eq "held"} {
+                set flip_group [held_table $cell_group [dict get $flip pin] [dict get $flip when] [dict get $flip edge]_power]
+            }
+            set i 0
+            foreach slew [egwatt::interp::check_points [dict get $held slews]] {
+                set lengths [egwatt::power::window_lengths [egwatt::power::base_window $slew $load]]
+                set second_ps [expr {$first_ps + [lindex $lengths end]}]
+                set second_open [expr {$second_ps - $open_before}]
+                set close [expr {$second_open + [lindex $lengths end]}]
+                set label "cycle_[dict get $arming label]_x$i"
+                set nodeset [egwatt::bench::state_nodeset $corner $cell $netlist [dict get $arming before] ic]
+                set fields [egwatt::deck_fields $corner $cell $netlist]
+                dict set fields NODESET $nodeset
+                dict set fields EVENT $label
+                dict set fields TEDGE [egwatt::bench::scaled $first_ps p]
+                dict set fields SOURCES [cycle_sources $cell $arming $flip $vdd $slew $first_ps $second_ps]
+                dict set fields LOADS [join [lmap out [dict get $cell outputs] {string cat "c$out $out 0 [egwatt::bench::scaled $load f]"}] "\n"]
+                set point [dict create label $label step $step vdd $vdd end [expr {$close + $step}] \
+                               first_open [expr {$first_ps - $open_before}] second_open $second_open close $close \
+                               first_pin [string tolower [dict get $arming pin]] first_edge [dict get $arming edge] \
+                               second_pin [string tolower [dict get $flip pin]] second_edge [dict get $flip edge] \
+                               outputs [lmap out [dict get $cell outputs] {string tolower $out}]]
+                egwatt::session::use $name [dict get $corner name]
+                set record [egwatt::session::run_bench cycle $label [egwatt::render_deck event.sp $fields] \
+                                [list $point] [list egwatt::check::drive_cycle] \
+                                [list [dict get $corner model_file] $netlist $nodeset]]
+                set value [list egwatt::measure::value $record $label]
+
+                # outputs held through the arming edge, as the flip leaves them
+                foreach out [dict get $cell outputs] {
+                    set lower [string tolower $out]
+                    foreach {measure side} [list mid_$lower after end_$lower flip_after] {
+                        set values [expr {$side eq "after" ? [dict get $arming after] : [dict get $flip after]}]
+                        set level [expr {[dict get $values $out] ? $vdd : 0.0}]
+                        if {abs([{*}$value $measure] - $level) > 0.1 * $vdd} {
+                            egwatt::fail "$label: $out is at [{*}$value $measure] V, expected $level V"
+                        }
+                    }
+                }
+
+                # VDD energy less the leakage of the three states
+                set tin1 [expr {1e12 * [{*}$value tin1]}]
+                set tin2 [expr {1e12 * [{*}$value tin2]}]
+                set before [dict get $leakage [egwatt::logic::when $pins [dict get $arming before]] total_pw]
+                set armed [dict get $leakage [egwatt::logic::when $pins [dict get $arming after]] total_pw]
+                set after [dict get $leakage [egwatt::logic::when $pins [dict get $flip after]] total_pw]
+                set open [expr {$first_ps - $open_before}]
+                set measured [expr {-1e15 * $vdd * ([{*}$value q1] + [{*}$value q2])
+                                    - 1e-9 * ($before * ($tin1 - $open) + $armed * ($tin2 - $tin1) + $after * ($close - $tin2))}]
+                if {[dict get $flip kind] eq "arc" && [lindex [dict get $flip switches] 1] eq "rise"} {
+                    set measured [expr {$measured - $load * $vdd * $vdd}]
+                }
+
+                # what the written groups charge for the two edges
+                set charged [lookup_slew $table $slew]
+                if {$flip_group ne ""} {
+                    set charged [expr {$charged + [lookup_slew $flip_group $slew]}]
+                }
+                if {[dict get $flip kind] eq "arc"} {
+                    lassign [dict get $flip switches] switched switched_edge
+                    set charged [expr {$charged + [lookup [written_table $cell_group $switched ${switched_edge}_power] $slew $load]}]
+                }
+                lappend rows [list $label $charged $measured]
+                incr i
+            }
+        }
+    }
+    if {[llength $rows] == 0} {
+        return {}
+    }
+    return [list [compare "armed cycles against direct runs" $rows $energy_pct $energy_fj]]
 }
 
 # ----------------------------------------------------------------------
@@ -530,6 +728,7 @@ proc egwatt::check_power {args} {
     }
     lappend results {*}[check::offgrid $corner $cell $model $cell_group]
     lappend results {*}[check::second_simulation $corner $cell $model $cell_group]
+    lappend results {*}[check::armed_cycles $corner $cell $model $cell_group]
     lappend results [dict get [leakage::compare [dict get $model leakage] [leakage::holds $corner $cell]] outcome]
     session::finish
     session::write_work check $corner_name $name

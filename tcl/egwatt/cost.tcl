@@ -10,12 +10,14 @@ namespace eval egwatt::cost {
         states      "state writer"
         leakage     "leakage operating points"
         step        "step halving test"
+        sides       "arc side states"
         arcs        "arc grid and added index rows"
         probes      "index probes"
         held        "held-event tables"
         capacitance "pin capacitance"
         offgrid     "off-grid direct runs"
         second      "second simulation"
+        cycle       "armed cycles"
         hold        "long leakage holds"
     }
     variable fields {timepoints least simulated_ps points runs}

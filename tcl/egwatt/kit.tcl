@@ -44,17 +44,8 @@ proc egwatt::check::kit_pin {kit_cell file name} {
     return $pin
 }
 
-# pin values of a when
-proc egwatt::check::group_values {group} {
-    set when [egwatt::lib::attr $group when ""]
-    if {$when eq ""} {
-        return [dict create]
-    }
-    return [when_values $when]
-}
-
-# The kit's D groups name CLK alone, so a kit group meets a state when
-# every pin that it names has the state's level.
+# A when of product terms meets a state when every pin that it names
+# has the state's level.
 proc egwatt::check::meets {kit_values values} {
     dict for {pin level} $kit_values {
         if {![dict exists $values $pin] || [dict get $values $pin] != $level} {
@@ -68,32 +59,25 @@ proc egwatt::check::same_values {first second} {
     return [expr {[dict size $first] == [dict size $second] && [meets $first $second]}]
 }
 
-proc egwatt::check::state_text {values} {
-    if {[dict size $values] == 0} {
-        return "no when"
+# Whether a state meets a group's when. A group without one meets every
+# state.
+proc egwatt::check::when_meets {group values where} {
+    set when [egwatt::lib::attr $group when ""]
+    if {$when eq ""} {
+        return 1
     }
-    return "when [egwatt::logic::when [dict keys $values] $values]"
+    if {[catch {egwatt::logic::evaluate $when $values} met]} {
+        egwatt::fail "$where: when \"$when\": $met"
+    }
+    return $met
 }
 
-# one kit group per event and rail
-proc egwatt::check::kit_group {kit_cell file pin_name related values rail} {
-    set pin [kit_pin $kit_cell $file $pin_name]
-    set found {}
-    foreach group [egwatt::lib::children $pin internal_power] {
-        if {[egwatt::lib::attr $group related_pin ""] ne $related} { continue }
-        if {[egwatt::lib::attr $group related_pg_pin ""] ne $rail} { continue }
-        if {![meets [group_values $group] $values]} { continue }
-        lappend found $group
-    }
-    if {[llength $found] != 1} {
-        set event [expr {$related eq "" ? "" : "related_pin $related, "}]
-        egwatt::fail "kit library $file: pin $pin_name of [lindex [dict get $kit_cell args] 0] has [llength $found] internal_power groups on $rail for ${event}[state_text $values], expected one"
-    }
-    return [lindex $found 0]
+proc egwatt::check::kit_place {file group} {
+    return "kit library $file:[dict get $group line]"
 }
 
 # edge table, or zero for a scalar 0
-proc egwatt::check::edge_table {group edge where} {
+proc egwatt::check::power_table {group edge where} {
     set holder [egwatt::lib::first $group ${edge}_power]
     if {$holder eq ""} {
         egwatt::fail "$where has no ${edge}_power"
@@ -101,13 +85,23 @@ proc egwatt::check::edge_table {group edge where} {
     if {[catch {egwatt::lib::table $holder} table]} {
         egwatt::fail "$where, ${edge}_power: $table"
     }
-    set values [concat {*}[dict get $table values]]
     if {![dict exists $table index_1]} {
+        set values [concat {*}[dict get $table values]]
         if {[llength $values] != 1 || [lindex $values 0] != 0} {
-            egwatt::fail "$where: scalar ${edge}_power is {$values}, and only 0 (the edge's energy on the arc) is read"
+            egwatt::fail "$where: scalar ${edge}_power is {$values}, and only 0 (the edge's energy booked elsewhere) is read"
         }
         return zero
     }
+    return $table
+}
+
+# passive edge table of slew
+proc egwatt::check::edge_table {group edge where} {
+    set table [power_table $group $edge $where]
+    if {$table eq "zero"} {
+        return zero
+    }
+    set values [concat {*}[dict get $table values]]
     set index [dict get $table index_1]
     if {[llength $values] != [llength $index]} {
         egwatt::fail "$where: ${edge}_power has [llength $values] values for [llength $index] index_1 points"
@@ -115,49 +109,153 @@ proc egwatt::check::edge_table {group edge where} {
     return [dict create index $index values $values]
 }
 
+# output edge table of slew and load
+proc egwatt::check::arc_table {group edge where} {
+    set table [power_table $group $edge $where]
+    if {$table eq "zero"} {
+        return zero
+    }
+    set rows [dict get $table values]
+    set slews [llength [dict get $table index_1]]
+    set loads [expr {[dict exists $table index_2] ? [llength [dict get $table index_2]] : 0}]
+    if {[llength $rows] != $slews || [lsearch -exact -not [lmap row $rows {llength $row}] $loads] >= 0} {
+        egwatt::fail "$where: ${edge}_power is not a table of $slews slews by $loads loads"
+    }
+    return $table
+}
+
 proc egwatt::check::scaled {values factor} {
     return [lmap value $values {expr {$factor * $value}}]
 }
 
-# ----------------------------------------------------------------------
-# Rail reconstruction: the kit's VDD energy of an event
-# ----------------------------------------------------------------------
-
-# kit arc table, twice the VDD group
-proc egwatt::check::kit_arc {kit_cell file output related edge} {
-    variable kit_rail_factor
-    # A kit event without its VSS group is booked whole on VDD and must
-    # not be doubled.
-    kit_group $kit_cell $file $output $related {} VSS
-    set group [kit_group $kit_cell $file $output $related {} VDD]
-    set holder [egwatt::lib::first $group ${edge}_power]
-    if {$holder eq ""} {
-        egwatt::fail "kit library $file: pin $output, related_pin $related on VDD, has no ${edge}_power"
+proc egwatt::check::scale_table {table factor} {
+    if {$table eq "zero"} {
+        return zero
     }
-    if {[catch {egwatt::lib::table $holder} table]} {
-        egwatt::fail "kit library $file: pin $output, ${edge}_power: $table"
+    if {[dict exists $table index_2]} {
+        dict set table values [lmap row [dict get $table values] {scaled $row $factor}]
+    } else {
+        dict set table values [scaled [dict get $table values] $factor]
     }
-    dict set table values [lmap row [dict get $table values] {scaled $row $kit_rail_factor}]
     return $table
 }
 
-# kit held table, twice the VDD group
-proc egwatt::check::kit_held {kit_cell file pin values edge} {
+# ----------------------------------------------------------------------
+# Kit booking: the groups that the kit charges for an event
+# ----------------------------------------------------------------------
+
+# A booking holds the table of the event's edge on its own pin (none,
+# zero or a table of slew) and, for an arc event, the table of each
+# switched output's edge (zero or a table of slew and load).
+
+proc egwatt::check::state_when {event} {
+    set before [dict get $event before]
+    return [egwatt::logic::when [dict keys $before] $before]
+}
+
+proc egwatt::check::event_state {event} {
+    return "state [state_when $event]"
+}
+
+# The kit's whens name GCLK, and may name the stored value, so a state
+# gives them its pins and its stored pair.
+proc egwatt::check::kit_values {cell event} {
+    lassign [dict get $cell state] name inverse
+    set stored [dict get $event stored]
+    return [dict merge [dict get $event before] [dict create $name $stored $inverse [expr {!$stored}]]]
+}
+
+# kit groups that a state meets, by rail
+proc egwatt::check::kit_met {kit_cell file pin_name related values} {
+    set met [dict create VDD {} VSS {}]
+    foreach group [egwatt::lib::children [kit_pin $kit_cell $file $pin_name] internal_power] {
+        if {[egwatt::lib::attr $group related_pin ""] ne $related} { continue }
+        set rail [egwatt::lib::attr $group related_pg_pin ""]
+        if {$rail ni {VDD VSS}} {
+            egwatt::fail "[kit_place $file $group]: pin $pin_name has an internal_power group with related_pg_pin '$rail'"
+        }
+        if {[when_meets $group $values "[kit_place $file $group]: pin $pin_name"]} {
+            dict lappend met $rail $group
+        }
+    }
+    return $met
+}
+
+# One group on each rail, or none on either where none is needed. A kit
+# event without its VSS group would be booked whole on VDD and must not
+# be doubled.
+proc egwatt::check::kit_group {kit_cell file pin_name related values state need} {
+    set met [kit_met $kit_cell $file $pin_name $related $values]
+    set counts [list [llength [dict get $met VDD]] [llength [dict get $met VSS]]]
+    set event [expr {$related eq "" ? "" : "related_pin $related, "}]
+    foreach rail {VDD VSS} count $counts {
+        if {$count > 1 || ($count == 0 && ($need || $counts ne {0 0}))} {
+            egwatt::fail "kit library $file: pin $pin_name of [lindex [dict get $kit_cell args] 0] has $count internal_power groups on $rail for ${event}$state, expected one"
+        }
+    }
+    if {$counts eq {0 0}} {
+        return {}
+    }
+    return [list [lindex [dict get $met VDD] 0] [lindex [dict get $met VSS] 0]]
+}
+
+# kit booking of an event, VDD energy as twice the VDD group
+proc egwatt::check::kit_booking {kit_cell file cell event need} {
     variable kit_rail_factor
-    set tables {}
-    foreach rail {VDD VSS} {
-        set group [kit_group $kit_cell $file $pin "" $values $rail]
-        lappend tables [edge_table $group $edge "kit library $file: pin $pin, $rail group of [state_text $values]"]
+    set values [kit_values $cell $event]
+    set state [event_state $event]
+    set pin [dict get $event pin]
+    set edge [dict get $event edge]
+    set booking [dict create pin none outputs {}]
+
+    # own pin
+    set pair [kit_group $kit_cell $file $pin "" $values $state $need]
+    if {[llength $pair] == 2} {
+        lassign [lmap group $pair rail {VDD VSS} {
+            edge_table $group $edge "[kit_place $file $group]: pin $pin, $rail group of $state"
+        }] vdd vss
+        if {($vdd eq "zero") != ($vss eq "zero")} {
+            egwatt::fail "kit library $file: pin $pin, $state: the $edge edge is 0 on one rail only"
+        }
+        dict set booking pin [scale_table $vdd $kit_rail_factor]
     }
-    lassign $tables vdd vss
-    if {($vdd eq "zero") != ($vss eq "zero")} {
-        egwatt::fail "kit library $file: pin $pin, [state_text $values]: the $edge edge is 0 on one rail only"
+
+    # switched outputs
+    foreach {output output_edge} [dict get $event switches] {
+        set group [lindex [kit_group $kit_cell $file $output $pin $values $state 1] 0]
+        set table [arc_table $group $output_edge "[kit_place $file $group]: pin $output, VDD group related_pin $pin"]
+        dict lappend booking outputs $output $output_edge [scale_table $table $kit_rail_factor]
     }
-    if {$vdd eq "zero"} {
-        return zero
+    return $booking
+}
+
+# Every kit group must meet a state of the cell, because one that meets
+# none charges an event that the cell does not have.
+proc egwatt::check::kit_unmet {kit_cell file cell} {
+    set events [egwatt::logic::events $cell]
+    foreach pin [egwatt::lib::children $kit_cell pin] {
+        set pin_name [lindex [dict get $pin args] 0]
+        foreach group [egwatt::lib::children $pin internal_power] {
+            set related [egwatt::lib::attr $group related_pin ""]
+            set met 0
+            foreach event $events {
+                if {$related eq ""} {
+                    if {[dict get $event pin] ne $pin_name} { continue }
+                } elseif {[dict get $event pin] ne $related || ![dict exists [dict get $event switches] $pin_name]} {
+                    continue
+                }
+                if {[when_meets $group [kit_values $cell $event] "[kit_place $file $group]: pin $pin_name"]} {
+                    set met 1
+                    break
+                }
+            }
+            if {!$met} {
+                set when [egwatt::lib::attr $group when ""]
+                set related_text [expr {$related eq "" ? "" : " related_pin $related"}]
+                egwatt::fail "[kit_place $file $group]: pin $pin_name group${related_text} of when \"$when\" meets no event of the cell"
+            }
+        }
     }
-    dict set vdd values [scaled [dict get $vdd values] $kit_rail_factor]
-    return $vdd
 }
 
 # kit leakage per when and rail
@@ -199,7 +297,7 @@ proc egwatt::check::kit_leakage {kit_cell file} {
 }
 
 # ----------------------------------------------------------------------
-# Written groups
+# Written booking
 # ----------------------------------------------------------------------
 
 # written held groups
@@ -211,6 +309,7 @@ proc egwatt::check::written_held {cell_group pin_name} {
     set groups {}
     set seen {}
     foreach group [egwatt::lib::children $pin internal_power] {
+        if {[egwatt::lib::attr $group related_pin ""] ne ""} { continue }
         set when [egwatt::lib::attr $group when ""]
         if {$when eq ""} {
             egwatt::fail "written pin $pin_name, line [dict get $group line]: internal_power group has no when"
@@ -231,67 +330,245 @@ proc egwatt::check::written_held {cell_group pin_name} {
     return $groups
 }
 
+# written booking of an event
+proc egwatt::check::written_booking {cell_group event need} {
+    set pin [dict get $event pin]
+    set values [dict get $event before]
+    set state [event_state $event]
+    set booking [dict create pin none outputs {} when [dict get $event when]]
+
+    # own pin
+    set met {}
+    foreach group [written_held $cell_group $pin] {
+        if {[when_meets $group $values "written pin $pin"]} { lappend met $group }
+    }
+    if {[llength $met] > 1 || ([llength $met] == 0 && $need)} {
+        egwatt::fail "written pin $pin has [llength $met] internal_power groups for $state, expected one"
+    }
+    if {[llength $met] == 1} {
+        set when [egwatt::lib::attr [lindex $met 0] when]
+        dict set booking when $when
+        dict set booking pin [edge_table [lindex $met 0] [dict get $event edge] "written pin $pin, when $when"]
+    }
+
+    # switched outputs
+    foreach {output output_edge} [dict get $event switches] {
+        set holder [egwatt::lib::child $cell_group pin $output]
+        if {$holder eq ""} {
+            egwatt::fail "written cell has no pin $output"
+        }
+        set met {}
+        foreach group [egwatt::lib::children $holder internal_power] {
+            if {[egwatt::lib::attr $group related_pin ""] ne $pin} { continue }
+            set rail [egwatt::lib::attr $group related_pg_pin ""]
+            if {$rail ne "VDD"} {
+                egwatt::fail "written pin $output, related_pin $pin: related_pg_pin is '$rail', Egwatt books on VDD"
+            }
+            if {[when_meets $group $values "written pin $output"]} { lappend met $group }
+        }
+        if {[llength $met] != 1} {
+            egwatt::fail "written pin $output has [llength $met] internal_power groups for related_pin $pin, $state, expected one"
+        }
+        dict lappend booking outputs $output $output_edge \
+            [arc_table [lindex $met 0] $output_edge "written pin $output, related_pin $pin"]
+    }
+    return $booking
+}
+
+# ----------------------------------------------------------------------
+# Events compared alone and within cycles
+# ----------------------------------------------------------------------
+
+# Whether a state holds the stored value that its data input gives. A
+# flop's state always does. A latch or clock gate is armed by a data
+# edge while it is opaque, and its next opening flips it.
+proc egwatt::check::settled {cell values stored} {
+    if {[dict get $cell kind] eq "ff"} {
+        return 1
+    }
+    lassign [dict get $cell state] name inverse
+    set full [dict merge $values [dict create $name $stored $inverse [expr {!$stored}]]]
+    return [expr {[egwatt::logic::evaluate [dict get $cell attributes data_in] $full] == $stored}]
+}
+
+proc egwatt::check::follows {second first} {
+    return [expr {[same_values [dict get $second before] [dict get $first after]] &&
+                  [dict get $second stored] == [dict get $first after_stored]}]
+}
+
+# Events of a cell as compared with the kit. The libraries book some
+# events in different places, so these are compared as cycles, each
+# library's charge summed over the cycle:
+#   arming  a data edge from a settled state into an armed one, then the
+#           clock edge that flips the stored value (Egwatt books the
+#           flip on the data edge, the kit on the clock pin or output)
+#   clock   a rising arc event from a settled state, then the falling
+#           edge of its pin that switches the output back (the kit books
+#           the rise of an enabled clock as 0 and its energy on the fall)
+# Every other event from a settled state is compared alone. An event
+# from an armed state outside these cycles is charged the group of a
+# settled event in Egwatt's booking, and is not compared.
+proc egwatt::check::compared_events {cell} {
+    set events [egwatt::logic::events $cell]
+    set cycles {}
+    set members {}
+    foreach first $events {
+        if {![settled $cell [dict get $first before] [dict get $first stored]]} { continue }
+        set armed [expr {![settled $cell [dict get $first after] [dict get $first after_stored]]}]
+        foreach second $events {
+            if {![follows $second $first]} { continue }
+            if {$armed} {
+                if {[dict get $second stored] == [dict get $second after_stored]} { continue }
+                set kind arming
+            } else {
+                if {[dict get $first edge] ne "rise" || [dict get $first kind] ne "arc" || [dict get $second kind] ne "arc" ||
+                    [dict get $second pin] ne [dict get $first pin] ||
+                    ![same_values [dict get $second after] [dict get $first before]]} { continue }
+                set kind clock
+            }
+            lappend cycles [dict create kind $kind events [list $first $second]]
+            lappend members [dict get $first label] [dict get $second label]
+        }
+    }
+    set alone {}
+    set apart {}
+    foreach event $events {
+        if {[dict get $event label] in $members} { continue }
+        if {[settled $cell [dict get $event before] [dict get $event stored]]} {
+            lappend alone $event
+        } else {
+            lappend apart $event
+        }
+    }
+    return [dict create alone $alone cycles $cycles apart $apart]
+}
+
 # ----------------------------------------------------------------------
 # Rows {label ours kit}
 # ----------------------------------------------------------------------
 
-# arc rows
-proc egwatt::check::arc_rows {kit_cell file cell_group output related} {
-    set rows {}
-    foreach edge {rise fall} {
-        set ours [written_table $cell_group $output ${edge}_power]
-        set theirs [kit_arc $kit_cell $file $output $related $edge]
-        set i 0
-        foreach slew [dict get $ours index_1] {
-            set j 0
-            foreach load [dict get $ours index_2] {
-                lappend rows [list ${edge}_s${i}_l$j [lindex [dict get $ours values] $i $j] \
-                                  [lookup $theirs $slew $load]]
-                incr j
-            }
-            incr i
+# An event compared alone must be booked in the same places by both
+# libraries.
+proc egwatt::check::booked_alike {file event ours theirs} {
+    set pin [dict get $event pin]
+    set mine [dict get $ours pin]
+    set kits [dict get $theirs pin]
+    if {($mine in {none zero}) != ($kits in {none zero})} {
+        egwatt::fail "written pin $pin, when [dict get $ours when]: the [dict get $event edge] edge is [table_text $mine], the kit's ($file) is [table_text $kits]"
+    }
+    foreach {output edge mine} [dict get $ours outputs] {kit_output kit_edge kits} [dict get $theirs outputs] {
+        if {($mine eq "zero") != ($kits eq "zero")} {
+            egwatt::fail "written pin $output, related_pin $pin: the $edge edge is [table_text $mine], the kit's ($file) is [table_text $kits]"
         }
     }
-    return $rows
 }
 
-# held rows, arc edges left out
-proc egwatt::check::held_rows {kit_cell file cell_group pins} {
-    set rows {}
-    foreach pin $pins {
-        set met {}
-        foreach group [written_held $cell_group $pin] {
-            set when [egwatt::lib::attr $group when]
-            set values [when_values $when]
-            lappend met [kit_group $kit_cell $file $pin "" $values VDD]
-            foreach edge {rise fall} {
-                set ours [edge_table $group $edge "written pin $pin, when $when"]
-                set theirs [kit_held $kit_cell $file $pin $values $edge]
-                if {($ours eq "zero") != ($theirs eq "zero")} {
-                    set written [expr {$ours eq "zero" ? "0 (on the arc)" : "a held table"}]
-                    egwatt::fail "written pin $pin, when $when: the $edge edge is $written, the kit's ($file) is not"
-                }
-                if {$ours eq "zero"} { continue }
-                foreach slew [dict get $ours index] value [dict get $ours values] {
-                    lappend rows [list "$pin $edge $when [format %g $slew]" $value \
-                                      [egwatt::interp::linear [dict get $theirs index] [dict get $theirs values] $slew]]
-                }
-            }
-        }
+proc egwatt::check::table_text {table} {
+    switch -- $table {
+        none    { return "not written" }
+        zero    { return "0" }
+        default { return "a table" }
+    }
+}
 
-        # kit groups that no written group met
-        foreach group [egwatt::lib::children [kit_pin $kit_cell $file $pin] internal_power] {
-            if {[egwatt::lib::attr $group related_pin ""] ne ""} { continue }
-            if {[egwatt::lib::attr $group related_pg_pin ""] ne "VDD"} { continue }
-            if {$group ni $met} {
-                egwatt::fail "kit library $file: pin $pin group of [state_text [group_values $group]] meets no written group"
-            }
+# energy that a booking charges at a slew and load
+proc egwatt::check::charge {booking slew load} {
+    set total 0.0
+    set table [dict get $booking pin]
+    if {$table ni {none zero}} {
+        set total [egwatt::interp::linear [dict get $table index] [dict get $table values] $slew]
+    }
+    foreach {output edge table} [dict get $booking outputs] {
+        if {$table ne "zero"} {
+            set total [expr {$total + [lookup $table $slew $load]}]
         }
     }
-    if {[llength $rows] == 0} {
-        egwatt::fail "written cell has no held event on [join $pins {, }]"
+    return $total
+}
+
+# Written slews and loads of an item. An arc item (every event switches
+# an output) takes the grid of its first written output table. A held
+# item takes the slews of its first written edge and, where an event of
+# it switches an output, the first load of that output's table, at which
+# Egwatt's held groups are measured.
+proc egwatt::check::item_grid {name verdict bookings} {
+    set outputs {}
+    foreach booking $bookings {
+        foreach {output edge table} [dict get $booking outputs] {
+            if {$table ne "zero"} { lappend outputs $table }
+        }
     }
-    return $rows
+    if {$verdict eq "arc"} {
+        if {[llength $outputs] == 0} {
+            egwatt::fail "written cell books no output table for $name"
+        }
+        set table [lindex $outputs 0]
+        return [list [dict get $table index_1] [dict get $table index_2]]
+    }
+    set loads [expr {[llength $outputs] > 0 ? [list [lindex [dict get [lindex $outputs 0] index_2] 0]] : {{}}}]
+    foreach booking $bookings {
+        set table [dict get $booking pin]
+        if {$table ni {none zero}} {
+            return [list [dict get $table index] $loads]
+        }
+    }
+    egwatt::fail "written cell books no held table for $name"
+}
+
+# Rows of the events compared alone and of the cycles, split into arc
+# (every event of the item switches an output) and held, with the
+# items in row order as {name count} and the events not compared.
+proc egwatt::check::event_rows {kit_cell file cell cell_group} {
+    set compared [compared_events $cell]
+    set items {}
+    foreach event [dict get $compared alone] {
+        lappend items [list "[dict get $event pin] [dict get $event edge] from [state_when $event]" 1 [list $event]]
+    }
+    foreach cycle [dict get $compared cycles] {
+        set events [dict get $cycle events]
+        set steps [lmap event $events {string cat [dict get $event pin] " " [dict get $event edge]}]
+        lappend items [list "[join $steps { then }] from [state_when [lindex $events 0]]" 0 $events]
+    }
+
+    set apart [lmap event [dict get $compared apart] {
+        string cat [dict get $event pin] " " [dict get $event edge] " from " [state_when $event]
+    }]
+    array set rows {arc {} held {}}
+    array set names {arc {} held {}}
+    foreach item $items {
+        lassign $item name alone events
+        set ours {}
+        set theirs {}
+        set verdict arc
+        foreach event $events {
+            set held [expr {[dict get $event kind] eq "held"}]
+            set mine [written_booking $cell_group $event [expr {$alone && $held}]]
+            set kits [kit_booking $kit_cell $file $cell $event $held]
+            if {$alone} {
+                booked_alike $file $event $mine $kits
+            }
+            lappend ours $mine
+            lappend theirs $kits
+            if {$held} { set verdict held }
+        }
+        lassign [item_grid $name $verdict $ours] slews loads
+        set count 0
+        foreach slew $slews {
+            foreach load $loads {
+                set label [string trimright "$name [format %g $slew] [expr {$load eq {} ? {} : [format %g $load]}]"]
+                set value 0.0
+                set reference 0.0
+                foreach mine $ours kits $theirs {
+                    set value [expr {$value + [charge $mine $slew $load]}]
+                    set reference [expr {$reference + [charge $kits $slew $load]}]
+                }
+                lappend rows($verdict) [list $label $value $reference]
+                incr count
+            }
+        }
+        lappend names($verdict) [list $name $count]
+    }
+    return [dict create rows [array get rows] items [array get names] apart $apart]
 }
 
 # leakage rows
@@ -321,12 +598,17 @@ proc egwatt::check::kit_medians {corner cell model cell_group} {
     variable kit_median_pct
     set file [dict get $corner header_file]
     set kit [kit_tables $corner [dict get $cell name]]
-    set output [lindex [dict get $cell outputs] 0]
-    set clock [dict get $cell attributes clocked_on]
-    return [list \
-        [median_verdict "kit arc energy" [arc_rows $kit $file $cell_group $output $clock] $kit_median_pct] \
-        [median_verdict "kit held energy" [held_rows $kit $file $cell_group [dict get $cell inputs]] $kit_median_pct] \
-        [median_verdict "kit leakage" [leakage_rows $kit $file $cell_group] $kit_median_pct]]
+    kit_unmet $kit $file $cell
+    set rows [event_rows $kit $file $cell $cell_group]
+    set verdicts {}
+    foreach key {arc held} name {"kit arc energy" "kit held energy"} {
+        set verdict [median_verdict $name [dict get $rows rows $key] $kit_median_pct]
+        dict set verdict items [dict get $rows items $key]
+        dict set verdict apart [dict get $rows apart]
+        lappend verdicts $verdict
+    }
+    lappend verdicts [median_verdict "kit leakage" [leakage_rows $kit $file $cell_group] $kit_median_pct]
+    return $verdicts
 }
 
 # median verdict
@@ -358,14 +640,39 @@ proc egwatt::check::histogram {result} {
     return $lines
 }
 
+# median and worst error of each item compared
+proc egwatt::check::item_lines {result} {
+    set rows [dict get $result rows]
+    set lines [list [format "  %-58s %7s %8s %8s" item entries median worst]]
+    set first 0
+    foreach item [dict get $result items] {
+        lassign $item name count
+        set percents [lmap row [lrange $rows $first [expr {$first + $count - 1}]] {dict get $row percent}]
+        lappend lines [format "  %-58s %7d %7.1f%% %7.1f%%" $name $count [median $percents] \
+                           [tcl::mathfunc::max {*}$percents]]
+        incr first $count
+    }
+    return $lines
+}
+
 proc egwatt::check::write_histogram {corner cell medians} {
     set lines [list "Kit medians of $cell at $corner, from the run of make check that wrote build/lib/egwatt_$corner.lib." \
                    "Each energy is the one that each library charges under its own booking. Egwatt books an event" \
                    "whole on VDD, and the kit splits it about evenly between VDD and VSS, so the kit's entry is twice" \
-                   "its VDD group. Leakage leaves through both rails, and the kit's entry is its VDD and VSS groups summed." ""]
+                   "its VDD group. Events that the two libraries book in different places are compared as cycles," \
+                   "each library's charge summed over the cycle. Leakage leaves through both rails, and the kit's" \
+                   "entry is its VDD and VSS groups summed." ""]
+    set apart {}
     foreach result $medians {
         lappend lines "[dict get $result name]: [llength [dict get $result rows]] entries, median error [format %.1f [dict get $result median]] %, bound [dict get $result bound]"
         lappend lines {*}[histogram $result] ""
+        if {[dict exists $result items]} {
+            lappend lines {*}[item_lines $result] ""
+            set apart [dict get $result apart]
+        }
+    }
+    if {[llength $apart] > 0} {
+        lappend lines "Events from an armed state outside the cycles, not compared:" {*}[lmap name $apart {string cat "  " $name}] ""
     }
     egwatt::write_atomic [file join $egwatt::build reports kit_median_${corner}_$cell.txt] "[join $lines \n]\n"
 }

@@ -165,18 +165,46 @@ proc egwatt::liberty::cell_text {model} {
 
     # storage
     set attributes [dict get $cell attributes]
-    append text "    ff ($stored,$stored_inverse) \{\n"
-    append text "      clocked_on : \"[dict get $attributes clocked_on]\";\n"
-    append text "      next_state : \"[dict get $attributes next_state]\";\n    \}\n"
+    set kind [dict get $cell kind]
+    set flags [dict create]
+    switch -- $kind {
+        ff {
+            append text "    ff ($stored,$stored_inverse) \{\n"
+            append text "      clocked_on : \"[dict get $attributes clocked_on]\";\n"
+            append text "      next_state : \"[dict get $attributes next_state]\";\n    \}\n"
+            set clock [dict get $attributes clocked_on]
+            set timing_type [expr {[string index $clock 0] eq "!" ? "falling_edge" : "rising_edge"}]
+            set timing_sense non_unate
+        }
+        clock_gate {
+            # A latch group rather than the kit's statetable: OpenSTA 3.1
+            # and Yosys 0.69 read both alike, and the latch group is the
+            # form that the project's own logic and signoff's logic
+            # check evaluate.
+            set text [string map [list "    area :" "    clock_gating_integrated_cell : [dict get $attributes category];\n    area :"] $text]
+            append text "    latch ($stored,$stored_inverse) \{\n"
+            append text "      enable : \"[dict get $attributes enable]\";\n"
+            append text "      data_in : \"[dict get $attributes data_in]\";\n    \}\n"
+            set clock [dict get $attributes clock_pin]
+            foreach role {enable_pin test_pin clock_pin out_pin} {
+                dict set flags [dict get $attributes $role] clock_gate_$role
+            }
+            set timing_type combinational
+            set timing_sense positive_unate
+        }
+        default {
+            egwatt::fail "liberty: $name is a $kind cell, which the writer does not build"
+        }
+    }
 
     # inputs with their held-event power
-    set clock [dict get $attributes clocked_on]
     foreach pin [dict get $cell inputs] {
         set cap [dict get $model capacitance $pin]
         set rise [dict get $cap rise]
         set fall [dict get $cap fall]
         set body "      direction : input;\n"
         if {$pin eq $clock} { append body "      clock : true;\n" }
+        if {[dict exists $flags $pin]} { append body "      [dict get $flags $pin] : true;\n" }
         append body "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
         append body "      capacitance : [number [expr {max($rise, $fall)}]];\n"
         append body "      rise_capacitance : [number $rise];\n"
@@ -190,15 +218,15 @@ proc egwatt::liberty::cell_text {model} {
     # output with its arc and internal power
     set arcs [dict get $model arcs]
     set related [dict get $arcs related]
-    set timing_type [expr {[string index $clock 0] eq "!" ? "falling_edge" : "rising_edge"}]
     foreach {output expression} [dict get $cell function] {
         set slews [dict get $arcs slews]
         set loads [dict get $arcs loads]
         set body "      direction : output;\n      function : \"$expression\";\n"
+        if {[dict exists $flags $output]} { append body "      [dict get $flags $output] : true;\n" }
         append body "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
         append body "      max_capacitance : [number [lindex $loads end]];\n"
         append body "      timing () \{\n        related_pin : \"$related\";\n"
-        append body "        timing_sense : non_unate;\n        timing_type : $timing_type;\n"
+        append body "        timing_sense : $timing_sense;\n        timing_type : $timing_type;\n"
         foreach {group edge field} {
             cell_rise rise delay  rise_transition rise slew
             cell_fall fall delay  fall_transition fall slew

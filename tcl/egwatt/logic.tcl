@@ -179,8 +179,27 @@ proc egwatt::logic::event_counts {cell} {
 # The event table of a cell as aligned text lines.
 proc egwatt::logic::event_lines {cell} {
     set pins [concat [dict get $cell inputs] [dict get $cell outputs]]
-    set rows [list [list state pin edge after kind "booked on" when]]
-    foreach event [events $cell] {
+    set events [events $cell]
+
+    # armed events: where their excess is booked, or that it is not
+    set arc_energy [dict create]
+    foreach event $events {
+        if {[dict get $event kind] eq "arc" && [settled_input $cell $event]} {
+            set edge [lindex [dict get $event switches] 1]
+            if {![dict exists $arc_energy $edge]} { dict set arc_energy $edge [dict get $event label] }
+        }
+    }
+    set booking [bookings $cell $events $arc_energy]
+    set notes [dict create]
+    foreach label [dict get $booking unbooked] { dict lappend notes $label "not exact" }
+    dict for {key group} [dict get $booking groups] {
+        foreach label [dict get $group armed] {
+            dict lappend notes $label "excess on [lindex $key 0] [lindex $key 2] [lindex $key 1]"
+        }
+    }
+
+    set rows [list [list state pin edge after kind "booked on" when armed]]
+    foreach event $events {
         if {[dict get $event kind] eq "arc"} {
             lassign [dict get $event switches] output output_edge
             set booked "$output $output_edge, related [dict get $event pin]"
@@ -189,9 +208,10 @@ proc egwatt::logic::event_lines {cell} {
             set booked "[dict get $event pin] [dict get $event edge]"
             set when [dict get $event when]
         }
+        set note [expr {[dict exists $notes [dict get $event label]] ? [join [dict get $notes [dict get $event label]] ", "] : ""}]
         lappend rows [list [label $pins [dict get $event before]] [dict get $event pin] \
                           [dict get $event edge] [label $pins [dict get $event after]] \
-                          [dict get $event kind] $booked $when]
+                          [dict get $event kind] $booked $when $note]
     }
     set widths {}
     foreach column [lindex $rows 0] { lappend widths 0 }
@@ -204,4 +224,102 @@ proc egwatt::logic::event_lines {cell} {
         lappend lines [string trimright [join [lmap width $widths entry $row {format "%-*s" $width $entry}] "  "]]
     }
     return $lines
+}
+
+# ----------------------------------------------------------------------
+# Booking
+# ----------------------------------------------------------------------
+
+# Whether the stored value of a state is the one its data input would
+# give. A flop always is; a latch or clock gate is not after a data edge
+# while it was opaque, and its next opening then flips it (armed).
+proc egwatt::logic::settled_input {cell event} {
+    if {[dict get $cell kind] eq "ff"} { return 1 }
+    set values [dict merge [dict get $event before] \
+                    [dict create {*}[concat {*}[lmap name [dict get $cell state] value \
+                        [list [dict get $event stored] [expr {![dict get $event stored]}]] {list $name $value}]]]]
+    return [expr {[evaluate [dict get $cell attributes data_in] $values] == [dict get $event stored]}]
+}
+
+# Bookings of the held events of a cell. Each (pin, when, edge) group
+# books the event from the state whose stored value its data input
+# gives; that event's energy is on the output's arc when it switches
+# one. An armed event (a clock edge that flips a latch which a data
+# edge changed while it was opaque) meets a group booked for another
+# event, and OpenSTA charges it that group's value and the output's arc.
+# Its excess is booked on the data edge that armed it from a settled
+# state, because on the clock pin it would sit under a when that also
+# holds the settled event, and on the output it would be negative
+# (ICGx1 at TT: enabled GCLK fall 1.053 fJ, CLK fall that flips the
+# latch with GCLK held 1.284 fJ). arc_energy maps an output edge to
+# the arc event whose energy the output's table holds. Returns groups
+# (pin when edge -> kind, event, terms {{label sign} ...}) and the
+# events whose charge the booking does not make exact (unbooked).
+proc egwatt::logic::bookings {cell events arc_energy} {
+    set name [dict get $cell name]
+    set by_label [dict create]
+    set members [dict create]
+    foreach event $events {
+        dict set by_label [dict get $event label] $event
+        dict lappend members [list [dict get $event pin] [dict get $event when] [dict get $event edge]] $event
+    }
+
+    # booked event of each group
+    set groups [dict create]
+    dict for {key list} $members {
+        set settled [lmap event $list {
+            if {![settled_input $cell $event]} { continue }
+            set event
+        }]
+        if {[llength $settled] != 1} {
+            egwatt::fail "$name: [lindex $key 0] [lindex $key 2] under [lindex $key 1] has [llength $settled] events from a settled state ([join [lmap event $list {dict get $event label}] {, }]), one is needed"
+        }
+        set event [lindex $settled 0]
+        set label [dict get $event label]
+        set terms [expr {[dict get $event kind] eq "held" ? [list [list $label 1]] : {}}]
+        dict set groups $key [dict create kind [dict get $event kind] event $label terms $terms armed {}]
+    }
+
+    # what OpenSTA charges an event: its group and the output's arc
+    set charged [list apply {{groups arc_energy event} {
+        set key [list [dict get $event pin] [dict get $event when] [dict get $event edge]]
+        set terms [dict get $groups $key terms]
+        if {[dict get $event kind] eq "arc"} {
+            lassign [dict get $event switches] output edge
+            if {![dict exists $arc_energy $edge]} {
+                egwatt::fail "no arc energy event for $output $edge"
+            }
+            lappend terms [list [dict get $arc_energy $edge] 1]
+        }
+        return $terms
+    }} $groups $arc_energy]
+
+    # excess of each armed clock edge, on the data edges that arm it
+    set unbooked {}
+    foreach event $events {
+        if {[settled_input $cell $event]} { continue }
+        set label [dict get $event label]
+        set arming [lmap candidate $events {
+            if {[dict get $candidate after] ne [dict get $event before] ||
+                [dict get $candidate after_stored] != [dict get $event stored] ||
+                ![settled_input $cell $candidate] || [dict get $candidate kind] ne "held"} { continue }
+            set candidate
+        }]
+        set flips [expr {[dict get $event stored] != [dict get $event after_stored]}]
+        if {!$flips || [llength $arming] == 0} {
+            lappend unbooked $label
+            continue
+        }
+        set excess [list [list $label 1]]
+        foreach term [{*}$charged $event] {
+            lassign $term term_label sign
+            lappend excess [list $term_label [expr {-$sign}]]
+        }
+        foreach candidate $arming {
+            set key [list [dict get $candidate pin] [dict get $candidate when] [dict get $candidate edge]]
+            dict set groups $key terms [concat [dict get $groups $key terms] $excess]
+            dict set groups $key armed [concat [dict get $groups $key armed] [list $label]]
+        }
+    }
+    return [dict create groups $groups unbooked $unbooked]
 }

@@ -4,15 +4,53 @@
 
 namespace eval egwatt::path {
     # timed path conditions, shared by OpenSTA and ngspice
-    variable cell          DFFHQNx1_ASAP7_75t_R
-    variable top           dff_path
     variable wire_ff       3.0
     variable clock_slew_ps 20.0
     variable period_ps     400.0
     variable limit_pct     10.0
 
-    # mapped design
-    variable synth_top     bank
+    # Timed path blocks of blocks/, one netlist each. Every instance
+    # starts in a stored state with the clock low. The first clock rise
+    # makes every QN fall, the data input moves a quarter period after
+    # the clock falls, and the second rise makes every QN rise. Each
+    # report runs once for each edge at its end, and each figure is the
+    # arrival at one pin of a report, counted from the clock port.
+    # Levels are sampled with the clock low, before the first rise and
+    # after each rise.
+    variable blocks {
+        dff_path {
+            start   {u1 {CLK 0 D 1 QN 1} u2 {CLK 0 D 1 QN 1}}
+            inputs  {d {1 0}}
+            wires   {n1}
+            reports {{data u1/CLK u2/D}}
+            figures {{data u2/D}}
+            levels  {n1 {1 0 1} q {1 0 1}}
+        }
+        gated_path {
+            start   {g {ENA 1 SE 0 CLK 0 GCLK 0} u1 {CLK 0 D 1 QN 1} u2 {CLK 0 D 1 QN 1}}
+            inputs  {d {1 0} ena 1 se 0}
+            wires   {n1 gclk q}
+            reports {{data u1/CLK u2/D} {launch u2/CLK q}}
+            figures {{data u2/D} {launch u2/CLK} {launch u2/QN}}
+            levels  {n1 {1 0 1} q {1 0 1} gclk {0 0 0}}
+        }
+    }
+
+    # clock rise of the run at which each edge at a report's end happens
+    variable edge_rise {fall 1 rise 2}
+
+    # Mapped designs of synth/, with the written cells that each must
+    # hold and the clock gate that clockgate must insert.
+    variable synth_designs {
+        bank {
+            gate  {}
+            cells {DFFHQNx1_ASAP7_75t_R 4}
+        }
+        clock_gated_bank {
+            gate  ICGx1_ASAP7_75t_R
+            cells {DFFHQNx1_ASAP7_75t_R 4 ICGx1_ASAP7_75t_R 1}
+        }
+    }
 
     # ABC runs scorr on the purely combinational logic that Yosys hands
     # it and always notes that, so this one warning is expected.
@@ -190,67 +228,223 @@ proc egwatt::path::power_total {result instance where} {
 # Yosys mapping and OpenSTA link
 # ----------------------------------------------------------------------
 
+# Every design of synth/ mapped onto the written library and linked.
 proc egwatt::check_synth {corner {library ""}} {
-    variable root
-    variable build
-    set design [file join $root synth bank.v]
+    if {$library eq ""} { set library [path::written_library $corner] }
+    set result [dict create corner $corner]
+    dict for {design expected} $path::synth_designs {
+        dict set result $design [path::map_design $corner $library $design $expected]
+    }
+    return $result
+}
+
+proc egwatt::path::map_design {corner library design expected} {
+    variable yosys_allowed
+    set root $egwatt::root
+    set source [file join $root synth $design.v]
     set script [file join $root synth map.tcl]
     set link [file join $root sta link.tcl]
-    if {$library eq ""} { set library [path::written_library $corner] }
-    set kit [path::kit_libraries $corner]
-    foreach {what file} [list "written library" $library design $design \
+    set kit [kit_libraries $corner]
+    foreach {what file} [list "written library" $library design $source \
                             "Yosys script" $script "OpenSTA script" $link] {
-        path::need_file $what $file
+        need_file $what $file
     }
-    set folder [file join $build synth $corner]
-    set netlist [file join $folder bank.v]
+    set folder [file join $egwatt::build synth $corner $design]
+    set netlist [file join $folder $design.v]
     file delete $netlist
 
     # mapping
     # ABC stalls under a long TMPDIR when TERM is unset, so Yosys is
     # given /tmp whatever the caller's setting.
+    set options [expr {[dict get $expected gate] eq "" ? {} : {-clock_gate}}]
     set yosys_log [file join $folder yosys.log]
-    set text [path::run_tool yosys $yosys_log [list env TMPDIR=/tmp yosys \
-        -c $script -- $design $path::synth_top $library $netlist {*}$kit] $path::yosys_allowed]
-    set found [path::complaints $text $path::yosys_allowed]
+    set text [run_tool yosys $yosys_log [list env TMPDIR=/tmp yosys -c $script -- \
+        {*}$options $source $design $library $netlist {*}$kit] $yosys_allowed]
+    set found [complaints $text $yosys_allowed]
     if {[llength $found] > 0} {
-        egwatt::fail "yosys at $corner ($yosys_log): [join $found {; }]"
+        egwatt::fail "yosys $design at $corner ($yosys_log): [join $found {; }]"
     }
-    path::need_file "mapped netlist" $netlist
-    set cell $path::cell
-    set mapped [regexp -all -line "^\\s*$cell\\s" [egwatt::read_text $netlist]]
-    if {$mapped == 0} {
-        egwatt::fail "yosys at $corner: mapped netlist $netlist holds no $cell"
+    set summary [yosys_summary $text $design $expected [written_cells $library] $yosys_log]
+    need_file "mapped netlist" $netlist
+    set gate [dict get $expected gate]
+    if {$gate ne ""} {
+        set test_pin [dict get [egwatt::cell $gate] attributes test_pin]
+        tied_low [egwatt::read_text $netlist] $gate $test_pin \
+            [dict get $expected cells $gate] $netlist
     }
 
     # link
-    set driver [path::driver [file join $folder link_run.tcl] [dict create \
-        written_liberty $library kit_liberty $kit netlist $netlist top $path::synth_top] $link]
+    set driver [driver [file join $folder link_run.tcl] [dict create \
+        written_liberty $library kit_liberty $kit netlist $netlist top $design] $link]
     set sta_log [file join $folder sta.log]
-    set text [path::run_tool sta $sta_log [list sta -no_init -no_splash -exit $driver]]
-    set found [path::complaints $text]
+    set text [run_tool sta $sta_log [list sta -no_init -no_splash -exit $driver]]
+    set found [complaints $text]
     if {[llength $found] > 0} {
-        egwatt::fail "sta link at $corner ($sta_log): [join $found {; }]"
+        egwatt::fail "sta link $design at $corner ($sta_log): [join $found {; }]"
     }
-    set summary [path::link_summary $text $mapped $sta_log]
-    dict set summary corner $corner
+    set summary [dict merge $summary [link_summary $text [dict get $expected cells] $sta_log]]
     dict set summary netlist $netlist
     return $summary
 }
 
+# Cell names of a Liberty file.
+proc egwatt::path::written_cells {library} {
+    need_file "written library" $library
+    set names {}
+    foreach {match name} [regexp -all -inline -line {^\s*cell\s*\(\s*"?([^\s")]+)"?\s*\)} \
+                              [egwatt::read_text $library]] {
+        lappend names $name
+    }
+    if {[llength $names] == 0} {
+        egwatt::fail "written library $library holds no cell"
+    }
+    return $names
+}
+
+# The clock gate that clockgate chose, the flops it converted and the
+# cell counts of the last statistics in a Yosys log. The written cells
+# must be exactly the expected ones, and no internal cell may be left.
+proc egwatt::path::yosys_summary {text design expected written where} {
+    set gate [dict get $expected gate]
+    set cells [dict get $expected cells]
+
+    # clock gate
+    set selected {}
+    foreach {match edge name} [regexp -all -inline -line \
+            {^Selected (\S+) edge ICG \\?(\S+) from Liberty file$} $text] {
+        lappend selected "$edge $name"
+    }
+    set converted [regexp -all -inline -line {^Converted (\S+) FFs\.$} $text]
+    if {$gate eq ""} {
+        if {[llength $selected] > 0 || [llength $converted] > 0} {
+            egwatt::fail "$where: clockgate ran on $design, which has no clock gate"
+        }
+    } else {
+        if {[llength $selected] == 0} {
+            egwatt::fail "$where: clockgate selected no clock gate, expected rising $gate"
+        }
+        if {$selected ne [list "rising $gate"]} {
+            egwatt::fail "$where: clockgate selected [join $selected {, }], expected rising $gate"
+        }
+        if {[llength $converted] != 2 || ![string is integer -strict [lindex $converted 1]]} {
+            egwatt::fail "$where: no single count of converted flops"
+        }
+        set flops 0
+        dict for {cell count} $cells {
+            if {$cell ne $gate} { incr flops $count }
+        }
+        if {[lindex $converted 1] != $flops} {
+            egwatt::fail "$where: clockgate converted [lindex $converted 1] flops, expected $flops"
+        }
+    }
+
+    # last statistics
+    set start [string last "Printing statistics." $text]
+    if {$start < 0} {
+        egwatt::fail "$where: no statistics"
+    }
+    set counts [dict create]
+    set state header
+    foreach line [lrange [split [string range $text $start end] "\n"] 1 end] {
+        set line [string trimright $line]
+        switch -- $state {
+            header {
+                if {[regexp {^=== (\S+) ===$} $line -> module]} {
+                    if {$module ne $design} {
+                        egwatt::fail "$where: statistics of module $module, expected $design"
+                    }
+                    set state counts
+                }
+            }
+            counts {
+                if {[regexp {^\s+\d+\s+\S+\s+cells$} $line]} { set state cells }
+            }
+            cells {
+                if {$line eq ""} { break }
+                if {![regexp {^\s+(\d+)\s+\S+\s+(\S+)$} $line -> count cell]} {
+                    egwatt::fail "$where: cannot read statistics line '$line'"
+                }
+                if {[dict exists $counts $cell]} {
+                    egwatt::fail "$where: cell $cell appears twice in the statistics"
+                }
+                dict set counts $cell $count
+            }
+        }
+    }
+    if {$state ne "cells" || [dict size $counts] == 0} {
+        egwatt::fail "$where: no cell counts in the statistics"
+    }
+    set mapped [dict create]
+    dict for {cell count} $counts {
+        if {[string index $cell 0] eq "\$"} {
+            egwatt::fail "$where: internal cell $cell left unmapped"
+        }
+        if {$cell in $written} { dict set mapped $cell $count }
+    }
+    check_cells "$where: mapped" $mapped $cells
+    return [dict create gate $gate mapped $mapped]
+}
+
+# Each instance of the clock gate in a netlist that Yosys wrote must
+# have its test pin tied to 0, and count instances must be found.
+proc egwatt::path::tied_low {text gate pin count where} {
+    set found 0
+    foreach {match name body} [regexp -all -inline "\\m$gate\\s+(\\S+)\\s*\\((\[^;\]*)\\);" $text] {
+        if {![regexp "\\.$pin\\(1'b0\\)" $body]} {
+            egwatt::fail "$where: $gate $name has its $pin pin not tied to 0"
+        }
+        incr found
+    }
+    if {$found != $count} {
+        egwatt::fail "$where: $found instances of $gate, expected $count"
+    }
+}
+
+# The written cells found against the expected ones, name by name.
+proc egwatt::path::check_cells {what found expected} {
+    dict for {cell count} $found {
+        if {![dict exists $expected $cell]} {
+            egwatt::fail "$what: unexpected cell $cell ($count)"
+        }
+    }
+    dict for {cell count} $expected {
+        if {![dict exists $found $cell]} {
+            egwatt::fail "$what: no $cell, expected $count"
+        }
+        if {[dict get $found $cell] != $count} {
+            egwatt::fail "$what: [dict get $found $cell] $cell, expected $count"
+        }
+    }
+}
+
 # The counts and timed endpoint that link.tcl prints, checked against
-# the flops that Yosys wrote.
-proc egwatt::path::link_summary {text mapped where} {
-    foreach key {library instances flops} {
+# the written cells expected.
+proc egwatt::path::link_summary {text expected where} {
+    foreach key {library instances written} {
         if {[regexp -all -line "^$key \\S+\$" $text] != 1} {
             egwatt::fail "$where: no single '$key' line in the link report"
         }
         regexp -line "^$key (\\S+)\$" $text -> value
         dict set summary $key $value
     }
-    if {[dict get $summary flops] != $mapped} {
-        egwatt::fail "$where: [dict get $summary flops] instances link to the written library, the netlist has $mapped flops"
+    set linked [dict create]
+    set sum 0
+    foreach line [split $text "\n"] {
+        if {![string match "cell *" $line]} { continue }
+        if {![regexp {^cell (\S+) ([0-9]+)$} $line -> cell count]} {
+            egwatt::fail "$where: cannot read line '$line'"
+        }
+        if {[dict exists $linked $cell]} {
+            egwatt::fail "$where: cell $cell appears twice in the link report"
+        }
+        dict set linked $cell $count
+        incr sum $count
     }
+    if {$sum != [dict get $summary written]} {
+        egwatt::fail "$where: the cell lines add to $sum, the written library has [dict get $summary written] instances"
+    }
+    check_cells "$where: linked" $linked $expected
+    dict set summary linked $linked
     set number {-?[0-9]+(?:\.[0-9]+)?}
     if {![regexp -line "^(\\S+) \\(\\S+\\)\\s+($number)\\s+($number)\\s+($number) \\((MET|VIOLATED)\\)\$" \
             $text -> endpoint required arrival slack]} {
@@ -268,54 +462,95 @@ proc egwatt::path::link_summary {text mapped where} {
 # Timed path: OpenSTA report
 # ----------------------------------------------------------------------
 
-# Reads the report_checks output of path.tcl into the arrival at u2/D,
-# counted from u1/CLK, for each edge of u1/QN. Any line of an arrival
-# part that is not understood, or a missing part, is an error.
-proc egwatt::path::parse_report {text clock_slew} {
+proc egwatt::path::block {name} {
+    variable blocks
+    if {![dict exists $blocks $name]} {
+        egwatt::fail "timed path: no block $name"
+    }
+    return [dict get $blocks $name]
+}
+
+# Reads the output of path.tcl: the instance lines, then one report for
+# each edge of each of the reports ({NAME FROM TO} each). Returns the
+# instances (name -> cell and pins, pin -> net) and, for each report
+# and edge, its rows and origin (see parse_section). A line that is not
+# understood, or a missing report, is an error.
+proc egwatt::path::parse_report {text clock_slew reports} {
+    set instances [dict create]
     set sections [dict create]
-    set edge ""
+    set key ""
     foreach line [split $text "\n"] {
-        if {[regexp {^edge (\S+)$} $line -> edge]} {
+        if {[regexp {^report (\S+) (\S+)$} $line -> name edge]} {
+            set key [list $name $edge]
             if {$edge ni {rise fall}} {
                 egwatt::fail "timed path report: unknown edge '$edge'"
             }
-            if {[dict exists $sections $edge]} {
-                egwatt::fail "timed path report: edge $edge appears twice"
+            if {[dict exists $sections $key]} {
+                egwatt::fail "timed path report: report $name $edge appears twice"
             }
-            dict set sections $edge {}
-        } elseif {$edge ne ""} {
-            dict lappend sections $edge $line
+            dict set sections $key {}
+        } elseif {$key ne ""} {
+            dict lappend sections $key $line
+        } elseif {[string match "instance *" $line]} {
+            if {[catch {llength $line} size] || $size < 3 || $size % 2 == 0} {
+                egwatt::fail "timed path report: cannot read line '$line'"
+            }
+            set pins [lassign $line word instance cell]
+            if {[dict exists $instances $instance]} {
+                egwatt::fail "timed path report: instance $instance appears twice"
+            }
+            dict set instances $instance [dict create cell $cell pins $pins]
+        } elseif {[string trim $line] ne ""} {
+            egwatt::fail "timed path report: cannot read line '$line'"
         }
     }
-    set result [dict create]
-    foreach edge {rise fall} {
-        if {![dict exists $sections $edge]} {
-            egwatt::fail "timed path report: no report for the $edge edge"
+    if {[dict size $instances] == 0} {
+        egwatt::fail "timed path report: no instance lines"
+    }
+    set result [dict create instances $instances reports [dict create]]
+    set names {}
+    foreach report $reports {
+        lassign $report name from to
+        lappend names $name
+        foreach edge {rise fall} {
+            if {![dict exists $sections [list $name $edge]]} {
+                egwatt::fail "timed path report: no report $name for the $edge edge"
+            }
+            dict set result reports $name $edge [parse_section "$name $edge" $edge \
+                [dict get $sections [list $name $edge]] $clock_slew $from $to $instances]
         }
-        dict set result $edge [parse_section $edge [dict get $sections $edge] $clock_slew]
+    }
+    foreach key [dict keys $sections] {
+        if {[lindex $key 0] ni $names} {
+            egwatt::fail "timed path report: unexpected report [lindex $key 0]"
+        }
     }
     return $result
 }
 
-proc egwatt::path::parse_section {edge lines clock_slew} {
-    set where "timed path report, $edge edge"
+# One report_checks path from the clock port, through the clock pin
+# FROM, to TO. Rows up to FROM rise and rows after it carry the edge.
+# Returns rows (pin -> direction cap slew time) and origin, the time at
+# the clock port.
+proc egwatt::path::parse_section {what edge lines clock_slew from to instances} {
+    set where "timed path report, $what"
     set number {-?[0-9]+(?:\.[0-9]+)?}
     set arrow [dict get {rise ^ fall v} $edge]
     set rows [dict create]
+    set order {}
     set arrival ""
-    set start 0
+    set start ""
+    set end ""
     foreach line $lines {
         set line [string trimright $line]
-        if {[regexp {^Startpoint: u1 } $line]} {
-            set start 1
-            continue
-        }
-        if {[regexp {^(Endpoint: u2[ /]|Path Group: |Path Type: max$)} $line] ||
+        if {[regexp {^Startpoint: (\S+) } $line -> start]} { continue }
+        if {[regexp {^Endpoint: (\S+) } $line -> end]} { continue }
+        if {[regexp {^(Path Group: \S+|Path Type: max)$} $line] ||
             [regexp {^\s*(Cap\s+)?Slew\s+Delay\s+Time\s+Description$} $line] ||
             [regexp {^-+$} $line] || $line eq ""} {
             continue
         }
-        if {[regexp "^\\s*(?:$number\\s+)+clock (clk \\(rise edge\\)|network delay \\((ideal|propagated)\\))\$" $line]} {
+        if {[regexp "^\\s*(?:$number\\s+)+clock (clk \\(rise edge\\)|source latency|network delay \\((ideal|propagated)\\))\$" $line]} {
             continue
         }
         if {[regexp "^\\s*($number)\\s+data arrival time\$" $line -> arrival]} {
@@ -323,192 +558,511 @@ proc egwatt::path::parse_section {edge lines clock_slew} {
         }
         if {[regexp "^\\s*((?:$number\\s+){2,3}$number)\\s+(\\^|v)\\s+(\\S+)\\s+\\((\\S+)\\)\$" \
                 $line -> values direction pin cell]} {
-            if {$pin ni {clk u1/CLK u1/QN u2/D}} {
-                egwatt::fail "$where: unexpected pin $pin on the path"
-            }
             if {[dict exists $rows $pin]} {
                 egwatt::fail "$where: pin $pin appears twice"
+            }
+            if {[pin_cell $pin $instances] ne $cell} {
+                egwatt::fail "$where: unexpected pin $pin ($cell) on the path"
             }
             set values [regexp -all -inline {\S+} $values]
             if {[llength $values] == 3} { set values [linsert $values 0 ""] }
             lassign $values cap slew delay time
             dict set rows $pin [dict create direction $direction cap $cap slew $slew time $time]
+            lappend order $pin
             continue
         }
         egwatt::fail "$where: cannot read line '$line'"
     }
-    if {!$start} {
-        egwatt::fail "$where: no startpoint at u1"
+    if {$start ne [lindex [split $from /] 0]} {
+        egwatt::fail "$where: no startpoint at [lindex [split $from /] 0]"
+    }
+    if {$end ne $to && $end ne [lindex [split $to /] 0]} {
+        egwatt::fail "$where: no endpoint at $to"
     }
     if {$arrival eq ""} {
         egwatt::fail "$where: no data arrival time"
     }
-    foreach pin {u1/CLK u1/QN u2/D} {
+    foreach pin [list clk $from $to] {
         if {![dict exists $rows $pin]} {
             egwatt::fail "$where: pin $pin is not on the path"
         }
     }
-    if {[dict get $rows u1/CLK direction] ne "^"} {
-        egwatt::fail "$where: u1/CLK is not a rising edge"
+    if {[lindex $order 0] ne "clk"} {
+        egwatt::fail "$where: the path starts at [lindex $order 0], not at the clock port"
     }
-    foreach pin {u1/QN u2/D} {
-        if {[dict get $rows $pin direction] ne $arrow} {
-            egwatt::fail "$where: $pin has edge [dict get $rows $pin direction], expected $arrow"
+    set after 0
+    foreach pin $order {
+        set want [expr {$after ? $arrow : "^"}]
+        if {[dict get $rows $pin direction] ne $want} {
+            egwatt::fail "$where: $pin has edge [dict get $rows $pin direction], expected $want"
+        }
+        if {$pin eq $from} { set after 1 }
+    }
+    set slew [dict get $rows clk slew]
+    if {abs($slew - $clock_slew) > 0.001 * max(1.0, abs($clock_slew))} {
+        egwatt::fail "$where: clk slew is $slew, expected $clock_slew"
+    }
+    if {abs([dict get $rows $to time] - $arrival) > 0.001} {
+        egwatt::fail "$where: $to time [dict get $rows $to time] differs from the arrival $arrival"
+    }
+    return [dict create rows $rows origin [dict get $rows clk time]]
+}
+
+# The cell of a report pin: an instance's cell, "in" for the clock port
+# and "out" for any other port.
+proc egwatt::path::pin_cell {pin instances} {
+    if {$pin eq "clk"} { return in }
+    lassign [split $pin /] instance name
+    if {$name eq ""} { return out }
+    if {![dict exists $instances $instance]} { return "" }
+    if {![dict exists $instances $instance pins $name]} { return "" }
+    return [dict get $instances $instance cell]
+}
+
+# Each figure {REPORT PIN} for both edges, labelled "REPORT EDGE PIN":
+# the OpenSTA arrival counted from the clock port, with the pin's edge
+# and slew.
+proc egwatt::path::sta_figures {parsed figures} {
+    set result [dict create]
+    foreach figure $figures {
+        lassign $figure report pin
+        foreach edge {rise fall} {
+            if {![dict exists $parsed reports $report $edge]} {
+                egwatt::fail "timed path: figure $report $pin has no report"
+            }
+            set section [dict get $parsed reports $report $edge]
+            if {![dict exists $section rows $pin]} {
+                egwatt::fail "timed path report, $report $edge: pin $pin is not on the path"
+            }
+            set row [dict get $section rows $pin]
+            dict set result "$report $edge $pin" [dict create \
+                report $report edge $edge pin $pin \
+                direction [dict get {^ rise v fall} [dict get $row direction]] \
+                sta_ps [expr {[dict get $row time] - [dict get $section origin]}] \
+                slew_ps [dict get $row slew]]
         }
     }
-    set slew [dict get $rows u1/CLK slew]
-    if {abs($slew - $clock_slew) > 0.001 * max(1.0, abs($clock_slew))} {
-        egwatt::fail "$where: u1/CLK slew is $slew, expected $clock_slew"
-    }
-    set load [dict get $rows u1/QN cap]
-    if {$load eq ""} {
-        egwatt::fail "$where: u1/QN has no load"
-    }
-    if {abs([dict get $rows u2/D time] - $arrival) > 0.001} {
-        egwatt::fail "$where: u2/D time [dict get $rows u2/D time] differs from the arrival $arrival"
-    }
-    set delay [expr {$arrival - [dict get $rows u1/CLK time]}]
-    return [dict create arrival_ps $delay load_ff $load slew_ps [dict get $rows u1/QN slew]]
+    return $result
 }
 
 # ----------------------------------------------------------------------
 # Timed path: comparison
 # ----------------------------------------------------------------------
 
-# Figures are {EDGE {sta_ps S spice_ps P} ...}. Returns each edge with
-# its error in percent of the ngspice delay, with worst_edge and
-# worst_pct beside them. An edge past the limit is an error naming it.
-proc egwatt::path::compare {figures limit} {
+# Figures are {LABEL {sta_ps S spice_ps P} ...}. Returns each with its
+# error in percent of the ngspice delay, with worst and worst_pct
+# beside them. A figure past the limit is an error naming it.
+proc egwatt::path::compare {what figures limit} {
     if {[dict size $figures] == 0} {
-        egwatt::fail "timed path: no edge to compare"
+        egwatt::fail "timed path $what: no figure to compare"
     }
     set result [dict create]
     set worst ""
     set worst_pct -1.0
-    dict for {edge figure} $figures {
+    dict for {label figure} $figures {
         foreach key {sta_ps spice_ps} {
             if {![dict exists $figure $key] || ![string is double -strict [dict get $figure $key]]} {
-                egwatt::fail "timed path, $edge edge: $key is missing or not a number"
+                egwatt::fail "timed path $what, $label: $key is missing or not a number"
             }
         }
         set sta [dict get $figure sta_ps]
         set spice [dict get $figure spice_ps]
         if {$spice <= 0 || $sta <= 0} {
-            egwatt::fail "timed path, $edge edge: delays must be positive (OpenSTA $sta ps, ngspice $spice ps)"
+            egwatt::fail "timed path $what, $label: delays must be positive (OpenSTA $sta ps, ngspice $spice ps)"
         }
         set error [expr {100.0 * ($sta - $spice) / $spice}]
-        dict set result $edge [dict create sta_ps $sta spice_ps $spice error_pct $error]
+        dict set result $label [dict create sta_ps $sta spice_ps $spice error_pct $error]
         if {abs($error) > $worst_pct} {
-            set worst $edge
+            set worst $label
             set worst_pct [expr {abs($error)}]
         }
     }
-    dict set result worst_edge $worst
+    dict set result worst $worst
     dict set result worst_pct $worst_pct
     if {$worst_pct > $limit} {
         set figure [dict get $result $worst]
-        egwatt::fail [format "timed path, %s edge: OpenSTA %.2f ps against ngspice %.2f ps, error %.2f %% over %g %%" \
-            $worst [dict get $figure sta_ps] [dict get $figure spice_ps] [dict get $figure error_pct] $limit]
+        egwatt::fail [format "timed path %s, %s: OpenSTA %.2f ps against ngspice %.2f ps, error %.2f %% over %g %%" \
+            $what $worst [dict get $figure sta_ps] [dict get $figure spice_ps] [dict get $figure error_pct] $limit]
     }
     return $result
+}
+
+# ----------------------------------------------------------------------
+# Timed path: ngspice block
+# ----------------------------------------------------------------------
+
+# Times in ps. Clock rise k starts at half a period plus k-1 periods.
+# Windows and samples open an eighth of a period before each rise, with
+# the clock low, and the last sample lies as far before the stop, where
+# a third rise would start.
+proc egwatt::path::timeline {} {
+    variable period_ps
+    variable clock_slew_ps
+    set half [expr {$period_ps / 2.0}]
+    set ramp [expr {$clock_slew_ps / 0.8}]
+    set lead [expr {$period_ps / 8.0}]
+    set samples [lmap k {0 1 2} { expr {$half + $k * $period_ps - $lead} }]
+    return [dict create ramp $ramp half $half samples $samples \
+        windows [lrange $samples 0 1] \
+        move [expr {$half + 0.75 * $period_ps}] \
+        stop [expr {$half + 2 * $period_ps}]]
+}
+
+# Node seeds of one instance from a state writer's seed file: nodes of
+# the writer's xdut become the instance's, and its pins the nets of the
+# block (nets: lowercase pin -> net). Returns {node volts ...}.
+proc egwatt::path::start_nodes {text file instance nets} {
+    set nodes {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {![regexp {^\.nodeset v\(([^()\s]+)\) = (\S+)$} $line -> node volts] ||
+            ![string is double -strict $volts]} {
+            egwatt::fail "$file:$number: cannot read seed line '$line'"
+        }
+        set node [string tolower $node]
+        if {[string match xdut.* $node]} {
+            lappend nodes "x[string tolower $instance].[string range $node 5 end]" $volts
+        } elseif {[dict exists $nets $node]} {
+            lappend nodes [dict get $nets $node] $volts
+        } else {
+            egwatt::fail "$file:$number: node $node is neither inside the cell nor one of its pins"
+        }
+    }
+    if {[llength $nodes] == 0} {
+        egwatt::fail "$file: no seed lines"
+    }
+    return $nodes
+}
+
+# Seeds of all instances ({WHERE NODES ...}) into one seed text. A net
+# that two instances share, or that a source drives (fixed: net ->
+# volts), must start within a tenth of the supply in every one.
+proc egwatt::path::merge_nodes {parts fixed vdd} {
+    set merged [dict create]
+    foreach {where nodes} $parts {
+        foreach {node volts} $nodes {
+            if {[dict exists $fixed $node]} {
+                set known [dict get $fixed $node]
+                set source "its source"
+            } elseif {[dict exists $merged $node]} {
+                lassign [dict get $merged $node] known source
+            } else {
+                dict set merged $node [list $volts $where]
+                continue
+            }
+            if {abs($volts - $known) > 0.1 * $vdd} {
+                egwatt::fail "timed path start: $where has $node at $volts V, $source at $known V"
+            }
+        }
+    }
+    set text ""
+    dict for {node entry} $merged {
+        append text ".nodeset v($node) = [lindex $entry 0]\n"
+    }
+    return $text
+}
+
+# The ngspice instances of a block from the instances that OpenSTA
+# linked: for each, its cell, its nets in the cell's pin order and its
+# nets by lowercase pin. Every instance needs a start state, every net
+# that an instance reads a driver, and every wire and sampled net must
+# be a net of the block. Returns instances and drivers (net -> pin).
+proc egwatt::path::block_nets {name instances} {
+    set block [block $name]
+    set where "timed path $name"
+    set start [dict get $block start]
+    if {[lsort [dict keys $instances]] ne [lsort [dict keys $start]]} {
+        egwatt::fail "$where: OpenSTA links {[dict keys $instances]}, the start states name {[dict keys $start]}"
+    }
+
+    # instances
+    set drivers [dict create clk clock]
+    set readers [dict create]
+    set result [dict create]
+    dict for {instance entry} $instances {
+        set cell [egwatt::cell [dict get $entry cell]]
+        set linked [dict get $entry pins]
+        foreach pin [dict keys $linked] {
+            if {$pin ni [dict get $cell pins]} {
+                egwatt::fail "$where: [dict get $cell name] has no pin $pin ($instance)"
+            }
+        }
+        set nets [dict create vss 0 vdd vdd]
+        set ports {}
+        foreach pin [dict get $cell pins] {
+            if {$pin eq "VSS"} { lappend ports 0; continue }
+            if {$pin eq "VDD"} { lappend ports vdd; continue }
+            if {![dict exists $linked $pin]} {
+                egwatt::fail "$where: pin $instance/$pin has no net"
+            }
+            set net [string tolower [dict get $linked $pin]]
+            dict set nets [string tolower $pin] $net
+            lappend ports $net
+            if {$pin in [dict get $cell outputs]} {
+                dict set drivers $net $instance/$pin
+            } else {
+                dict set readers $net $instance/$pin
+            }
+        }
+        dict set result $instance [dict create cell $cell ports $ports nets $nets \
+                                       start [dict get $start $instance]]
+    }
+
+    # nets
+    dict for {net levels} [dict get $block inputs] {
+        if {![dict exists $readers $net]} {
+            egwatt::fail "$where: input $net reaches no instance"
+        }
+        dict set drivers $net input
+    }
+    dict for {net pin} $readers {
+        if {![dict exists $drivers $net]} {
+            egwatt::fail "$where: net $net of $pin has no driver"
+        }
+    }
+    foreach net [concat [dict get $block wires] [dict keys [dict get $block levels]]] {
+        if {![dict exists $drivers $net]} {
+            egwatt::fail "$where: $net is no net of the block"
+        }
+    }
+    return [dict create instances $result drivers $drivers]
+}
+
+# Deck fields of a block from the instances that OpenSTA linked and the
+# figures it reported; writes the block's seed file.
+proc egwatt::path::spice_fields {corner_name name instances figures} {
+    variable wire_ff
+    variable period_ps
+    variable edge_rise
+    set block [block $name]
+    set nets [block_nets $name $instances]
+    set corner [egwatt::corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set f egwatt::bench::format_number
+    set times [timeline]
+    set where "timed path $name"
+
+    # instances and their seeds
+    set netlists {}
+    set lines {}
+    set parts {}
+    dict for {instance entry} [dict get $nets instances] {
+        set cell [dict get $entry cell]
+        set netlist [egwatt::prepare_netlist [dict get $cell name]]
+        if {$netlist ni $netlists} { lappend netlists $netlist }
+        lappend lines "X$instance [join [dict get $entry ports]] [dict get $cell name]"
+        set file [egwatt::bench::state_nodeset $corner $cell $netlist [dict get $entry start]]
+        lappend parts "$instance ([file tail $file])" \
+            [start_nodes [egwatt::read_text $file] $file $instance [dict get $entry nets]]
+    }
+
+    # sources
+    set ramp [dict get $times ramp]
+    set half [dict get $times half]
+    set fixed [dict create 0 0.0 vdd $vdd clk 0.0]
+    set sources [list [format "Vclk clk 0 PULSE(0 %s %sp %sp %sp %sp %sp)" $vdd \
+        [$f $half] [$f $ramp] [$f $ramp] [$f [expr {$half - $ramp}]] [$f $period_ps]]]
+    dict for {net levels} [dict get $block inputs] {
+        set volts [lmap level $levels { expr {$level ? $vdd : 0.0} }]
+        dict set fixed $net [lindex $volts 0]
+        if {[llength $volts] == 1} {
+            lappend sources "V$net $net 0 [lindex $volts 0]"
+        } else {
+            set move [dict get $times move]
+            lappend sources [format "V%s %s 0 PWL(0 %s %sp %s %sp %s)" $net $net \
+                [lindex $volts 0] [$f $move] [lindex $volts 0] [$f [expr {$move + $ramp}]] [lindex $volts 1]]
+        }
+    }
+
+    # seeds
+    set seeds [file join $egwatt::build runs path $corner_name $name.nodeset]
+    set text [merge_nodes $parts $fixed $vdd]
+    if {![file exists $seeds] || [egwatt::read_text $seeds] ne $text} {
+        egwatt::write_atomic $seeds $text
+    }
+
+    # wires
+    set wires [lmap net [dict get $block wires] { string cat "Cwire_$net $net 0 [$f $wire_ff]f" }]
+
+    # measures
+    set windows [dict get $times windows]
+    set half_vdd [$f [expr {0.5 * $vdd}]]
+    set measures {}
+    set delays [dict create]
+    set index 0
+    dict for {label figure} $figures {
+        lassign [split [dict get $figure pin] /] instance pin
+        if {$pin eq ""} {
+            set net $instance
+        } elseif {[dict exists $instances $instance pins $pin]} {
+            set net [string tolower [dict get $instances $instance pins $pin]]
+        } else {
+            egwatt::fail "$where: figure $label names no linked pin"
+        }
+        set window [$f [lindex $windows [expr {[dict get $edge_rise [dict get $figure edge]] - 1}]]]
+        set cross [string toupper [dict get $figure direction]]
+        lappend measures "meas tran delay$index TRIG v(clk) VAL=$half_vdd RISE=1 TD=${window}p TARG v($net) VAL=$half_vdd $cross=1 TD=${window}p"
+        dict set delays $label delay$index
+        incr index
+    }
+    set samples [dict get $times samples]
+    set levels [dict create]
+    set index 0
+    dict for {net expected} [dict get $block levels] {
+        if {[llength $expected] != [llength $samples]} {
+            egwatt::fail "$where: net $net has [llength $expected] levels, expected [llength $samples]"
+        }
+        foreach time $samples k {0 1 2} {
+            lappend measures "meas tran level${index}_$k find v($net) at=[$f $time]p"
+        }
+        dict set levels $net [list level$index $expected]
+        incr index
+    }
+    set first [$f [lindex $samples 0]]
+    lappend measures "meas tran clock_slew TRIG v(clk) VAL=[$f [expr {0.1 * $vdd}]] RISE=1 TD=${first}p TARG v(clk) VAL=[$f [expr {0.9 * $vdd}]] RISE=1 TD=${first}p"
+
+    return [dict create \
+        TOP       $name \
+        CORNER    $corner_name \
+        MODEL     [dict get $corner model_file] \
+        NETLISTS  [join [lmap netlist $netlists { string cat ".include \"$netlist\"" }] "\n"] \
+        NODESET   $seeds \
+        OPTIONS   $egwatt::spice_options \
+        TEMP      [dict get $corner temp] \
+        VDD       $vdd \
+        OSDI      [egwatt::osdi_file] \
+        SOURCES   [join $sources "\n"] \
+        INSTANCES [join $lines "\n"] \
+        WIRES     [join $wires "\n"] \
+        STEP      [$f $egwatt::default_step_ps] \
+        STOP      [$f [dict get $times stop]] \
+        MEASURES  [join $measures "\n"] \
+        delays    $delays \
+        levels    $levels \
+        inputs    [concat $netlists [list [dict get $corner model_file] $seeds]]]
+}
+
+# ngspice delays (ps) of the figures of one block.
+proc egwatt::path::spice_delays {corner_name name instances figures} {
+    set fields [spice_fields $corner_name $name $instances $figures]
+    set deck [egwatt::render_deck path.sp [dict remove $fields delays levels inputs]]
+    set folder [file join $egwatt::build runs path $corner_name]
+    set record [egwatt::run_deck path_${name}_$corner_name $deck $folder [dict get $fields inputs]]
+    return [spice_figures $record $fields "timed path $name at $corner_name"]
+}
+
+# Delays (ps) of a block's record by figure label, once the clock slew
+# is within 1 % and every sampled net within a tenth of the supply of
+# its level.
+proc egwatt::path::spice_figures {record fields where} {
+    variable clock_slew_ps
+    set value [list egwatt::measure::value $record path]
+    set vdd [dict get $fields VDD]
+
+    # clock slew
+    set slew [expr {1e12 * [{*}$value clock_slew]}]
+    if {abs($slew - $clock_slew_ps) > 0.01 * $clock_slew_ps} {
+        egwatt::fail "$where: ngspice clock slew is [format %.3f $slew] ps, expected $clock_slew_ps ps"
+    }
+
+    # sampled levels
+    set moments {"before the first clock rise" "after clock rise 1" "after clock rise 2"}
+    dict for {net entry} [dict get $fields levels] {
+        lassign $entry measure expected
+        foreach level $expected k {0 1 2} {
+            set volts [{*}$value ${measure}_$k]
+            if {abs($volts - $level * $vdd) > 0.1 * $vdd} {
+                egwatt::fail "$where: net $net is at [format %.4g $volts] V [lindex $moments $k], expected $level"
+            }
+        }
+    }
+
+    # delays
+    set delays [dict create]
+    dict for {label measure} [dict get $fields delays] {
+        dict set delays $label [expr {1e12 * [{*}$value $measure]}]
+    }
+    return $delays
 }
 
 # ----------------------------------------------------------------------
 # Timed path: runs
 # ----------------------------------------------------------------------
 
-proc egwatt::path::sta_arrivals {corner library} {
-    variable top
+proc egwatt::path::sta_report {corner library name} {
     variable period_ps
     variable clock_slew_ps
     variable wire_ff
-    set netlist [file join $egwatt::root blocks $top.v]
+    set block [block $name]
+    set netlist [file join $egwatt::root blocks $name.v]
     need_file "block netlist" $netlist
-    set text [run_sta "timed path at $corner" [file join $egwatt::build path $corner] [dict create \
-        liberty $library netlist $netlist top $top period_ps $period_ps \
-        clock_slew_ps $clock_slew_ps wire_ff $wire_ff] [file join $egwatt::root sta path.tcl]]
-    return [parse_report $text $clock_slew_ps]
+    set reports [dict get $block reports]
+    set text [run_sta "timed path $name at $corner" [file join $egwatt::build path $corner $name] \
+        [dict create liberty $library netlist $netlist top $name period_ps $period_ps \
+             clock_slew_ps $clock_slew_ps wire_ff $wire_ff wires [dict get $block wires] \
+             reports $reports] \
+        [file join $egwatt::root sta path.tcl]]
+    return [parse_report $text $clock_slew_ps $reports]
 }
 
-# Clock rises start at half a period and every period after. The first
-# stores D high, the second makes QN rise and the third makes it fall.
-# D moves a quarter period after each clock fall, clear of both edges.
-proc egwatt::path::spice_fields {corner_name} {
-    variable cell
-    variable wire_ff
-    variable clock_slew_ps
-    variable period_ps
-    set corner [egwatt::corner $corner_name]
-    set cell_dict [egwatt::cell $cell]
-    set netlist [egwatt::prepare_netlist $cell]
-    set fields [egwatt::deck_fields $corner $cell_dict $netlist]
-
-    set pins [dict get $cell_dict pins]
-    if {[lsort $pins] ne [lsort {VSS VDD CLK D QN}]} {
-        egwatt::fail "timed path: cell $cell has pins {$pins}, expected VSS VDD CLK D QN"
+# One block: OpenSTA against ngspice for every figure.
+proc egwatt::path::check_block {corner library name} {
+    set parsed [sta_report $corner $library $name]
+    set figures [sta_figures $parsed [dict get [block $name] figures]]
+    set delays [spice_delays $corner $name [dict get $parsed instances] $figures]
+    dict for {label figure} $figures {
+        dict set figures $label spice_ps [dict get $delays $label]
     }
-    set first [dict create VSS 0 VDD vdd CLK clk D d QN n1]
-    set second [dict create VSS 0 VDD vdd CLK clk D n1 QN q]
-    dict set fields U1 [join [lmap pin $pins { dict get $first $pin }]]
-    dict set fields U2 [join [lmap pin $pins { dict get $second $pin }]]
-
-    set vdd [dict get $corner vdd]
-    set ramp [expr {$clock_slew_ps / 0.8}]
-    set half [expr {$period_ps / 2.0}]
-    dict set fields WIRE $wire_ff
-    dict set fields RAMP [format %.6g $ramp]
-    dict set fields PERIOD [format %.6g $period_ps]
-    dict set fields CLOCK_DELAY [format %.6g $half]
-    dict set fields CLOCK_HIGH [format %.6g [expr {$half - $ramp}]]
-    dict set fields DATA_FALL [format %.6g [expr {2.5 * $half}]]
-    dict set fields DATA_FALL_END [format %.6g [expr {2.5 * $half + $ramp}]]
-    dict set fields DATA_RISE [format %.6g [expr {4.5 * $half}]]
-    dict set fields DATA_RISE_END [format %.6g [expr {4.5 * $half + $ramp}]]
-    dict set fields RISE_WINDOW [format %.6g [expr {2.75 * $half}]]
-    dict set fields FALL_WINDOW [format %.6g [expr {4.75 * $half}]]
-    dict set fields STOP [format %.6g [expr {6 * $half}]]
-    dict set fields STEP [format %.6g $egwatt::default_step_ps]
-    dict set fields LOW [format %.6g [expr {0.1 * $vdd}]]
-    dict set fields HALF [format %.6g [expr {0.5 * $vdd}]]
-    dict set fields HIGH [format %.6g [expr {0.9 * $vdd}]]
-    return $fields
+    set result [compare $name $figures $egwatt::path::limit_pct]
+    dict for {label figure} $figures {
+        dict set result $label slew_ps [dict get $figure slew_ps]
+    }
+    return $result
 }
 
-proc egwatt::path::spice_delays {corner_name} {
-    variable clock_slew_ps
-    set fields [spice_fields $corner_name]
-    set deck [egwatt::render_deck path.sp $fields]
-    set folder [file join $egwatt::build runs path $corner_name]
-    set inputs [list [dict get $fields NETLIST] [dict get $fields MODEL]]
-    set record [egwatt::run_deck path_$corner_name $deck $folder $inputs]
-
-    set slew [expr {1e12 * [egwatt::measure::value $record path clock_slew]}]
-    if {abs($slew - $clock_slew_ps) > 0.01 * $clock_slew_ps} {
-        egwatt::fail "timed path at $corner_name: ngspice clock slew is [format %.3f $slew] ps, expected $clock_slew_ps ps"
-    }
-    set delays [dict create]
-    foreach edge {rise fall} {
-        dict set delays $edge [expr {1e12 * [egwatt::measure::value $record path ${edge}_delay]}]
-    }
-    return $delays
-}
-
-# OpenSTA against ngspice for both edges of u1/QN.
-proc egwatt::check_timed_path {corner library} {
+# Every timed path block, or the named ones, at one corner.
+proc egwatt::check_timed_path {corner library {names ""}} {
     egwatt::corner $corner
     path::need_file "written library" $library
-    set arrivals [path::sta_arrivals $corner $library]
-    set delays [path::spice_delays $corner]
-    set figures [dict create]
-    foreach edge {rise fall} {
-        dict set figures $edge [dict create \
-            sta_ps [dict get $arrivals $edge arrival_ps] \
-            spice_ps [dict get $delays $edge]]
+    if {$names eq ""} { set names [dict keys $path::blocks] }
+    set result [dict create corner $corner]
+    foreach name $names {
+        dict set result $name [path::check_block $corner $library $name]
     }
-    set result [path::compare $figures $path::limit_pct]
-    foreach edge {rise fall} {
-        dict set result $edge load_ff [dict get $arrivals $edge load_ff]
-    }
-    dict set result corner $corner
     return $result
+}
+
+# ----------------------------------------------------------------------
+# Report lines
+# ----------------------------------------------------------------------
+
+# One aligned line a figure of check_timed_path's result.
+proc egwatt::path::timed_lines {result} {
+    set lines [list "timed paths at [dict get $result corner]"]
+    lappend lines [format "%-11s %-7s %-5s %-8s %12s %12s %9s" block figure edge pin "OpenSTA ps" "ngspice ps" error]
+    dict for {block figures} $result {
+        if {$block eq "corner"} { continue }
+        dict for {key figure} $figures {
+            if {$key in {worst worst_pct}} { continue }
+            lassign $key kind edge pin
+            lappend lines [format "%-11s %-7s %-5s %-8s %12.3f %12.3f %8.3f%%" $block $kind $edge $pin \
+                               [dict get $figure sta_ps] [dict get $figure spice_ps] [dict get $figure error_pct]]
+        }
+    }
+    return $lines
+}
+
+# One line a mapped design of check_synth's result.
+proc egwatt::path::synth_lines {result} {
+    set lines [list "Yosys mapping and OpenSTA link at [dict get $result corner]"]
+    dict for {design entry} $result {
+        if {$design eq "corner"} { continue }
+        set cells [join [lmap {cell count} [dict get $entry linked] {string cat "$count $cell"}] ", "]
+        lappend lines [format "%-17s %3d instances, written cells linked: %s; worst arrival %.2f ps at %s" \
+                           $design [dict get $entry instances] $cells [dict get $entry arrival_ps] [dict get $entry endpoint]]
+    }
+    return $lines
 }

@@ -56,7 +56,7 @@ proc egwatt::power::closing_window {energies bench {settled {}}} {
 # the energy by less than the relative or absolute bound (converged),
 # or for which the next extension is flagged in settled (the supply
 # current has settled into a slow tail). Returns index and reason.
-proc egwatt::power::close_window {energies bench {settled {}}} {
+proc egwatt::power::close_window {energies bench {settled {}} {arc 0}} {
     variable close_relative
     variable close_absolute
     variable extensions
@@ -73,11 +73,36 @@ proc egwatt::power::close_window {energies bench {settled {}}} {
         }
         set bound [expr {max($close_relative * abs($here), $close_absolute)}]
         if {abs($longer - $here) < $bound} {
-            return [dict create index $k reason converged]
+            if {!$arc || $close_relative * abs($here) >= $close_absolute} {
+                return [dict create index $k reason converged]
+            }
+
+            # An arc that converges only under the absolute floor is read
+            # at the longest window. Four more extensions under the floor
+            # could leave up to 0.004 fJ beyond the closing window, and the
+            # GCLK rise of ICGx1 (0.066 fJ after the load's C V^2) gains
+            # about 0.0004 fJ at every one.
+            set longest [expr {$extensions + 1}]
+            if {[llength $energies] > $longest} {
+                return [dict create index $longest reason floor]
+            }
+            egwatt::fail "$bench: energy window did not close after [llength $energies] windows (converged under the floor, read at the longest)"
         }
         if {[lindex $settled $k] eq "1"} {
             return [dict create index $k reason settled]
         }
+    }
+
+    # A held event whose energy grows by a nearly constant amount at each
+    # extension never meets either rule when its net energy is small (the
+    # ICGx1 gated CLK rise at 320 ps returns 0.13 fJ net of 0.31 fJ moved
+    # and gains 0.002 fJ an extension). Its window closes at the last
+    # extension once that extension moves the energy by less than the
+    # halving test's bound, which is the resolution of the step itself.
+    set last [expr {min($extensions, [llength $energies] - 2)}]
+    if {[llength $settled] > 0 && $last == $extensions &&
+        abs([lindex $energies [expr {$last + 1}]] - [lindex $energies $last]) < $egwatt::bench::step_energy_fj} {
+        return [dict create index $last reason tail]
     }
     egwatt::fail "$bench: energy window did not close after $k windows"
 }

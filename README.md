@@ -56,7 +56,7 @@ with a message when one of the others is missing.
 | tclsh 8.6 with tcllib | the `egwatt` package (`bin/egwatt`) |
 | ngspice 45 with KLU | every simulation, with the kit's BSIM-CMG OSDI model |
 | sta (OpenSTA) | linking, timed paths |
-| yosys | mapping with `dfflibmap` and `abc` |
+| yosys | mapping with `clockgate`, `dfflibmap` and `abc` |
 | signoff | the project's sign-off |
 
 The kit is read in place from `$PDK_ROOT/asap7` (netlists, models, `bsimcmg.osdi`) and
@@ -79,7 +79,7 @@ The repository is laid out as shown below.
 | tcl/egwatt/ | the package |
 | decks/ | SPICE deck templates |
 | config/ | corner file and cell list |
-| sta/, synth/, blocks/ | OpenSTA scripts, Yosys design, block netlists |
+| sta/, synth/, blocks/ | OpenSTA scripts, Yosys designs (`bank.v`, and `clock_gated_bank.v`, which `clockgate` maps onto ICGx1), block netlists |
 | signoff/ | signoff configurations, locked limits copies, pending list |
 | tests/ | tcltest files, cases/, fixtures/, faults/ |
 | lib/ | committed Liberty sample |
@@ -90,7 +90,11 @@ The repository is laid out as shown below.
 
 Each flop's input pins carry one `internal_power` group for each state of the other pins: CLK's
 groups name D and QN, and D's name CLK and QN. A clock rise that switches QN is written as 0 on CLK,
-because its energy is on QN's arc. OpenSTA 3.1 reads these tables as described below.
+because its energy is on QN's arc. The clock gate ICGx1 is written as a
+`clock_gating_integrated_cell` with a latch group, and its pins' groups name the other inputs only
+(ENA, SE, CLK), never GCLK. Its enabled clock edges are GCLK's arcs, its gated clock edges are on CLK
+under `(!ENA * !SE)`, and the latch flip that follows an ENA or SE edge while CLK is high is booked
+on that edge (section 3 of `doc/method.rst`). OpenSTA 3.1 reads these tables as described below.
 
 - Its power engine ignores `set_case_analysis` and `set_logic_zero`. A held input is set with
   `set_power_activity -input_ports d -activity 0 -duty 1` (or duty 0), and a held flop output with
@@ -101,3 +105,12 @@ because its energy is on QN's arc. OpenSTA 3.1 reads these tables as described b
   duties of the pins it names. Where the design ties D to QN, as a divide-by-2 does, it charges
   about 10 % too much (section 11 of `doc/method.rst`). Exact duties of each pin from a VCD or
   SAIF file leave that product in place.
+- It gives GCLK the activity of CLK weighted by the duty of ENA and never reads the test pin SE.
+  In test mode (ENA low, SE high) the gate clocks its flops but OpenSTA charges GCLK and its net
+  nothing. With ENA held low GCLK gets no activity, and the flops' clock pins behind the gate keep
+  the clock's own activity, so they are charged as clocked. Set the gated clock's activity on the
+  gate's output pin, for example `set_power_activity -pins g/GCLK -activity 2 -duty 0.5` for one
+  rise and one fall a clock period in test mode, or `-activity 0 -duty 0` while the clock is gated
+  off, or read it from a VCD or SAIF file of the run. An activity on the pin replaces OpenSTA's
+  clock-gate rule and reaches the flops' clock pins. `-density` is counted per library time unit
+  (ps here), not per second.
