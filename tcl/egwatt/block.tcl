@@ -191,24 +191,12 @@ namespace eval egwatt::block {
                       u1 {} u2 {} u3 {}}
         }
         gated_ena_low_gclk {
-            block    gated_bank
             circuit  gated_ena_low
-            start    {g  {ENA 0 SE 0 CLK 0 GCLK 0}
-                      u1 {CLK 0 D 1 QN 0}
-                      u2 {CLK 0 D 1 QN 0}
-                      u3 {CLK 0 D 1 QN 0}}
-            held     {ena 0 se 0 d 1}
-            global   {}
             user     {g/GCLK {0 0}}
             seen     {}
             activity {clk {2 0.5} ena {0 0} se {0 0} gclk {0 0}
                       d {0 1} qn1 {0 0} qn2 {0 0} qn3 {0 0}}
-            watch    {gclk low qn1 low qn2 low qn3 low}
             listable 0
-            settles  1
-            visits   {g  {{CLK rise {(!ENA * !SE)} 1}
-                          {CLK fall {(!ENA * !SE)} 1}}
-                      u1 {} u2 {} u3 {}}
         }
         gated_test_mode {
             block    gated_bank
@@ -234,28 +222,12 @@ namespace eval egwatt::block {
                           {CLK fall {(D * !QN)} 1}}}
         }
         gated_test_mode_gclk {
-            block    gated_bank
             circuit  gated_test_mode
-            start    {g  {ENA 0 SE 1 CLK 0 GCLK 0}
-                      u1 {CLK 0 D 1 QN 0}
-                      u2 {CLK 0 D 1 QN 0}
-                      u3 {CLK 0 D 1 QN 0}}
-            held     {ena 0 se 1 d 1}
-            global   {}
             user     {g/GCLK {2 0.5}}
             seen     {}
             activity {clk {2 0.5} ena {0 0} se {0 1} gclk {2 0.5}
                       d {0 1} qn1 {0 0} qn2 {0 0} qn3 {0 0}}
-            watch    {gclk clock qn1 low qn2 low qn3 low}
             listable 0
-            settles  1
-            visits   {g  {}
-                      u1 {{CLK rise {(D * !QN)} 1}
-                          {CLK fall {(D * !QN)} 1}}
-                      u2 {{CLK rise {(D * !QN)} 1}
-                          {CLK fall {(D * !QN)} 1}}
-                      u3 {{CLK rise {(D * !QN)} 1}
-                          {CLK fall {(D * !QN)} 1}}}
         }
         gated_ena_toggle {
             block    gated_bank
@@ -284,31 +256,12 @@ namespace eval egwatt::block {
                           {CLK fall {(D * !QN)} 0.5}}}
         }
         gated_ena_toggle_gclk {
-            block    gated_bank
             circuit  gated_ena_toggle
-            start    {g  {ENA 1 SE 0 CLK 0 GCLK 0}
-                      u1 {CLK 0 D 1 QN 0}
-                      u2 {CLK 0 D 1 QN 0}
-                      u3 {CLK 0 D 1 QN 0}}
-            held     {ena {toggle 150.0 1} se 0 d 1}
-            global   {}
             user     {g/GCLK {1 0.25}}
             seen     {}
             activity {clk {2 0.5} ena {1 0.5} se {0 0} gclk {1 0.25}
                       d {0 1} qn1 {0 0} qn2 {0 0} qn3 {0 0}}
-            watch    {ena toggles gclk alternate qn1 low qn2 low qn3 low}
             listable 0
-            settles  0
-            visits   {g  {{CLK rise {(!ENA * !SE)} 0.5}
-                          {CLK fall {(!ENA * !SE)} 0.5}
-                          {ENA rise {(!SE * CLK)}  0.5}
-                          {ENA fall {(!SE * CLK)}  0.5}}
-                      u1 {{CLK rise {(D * !QN)} 0.5}
-                          {CLK fall {(D * !QN)} 0.5}}
-                      u2 {{CLK rise {(D * !QN)} 0.5}
-                          {CLK fall {(D * !QN)} 0.5}}
-                      u3 {{CLK rise {(D * !QN)} 0.5}
-                          {CLK fall {(D * !QN)} 0.5}}}
         }
     }
 }
@@ -319,6 +272,15 @@ proc egwatt::block::case {name} {
         egwatt::fail "unknown block case '$name' (defined: [join [dict keys $cases] {, }])"
     }
     set case [dict get $cases $name]
+
+    # a twin takes its circuit case's block, start, ports, watch and visits
+    if {[dict exists $case circuit]} {
+        set circuit [dict get $case circuit]
+        if {![dict exists $cases $circuit] || [dict exists $cases $circuit circuit]} {
+            egwatt::fail "block case $name: its circuit $circuit is not a case with a circuit of its own"
+        }
+        set case [dict merge [dict remove [dict get $cases $circuit] user seen activity listable] $case]
+    }
     dict for {net value} [dict get $case held] {
         if {[catch {held_port $net $value} message]} {
             egwatt::fail "block case $name: $message"
