@@ -475,4 +475,26 @@ test events-sides-4 {a missing delay in a side state's result fails} -body {
         {apply {{name points} { set r {}; foreach p $points { dict set r [dict get $p label] {energy 1.0} }; set r }}}
 } -returnCodes error -match glob -result {*delay*}
 
+# ----------------------------------------------------------------------
+# Booked sums
+# ----------------------------------------------------------------------
+
+proc term_energy {table label slew} { dict get $table $label $slew }
+
+test events-booked-1 {a booked group is the signed sum of its terms at each slew} -body {
+    set table {a {5 0.04 20 0.05} b {5 1.28 20 1.30} c {5 0.63 20 0.62}}
+    lmap value [egwatt::booked_energies here {{a 1} {b 1} {c -1}} [list term_energy $table] {5 20}] {format %.6f $value}
+} -result {0.690000 0.730000}
+
+test events-booked-2 {an armed flip that makes a sum just negative fails} -body {
+    set table {a {20 0.35} b {20 1.47} c {20 0.63} d {20 1.1901}}
+    egwatt::booked_energies "ENA fall" {{a 1} {b 1} {c -1} {d -1}} [list term_energy $table] {20}
+} -returnCodes error -result {ENA fall books an armed flip to a negative energy (-0.0001 fJ at 20 ps)}
+
+test events-booked-3 {a sum of exactly 0 and a single negative measured event are written} -body {
+    set table {a {20 0.35} b {20 1.47} c {20 0.63} d {20 1.19} e {20 -0.29}}
+    list [format %.6f [lindex [egwatt::booked_energies x {{a 1} {b 1} {c -1} {d -1}} [list term_energy $table] {20}] 0]] \
+        [egwatt::booked_energies y {{e 1}} [list term_energy $table] {20}]
+} -result {0.000000 -0.29}
+
 cleanupTests

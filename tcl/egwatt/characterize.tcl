@@ -204,6 +204,23 @@ proc egwatt::side_states {cell arcs slews loads measure} {
     return [list $selection $results]
 }
 
+# Energies of a booked group at each slew: the sum of its terms, each
+# term's energy read by energy_of (a command prefix called with the
+# label and slew). An armed flip that makes a sum negative is an error.
+proc egwatt::booked_energies {where terms energy_of slews} {
+    return [lmap slew $slews {
+        set sum 0.0
+        foreach term $terms {
+            lassign $term label sign
+            set sum [expr {$sum + $sign * [{*}$energy_of $label $slew]}]
+        }
+        if {[llength $terms] > 1 && $sum < 0} {
+            fail "$where books an armed flip to a negative energy ([format %.4f $sum] fJ at $slew ps)"
+        }
+        set sum
+    }]
+}
+
 egwatt::define_cmd_args characterize_power {-cell CELL -corner CORNER}
 proc egwatt::characterize_power {args} {
     variable capacitance_slew_ps
@@ -245,20 +262,11 @@ proc egwatt::characterize_power {args} {
     lassign [side_states $cell $arc_events $slews $loads $measure_step] sides results
     set chosen [dict create]
     dict for {edge list} $arc_events {
-        if {[dict exists $sides $edge]} {
-            set timing [dict get $sides $edge timing]
-            set energy [dict get $sides $edge energy]
-        } else {
-            set timing [dict get [lindex $list 0] label]
-            set energy $timing
-        }
         foreach event $list {
-            if {[dict get $event label] in [list $timing $energy]} {
+            if {[dict get $event label] in [list [dict get $sides $edge timing] [dict get $sides $edge energy]]} {
                 dict set chosen [dict get $event label] $event
             }
         }
-        dict set sides $edge timing $timing
-        dict set sides $edge energy $energy
     }
     set arc_list [dict values $chosen]
     set results [dict merge $results [{*}$measure_step arcs [event_grid $arc_list $slews $loads]]]
@@ -309,23 +317,11 @@ proc egwatt::characterize_power {args} {
         dict set entry slews $event_slews
         dict set entry terms $terms
         dict set entry armed [dict get $group armed]
-        set energies [lmap slew $event_slews {
-            set sum 0.0
-            foreach term $terms {
-                lassign $term label sign
-                set point [bench::point_label [dict get $by_label $label] $slew $held_load]
-                set sum [expr {$sum + $sign * [dict get $points $point energy]}]
-            }
-            set sum
-        }]
-        if {[llength $terms] > 1} {
-            foreach value $energies {
-                if {$value < 0} {
-                    fail "$name at $corner_name: $pin $edge under $when books an armed flip ([dict get $group armed]) to a negative energy ([format %.4f $value] fJ)"
-                }
-            }
-        }
-        dict set entry energy $energies
+        set energy_of [list apply {{points by_label load label slew} {
+            dict get $points [bench::point_label [dict get $by_label $label] $slew $load] energy
+        } ::egwatt} $points $by_label $held_load]
+        dict set entry energy [booked_energies "$name at $corner_name: $pin $edge under $when" \
+                                   $terms $energy_of $event_slews]
         dict set entry peak_ma [lmap slew $event_slews {
             dict get $points [bench::point_label $event $slew $held_load] peak_ma
         }]

@@ -235,10 +235,10 @@ proc egwatt::logic::event_lines {cell} {
 # while it was opaque, and its next opening then flips it (armed).
 proc egwatt::logic::settled_input {cell event} {
     if {[dict get $cell kind] eq "ff"} { return 1 }
-    set values [dict merge [dict get $event before] \
-                    [dict create {*}[concat {*}[lmap name [dict get $cell state] value \
-                        [list [dict get $event stored] [expr {![dict get $event stored]}]] {list $name $value}]]]]
-    return [expr {[evaluate [dict get $cell attributes data_in] $values] == [dict get $event stored]}]
+    lassign [dict get $cell state] name inverse
+    set stored [dict get $event stored]
+    set values [dict merge [dict get $event before] [dict create $name $stored $inverse [expr {!$stored}]]]
+    return [expr {[evaluate [dict get $cell attributes data_in] $values] == $stored}]
 }
 
 # Bookings of the held events of a cell. Each (pin, when, edge) group

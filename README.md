@@ -30,7 +30,7 @@ The launcher `bin/egwatt` also runs single steps, as listed below.
 | `bin/egwatt run FILE ?ARG ...?` | runs a user's command file with every user command available unqualified |
 | `bin/egwatt help ?COMMAND?` | lists every user command with its synopsis, or prints one |
 | `bin/egwatt list corners\|cells ?SET?` | prints the corners or cells of a set, or every defined one |
-| `bin/egwatt events CELL` | prints the event table of a cell: every single input edge from every settled state, whether it switches an output (arc) or holds them (held), and the pin and when it is booked on |
+| `bin/egwatt events CELL` | prints the event table of a cell: every single input edge from every settled state, whether it switches an output (arc) or holds them (held), the pin and when it is booked on, and for an armed latch flip the edge whose group holds its excess |
 | `bin/egwatt characterize CELL CORNER` | one cell at one corner, into `build/lib/CORNER/CELL.lib` |
 | `bin/egwatt check CORNER CELL` | the own checks of one cell on the merged library of a corner |
 | `bin/egwatt block CORNER` | the 1 GHz block power check at one corner |
