@@ -7,9 +7,11 @@ Egwatt Characterisation Method
 
 Egwatt characterises one cell at one corner in a fixed order. The netlist is cut from the kit
 netlist and prepared for ngspice, the leakage of every when-state is measured, the time step is
-fixed by a halving test, the event bench runs the full header grid for both output edges and every
-held event at each header slew, and the capacitance bench measures each input pin. The results are stored as a model in
-``build/model/CORNER/CELL.dict``, from which the Liberty writer produces ``build/lib/CORNER/CELL.lib``.
+fixed by a halving test, the event bench runs the side states of each output edge and then the full
+header grid for both output edges, and every term of every booked held group at each header slew,
+and the capacitance bench measures each input pin. The results are stored as a model in
+``build/model/CORNER/CELL.dict``, from which the Liberty writer produces
+``build/lib/CORNER/CELL.lib``.
 
 One cell at one corner runs in one ngspice process, started in its run folder
 ``build/runs/CELL/CORNER`` with ``bsimcmg.osdi`` loaded once. Each bench is one circuit rendered from
@@ -84,10 +86,12 @@ uA). A held window that meets neither rule after four extensions closes at the f
 extension moved the energy by less than 0.005 fJ, the energy bound of the halving test and so the
 resolution of the step itself. That case arises where an event's net energy is small against the
 charge it moves: the same gated CLK rise at 320 ps moves 0.31 fJ, nets -0.13 fJ, and gains about
-0.002 fJ at every extension. After an edge, internal nodes that are held only by off transistors settle by subthreshold
-current for microseconds, so the energy of a small held event grows by a nearly constant amount at
-each extension and never meets the 0.2 % rule. At tt_0p70v_25c a D fall with CLK low (0.474 fJ at 20
-ps) gains 0.0015 fJ at each extension. The event bench's deck for that point, run on to 20 ns in the
+0.002 fJ at every extension.
+
+After an edge, internal nodes that are held only by off transistors settle by subthreshold current
+for microseconds, so the energy of a small held event grows by a nearly constant amount at each
+extension and never meets the 0.2 % rule. At tt_0p70v_25c a D fall with CLK low (0.474 fJ at 20 ps)
+gains 0.0015 fJ at each extension. The event bench's deck for that point, run on to 20 ns in the
 development tree after commit 021311e, drew 5.2 nA from VDD at 1 ns and 0.44 nA at 20 ns against
 0.23 nA of settled leakage, and 0.016 fJ (3.4 %) more than leakage after 0.2 ns. That tail is booked
 nowhere, because the leakage of a state is its settled DC value, which the tail does not reach
@@ -95,10 +99,13 @@ within the window. Runs of the same decks on to 1 us for the Egwatt Design Revie
 E1) found 0.0216 fJ (4.5 %) after the closing window for that D fall and 0.0309 fJ (2.7 %) for the
 CLK fall that flips the master with D low. The written held energies therefore lie up to 4.5 % under
 the energy of an event whose state then holds for a microsecond. At 1 GHz the next edge cuts the
-tail short, and the held flop of the block power check (section 11) reads 4 % above ngspice with the
-tail left out. An arc's window must converge, because a current that has fallen to a small share of
-its peak can still be the load charging its last millivolts (0.26 mV of a 46.08 fF load adds 0.0085
-fJ). The model records for each point whether its window converged, settled or closed on the tail.
+tail short, and the held flop of the block power check (section 11) reads 2.6 to 2.9 % above ngspice
+with the tail left out. An arc's window must converge, because a current that has fallen to a small
+share of its peak can still be the load charging its last millivolts (0.26 mV of a 46.08 fF load
+adds 0.0085 fJ). An arc that converges only under the absolute floor is read at its longest window,
+because four more extensions under the floor could leave up to 0.004 fJ, and ICGx1's GCLK rise
+(about 0.07 fJ after the load's C V\ :sup:`2`) gains about 0.0004 fJ at every one. The model records
+for each point whether its window converged, settled or closed on the tail.
 
 Events are derived from the cell function, as the leakage states are. From every settled state
 (every combination of the inputs and the stored value that the storage element allows) each input
@@ -240,14 +247,15 @@ capacitance  input rise and fall with the outputs held, in  input charge over th
 ===========  =============================================  =========================================
 
 The input driver is a straight ramp from 0 to 100 % in slew / 0.8. Delay is measured between the
-50 % points and slew between the 10 % and 90 % points, with ``slew_derate_from_library`` 1. The
-event bench starts from an operating point that holds the node voltages of the stored state,
-written by a short transient at no load (four phases of 200 ps, then 300 ps to settle, ``.ic``), so that the
+50 % points and slew between the 10 % and 90 % points, with ``slew_derate_from_library`` 1. The event
+bench starts from an operating point that holds the node voltages of the stored state, written by a
+short transient at no load (four phases of 200 ps, then 300 ps to settle, ``.ic``), so that the
 output is settled into any load before the edge and the cell's slowly settling internal nodes lie
-where a clocked cell leaves them, not at their DC levels (section 11). Its input sources are those of the state writer at the state's levels, with the edge pin's
-ramp in place of its level, so one deck template serves every cell. Each output is checked at the
-opening of the window and at the end of the run, and the largest excursion of a held output is kept
-in the model. One bench holds the points of one event at one step.
+where a clocked cell leaves them, not at their DC levels (section 11). Its input sources are those
+of the state writer at the state's levels, with the edge pin's ramp in place of its level, so one
+deck template serves every cell. Each output is checked at the opening of the window and at the end
+of the run, and the largest excursion of a held output is kept in the model. One bench holds the
+points of one event at one step.
 
 An output edge that several states reach (ICGx1's GCLK rise from three, its fall from four) is
 first run at the four corners of the grid from each state. The slowest state by its summed delays
@@ -277,14 +285,14 @@ are not the geometric middles at which the off-grid check compares.
 6. Leakage Hold
 ===============
 
-The second method of the leakage check holds each state for 32 us at a 10 ns maximum step, after
-the same state writer. Averages are taken over the second half of holds of 1, 2, 4, 8, 16 and
-32 us. A state is settled from the first length whose average, and every later one, lies within
-0.5 % of the 32 us average, which is the value compared. The hold starts from the node file of
-the state writer and pauses just past 32 us to be judged. When a state is not settled at 16 us, the
-same run resumes to 128 us, and a state not settled at 64 us then is an error that names the state. A hold of 0.5 to 1 us would be too short at 25 C, because slow internal
-nodes keep the average flat for a while and then move it (one DFFHQNx1 state read 135.8 pW up to
-1 us and 146.7 pW after 2 us).
+The second method of the leakage check holds each state for 32 us at a 10 ns maximum step, after the
+same state writer. Averages are taken over the second half of holds of 1, 2, 4, 8, 16 and 32 us. A
+state is settled from the first length whose average, and every later one, lies within 0.5 % of the
+32 us average, which is the value compared. The hold starts from the node file of the state writer
+and pauses just past 32 us to be judged. When a state is not settled at 16 us, the same run resumes
+to 128 us, and a state not settled at 64 us then is an error that names the state. A hold of 0.5 to
+1 us would be too short at 25 C, because slow internal nodes keep the average flat for a while and
+then move it (one DFFHQNx1 state read 135.8 pW up to 1 us and 146.7 pW after 2 us).
 
 7. Own Checks
 =============
@@ -426,18 +434,19 @@ VDD group.
 
 The sum of the kit's VDD and VSS groups is not the VDD rail energy, because it also holds charge
 that enters through an input pin and leaves through VSS. The table below gives both against
-Egwatt for DFFHQNx1 at tt_0p70v_25c and a 20 ps input slew, in fJ.
+Egwatt for DFFHQNx1 at tt_0p70v_25c and a 20 ps input slew, in fJ, Egwatt's from the model of the
+run named in the accuracy report.
 
 =====================  ========  ========  ========  =========  ========
 Event                  Kit VDD   Kit VSS   2 x VDD   VDD + VSS  Egwatt
 =====================  ========  ========  ========  =========  ========
-CLK fall, (D * !QN)    0.3467    0.2411    0.6934    0.5877     0.7161
-D rise, (CLK * !QN)    -0.0410   0.0709    -0.0821   0.0298     -0.0783
-D fall, (CLK * !QN)    0.0450    -0.0666   0.0901    -0.0216    0.0901
-QN rise, 5.76 fF       0.5079    0.6189    1.0159    1.1268     1.0085
+CLK fall, (D * !QN)    0.3467    0.2411    0.6934    0.5877     0.7219
+D rise, (CLK * !QN)    -0.0410   0.0709    -0.0821   0.0298     -0.0837
+D fall, (CLK * !QN)    0.0450    -0.0666   0.0901    -0.0216    0.1008
+QN rise, 5.76 fF       0.5079    0.6189    1.0159    1.1268     1.0053
 =====================  ========  ========  ========  =========  ========
 
-Against the summed groups the two D edges lie 362 and 517 % away with the opposite sign, and
+Against the summed groups the two D edges lie 381 and 567 % away with the opposite sign, and
 exchanged rise and fall tables of the D edges with CLK low score better than the right ones.
 
 The entries compared are listed below. The CLK groups of both libraries name D and QN. Egwatt's D
@@ -470,6 +479,10 @@ kit arc energy   98       1.4 %   11.1 %
 kit held energy  98       1.5 %   33.1 %
 kit leakage      8        27.0 %  27.0 %
 ===============  =======  ======  =============
+
+Since the event benches start from the state writer's node voltages (section 4), the run named in
+the accuracy report gives medians of 1.3 % (arc energy), 3.4 % (held energy) and 27.0 % (leakage)
+for DFFHQNx1 at tt_0p70v_25c. The summed groups were not compared again.
 
 A median finds a wrong booking or a factor of 2 across a verdict. It does not find one exchanged
 table. With the D tables at CLK low exchanged, the held median moves only from 1.5 to 3.7 %.
@@ -564,15 +577,15 @@ propagation starts at ports, so the divider's loop nets get a global activity of
 period at duty 0.5, and the activities that OpenSTA reports are checked against the request.
 
 The clock-gated block runs in three held conditions: ENA high with SE low, ENA and SE low, and test
-mode with ENA low and SE high. OpenSTA 3.1 gives GCLK the activity of CLK times the duty of ENA and never
-reads SE. With ENA held low that rule gives GCLK no activity, and the flops' clock pins behind the
-gate then keep the clock's own activity (at an ENA duty of 0.01 they take the propagated 2e7
+mode with ENA low and SE high. OpenSTA 3.1 gives GCLK the activity of CLK times the duty of ENA and
+never reads SE. With ENA held low that rule gives GCLK no activity, and the flops' clock pins behind
+the gate then keep the clock's own activity (at an ENA duty of 0.01 they take the propagated 2e7
 transitions a second). With ENA low OpenSTA therefore charges the flops as clocked, and in test mode
 it charges the gate's GCLK arcs and the GCLK net nothing. Both cases are run on OpenSTA's own
-activities and stand on ``signoff/pending`` with their measured error. Each is run again with
-GCLK's activity set on the gate's pin by ``set_power_activity -pins`` (activity 0 with ENA low, one
-rise and one fall a period in test mode), as a VCD or SAIF file of the block would give it, and
-that run must pass.
+activities and stand on ``signoff/pending`` with their measured error. Each is run again with GCLK's
+activity set on the gate's pin by ``set_power_activity -pins`` (activity 0 with ENA low, one rise
+and one fall a period in test mode), as a VCD or SAIF file of the block would give it, and that run
+must pass.
 
 The figures of the runs named in the accuracy report are given below, in uW. The visited weighting
 charges the same library tables by the states that each block really passes through. A listed
@@ -683,11 +696,12 @@ end.
 
 Every when-state is written once per cell and corner. The state writer's node voltages are kept in
 its record, and the node file (``.ic``) and seed file (``.nodeset``) are written from the record
-into ``build/runs/CELL/CORNER/states``. The leakage operating points, the event and capacitance
-benches, the long holds and the block study start from those files. A point already measured in
-the same process at the same step is not run again. The halving test's fine point is the next
-halving's coarse point, the point of the chosen step is a grid point, and the probe of a coordinate
-that joins an axis is a point of the new row or column.
+into ``build/runs/CELL/CORNER/states``. The leakage operating points and the capacitance bench are
+seeded by the ``.nodeset`` file, the event benches, the armed cycles and the long holds start from
+the ``.ic`` file, and the block study and the timed paths seed every instance from its ``.nodeset``
+file. A point already measured in the same process at the same step is not run again. The halving
+test's fine point is the next halving's coarse point, the point of the chosen step is a grid point,
+and the probe of a coordinate that joins an axis is a point of the new row or column.
 
 Each process writes its work to ``build/cost/CORNER/CELL.PROCESS.dict``: for every kind of bench,
 the ngspice time points of every point as the run reports them, including points voided by an abort,
@@ -696,9 +710,9 @@ rule needs (Egwatt Design Review, R10), worked out from the rule and not read fr
 that the rule needs in whole maximum steps of the step asked for. That time is 1.5 times the closing
 window for an event point, since the rule knows that a window has closed only there (the longest
 window itself for an arc read there), the longest window at half the point's step for the second
-simulation, the end of the flip's longest window for an armed cycle, the last length its settle rule judges
-for a leakage hold, and the fixed stop for the state writer and the capacitance bench. A point run
-again on the retry ladder at a smaller step is counted against the step asked for. A run always
-takes a few more points than the least, after each breakpoint of its sources. A bench read by two
-processes, such as a state writer, is counted once. ``make bench`` compares every kind with its
+simulation, the end of the flip's longest window for an armed cycle, the last length its settle rule
+judges for a leakage hold, and the fixed stop for the state writer and the capacitance bench. A
+point run again on the retry ladder at a smaller step is counted against the step asked for. A run
+always takes a few more points than the least, after each breakpoint of its sources. A bench read by
+two processes, such as a state writer, is counted once. ``make bench`` compares every kind with its
 least work, within 1.2 times, and writes the report of ``reports/cost.md``.
