@@ -135,6 +135,18 @@ a group whose edges all switch an output is not written. For a flop this gives t
 group for every (D, QN) combination, so that a clock fall that flips the master while QN holds is
 booked too.
 
+The clock gate is written as a ``clock_gating_integrated_cell`` of type
+``latch_posedge_precontrol`` with a latch group (IQ, IQN, enable !CLK, data_in ENA + SE), the
+``clock_gate_enable_pin``, ``clock_gate_test_pin``, ``clock_gate_clock_pin`` and
+``clock_gate_out_pin`` flags, and GCLK = CLK * IQ with one combinational, positive unate arc from
+CLK. The kit writes a statetable instead. A probe library of each form gave the same results in
+OpenSTA 3.1 (GCLK's activity by the clock-gate rule, the clock through the gate to the flops, the
+internal and leakage power) and in Yosys 0.69 (``clockgate -liberty`` selects the cell by its type
+and flags and ties the test pin low, and ``read_liberty -lib`` reads either without a message). The
+latch group is kept because it gives GCLK a ``function``, which Yosys needs to read the cell as
+more than a black box, while a statetable cell names its output by ``state_function``, which
+neither Yosys nor OpenSTA 3.1 reads.
+
 A latch or clock gate that is opaque keeps its stored value while its data input moves, so a state
 can hold a stored value that its data input would not give. Such a state is armed: the next
 opening of the latch flips it. The clock gate's whens may name its inputs only, because OpenSTA
