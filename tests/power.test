@@ -295,6 +295,58 @@ test step-rescued-1 {a step whose coarse point was rescued is halved} -setup {
     rename real_measure_points egwatt::bench::measure_points
 } -result {1.0 {1 0}}
 
+# A stub whose held point moves by a given energy between a step and its
+# half, and whose arcs do not move.
+proc stub_held_points {moves corner cell netlist name points step_ps leakage} {
+    set results [dict create]
+    foreach point $points {
+        set energy 1.0
+        if {[string match held_* [dict get $point label]]} {
+            lappend ::held_points [list [dict get $point slew] [dict get $point load]]
+        }
+        if {[string match held_coarse_* [dict get $point label]] && [dict exists $moves $step_ps]} {
+            set energy [expr {1.0 + [dict get $moves $step_ps]}]
+        }
+        dict set results [dict get $point label] [dict create delay 100.0 energy $energy step_ps $step_ps options "" \
+                                                        slew [dict get $point slew] load [dict get $point load]]
+    }
+    return $results
+}
+
+proc held_choice {moves} {
+    rename egwatt::bench::measure_points real_measure_points
+    interp alias {} egwatt::bench::measure_points {} stub_held_points $moves
+    set code [catch {
+        set corner [dict create name c header [dict create slews {5.0 10.0} loads {0.72 46.08}]]
+        set fall_event [dict replace $::rise_event label f switches {QN fall}]
+        set held_event [dict replace $::rise_event label h kind held switches {}]
+        egwatt::bench::choose_step $corner [dict create name x] none {} [list $::rise_event $fall_event $held_event]
+    } result]
+    interp alias {} egwatt::bench::measure_points {}
+    rename real_measure_points egwatt::bench::measure_points
+    return -code $code $result
+}
+
+test step-held-1 {a held point that moves 0.0051 fJ at 2 ps halves the step} -body {
+    set choice [held_choice {2.0 0.0051 1.0 0.0049}]
+    list [dict get $choice step_ps] [lmap trial [dict get $choice trials] {format %.4f [dict get $trial energy_fj]}]
+} -result {1.0 {0.0051 0.0049}}
+
+test step-held-2 {a held point that moves 0.0049 fJ at 2 ps keeps it} -body {
+    dict get [held_choice {2.0 0.0049}] step_ps
+} -result 2.0
+
+test step-held-3 {the held point is the middle of the first slew interval at the first load} -body {
+    set ::held_points {}
+    held_choice {}
+    lsort -unique $::held_points
+} -result {{7.5 0.72}}
+
+test step-held-4 {held events with a header of one slew fail} -body {
+    set corner [dict create name c header [dict create slews {5.0} loads {46.08}]]
+    egwatt::bench::choose_step $corner [dict create name x] none {} [list $rise_event [dict replace $rise_event label h kind held]]
+} -returnCodes error -result {x: the halving test of held events needs two slews, the header has {5.0}}
+
 test step-no-arc-1 {a cell with no arc event has no halving test} -body {
     set corner [dict create name c header [dict create slews {5.0} loads {46.08}]]
     egwatt::bench::choose_step $corner [dict create name x] none {} [list [dict replace $rise_event kind held]]

@@ -496,8 +496,13 @@ proc egwatt::bench::point_identity {corner cell point step_ps} {
                 [format_number $step_ps]]
 }
 
-# Halving test: at one point of each arc event the step is halved until
-# energy and delay move by less than the bounds; returns the step.
+# Halving test: at one point of each arc event (fastest slew, largest
+# load) and of each held event (middle of the first slew interval, first
+# load) the step is halved until energy and delay move by less than the
+# bounds; returns the step. A held event needs its own point, because a
+# fast edge into a small load samples its ramp with few steps: at
+# ff_0p77v_0c and 2 ps a DFFHQNx1 D fall with CLK high read 0.1476 fJ at
+# 7.5 ps against 0.1396 fJ at 0.5 ps, while the arcs passed.
 proc egwatt::bench::choose_step {corner cell netlist leakage events} {
     variable first_step_ps
     variable step_halvings
@@ -513,6 +518,18 @@ proc egwatt::bench::choose_step {corner cell netlist leakage events} {
     if {[llength $arcs] == 0} {
         egwatt::fail "[dict get $cell name]: no arc event for the halving test"
     }
+    set held [lmap event $events {
+        if {[dict get $event kind] ne "held"} { continue }
+        set event
+    }]
+    if {[llength $held] > 0} {
+        set slews [dict get $header slews]
+        if {[llength $slews] < 2} {
+            egwatt::fail "[dict get $cell name]: the halving test of held events needs two slews, the header has {$slews}"
+        }
+        set held_slew [expr {0.5 * ([lindex $slews 0] + [lindex $slews 1])}]
+        set held_load [lindex [dict get $header loads] 0]
+    }
     set step $first_step_ps
     set trials {}
     for {set halving 0} {$halving <= $step_halvings} {incr halving} {
@@ -524,6 +541,12 @@ proc egwatt::bench::choose_step {corner cell netlist leakage events} {
             lappend fine_points [event_point fine_$i $event $slew $load]
             incr i
         }
+        set j 0
+        foreach event $held {
+            lappend coarse_points [event_point held_coarse_$j $event $held_slew $held_load]
+            lappend fine_points [event_point held_fine_$j $event $held_slew $held_load]
+            incr j
+        }
         set worst_energy 0.0
         set worst_delay 0.0
         set coarse [measure_points $corner $cell $netlist step[format_number $step] \
@@ -531,14 +554,19 @@ proc egwatt::bench::choose_step {corner cell netlist leakage events} {
         set fine [measure_points $corner $cell $netlist step[format_number [expr {$step / 2}]] \
                       $fine_points [expr {$step / 2}] $leakage]
         set rescued 0
-        for {set i 0} {$i < [llength $arcs]} {incr i} {
-            set a [dict get $coarse coarse_$i]
-            set b [dict get $fine fine_$i]
+        set pairs {}
+        for {set i 0} {$i < [llength $arcs]} {incr i} { lappend pairs coarse_$i fine_$i }
+        for {set j 0} {$j < [llength $held]} {incr j} { lappend pairs held_coarse_$j held_fine_$j }
+        foreach {coarse_label fine_label} $pairs {
+            set a [dict get $coarse $coarse_label]
+            set b [dict get $fine $fine_label]
             if {[dict get $a step_ps] != $step || [dict get $b step_ps] != $step / 2.0} {
                 set rescued 1
             }
             set worst_energy [expr {max($worst_energy, abs([dict get $a energy] - [dict get $b energy]))}]
-            set worst_delay [expr {max($worst_delay, abs([dict get $a delay] - [dict get $b delay]))}]
+            if {[dict exists $a delay]} {
+                set worst_delay [expr {max($worst_delay, abs([dict get $a delay] - [dict get $b delay]))}]
+            }
         }
         # a point that needed the retry ladder does not test this step
         lappend trials [dict create step_ps $step energy_fj $worst_energy delay_ps $worst_delay retried $rescued]
