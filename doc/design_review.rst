@@ -498,6 +498,9 @@ K9     The 1 GHz block check gains the clock-gated bank with ENA high, ENA low a
        mode, each low or test case with and without GCLK's activity on the gate's pin.
 K10    The timed path check gains an ICG to DFF block, and Yosys maps a clock-gated bank
        with ``clockgate -liberty`` onto the written ICGx1.
+K11    After the review: the halving test also runs one point of every held event (7.5 ps,
+       0.72 fF). With K5, DFFHQNx1 at ff_0p77v_0c stopped in its held index points on a
+       step artefact that the arcs' point did not show.
 =====  ===================================================================================
 
 The reviewer's findings, with the fix made and the test or run that covers each, are given below.

@@ -44,9 +44,14 @@ On a TT rise arc, delay, slew and charge agree within 0.001 % with and without t
 moves no node of a held state by more than a nanovolt.
 
 Every deck sets ``.option klu method=gear`` and a fixed maximum time step. The step is set per cell
-and corner by a halving test at the fastest slew and the largest load, for both output edges. The
-test starts at 2 ps and halves the step until the internal energy moves by less than 0.005 fJ and
-the delay by less than 0.1 ps, three halvings at most. A point that fails in a session is run again
+and corner by a halving test at the fastest slew and the largest load for every arc event, and at
+the middle of the first slew interval (7.5 ps) and the first load for every held event. The test
+starts at 2 ps and halves the step until the internal energy moves by less than 0.005 fJ and the
+delay by less than 0.1 ps, three halvings at most. A held event needs its own point, because a fast
+edge into a small load samples its ramp with few steps: at ff_0p77v_0c and 2 ps a DFFHQNx1 D fall
+with CLK high read 0.1476 fJ at 7.5 ps against 0.1396 fJ at 0.5 ps, and the held table's index
+points could not repair the bump, while the arcs' point passed at 2 ps (a probe of the development
+tree after commit 33f3741). A point that fails in a session is run again
 on a counted ladder: half the step, then ``vntol=1e-7 chgtol=1e-16``, then a quarter of the step with
 those tolerances. The step and options of every value are kept in the model.
 
