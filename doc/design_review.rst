@@ -575,7 +575,8 @@ The reviewer's findings, with the fix made and the test or run that covers each,
      - The ENA fall (!SE * CLK) table is thin at the release corners: 0.300 and 0.110 fJ at 20
        and 320 ps at ff_0p77v_0c, with a trend that crosses zero near 500 ps, where OpenSTA's
        extrapolation would turn negative. Not fixed.
-     - Not covered in CI. ``make release`` with ICGx1 at ff_0p77v_0c.
+     - Not covered in CI. ICGx1 at ff_0p77v_0c in the development tree (accuracy report, section
+       8): 0.298 fJ at 5 ps and 0.105 fJ at 320 ps.
    * - H9
      - low
      - The events that the booking does not make exact were listed without their cost. An ENA

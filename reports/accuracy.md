@@ -160,3 +160,24 @@ so DFFHQNx1's tables moved against the library written before this issue (a clea
 
 The held flop of the block check moved from +4.4 and +4.0 % to +2.9 and +2.6 %, and the divider
 from +10.3 and +10.4 % (listed) to +9.8 and +9.9 % (pass).
+
+## 8. Other Corners
+
+In the development tree at commit 97ec610, `make -j5 all` characterised both cells at all five
+corners, and `bin/egwatt check CORNER CELL` ran every own check of each cell at the three corners
+outside the CI sample. Every check passed. The halving test chose 1 ps for DFFHQNx1 at every corner
+(2 ps at ff_0p77v_0c before the held point joined the test, where the held D fall then stopped its
+index points) and 1 ps for ICGx1, 0.5 ps at ff_0p77v_0c. No index point was added.
+
+| Corner | Cell | Checks passed | Worst off-grid delay | Kit medians: arc, held, leakage |
+|---|---|---:|---:|---|
+| ss_0p567v_125c | DFFHQNx1 | 14 of 14 | 1.06 % | not shipped |
+| ss_0p567v_125c | ICGx1 | 15 of 15 | 1.50 % | not shipped |
+| ss_0p63v_100c | DFFHQNx1 | 17 of 17 | 1.06 % | 2.11, 4.28, 23.9 % |
+| ss_0p63v_100c | ICGx1 | 18 of 18 | 1.43 % | 2.17, 3.67, 22.6 % |
+| ff_0p77v_0c | DFFHQNx1 | 17 of 17 | 1.15 % | 1.51, 3.80, 19.9 % |
+| ff_0p77v_0c | ICGx1 | 18 of 18 | 1.80 % | 2.18, 3.67, 20.4 % |
+
+The ICGx1 ENA fall under (!SE * CLK) at ff_0p77v_0c falls from 0.298 fJ at 5 ps to 0.105 fJ at
+320 ps (Egwatt Design Review, section 5, H8). The block check, the timed paths and signoff were not
+run at these corners.
