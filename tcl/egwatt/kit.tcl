@@ -379,16 +379,10 @@ proc egwatt::check::written_booking {cell_group event need} {
 # Events compared alone and within cycles
 # ----------------------------------------------------------------------
 
-# Whether a state holds the stored value that its data input gives. A
-# flop's state always does. A latch or clock gate is armed by a data
-# edge while it is opaque, and its next opening flips it.
+# Whether a state holds the stored value that its data input gives, by
+# the rule of the booking.
 proc egwatt::check::settled {cell values stored} {
-    if {[dict get $cell kind] eq "ff"} {
-        return 1
-    }
-    lassign [dict get $cell state] name inverse
-    set full [dict merge $values [dict create $name $stored $inverse [expr {!$stored}]]]
-    return [expr {[egwatt::logic::evaluate [dict get $cell attributes data_in] $full] == $stored}]
+    return [egwatt::logic::settled_input $cell [dict create before $values stored $stored]]
 }
 
 proc egwatt::check::follows {second first} {
