@@ -292,14 +292,14 @@ test path-spice-7 {missing sample} -body {
 } -returnCodes error -result {path_gated_path_tt_0p70v_25c point path: measure level1_2 is missing}
 
 test path-seed-1 {seed file renamed to an instance and the block's nets} -body {
-    set nodes [egwatt::path::start_nodes [case_text path_seed.nodeset] seed.nodeset u2 \
+    set nodes [egwatt::bench::instance_seeds [case_text path_seed.nodeset] seed.nodeset u2 \
                    {vss 0 vdd vdd clk gclk d n1 qn q}]
     list [expr {[llength $nodes] / 2}] [lrange $nodes 0 9] [lsearch -all -inline -glob $nodes xdut*] \
          [dict get $nodes q]
 } -result {401 {vdd 0.7 0 0 gclk 0 n1 0.7 xu2.n_m0_g 9.06232e-11} {} 0.7}
 
 test path-seed-2 {internal node of the instance} -body {
-    set nodes [egwatt::path::start_nodes [case_text path_seed.nodeset] seed.nodeset U1 \
+    set nodes [egwatt::bench::instance_seeds [case_text path_seed.nodeset] seed.nodeset U1 \
                    {vss 0 vdd vdd clk clk d d qn n1}]
     dict get $nodes xu1.n_m0_s
 } -result 0.699997
@@ -307,35 +307,35 @@ test path-seed-2 {internal node of the instance} -body {
 test path-seed-3 {garbled seed line names file and line} -body {
     set text [string map {"v(xdut.n_m0_s) = 0.699997" "v(xdut.n_m0_s) = 0.6999g7"} \
                   [case_text path_seed.nodeset]]
-    egwatt::path::start_nodes $text seed.nodeset u1 {vss 0 vdd vdd clk clk d d qn n1}
+    egwatt::bench::instance_seeds $text seed.nodeset u1 {vss 0 vdd vdd clk clk d d qn n1}
 } -returnCodes error -result {seed.nodeset:9: cannot read seed line '.nodeset v(xdut.n_m0_s) = 0.6999g7'}
 
 test path-seed-4 {top node that is no pin of the cell} -body {
-    egwatt::path::start_nodes [case_text path_seed.nodeset] seed.nodeset u1 {vss 0 vdd vdd clk clk d d}
+    egwatt::bench::instance_seeds [case_text path_seed.nodeset] seed.nodeset u1 {vss 0 vdd vdd clk clk d d}
 } -returnCodes error -result {seed.nodeset:157: node qn is neither inside the cell nor one of its pins}
 
 test path-seed-5 {empty seed file} -body {
-    egwatt::path::start_nodes "* nothing\n" seed.nodeset u1 {vss 0 vdd vdd}
+    egwatt::bench::instance_seeds "* nothing\n" seed.nodeset u1 {vss 0 vdd vdd}
 } -returnCodes error -result {seed.nodeset: no seed lines}
 
 test path-merge-1 {shared net in agreement, sources left out} -body {
-    egwatt::path::merge_nodes {u1 {clk 0.0 n1 0.7 xu1.a 0.3} u2 {n1 0.69 q 0.7}} {clk 0.0 0 0.0} 0.7
+    egwatt::bench::merge_seeds "timed path start" {u1 {clk 0.0 n1 0.7 xu1.a 0.3} u2 {n1 0.69 q 0.7}} {clk 0.0 0 0.0} 0.7
 } -result ".nodeset v(n1) = 0.7\n.nodeset v(xu1.a) = 0.3\n.nodeset v(q) = 0.7\n"
 
 test path-merge-2 {shared net apart, first instance high} -body {
-    egwatt::path::merge_nodes {u1 {n1 0.7} u2 {n1 0.0}} {} 0.7
+    egwatt::bench::merge_seeds "timed path start" {u1 {n1 0.7} u2 {n1 0.0}} {} 0.7
 } -returnCodes error -result {timed path start: u2 has n1 at 0.0 V, u1 at 0.7 V}
 
 test path-merge-3 {shared net apart, first instance low} -body {
-    egwatt::path::merge_nodes {u1 {n1 0.0} u2 {n1 0.7}} {} 0.7
+    egwatt::bench::merge_seeds "timed path start" {u1 {n1 0.0} u2 {n1 0.7}} {} 0.7
 } -returnCodes error -result {timed path start: u2 has n1 at 0.7 V, u1 at 0.0 V}
 
 test path-merge-4 {state against its source, just past a tenth of the supply} -body {
-    egwatt::path::merge_nodes {g {ena 0.62} u1 {n1 0.7}} {ena 0.7} 0.7
+    egwatt::bench::merge_seeds "timed path start" {g {ena 0.62} u1 {n1 0.7}} {ena 0.7} 0.7
 } -returnCodes error -result {timed path start: g has ena at 0.62 V, its source at 0.7 V}
 
 test path-merge-5 {state against its source, just inside} -body {
-    egwatt::path::merge_nodes {g {ena 0.64}} {ena 0.7} 0.7
+    egwatt::bench::merge_seeds "timed path start" {g {ena 0.64}} {ena 0.7} 0.7
 } -result {}
 
 # ----------------------------------------------------------------------

@@ -361,6 +361,64 @@ proc egwatt::bench::drive_writer {point where} {
     return [dict create lines $output texts [dict create nodes $nodes]]
 }
 
+# Node seeds of one instance from a state writer's seed file: nodes of
+# the writer's xdut become the instance's, and its pins the nets of the
+# block (nets: lowercase pin -> net). Returns {node volts ...}.
+proc egwatt::bench::instance_seeds {text file instance nets} {
+    set nodes {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {![regexp {^\.nodeset v\(([^()\s]+)\) = (\S+)$} $line -> node volts] ||
+            ![string is double -strict $volts]} {
+            egwatt::fail "$file:$number: cannot read seed line '$line'"
+        }
+        set node [string tolower $node]
+        if {[string match xdut.* $node]} {
+            lappend nodes "x[string tolower $instance].[string range $node 5 end]" $volts
+        } elseif {[dict exists $nets $node]} {
+            lappend nodes [dict get $nets $node] $volts
+        } else {
+            egwatt::fail "$file:$number: node $node is neither inside the cell nor one of its pins"
+        }
+    }
+    if {[llength $nodes] == 0} {
+        egwatt::fail "$file: no seed lines"
+    }
+    return $nodes
+}
+
+# Seeds of all instances ({WHERE NODES ...}) into one seed text. A net
+# that two instances share, or that a source drives (fixed: net ->
+# volts), must start within a tenth of the supply in every one; a
+# driven net is left out.
+proc egwatt::bench::merge_seeds {what parts fixed vdd} {
+    set merged [dict create]
+    foreach {where nodes} $parts {
+        foreach {node volts} $nodes {
+            if {[dict exists $fixed $node]} {
+                set known [dict get $fixed $node]
+                set source "its source"
+            } elseif {[dict exists $merged $node]} {
+                lassign [dict get $merged $node] known source
+            } else {
+                dict set merged $node [list $volts $where]
+                continue
+            }
+            if {abs($volts - $known) > 0.1 * $vdd} {
+                egwatt::fail "$what: $where has $node at $volts V, $source at $known V"
+            }
+        }
+    }
+    set text ""
+    dict for {node entry} $merged {
+        append text ".nodeset v($node) = [lindex $entry 0]\n"
+    }
+    return $text
+}
+
 # Circuit of one event, starting from the given node or seed file.
 proc egwatt::bench::event_deck {corner cell netlist event options nodeset} {
     variable edge_ps

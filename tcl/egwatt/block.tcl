@@ -955,8 +955,15 @@ proc egwatt::block::start_nodeset {corner name block netlists path} {
         }
         lappend sources [list $file $instance $map]
     }
+    set vdd [dict get $corner vdd]
+    set fixed [dict create vdd $vdd vss 0.0 [dict get $block clock] 0.0]
+    dict for {net value} [dict get $case held] {
+        set port [held_port $net $value]
+        set level [expr {[dict exists $port level] ? [dict get $port level] : [dict get $port start]}]
+        dict set fixed $net [expr {$level ? $vdd : 0.0}]
+    }
     set text "* block [circuit_of $name] at [dict get $corner name], seeded from the state writers\n"
-    append text [merge_seeds $sources [dict get $corner vdd]]
+    append text [merge_seeds "block $name start" $sources $fixed $vdd]
     if {![file exists $path] || [egwatt::read_text $path] ne $text} {
         egwatt::write_atomic $path $text
     }
@@ -966,49 +973,23 @@ proc egwatt::block::start_nodeset {corner name block netlists path} {
 # Seeds of several state writer files, each given as {FILE INSTANCE
 # {PIN NODE ...}}: the writer's instance xdut becomes the block's
 # instance and the writer's pin nodes become the block's nodes. A node
-# that two files seed must get the same level from both.
-proc egwatt::block::merge_seeds {sources vdd} {
-    set seeds [dict create]
-    set from [dict create]
+# that two files seed, or that a source drives (fixed), must get the
+# same level from each.
+proc egwatt::block::merge_seeds {what sources fixed vdd} {
+    set parts {}
     foreach source $sources {
         lassign $source file instance pins
-        set map [dict create vdd vdd vss vss]
-        dict for {pin node} $pins {
-            dict set map [string tolower $pin] $node
-        }
         if {![file readable $file]} {
             egwatt::fail "state writer file $file is missing"
         }
-        set number 0
-        foreach line [split [egwatt::read_text $file] "\n"] {
-            incr number
-            if {[string trim $line] eq "" || [string index $line 0] eq "*"} { continue }
-            if {![regexp {^\.nodeset v\(([^()\s]+)\) = (\S+)$} $line -> node value] ||
-                ![string is double -strict $value]} {
-                egwatt::fail "$file:$number: cannot read seed line '$line'"
-            }
-            if {[string match xdut.* $node]} {
-                set node x$instance.[string range $node 5 end]
-            } elseif {[dict exists $map $node]} {
-                set node [dict get $map $node]
-            } else {
-                egwatt::fail "$file:$number: node $node is neither a pin nor inside xdut"
-            }
-            if {[dict exists $seeds $node]} {
-                if {abs([dict get $seeds $node] - $value) > 0.1 * $vdd} {
-                    egwatt::fail "$file:$number: node $node is seeded at $value V, and at [dict get $seeds $node] V by [dict get $from $node]"
-                }
-                continue
-            }
-            dict set seeds $node $value
-            dict set from $node "$file:$number"
+        set nets [dict create vdd vdd vss vss]
+        dict for {pin node} $pins {
+            dict set nets [string tolower $pin] $node
         }
+        lappend parts "$instance ([file tail $file])" \
+            [egwatt::bench::instance_seeds [egwatt::read_text $file] $file $instance $nets]
     }
-    set text ""
-    dict for {node value} $seeds {
-        append text ".nodeset v($node) = $value\n"
-    }
-    return $text
+    return [egwatt::bench::merge_seeds $what $parts $fixed $vdd]
 }
 
 proc egwatt::block::spice_fields {corner_name name} {

@@ -708,63 +708,6 @@ proc egwatt::path::timeline {} {
         stop [expr {$half + 2 * $period_ps}]]
 }
 
-# Node seeds of one instance from a state writer's seed file: nodes of
-# the writer's xdut become the instance's, and its pins the nets of the
-# block (nets: lowercase pin -> net). Returns {node volts ...}.
-proc egwatt::path::start_nodes {text file instance nets} {
-    set nodes {}
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} { continue }
-        if {![regexp {^\.nodeset v\(([^()\s]+)\) = (\S+)$} $line -> node volts] ||
-            ![string is double -strict $volts]} {
-            egwatt::fail "$file:$number: cannot read seed line '$line'"
-        }
-        set node [string tolower $node]
-        if {[string match xdut.* $node]} {
-            lappend nodes "x[string tolower $instance].[string range $node 5 end]" $volts
-        } elseif {[dict exists $nets $node]} {
-            lappend nodes [dict get $nets $node] $volts
-        } else {
-            egwatt::fail "$file:$number: node $node is neither inside the cell nor one of its pins"
-        }
-    }
-    if {[llength $nodes] == 0} {
-        egwatt::fail "$file: no seed lines"
-    }
-    return $nodes
-}
-
-# Seeds of all instances ({WHERE NODES ...}) into one seed text. A net
-# that two instances share, or that a source drives (fixed: net ->
-# volts), must start within a tenth of the supply in every one.
-proc egwatt::path::merge_nodes {parts fixed vdd} {
-    set merged [dict create]
-    foreach {where nodes} $parts {
-        foreach {node volts} $nodes {
-            if {[dict exists $fixed $node]} {
-                set known [dict get $fixed $node]
-                set source "its source"
-            } elseif {[dict exists $merged $node]} {
-                lassign [dict get $merged $node] known source
-            } else {
-                dict set merged $node [list $volts $where]
-                continue
-            }
-            if {abs($volts - $known) > 0.1 * $vdd} {
-                egwatt::fail "timed path start: $where has $node at $volts V, $source at $known V"
-            }
-        }
-    }
-    set text ""
-    dict for {node entry} $merged {
-        append text ".nodeset v($node) = [lindex $entry 0]\n"
-    }
-    return $text
-}
-
 # The ngspice instances of a block from the instances that OpenSTA
 # linked: for each, its cell, its nets in the cell's pin order and its
 # nets by lowercase pin. Every instance needs a start state, every net
@@ -856,7 +799,7 @@ proc egwatt::path::spice_fields {corner_name name instances figures} {
         lappend lines "X$instance [join [dict get $entry ports]] [dict get $cell name]"
         set file [egwatt::bench::state_nodeset $corner $cell $netlist [dict get $entry start]]
         lappend parts "$instance ([file tail $file])" \
-            [start_nodes [egwatt::read_text $file] $file $instance [dict get $entry nets]]
+            [egwatt::bench::instance_seeds [egwatt::read_text $file] $file $instance [dict get $entry nets]]
     }
 
     # sources
@@ -879,7 +822,7 @@ proc egwatt::path::spice_fields {corner_name name instances figures} {
 
     # seeds
     set seeds [file join $egwatt::build runs path $corner_name $name.nodeset]
-    set text [merge_nodes $parts $fixed $vdd]
+    set text [egwatt::bench::merge_seeds "timed path start" $parts $fixed $vdd]
     if {![file exists $seeds] || [egwatt::read_text $seeds] ne $text} {
         egwatt::write_atomic $seeds $text
     }
