@@ -242,13 +242,13 @@ proc egwatt::charged::event_energy {label event slew model} {
     if {[llength $terms] == 0} {
         egwatt::fail "model: $label has no terms"
     }
-    set sum 0.0
     foreach term $terms {
         if {[llength $term] != 2 || [lindex $term 1] ni {1 -1}} {
             egwatt::fail "model: $label has term '$term'"
         }
-        lassign $term term_label sign
-        set point [egwatt::bench::point_label [dict create label $term_label] $slew [dict get $event load]]
+    }
+    set energy_of [list apply {{model label load term_label slew} {
+        set point [egwatt::bench::point_label [dict create label $term_label] $slew $load]
         if {![dict exists $model points $point energy]} {
             egwatt::fail "model: $label has no point $point"
         }
@@ -256,8 +256,9 @@ proc egwatt::charged::event_energy {label event slew model} {
         if {![string is double -strict $value]} {
             egwatt::fail "model: point $point has energy '$value'"
         }
-        set sum [expr {$sum + $sign * $value}]
-    }
+        return $value
+    }} $model $label [dict get $event load]]
+    set sum [lindex [egwatt::booked_energies "model: $label" $terms $energy_of [list $slew]] 0]
     if {abs($sum - $energy) > $booked_tolerance * max(1.0, abs($energy))} {
         egwatt::fail [format "model: %s stores %s fJ at %s ps, its terms add to %.9g fJ" \
                           $label $energy $slew $sum]
