@@ -501,6 +501,9 @@ K10    The timed path check gains an ICG to DFF block, and Yosys maps a clock-ga
 K11    After the review: the halving test also runs one point of every held event (7.5 ps,
        0.72 fF). With K5, DFFHQNx1 at ff_0p77v_0c stopped in its held index points on a
        step artefact that the arcs' point did not show.
+K12    The flip to 1 moves to the enabling CLK fall groups, read at its longest window, and
+       GCLK's fall takes it back, replacing R12 and K2. The flip to 0's excess is read at
+       one clock slew (H4, H8).
 =====  ===================================================================================
 
 The reviewer's findings, with the fix made and the test or run that covers each, are given below.

@@ -157,65 +157,86 @@ can hold a stored value that its data input would not give. Such a state is arme
 opening of the latch flips it. The clock gate's whens may name its inputs only, because OpenSTA
 does not read GCLK as a state, and then a CLK-high group holds two events of one edge that differ
 in the latch's stored value. Each group books the event of the state whose stored value its data
-input gives (the settled event). OpenSTA charges an armed event the value of its group and, where
-GCLK switches, GCLK's arc, and the rest of its energy (its excess) is booked on the ENA or SE edge
-with CLK high that armed it from a settled state. A CLK fall group is not the place for the excess,
-because it also holds the settled fall of every clock cycle, and GCLK's fall is not either, because
-the excess there comes out negative (design review R12): the CLK fall that flips the latch to 1
-with GCLK held low costs more than the enabled GCLK fall. The booking of the clock gate is given
-below. A table that an excess would make negative stops the characterisation.
+input gives (the settled event), and the two flips of the latch at the CLK fall are booked as
+follows.
+
+The CLK fall that flips the latch to 1 with GCLK held low is booked on the CLK fall group of its
+when, ENA or SE high. The settled event of that group is the enabled fall, which is GCLK's fall arc,
+so OpenSTA charges the group at every enabled fall too, and GCLK's fall table holds the enabled fall
+less the flip of its own when. That table is negative at every entry (-0.29 to -0.09 fJ at
+tt_0p70v_25c), as production libraries write where the booking gives it and as the gated CLK rise
+already is. For the clock gate alone this departs from clock-pin hidden power conditioned on a held
+output, because OpenSTA 3.1 cannot evaluate a GCLK when on CLK (design review R2). A flip booked on
+a clock group is read at its longest window, because GCLK's fall table is the difference of two
+energies several times its own size. The tt_0p70v_25c flip at 40 ps read 1.2795 fJ at its closing
+window and 1.2874 fJ at its longest, 0.6 % of the flip, and read at its closing window it left
+GCLK's fall table at 40 ps and 5.76 fF 2.98 % off its second simulation, whose bound is 1 %.
+
+The CLK fall that flips the latch to 0 as GCLK falls is charged the gated CLK fall of (!ENA * !SE)
+and GCLK's fall table. Its excess over these is booked on the ENA or SE fall with CLK high that
+armed it from a settled state. A GCLK fall group split by a when on ENA and SE is no place for it,
+because OpenSTA 3.1 weighs an output arc's groups by the output function's Boolean difference rather
+than by their whens (Design Review of the Egwatt Architecture, R14). The excess follows the slew of
+the clock fall, not that of the arming edge, so every entry of the arming table holds it at one
+clock slew, the slew of the index whose excess differs least, at worst, from the excesses at all
+slews of the index. The disabling cycle is then charged the excess at that slew instead of at the
+slew of its own clock fall, an error bounded by that worst difference. A table that an excess would
+make negative stops the characterisation. The booking of the clock gate is given below.
 
 ==================================  ====================================================================
 Group                               Booked energy
 ==================================  ====================================================================
 GCLK rise, related CLK              CLK rise with the gate enabled (slew x load)
-GCLK fall, related CLK              CLK fall with the gate enabled and the latch held at 1 (slew x load)
+GCLK fall, related CLK              CLK fall with the gate enabled and the latch held at 1 (slew x load),
+                                    less the CLK fall of its when that flips the latch to 1 (slew)
 CLK rise and fall, (!ENA * !SE)     the gated clock edges
-CLK rise and fall, other whens      scalar 0, the edges are GCLK's arcs
+CLK rise, other whens               scalar 0, the edge is GCLK's rise arc
+CLK fall, other whens               the CLK fall that flips the latch to 1 with GCLK held low
 ENA and SE edges with CLK low       the edge itself, the latch following its data input
-ENA rise (!SE * CLK), SE rise       the edge with the latch at 0, plus the CLK fall that then flips the
-(!ENA * CLK)                        latch to 1 with GCLK held low
-ENA fall (!SE * CLK), SE fall       the edge with the latch at 1, plus the CLK fall that then flips the
-(!ENA * CLK)                        latch to 0 as GCLK falls, less the gated CLK fall and GCLK's fall
+ENA fall (!SE * CLK), SE fall       the edge with the latch at 1, plus the excess at the clock slew: the
+(!ENA * CLK)                        CLK fall that flips the latch to 0 as GCLK falls, less the gated
+                                    CLK fall and GCLK's fall table
 ENA and SE edges, other CLK-high    the edge itself, with the latch at its settled value
 whens
 ==================================  ====================================================================
 
-The events that decide the booking were measured first. Their energies at 20 ps and 0.72 fF are
-given below in fJ, from the models of the run named in the accuracy report. An excess on GCLK's
-fall would have been the enabled fall less the flipping fall, -0.283 fJ at tt_0p70v_25c and -0.219
-fJ at ss_0p63v_125c (review R12 estimated -0.28 fJ from the kit's tables), so the flips are booked
-on their arming edges, and every written table that holds an excess is positive.
+The events that decide the booking are given below in fJ at 20 ps and 0.72 fF, with the written
+tables at the same point, from the models of the run named in the accuracy report. The flip to 1
+and the enabled fall are those of the state with ENA and SE high, the slowest settled state of
+GCLK's fall at both corners.
 
 ===========================================================  ============  =============
-Event                                                        tt_0p70v_25c  ss_0p63v_125c
+Event or table                                               tt_0p70v_25c  ss_0p63v_125c
 ===========================================================  ============  =============
 CLK rise, gate closed (returns charge to VDD)                -0.2921       -0.2174
 CLK fall, gate closed                                        0.6237        0.4822
 CLK rise, gate enabled (GCLK rise, after the load's C V^2)   0.0459        0.0543
-CLK fall, gate enabled, latch held at 1 (GCLK fall)          1.0011        0.7843
-CLK fall that flips the latch to 1, GCLK held low            1.2838        1.0037
+CLK fall, gate enabled, latch held at 1                      1.0011        0.7843
+CLK fall that flips the latch to 1, GCLK held low            1.2919        1.0136
 CLK fall that flips the latch to 0 as GCLK falls             1.4763        1.1512
 ENA rise with CLK high, latch at 0                           0.0763        0.0604
 ENA fall with CLK high, latch at 1                           0.3836        0.2964
-Written ENA rise (!SE * CLK)                                 1.3601        1.0641
-Written ENA fall (!SE * CLK)                                 0.2351        0.1810
+Written GCLK fall                                            -0.2908       -0.2294
+Written ENA fall (!SE * CLK)                                 1.5458        1.2182
+Clock slew of the excess (ps)                                160           160
+Excess over the index, least and greatest                    1.139, 1.210  0.896, 0.972
 ===========================================================  ============  =============
 
-The booking is exact for every clock cycle in which ENA and SE change at most once while CLK is
-high, which is how a clock gate is driven: enabled and gated cycles, the cycle that enables the
-gate and the one that disables it. It is not exact for an ENA or SE edge that undoes an earlier one
-within the same CLK-high phase, which is charged both arming excesses, and for the CLK fall that
-flips the latch after both ENA and SE rose while CLK was high, which is charged nothing beyond its
-arming edges. ``bin/egwatt events ICGx1_ASAP7_75t_R`` lists these events, and the model keeps them
-as ``unbooked``. An ENA glitch of 1, 0, 1 while CLK is high with the latch at 1 is charged 1.595 fJ
-at tt_0p70v_25c and 20 ps (1.245 fJ at ss_0p63v_125c), against 0.411 fJ (0.326 fJ) drawn by its two
-edges, each measured on its own by the event bench at the corner's step (a probe run of the
-unbooked events beside the models of the run named in the accuracy report). The
-flip booked on an arming edge is the flip at the same slew as that edge, so a table on ENA's slew
-holds a flip whose energy depends on CLK's. With ENA at 320 ps and CLK at 20 ps at tt_0p70v_25c the
-enable cycle is charged 1.6095 fJ against 1.4232 fJ in one run of both edges (Egwatt Design Review,
-section 5, H4).
+The booking is exact at every pair of slews for the gated clock cycle, the cycle that enables the
+gate and the enabled cycle of the state that gives GCLK's tables. An enabled fall under another
+enabling when is charged the flip of its own when where the table's state takes back its own, and
+the three flips differ by under 0.001 fJ at 20 ps at both corners. The cycle that disables the gate
+is charged the excess at the clock slew of the table, within 0.048 fJ at tt_0p70v_25c and 0.050 fJ
+at ss_0p63v_125c of its excess at any clock slew of the index. With a sharp clock, 5 to 80 ps, it is
+charged up to 0.024 fJ (tt_0p70v_25c) and 0.026 fJ (ss_0p63v_125c) high, under 2 % of the cycle. The
+own checks run both armed cycles at equal and unequal slews and the enabled cycles at several slews
+and loads (section 7). The booking is not exact for an ENA or SE edge that undoes an earlier one
+within the same CLK-high phase. An ENA glitch of 1, 0, 1 while CLK is high with the latch at 1 is
+charged its ENA fall with the excess and its ENA rise, 1.6221 fJ at tt_0p70v_25c and 20 ps (1.2787
+fJ at ss_0p63v_125c), against 0.4107 fJ (0.3261 fJ) drawn by its two edges, each measured on its own
+by the event bench at the corner's step (a probe run beside the models of the run named in the
+accuracy report). ``bin/egwatt events ICGx1_ASAP7_75t_R`` lists these events, and the model keeps
+them as ``unbooked``.
 
 =============================  ===============================  ===============  ====================
 Event                          Booked on                        Condition        Table
@@ -232,8 +253,9 @@ Data edge                      D ``rise_power``,                every (CLK, QN) 
 =============================  ===============================  ===============  ====================
 
 A held event is simulated at the first load of the header (0.72 fF) on the output, which does not
-move. Its energy is the VDD energy over the window less the leakage of the state before the input's
-50 % point and of the state after it, as for an arc.
+move, and an output table that takes one back reads it there at every load. Its energy is the VDD
+energy over the window less the leakage of the state before the input's 50 % point and of the state
+after it, as for an arc.
 
 STA books the switching of an input net (0.5 C V\ :sup:`2` per transition) to the driver of that
 net, so a cell's tables never hold it. OpenSTA charges 0.5 C V\ :sup:`2` of the output load per
@@ -323,19 +345,37 @@ Check                                   Bound               Points
 delay and slew against direct runs      5 % or 2 ps         geometric middles of the first, middle
                                                             and last interval of each axis, 9 a
                                                             table
-energy against direct runs              5 % or 0.01 fJ      the same points, rise and fall apart
+energy against direct runs              5 % or 0.01 fJ      the same points, rise and fall apart,
+                                                            each term of an output table run on
+                                                            its own
 held energy against direct runs         5 % or 0.01 fJ      geometric middles of the first, middle
                                                             and last slew interval of every held
                                                             table, rise and fall apart, each term
-                                                            of a booked sum run on its own
-armed cycles against direct runs        5 % or 0.01 fJ      every held table that books an armed
-                                                            flip, at the same three slews: the
-                                                            arming edge and the flipping CLK fall
-                                                            in one run, against the groups that
-                                                            charge them
+                                                            of a booked sum run on its own, an
+                                                            excess term at its clock slew
+armed cycles against direct runs        5 % or 0.01 fJ      every armed flip with each edge that
+                                                            arms it from a settled state: both
+                                                            edges at the same three slews, and
+                                                            the arming and clock slews (250, 20),
+                                                            (20, 250), (7, 110), (110, 7), (320,
+                                                            20), (20, 320), (5, 20) and (20, 5)
+                                                            ps, the two edges in one run, against
+                                                            the groups that charge them; a flip
+                                                            that switches the output also at the
+                                                            middle slew and load check points
+enabled cycles against direct runs      5 % or 0.01 fJ      every clock rise and fall that both
+                                                            switch the output: both edges at the
+                                                            geometric middles of the first,
+                                                            middle and last slew interval with
+                                                            the first load check point, the rise
+                                                            and fall slews (20, 250) and (250,
+                                                            20) ps, and the middle slew and load
+                                                            check points, in one run, against the
+                                                            CLK groups and the output's tables
 second simulation energy                1 % or 0.001 fJ     grid points (40 ps, 5.76 fF) and
-                                                            (320 ps, 46.08 fF), both edges, at half
-                                                            the point's step, longest window
+                                                            (320 ps, 46.08 fF), both edges, each
+                                                            term of the table at half the point's
+                                                            step, longest window
 second simulation held energy           1 % or 0.001 fJ     40 ps in the first held table of each
                                                             pin's rise and fall, at half the step,
                                                             longest window (closing window where
@@ -352,9 +392,9 @@ kit leakage median                      median 40 %         every when-state at 
                                                             kit VDD and VSS groups summed
 charged per state, held events          1 %                 every internal_power group of every
                                                             input pin, booked rise plus fall at
-                                                            20 ps, and each clock-gate CLK state
-                                                            whose edges are GCLK's arcs, with the
-                                                            GCLK tables at 0.72 fF
+                                                            20 ps, and for each clock-gate CLK
+                                                            state whose edges switch GCLK, with
+                                                            the GCLK tables at 0.72 fF
 charged per state, leakage              1 %                 every when-state
 timed path                              10 %                DFFHQNx1 to DFFHQNx1 through a wire
                                                             capacitor, both QN edges. ICGx1 to
@@ -365,24 +405,24 @@ timed path                              10 %                DFFHQNx1 to DFFHQNx1
 
 The charged-per-state check runs OpenSTA's ``report_power`` on one instance of the cell, with one
 state held in each run. The block is written from the cell definition with every signal pin at a
-port. The toggled input makes one rise and one fall every 1000 ps with a 20 ps input transition,
-and every output drives 0.72 fF, the load of the held tables. OpenSTA charges the mean of a group's
-rise and fall, so the internal power times the period must equal the group's booked rise plus fall
-in the model, each the sum of its terms at 20 ps. An edge that switches an output counts 0. A clock
-gate's CLK group with ENA or SE high has both edges on GCLK's arcs and no written group; its run
-toggles GCLK, and the instance's internal power must equal GCLK's rise and fall tables at 20 ps and
+port. The toggled input makes one rise and one fall every 1000 ps with a 20 ps input transition, and
+every output drives 0.72 fF, the load of the held tables. OpenSTA charges the mean of a group's rise
+and fall, so the internal power times the period must equal the group's booked rise plus fall in the
+model, each the sum of its terms at 20 ps. An edge that switches an output counts 0. A clock gate's
+CLK group with ENA or SE high writes its fall only, the flip with GCLK held; its run toggles GCLK,
+and the instance's internal power must equal that fall and GCLK's rise and fall tables at 20 ps and
 0.72 fF. A leakage run holds every pin and compares the reported leakage with the measured leakage
-of that state. The clock pin is driven by a propagated 1 GHz clock, because OpenSTA reads the
-tables of an ideal clock at 0 ps. Any other toggled input is driven by ``set_power_activity
--activity 2`` against a virtual clock of the same period. Inputs are held by ``set_power_activity
--input_ports`` at activity 0, because the power engine ignores ``set_case_analysis`` and
-``set_logic_zero``. Every output carries its own pin activity: held at the when's level, or at the
-mean of its levels in the two booked events where the when does not name it, and toggled at
-activity 2 and duty 0.5 where both edges switch it. Without it a flop's QN would take the duty of
-its D input, and the clock gate's GCLK would take OpenSTA's clock-gate rule. Each run prints every
-pin's activity and duty and every output's load as OpenSTA sees them, and a run whose activities,
-toggled slew, loads, switching power or report lines differ from the request is an error. A rise
-and fall exchanged within one group is left to the bookkeeping and second-simulation checks.
+of that state. The clock pin is driven by a propagated 1 GHz clock, because OpenSTA reads the tables
+of an ideal clock at 0 ps. Any other toggled input is driven by ``set_power_activity -activity 2``
+against a virtual clock of the same period. Inputs are held by ``set_power_activity -input_ports``
+at activity 0, because the power engine ignores ``set_case_analysis`` and ``set_logic_zero``. Every
+output carries its own pin activity: held at the when's level, or at the mean of its levels in the
+two booked events where the when does not name it, and toggled at activity 2 and duty 0.5 where both
+edges switch it. Without it a flop's QN would take the duty of its D input, and the clock gate's
+GCLK would take OpenSTA's clock-gate rule. Each run prints every pin's activity and duty and every
+output's load as OpenSTA sees them, and a run whose activities, toggled slew, loads, switching power
+or report lines differ from the request is an error. A rise and fall exchanged within one group is
+left to the bookkeeping and second-simulation checks.
 
 With GCLK left to the clock-gate rule, OpenSTA reads a leakage when that names GCLK by GCLK's duty
 P(CLK) x P(ENA). It then charges the test-mode state (CLK high, ENA low, SE high, GCLK high) the
@@ -394,12 +434,17 @@ right. Weighted as OpenSTA weighs them, the state leakages of the tt_0p70v_25c m
 named in the accuracy report give the cell's leakage 2 % low with ENA held high and no annotation,
 and 4 % low in test mode.
 
-The armed-cycle check runs, for every held table that books an armed flip, the arming ENA or SE
-edge and, a longest window later, the CLK fall that flips the latch, in one transient from the
-state writer's node voltages, and compares the VDD energy less the leakage of the three states with
-what the written groups charge for the two edges (the arming group, the CLK fall group of the flip
-and GCLK's fall where it falls). It shows that the booked terms add up in one circuit. It does not
-see the pairing of slews, because the flip is booked at the arming pin's slew (section 3).
+The armed-cycle check runs, for every armed flip and each ENA or SE edge with CLK high that arms it
+from a settled state, the arming edge and, the arming edge's longest window later, the CLK fall
+that flips the latch, in one transient from the state writer's node voltages. Each edge has its own
+slew and the flip is read to the end of its own longest window. The VDD energy less the leakage of
+the three states is compared with what the written groups charge for the two edges: the arming
+group at the arming slew, and the CLK fall group of the flip and GCLK's fall table, where GCLK
+falls, at the clock slew. The enabled-cycle check runs a clock gate's CLK rise and fall in each
+enabling state the same way, against the CLK groups and GCLK's rise and fall tables, because GCLK's
+fall table takes back the flip that the CLK fall group holds. The unequal pairs are kept as rows of
+``cycle_slew_pairs`` and ``enabled_slew_pairs`` in ``tcl/egwatt/check.tcl``, and the report of each
+check lists every row.
 
 The energy bound has a floor of 0.01 fJ rather than 0.05 fJ, because at 0.567 V one D edge is
 about 0.066 fJ and 0.05 fJ would let a factor of 2 pass. The rise and fall energies of the
@@ -510,17 +555,19 @@ table. With the D tables at CLK low exchanged, the held median moves only from 1
 The clock gate is compared event by event, as the flop is. Each library charges an event the groups
 on the edge's pin whose when the state before the edge meets and, for an arc event, the GCLK group
 related to CLK whose when it meets. The kit's whens name GCLK, and Egwatt's name the inputs only.
-The two libraries book some events in different places, so those events are compared within
-cycles, each library's charge summed over the cycle. An arming cycle is an ENA or SE edge with CLK
-high from a settled state into an armed one, followed by the CLK fall that flips the latch. Egwatt
-books the flip on the arming edge, and the kit books it on a CLK fall group of GCLK-low states or
-on the GCLK fall group of (!ENA * !SE). A clock cycle is a CLK rise that switches GCLK followed by
-the CLK fall that switches it back, because the kit writes the CLK rise and the GCLK rise as 0 and
-books the cycle on the GCLK fall. Every other event from a settled state is compared alone and must
-be booked in the same places by both libraries. The nine events from an armed state outside these
-cycles are the unbooked events of section 3 and are not compared. An arming cycle is compared at
-the first load, with the held energies, and a clock cycle with the arc energies at every written
-slew and load. The compared items of ICGx1 and their errors at tt_0p70v_25c (report
+The two libraries book some events in different places, so those events are compared within cycles,
+each library's charge summed over the cycle. An arming cycle is an ENA or SE edge with CLK high from
+a settled state into an armed one, followed by the CLK fall that flips the latch. Egwatt books the
+flip to 1 on the CLK fall group of its when and the excess of the flip to 0 on the arming edge, and
+the kit books the flip on a CLK fall group of GCLK-low states or on the GCLK fall group of (!ENA *
+!SE). A clock cycle is a CLK rise that switches GCLK followed by the CLK fall that switches it back,
+because the kit writes the CLK rise and the GCLK rise as 0 and books the cycle on the GCLK fall.
+Every other event from a settled state is compared alone and must be booked in the same places by
+both libraries. The nine events from an armed state outside these cycles are not compared: the eight
+unbooked events of section 3 and the CLK fall that flips the latch after both ENA and SE rose while
+CLK was high, which its own CLK fall group books. An arming cycle is compared at the first load,
+with the held energies, and a clock cycle with the arc energies at every written slew and load. The
+compared items of ICGx1 and their errors at tt_0p70v_25c (report
 ``kit_median_tt_0p70v_25c_ICGx1_ASAP7_75t_R.txt`` of the run named in the accuracy report) are given
 below.
 
@@ -529,8 +576,8 @@ Compared as                                                Items   Verdict      
 =========================================================  ======  ============  ========  ======
 alone: data edges with CLK low, gated CLK rise and fall,   14      held energy   0.3 to    6113 %
 data edges with CLK high that keep the latch settled                             345 %
-enabling cycle, ENA or SE rise with CLK high, CLK fall     2       held energy   1.6 %     4.0 %
-disabling cycle, ENA or SE fall with CLK high, CLK fall    2       held energy   1.1 %     4.6 %
+enabling cycle, ENA or SE rise with CLK high, CLK fall     2       held energy   2.2 %     3.4 %
+disabling cycle, ENA or SE fall with CLK high, CLK fall    2       held energy   2.0 %     6.5 %
 enabled clock cycle, CLK rise and fall, ENA + SE = 1       3       arc energy    1.7 %     15.1 %
 =========================================================  ======  ============  ========  ======
 
@@ -598,11 +645,12 @@ mode with ENA low and SE high. OpenSTA 3.1 gives GCLK the activity of CLK times 
 never reads SE. With ENA held low that rule gives GCLK no activity, and the flops' clock pins behind
 the gate then keep the clock's own activity (at an ENA duty of 0.01 they take the propagated 2e7
 transitions a second). With ENA low OpenSTA therefore charges the flops as clocked, and in test mode
-it charges the gate's GCLK arcs and the GCLK net nothing. Both cases are run on OpenSTA's own
-activities and stand on ``signoff/pending`` with their measured error. Each is run again with GCLK's
-activity set on the gate's pin by ``set_power_activity -pins`` (activity 0 with ENA low, one rise
-and one fall a period in test mode), as a VCD or SAIF file of the block would give it, and that run
-must pass.
+it charges the gate's CLK fall group under (!ENA * SE) at every clock fall, while GCLK's arcs, whose
+fall takes that group's flip back, and the GCLK net are charged nothing. Both cases are run on
+OpenSTA's own activities and stand on ``signoff/pending`` with their measured error. Each is run
+again with GCLK's activity set on the gate's pin by ``set_power_activity -pins`` (activity 0 with
+ENA low, one rise and one fall a period in test mode), as a VCD or SAIF file of the block would give
+it, and that run must pass.
 
 The figures of the runs named in the accuracy report are given below, in uW. The visited weighting
 charges the same library tables by the states that each block really passes through. A listed
@@ -614,22 +662,22 @@ Block, corner               ngspice   OpenSTA  Error     Visited     Visited   V
 ==========================  ========  =======  ========  ==========  ========  ===========
 held, ss_0p63v              0.9247    0.9516   +2.9 %    0.9516      +2.9 %    pass
 divide-by-2, ss             1.9371    2.1274   +9.8 %    1.9228      -0.7 %    pass
-gated, ENA high, ss         4.9246    5.0058   +1.7 %    5.0058      +1.7 %    pass
+gated, ENA high, ss         4.9246    5.0061   +1.7 %    5.0061      +1.7 %    pass
 gated, ENA low, ss          0.2633    3.0893   +1073 %   0.2649      +0.6 %    listed miss
 gated, ENA low, GCLK given  0.2633    0.2649   +0.6 %    0.2649      +0.6 %    pass
-gated, test mode, ss        4.9246    2.8245   -42.6 %   5.0058      +1.7 %    listed miss
-gated, test, GCLK given     4.9246    5.0058   +1.7 %    5.0058      +1.7 %    pass
-gated, ENA toggled, ss      3.2442    4.5230   +39.4 %   3.2579      +0.4 %    listed miss
-gated, toggled, GCLK given  3.2442    3.2716   +0.8 %    3.2579      +0.4 %    pass
+gated, test mode, ss        4.9246    3.8383   -22.1 %   5.0060      +1.7 %    listed miss
+gated, test, GCLK given     4.9246    5.0060   +1.7 %    5.0060      +1.7 %    pass
+gated, ENA toggled, ss      3.2442    4.2782   +31.9 %   3.2748      +0.9 %    listed miss
+gated, toggled, GCLK given  3.2442    3.2801   +1.1 %    3.2748      +0.9 %    pass
 held, tt_0p70v              1.1699    1.2005   +2.6 %    1.2005      +2.6 %    pass
 divide-by-2, tt             2.4326    2.6727   +9.9 %    2.4133      -0.8 %    pass
-gated, ENA high, tt         6.2305    6.3249   +1.5 %    6.3249      +1.5 %    pass
+gated, ENA high, tt         6.2305    6.3248   +1.5 %    6.3248      +1.5 %    pass
 gated, ENA low, tt          0.3293    3.9076   +1087 %   0.3316      +0.7 %    listed miss
 gated, ENA low, GCLK given  0.3293    0.3316   +0.7 %    0.3316      +0.7 %    pass
-gated, test mode, tt        6.2305    3.5761   -42.6 %   6.3249      +1.5 %    listed miss
-gated, test, GCLK given     6.2305    6.3249   +1.5 %    6.3249      +1.5 %    pass
-gated, ENA toggled, tt      4.1039    5.7231   +39.5 %   4.1258      +0.5 %    listed miss
-gated, toggled, GCLK given  4.1039    4.1418   +0.9 %    4.1258      +0.5 %    pass
+gated, test mode, tt        6.2305    4.8677   -21.9 %   6.3246      +1.5 %    listed miss
+gated, test, GCLK given     6.2305    6.3246   +1.5 %    6.3246      +1.5 %    pass
+gated, ENA toggled, tt      4.1039    5.4067   +31.7 %   4.1392      +0.9 %    listed miss
+gated, toggled, GCLK given  4.1039    4.1485   +1.1 %    4.1392      +0.9 %    pass
 ==========================  ========  =======  ========  ==========  ========  ===========
 
 The divider lies close to the bound because OpenSTA weighs the when-states of a pin as
@@ -643,16 +691,16 @@ A fourth condition toggles ENA 150 ps after each clock rise with SE low, so that
 while CLK is high and GCLK pulses in every other period. OpenSTA's clock-gate rule gives GCLK the
 density of CLK times P(ENA) plus that of ENA times P(CLK), 1.5 transitions a period where the circuit
 makes one, and charges GCLK's arcs, the GCLK net and the flops' clock pins 1.5 times. The case
-stands on ``signoff/pending`` at 39.4 % high. With GCLK's activity set on the pin (one rise and one
+stands on ``signoff/pending`` at 31.9 % high. With GCLK's activity set on the pin (one rise and one
 fall every two periods at duty 0.25; the circuit's GCLK is high 0.249 of the time at tt_0p70v_25c
-and 0.248 at ss_0p63v_125c), OpenSTA lies within 0.93 %. The toggled gate does not settle within
+and 0.248 at ss_0p63v_125c), OpenSTA lies within 1.11 %. The toggled gate does not settle within
 the 1.25 ns quiet span (2.4 nW from 1.25 to 2.25 ns after the last clock fall at tt_0p70v_25c,
 against 0.22 nW of leakage), so its stopped span is not compared with the library, and the error
 this leaves in the dynamic figure is about 0.04 %.
 
-Test mode is 42.6 % low rather than the 84 % that the Egwatt Design Review (R13) estimated with
-the kit's library, because the flops' clock pins keep the clock's activity in OpenSTA. Only the
-gate's GCLK arcs and the GCLK net are lost.
+Test mode is 22 % low rather than the 84 % that the Egwatt Design Review (R13) estimated with
+the kit's library, because the flops' clock pins keep the clock's activity in OpenSTA and the gate's
+CLK fall group is charged. Only the gate's GCLK arcs and the GCLK net are lost.
 
 Every event bench starts from the state writer's node voltages (section 4). Before that rule the
 events started from the DC state, and the held flop read 4.0 to 4.4 % high, the divider 10.3 %,
@@ -726,10 +774,10 @@ and the least time points of the points that succeeded. The least work of a poin
 rule needs (Egwatt Design Review, R10), worked out from the rule and not read from the run: the time
 that the rule needs in whole maximum steps of the step asked for. That time is 1.5 times the closing
 window for an event point, since the rule knows that a window has closed only there (the longest
-window itself for an arc read there), the longest window at half the point's step for the second
-simulation, the end of the flip's longest window for an armed cycle, the last length its settle rule
-judges for a leakage hold, and the fixed stop for the state writer and the capacitance bench. A
-point run again on the retry ladder at a smaller step is counted against the step asked for. A run
-always takes a few more points than the least, after each breakpoint of its sources. A bench read by
-two processes, such as a state writer, is counted once. ``make bench`` compares every kind with its
-least work, within 1.2 times, and writes the report of ``reports/cost.md``.
+window itself for an arc or a flip read there), the longest window at half the point's step for the
+second simulation, the end of the flip's longest window for an armed cycle, the last length its
+settle rule judges for a leakage hold, and the fixed stop for the state writer and the capacitance
+bench. A point run again on the retry ladder at a smaller step is counted against the step asked
+for. A run always takes a few more points than the least, after each breakpoint of its sources. A
+bench read by two processes, such as a state writer, is counted once. ``make bench`` compares every
+kind with its least work, within 1.2 times, and writes the report of ``reports/cost.md``.

@@ -483,34 +483,41 @@ test charged-icg-plan-1 {every group and state of the clock gate} -body {
         list [dict get $run label] [dict get $run toggle] [dict get $run levels] \
              [dict get $run toggled] [format %.4f [dict get $run reference]]
     }
-} -result {{{ENA/(!SE * !CLK)} ENA {SE 0 CLK 0 GCLK 0} {} 1.6100} {{ENA/(!SE * CLK) with armed flips on rise and fall} ENA {SE 0 CLK 1 GCLK 0.5} {} 1.4600} {{ENA/(SE * !CLK)} ENA {SE 1 CLK 0 GCLK 0} {} 0.4400} {{ENA/(SE * CLK)} ENA {SE 1 CLK 1 GCLK 1} {} 0.1100} {{SE/(!ENA * !CLK)} SE {ENA 0 CLK 0 GCLK 0} {} 1.6200} {{SE/(!ENA * CLK) with armed flips on rise and fall} SE {ENA 0 CLK 1 GCLK 0.5} {} 1.5000} {{SE/(ENA * !CLK)} SE {ENA 1 CLK 0 GCLK 0} {} 0.4600} {{SE/(ENA * CLK)} SE {ENA 1 CLK 1 GCLK 1} {} 0.1500} {{CLK/(!ENA * !SE)} CLK {ENA 0 SE 0 GCLK 0} {} 0.3700} {{CLK/(ENA * !SE) with GCLK arcs} CLK {ENA 1 SE 0} GCLK 1.1000} {{CLK/(!ENA * SE) with GCLK arcs} CLK {ENA 0 SE 1} GCLK 1.1000} {{CLK/(ENA * SE) with GCLK arcs} CLK {ENA 1 SE 1} GCLK 1.1000} {{(!ENA * !SE * !CLK * !GCLK)} {} {ENA 0 SE 0 CLK 0 GCLK 0} {} 100.0000} {{(!ENA * SE * !CLK * !GCLK)} {} {ENA 0 SE 1 CLK 0 GCLK 0} {} 112.0000} {{(ENA * !SE * !CLK * !GCLK)} {} {ENA 1 SE 0 CLK 0 GCLK 0} {} 122.0000} {{(ENA * SE * !CLK * !GCLK)} {} {ENA 1 SE 1 CLK 0 GCLK 0} {} 135.0000} {{(!ENA * !SE * CLK * !GCLK)} {} {ENA 0 SE 0 CLK 1 GCLK 0} {} 147.0000} {{(!ENA * !SE * CLK * GCLK)} {} {ENA 0 SE 0 CLK 1 GCLK 1} {} 157.0000} {{(!ENA * SE * CLK * !GCLK)} {} {ENA 0 SE 1 CLK 1 GCLK 0} {} 170.0000} {{(!ENA * SE * CLK * GCLK)} {} {ENA 0 SE 1 CLK 1 GCLK 1} {} 182.0000} {{(ENA * !SE * CLK * !GCLK)} {} {ENA 1 SE 0 CLK 1 GCLK 0} {} 192.0000} {{(ENA * !SE * CLK * GCLK)} {} {ENA 1 SE 0 CLK 1 GCLK 1} {} 205.0000} {{(ENA * SE * CLK * !GCLK)} {} {ENA 1 SE 1 CLK 1 GCLK 0} {} 217.0000} {{(ENA * SE * CLK * GCLK)} {} {ENA 1 SE 1 CLK 1 GCLK 1} {} 227.0000}}
+} -result {{{ENA/(!SE * !CLK)} ENA {SE 0 CLK 0 GCLK 0} {} 1.6100} {{ENA/(!SE * CLK) with armed flip on fall} ENA {SE 0 CLK 1 GCLK 0.5} {} 1.4700} {{ENA/(SE * !CLK)} ENA {SE 1 CLK 0 GCLK 0} {} 0.4400} {{ENA/(SE * CLK)} ENA {SE 1 CLK 1 GCLK 1} {} 0.1100} {{SE/(!ENA * !CLK)} SE {ENA 0 CLK 0 GCLK 0} {} 1.6200} {{SE/(!ENA * CLK) with armed flip on fall} SE {ENA 0 CLK 1 GCLK 0.5} {} 1.4800} {{SE/(ENA * !CLK)} SE {ENA 1 CLK 0 GCLK 0} {} 0.4600} {{SE/(ENA * CLK)} SE {ENA 1 CLK 1 GCLK 1} {} 0.1500} {{CLK/(!ENA * !SE)} CLK {ENA 0 SE 0 GCLK 0} {} 0.3700} {{CLK/(!ENA * SE) with GCLK arcs} CLK {ENA 0 SE 1} GCLK 1.1300} {{CLK/(ENA * !SE) with GCLK arcs} CLK {ENA 1 SE 0} GCLK 1.1000} {{CLK/(ENA * SE) with GCLK arcs} CLK {ENA 1 SE 1} GCLK 1.1500} {{(!ENA * !SE * !CLK * !GCLK)} {} {ENA 0 SE 0 CLK 0 GCLK 0} {} 100.0000} {{(!ENA * SE * !CLK * !GCLK)} {} {ENA 0 SE 1 CLK 0 GCLK 0} {} 112.0000} {{(ENA * !SE * !CLK * !GCLK)} {} {ENA 1 SE 0 CLK 0 GCLK 0} {} 122.0000} {{(ENA * SE * !CLK * !GCLK)} {} {ENA 1 SE 1 CLK 0 GCLK 0} {} 135.0000} {{(!ENA * !SE * CLK * !GCLK)} {} {ENA 0 SE 0 CLK 1 GCLK 0} {} 147.0000} {{(!ENA * !SE * CLK * GCLK)} {} {ENA 0 SE 0 CLK 1 GCLK 1} {} 157.0000} {{(!ENA * SE * CLK * !GCLK)} {} {ENA 0 SE 1 CLK 1 GCLK 0} {} 170.0000} {{(!ENA * SE * CLK * GCLK)} {} {ENA 0 SE 1 CLK 1 GCLK 1} {} 182.0000} {{(ENA * !SE * CLK * !GCLK)} {} {ENA 1 SE 0 CLK 1 GCLK 0} {} 192.0000} {{(ENA * !SE * CLK * GCLK)} {} {ENA 1 SE 0 CLK 1 GCLK 1} {} 205.0000} {{(ENA * SE * CLK * !GCLK)} {} {ENA 1 SE 1 CLK 1 GCLK 0} {} 217.0000} {{(ENA * SE * CLK * GCLK)} {} {ENA 1 SE 1 CLK 1 GCLK 1} {} 227.0000}}
 
 # Hand calculation for ENA/(!SE * CLK) at 20 ps. The rise books the ENA
-# rise (0.04 fJ) and the latch flip from 0 to 1 at the next CLK fall
-# (1.28 fJ), 1.32 fJ. The fall books the ENA fall (0.35 fJ) and the flip
-# with GCLK falling (1.47 fJ), less what OpenSTA charges that flip on
-# its own: the CLK fall under (!ENA * !SE) (0.63 fJ) and the GCLK fall
-# table (1.05 fJ), so 0.35 + 1.47 - 0.63 - 1.05 = 0.14 fJ. The group
-# is compared at 1.32 + 0.14 = 1.46 fJ.
-test charged-icg-plan-2 {booked sum of a group of four terms} -body {
+# rise alone (0.04 fJ). The fall books the ENA fall (0.35 fJ) and, at the
+# clock slew of 80 ps, the flip with GCLK falling (1.60 fJ), less what
+# OpenSTA charges that flip on its own: the CLK fall under (!ENA * !SE)
+# (0.70 fJ) and the GCLK fall table, the enabled fall (1.12 fJ) less the
+# flip that the CLK fall under (ENA * !SE) holds (1.30 fJ), so
+# 0.35 + 1.60 - 0.70 - 1.12 + 1.30 = 1.43 fJ. The group is compared at
+# 0.04 + 1.43 = 1.47 fJ.
+test charged-icg-plan-2 {booked sum of a group of five terms, four at the clock slew} -body {
     set model [icg_model]
     set events [dict get $model held ENA {(!SE * CLK)}]
     list [format %.4f [egwatt::charged::event_energy rise [dict get $events rise] 20.0 $model]] \
          [format %.4f [egwatt::charged::event_energy fall [dict get $events fall] 20.0 $model]] \
-         [format %.4f [dict get [icg_run $model {ENA/(!SE * CLK) with armed flips on rise and fall}] reference]]
-} -result {1.3200 0.1400 1.4600}
+         [format %.4f [dict get [icg_run $model {ENA/(!SE * CLK) with armed flip on fall}] reference]]
+} -result {0.0400 1.4300 1.4700}
+
+test charged-icg-plan-13 {a term at a clock slew that is no number} -body {
+    set model [icg_model]
+    dict set model held ENA {(!SE * CLK)} fall terms {{ena_fall_ena1_se0_clk1_gclk1 1} {clk_fall_ena0_se0_clk1_gclk1 1 clock}}
+    icg_plan $model
+} -returnCodes error -result {model: ENA (!SE * CLK) fall has term 'clk_fall_ena0_se0_clk1_gclk1 1 clock'}
 
 test charged-icg-plan-3 {terms that do not add to the stored energy} -body {
     set model [icg_model]
-    dict set model points clk_fall_ena0_se0_clk1_gclk0_s20_l0.72 energy 0.62
+    dict set model points clk_fall_ena0_se0_clk1_gclk0_s80_l0.72 energy 0.69
     icg_plan $model
-} -returnCodes error -result {model: ENA (!SE * CLK) fall stores 0.14 fJ at 20.0 ps, its terms add to 0.15 fJ}
+} -returnCodes error -result {model: ENA (!SE * CLK) fall stores 1.43 fJ at 20.0 ps, its terms add to 1.44 fJ}
 
 test charged-icg-plan-4 {term without its point} -body {
     set model [icg_model]
-    dict unset model points clk_fall_ena1_se0_clk1_gclk0_s20_l0.72
+    dict unset model points clk_fall_ena1_se0_clk1_gclk0_s80_l0.72
     icg_plan $model
-} -returnCodes error -result {model: ENA (!SE * CLK) rise has no point clk_fall_ena1_se0_clk1_gclk0_s20_l0.72}
+} -returnCodes error -result {model: ENA (!SE * CLK) fall has no point clk_fall_ena1_se0_clk1_gclk0_s80_l0.72}
 
 test charged-icg-plan-5 {term with a garbled sign} -body {
     set model [icg_model]
@@ -518,12 +525,13 @@ test charged-icg-plan-5 {term with a garbled sign} -body {
     icg_plan $model
 } -returnCodes error -result {model: SE (!ENA * CLK) rise has term 'clk_fall_ena0_se1_clk1_gclk0 +'}
 
-# GCLK arcs at 20 ps and 0.72 fF: rise 0.05 fJ and fall 1.05 fJ, with
-# both CLK edges written 0, so 1.10 fJ.
+# GCLK arcs at 20 ps and 0.72 fF: rise 0.05 fJ and fall -0.23 fJ, the
+# CLK rise written 0 and the CLK fall under (!ENA * SE) 1.31 fJ, so
+# 1.13 fJ.
 test charged-icg-plan-6 {GCLK arcs of a toggled CLK} -body {
     set run [icg_run [icg_model] {CLK/(!ENA * SE) with GCLK arcs}]
     list [dict get $run levels] [dict get $run toggled] [format %.4f [dict get $run reference]]
-} -result {{ENA 0 SE 1} GCLK 1.1000}
+} -result {{ENA 0 SE 1} GCLK 1.1300}
 
 test charged-icg-plan-7 {GCLK switched by one CLK edge only} -body {
     set model [icg_model]
@@ -532,10 +540,13 @@ test charged-icg-plan-7 {GCLK switched by one CLK edge only} -body {
 } -returnCodes error -result {model: CLK (ENA * SE) neither holds nor toggles GCLK}
 
 test charged-icg-plan-8 {held event that the library does not write} -body {
-    set model [icg_model]
-    dict set model held CLK {(ENA * SE)} rise [dict get $model held CLK {(!ENA * !SE)} rise]
-    dict set model held CLK {(ENA * SE)} rise before {ENA 1 SE 1 CLK 0 GCLK 0}
-    icg_plan $model
+    set text [case_text charged_icg.lib]
+    set start [string first {when : "(ENA * SE)";} $text [string first "pin (CLK)" $text]]
+    set open [string last "internal_power" $text $start]
+    set close [string first "\n      \}\n" $text [string first "fall_power" $text $start]]
+    set text [string replace $text $open [expr {$close + 8}] ""]
+    set cell [lindex [egwatt::lib::parse [egwatt::lib::cell_text $text ICGx1_ASAP7_75t_R]] 0]
+    egwatt::charged::plan $cell [icg_model] [icg_roles]
 } -returnCodes error -result {held states of pin CLK not written: (ENA * SE)}
 
 test charged-icg-plan-9 {arc tables without the held load} -body {
@@ -619,13 +630,14 @@ test charged-icg-sta-1 {clock gate probe library against its model} -body {
     lassign [egwatt::charged::check tt_0p70v_25c ICGx1_ASAP7_75t_R \
                  [case_path charged_icg.lib] [icg_model] [run_folder icg]] events leakage
     list [dict get $events pass] [dict get $leakage pass] [rows_of $events] [rows_of $leakage]
-} -result {1 1 {{{ENA/(!SE * !CLK)} 1.6100} {{ENA/(!SE * CLK) with armed flips on rise and fall} 1.4600} {{ENA/(SE * !CLK)} 0.4400} {{ENA/(SE * CLK)} 0.1100} {{SE/(!ENA * !CLK)} 1.6200} {{SE/(!ENA * CLK) with armed flips on rise and fall} 1.5000} {{SE/(ENA * !CLK)} 0.4600} {{SE/(ENA * CLK)} 0.1500} {{CLK/(!ENA * !SE)} 0.3700} {{CLK/(ENA * !SE) with GCLK arcs} 1.1000} {{CLK/(!ENA * SE) with GCLK arcs} 1.1000} {{CLK/(ENA * SE) with GCLK arcs} 1.1000}} {{{(!ENA * !SE * !CLK * !GCLK)} 100.0000} {{(!ENA * SE * !CLK * !GCLK)} 112.0000} {{(ENA * !SE * !CLK * !GCLK)} 122.0000} {{(ENA * SE * !CLK * !GCLK)} 135.0000} {{(!ENA * !SE * CLK * !GCLK)} 147.0000} {{(!ENA * !SE * CLK * GCLK)} 157.0000} {{(!ENA * SE * CLK * !GCLK)} 170.0000} {{(!ENA * SE * CLK * GCLK)} 182.0000} {{(ENA * !SE * CLK * !GCLK)} 192.0000} {{(ENA * !SE * CLK * GCLK)} 205.0000} {{(ENA * SE * CLK * !GCLK)} 217.0000} {{(ENA * SE * CLK * GCLK)} 227.0000}}}
+} -result {1 1 {{{ENA/(!SE * !CLK)} 1.6100} {{ENA/(!SE * CLK) with armed flip on fall} 1.4700} {{ENA/(SE * !CLK)} 0.4400} {{ENA/(SE * CLK)} 0.1100} {{SE/(!ENA * !CLK)} 1.6200} {{SE/(!ENA * CLK) with armed flip on fall} 1.4800} {{SE/(ENA * !CLK)} 0.4600} {{SE/(ENA * CLK)} 0.1500} {{CLK/(!ENA * !SE)} 0.3700} {{CLK/(!ENA * SE) with GCLK arcs} 1.1300} {{CLK/(ENA * !SE) with GCLK arcs} 1.1000} {{CLK/(ENA * SE) with GCLK arcs} 1.1500}} {{{(!ENA * !SE * !CLK * !GCLK)} 100.0000} {{(!ENA * SE * !CLK * !GCLK)} 112.0000} {{(ENA * !SE * !CLK * !GCLK)} 122.0000} {{(ENA * SE * !CLK * !GCLK)} 135.0000} {{(!ENA * !SE * CLK * !GCLK)} 147.0000} {{(!ENA * !SE * CLK * GCLK)} 157.0000} {{(!ENA * SE * CLK * !GCLK)} 170.0000} {{(!ENA * SE * CLK * GCLK)} 182.0000} {{(ENA * !SE * CLK * !GCLK)} 192.0000} {{(ENA * !SE * CLK * GCLK)} 205.0000} {{(ENA * SE * CLK * !GCLK)} 217.0000} {{(ENA * SE * CLK * GCLK)} 227.0000}}}
 
-# The GCLK fall table read 1.039 fJ in the model makes the reference
-# 1.089 fJ, and OpenSTA's 1.10 fJ is 1.0101 % above it.
+# The GCLK fall table read -0.241 fJ in the model makes the reference
+# 1.28 + 0.05 - 0.241 = 1.089 fJ, and OpenSTA's 1.10 fJ is 1.0101 %
+# above it.
 test charged-icg-sta-2 {GCLK arcs just past 1 %} -body {
     set model [icg_model]
-    dict set model arcs fall energy {{0.84 0.85} {1.039 1.06} {1.575 1.585}}
+    dict set model arcs fall energy {{-0.184 -0.174} {-0.241 -0.22} {-0.345 -0.335}}
     set events [lindex [egwatt::charged::check tt_0p70v_25c ICGx1_ASAP7_75t_R \
                             [case_path charged_icg.lib] $model [run_folder icg_arcs]] 0]
     verdict $events
@@ -633,12 +645,12 @@ test charged-icg-sta-2 {GCLK arcs just past 1 %} -body {
 
 test charged-icg-sta-3 {armed group just past 1 %} -body {
     set model [icg_model]
-    dict set model points clk_fall_ena1_se0_clk1_gclk0_s20_l0.72 energy 1.295
-    dict set model held ENA {(!SE * CLK)} rise energy {1.056 1.335 1.98}
+    dict set model points ena_fall_ena1_se0_clk1_gclk1_s20_l0.72 energy 0.365
+    dict set model held ENA {(!SE * CLK)} fall energy {1.375 1.445 1.62}
     set events [lindex [egwatt::charged::check tt_0p70v_25c ICGx1_ASAP7_75t_R \
                             [case_path charged_icg.lib] $model [run_folder icg_armed]] 0]
     verdict $events
-} -result {0 {ENA/(!SE * CLK) with armed flips on rise and fall} 1.017}
+} -result {0 {ENA/(!SE * CLK) with armed flip on fall} 1.010}
 
 test charged-icg-sta-4 {test-mode leakage just past 1 %} -body {
     set model [icg_model]
@@ -662,7 +674,7 @@ test charged-icg-sta-5 {library in pF: the GCLK load is off by 1000} -body {
 # P(CLK) x P(ENA) and never reads SE. The test-mode state with CLK high,
 # ENA low, SE high and GCLK high is then charged the 170 pW of its
 # !GCLK state instead of 182 pW, a CLK toggling under SE alone charges
-# no GCLK energy, and an ENA toggling under CLK high charges a GCLK
+# its CLK group's flip and no GCLK energy, and an ENA toggling under CLK high charges a GCLK
 # toggle that the cell never makes (0.5 x 0.72 fF x 0.7 V squared x 2
 # = 0.3528 fJ of switching a period).
 test charged-probe-1 {what the clock-gate rule charges} -body {
@@ -675,7 +687,7 @@ test charged-probe-1 {what the clock-gate rule charges} -body {
              [format %.4f [dict get $row reference]] [format %.4f [dict get $row switching]] \
              [dict get $row duty] [dict get $row origin]
     }
-} -result {{{ENA/(!SE * CLK) with armed flips on rise and fall} 1.4600 1.4600 0.3528 0.500 propagated} {{ENA/(SE * CLK)} 0.1100 0.1100 0.3528 0.500 propagated} {{CLK/(!ENA * SE) with GCLK arcs} 0.0000 1.1000 0.0000 0.000 propagated} {{(!ENA * !SE * CLK * GCLK)} 147.0000 157.0000 0.0000 0.000 propagated} {{(!ENA * SE * CLK * GCLK)} 170.0000 182.0000 0.0000 0.000 propagated} {{(ENA * !SE * CLK * !GCLK)} 205.0000 192.0000 0.0000 1.000 propagated} {{(ENA * SE * CLK * !GCLK)} 227.0000 217.0000 0.0000 1.000 propagated}}
+} -result {{{ENA/(!SE * CLK) with armed flip on fall} 1.4700 1.4700 0.3528 0.500 propagated} {{ENA/(SE * CLK)} 0.1100 0.1100 0.3528 0.500 propagated} {{CLK/(!ENA * SE) with GCLK arcs} 1.3100 1.1300 0.0000 0.000 propagated} {{(!ENA * !SE * CLK * GCLK)} 147.0000 157.0000 0.0000 0.000 propagated} {{(!ENA * SE * CLK * GCLK)} 170.0000 182.0000 0.0000 0.000 propagated} {{(ENA * !SE * CLK * !GCLK)} 205.0000 192.0000 0.0000 1.000 propagated} {{(ENA * SE * CLK * !GCLK)} 227.0000 217.0000 0.0000 1.000 propagated}}
 
 test charged-probe-2 {probe of a flop} -body {
     egwatt::charged::probe tt_0p70v_25c DFFHQNx1_ASAP7_75t_R [case_path charged_probe.lib] \

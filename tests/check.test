@@ -317,6 +317,142 @@ test check-second-1 {an arc point of the second simulation that is not on the gr
     egwatt::check::second_simulation {name c vdd 0.7} [dict create name DFFHQNx1_ASAP7_75t_R] $model {}
 } -returnCodes error -result {second simulation: (40.0 ps, 5.76 fF) is not a grid point of the arcs}
 
+# ----------------------------------------------------------------------
+# Armed cycles and output table terms
+# ----------------------------------------------------------------------
+
+namespace eval egwatt [list source [file join [file dirname [file dirname [file normalize [info script]]]] config cells.tcl]]
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+test check-cycles-1 {clock gate cycles: each armed flip with the edges that arm it from a settled state} -body {
+    lmap cycle [egwatt::check::cycle_events [egwatt::cell ICGx1_ASAP7_75t_R]] {
+        lmap event $cycle {dict get $event label}
+    }
+} -result {{se_fall_ena0_se1_clk1_gclk1 clk_fall_ena0_se0_clk1_gclk1} {ena_fall_ena1_se0_clk1_gclk1 clk_fall_ena0_se0_clk1_gclk1} {se_rise_ena0_se0_clk1_gclk0 clk_fall_ena0_se1_clk1_gclk0} {ena_rise_ena0_se0_clk1_gclk0 clk_fall_ena1_se0_clk1_gclk0}}
+
+test check-cycles-2 {a flop has no armed cycle} -body {
+    egwatt::check::cycle_events [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+} -result {}
+
+test check-cycles-3 {slew pairs: equal slews at the check points, then the unequal rows both ways} -body {
+    lmap pair [egwatt::check::cycle_pairs {5 20 80 320}] {lmap slew $pair {format %.4g $slew}}
+} -result {{10 10} {40 40} {160 160} {250 20} {20 250} {7 110} {110 7} {320 20} {20 320} {5 20} {20 5}}
+
+test check-cycles-4 {a garbled slew pair fails} -body {
+    set saved $egwatt::check::cycle_slew_pairs
+    set egwatt::check::cycle_slew_pairs {{250 20} {7 11O}}
+    set status [catch {egwatt::check::cycle_pairs {5 20 80}} message]
+    set egwatt::check::cycle_slew_pairs $saved
+    list $status $message
+} -result {1 {cycle slew pair '7 11O' is not {first second} in ps}}
+
+test check-cycles-6 {a pair of three slews, a slew of 0 and a negative slew fail} -body {
+    lmap pair {{20 250 7} {0 20} {20 -5}} {
+        catch {egwatt::check::cycle_pairs {5 20 80} [list $pair]} message
+        set message
+    }
+} -result {{cycle slew pair '20 250 7' is not {first second} in ps} {cycle slew pair '0 20' is not {first second} in ps} {cycle slew pair '20 -5' is not {first second} in ps}}
+
+test check-cycles-7 {clock cycles: enabled CLK rise and fall in each enabling state, none for a flop} -body {
+    list [lmap cycle [egwatt::check::clock_cycles [egwatt::cell ICGx1_ASAP7_75t_R]] {
+              lmap event $cycle {dict get $event label}
+          }] [egwatt::check::clock_cycles [egwatt::cell DFFHQNx1_ASAP7_75t_R]]
+} -result {{{clk_rise_ena0_se1_clk0_gclk0 clk_fall_ena0_se1_clk1_gclk1} {clk_rise_ena1_se0_clk0_gclk0 clk_fall_ena1_se0_clk1_gclk1} {clk_rise_ena1_se1_clk0_gclk0 clk_fall_ena1_se1_clk1_gclk1}} {}}
+
+# At 0.7 V, a 20 ps rise at 50 ps ramps for 25 ps and a 40 ps fall at
+# 400 ps for 50 ps; the enabled cycle's CLK makes both edges.
+test check-cycles-9 {cycle sources: two pins each with its edge, or one pin with both} -body {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    lassign [lindex [egwatt::check::clock_cycles $cell] 1] rise fall
+    lassign [lindex [egwatt::check::cycle_events $cell] 3] arming flip
+    list [lsearch -inline [split [egwatt::check::cycle_sources $cell $rise $fall 0.7 20 40 50 400] \n] vCLK*] \
+         [lsearch -all -inline -regexp [split [egwatt::check::cycle_sources $cell $arming $flip 0.7 20 40 50 400] \n] {^v(ENA|CLK)}]
+} -result {{vCLK CLK 0 pwl(0 0 50p 0 75p 0.7 400p 0.7 450p 0)} {{vENA ENA 0 pwl(0 0 50p 0 75p 0.7)} {vCLK CLK 0 pwl(0 0.7 400p 0.7 450p 0)}}}
+
+# On charged_icg.lib, an enabled cycle under (ENA * !SE) at (10, 50) ps
+# and 1.08 fF: the CLK rise group is 0, GCLK's rise 0.04 + 0.01 / 3 +
+# 0.005 x 0.5 = 0.045833 (its rows 0.04, 0.045 and 0.05, 0.055), the
+# CLK fall group 1.28 + 0.64 / 2 = 1.6, GCLK's fall -0.23 - 0.115 / 2 +
+# 0.005 = -0.2825 (rows -0.23, -0.22 and -0.345, -0.335 at 20 and 80).
+test check-cycles-8 {what the written groups charge an enabled cycle} -body {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    set group [egwatt::check::read_cell [file join $cases charged_icg.lib] ICGx1_ASAP7_75t_R]
+    set model [egwatt::read_text [file join $cases charged_icg.dict]]
+    lassign [lindex [egwatt::check::clock_cycles $cell] 1] rise fall
+    format %.6f [egwatt::check::cycle_charge $group $model $rise $fall 10 50 1.08]
+} -result 1.363333
+
+# On charged_icg.lib, each edge read at its own slew. Enable at (50,
+# 10): ENA rise (!SE * CLK) 0.04 + 0.02 x 30 / 60 = 0.05 and CLK fall
+# (ENA * !SE) 1.024 + 0.256 / 3 = 1.109333. The same at (10, 50):
+# 0.032 + 0.008 / 3 and 1.28 + 0.64 / 2. Disable at (50, 10): ENA fall
+# 1.43 + 0.175 / 2 = 1.5175, CLK fall (!ENA * !SE) 0.504 + 0.126 / 3 =
+# 0.546 and GCLK's fall at 0.72 fF -0.184 - 0.046 / 3 = -0.199333.
+test check-cycles-5 {what the written groups charge a cycle, slews in both orders} -body {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    set group [egwatt::check::read_cell [file join $cases charged_icg.lib] ICGx1_ASAP7_75t_R]
+    set model [egwatt::read_text [file join $cases charged_icg.dict]]
+    lassign [egwatt::check::cycle_events $cell] - disable - enable
+    lmap {cycle arming clock} [list $enable 50 10 $enable 10 50 $disable 50 10] {
+        lassign $cycle first second
+        format %.6f [egwatt::check::cycle_charge $group $model $first $second $arming $clock 0.72]
+    }
+} -result {1.159333 1.634667 1.864167}
+
+test check-terms-1 {output table terms, and the energy event alone in an older model} -body {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    set arcs {rise {event clk_rise_ena1_se0_clk0_gclk0 energy_event clk_rise_ena1_se0_clk0_gclk0}
+              fall {event clk_fall_ena0_se0_clk1_gclk1 energy_event clk_fall_ena1_se0_clk1_gclk1
+                    terms {{clk_fall_ena1_se0_clk1_gclk1 1} {clk_fall_ena1_se0_clk1_gclk0 -1}}}}
+    list [lmap term [egwatt::check::arc_terms $cell $arcs fall] {list [dict get [lindex $term 0] label] [lindex $term 1]}] \
+         [lmap term [egwatt::check::arc_terms $cell $arcs rise] {list [dict get [lindex $term 0] label] [lindex $term 1]}]
+} -result {{{clk_fall_ena1_se0_clk1_gclk1 1} {clk_fall_ena1_se0_clk1_gclk0 -1}} {{clk_rise_ena1_se0_clk0_gclk0 1}}}
+
+test check-terms-2 {a held term is read at the held load and as the model read it} -body {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    set flip [egwatt::check::event_of $cell clk_fall_ena1_se0_clk1_gclk0]
+    set fall [egwatt::check::event_of $cell clk_fall_ena1_se0_clk1_gclk1]
+    list [egwatt::check::term_load $flip 5.76 0.72] [egwatt::check::term_load $fall 5.76 0.72] \
+         [dict get [egwatt::check::as_read {longest {clk_fall_ena1_se0_clk1_gclk0}} $flip] read] \
+         [dict exists [egwatt::check::as_read {longest {clk_fall_ena1_se0_clk1_gclk0}} $fall] read] \
+         [dict exists [egwatt::check::as_read {} $flip] read]
+} -result {0.72 5.76 longest 0 0}
+
+test check-terms-3 {a held term read at a slew that is no number fails} -body {
+    egwatt::check::held_terms [egwatt::cell ICGx1_ASAP7_75t_R] {terms {{clk_fall_ena0_se0_clk1_gclk1 1 fast}}}
+} -returnCodes error -result {model: term clk_fall_ena0_se0_clk1_gclk1 is read at slew 'fast'}
+
+# A held flip in an output table is read at the held load; an arc event
+# at the table's load.
+test check-terms-4 {result energy of a term: held events at the held load, a missing point fails} -body {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    set by_label [dict create]
+    foreach event [egwatt::logic::events $cell] { dict set by_label [dict get $event label] $event }
+    set results {clk_fall_ena1_se0_clk1_gclk0_s20_l0.72 {energy 1.28} clk_fall_ena1_se0_clk1_gclk1_s20_l5.76 {energy 1.05}}
+    list [egwatt::result_energy $results $by_label 0.72 5.76 clk_fall_ena1_se0_clk1_gclk0 20] \
+         [egwatt::result_energy $results $by_label 0.72 5.76 clk_fall_ena1_se0_clk1_gclk1 20] \
+         [catch {egwatt::result_energy $results $by_label 0.72 1.44 clk_fall_ena1_se0_clk1_gclk1 20} message] $message
+} -result {1.28 1.05 1 {no result of clk_fall_ena1_se0_clk1_gclk1_s20_l1.44}}
+
+test check-terms-5 {a flip the model reads longest that was closed by the rule fails bookkeeping} -body {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    set flip [egwatt::check::event_of $cell clk_fall_ena1_se0_clk1_gclk0]
+    set model {longest {clk_fall_ena1_se0_clk1_gclk0} points {clk_fall_ena1_se0_clk1_gclk0_s20_l0.72 {closing 0 closed_by converged}}}
+    list [catch {egwatt::check::stored_energy $model $flip 20 0.72 0.7} message] $message \
+         [catch {egwatt::check::stored_energy $model $flip 40 0.72 0.7} message] $message
+} -result {1 {model point clk_fall_ena1_se0_clk1_gclk0_s20_l0.72 is not read at its longest window} 1 {model has no point clk_fall_ena1_se0_clk1_gclk0_s40_l0.72}}
+
+test check-conclude-1 {a listed check prints every row, and a row with a zero reference has no error} -body {
+    set saved $egwatt::build
+    set egwatt::build [file join [tcltest::temporaryDirectory] conclude]
+    set result [dict replace [egwatt::check::compare "armed cycles against direct runs" \
+                                  {{a 1.04 1.0} {b 0.0 0.0}} 5.0 0.01] listed 1]
+    set status [catch {egwatt::check::conclude c x lib.lib own [list $result]} message]
+    set text [egwatt::read_text [file join $egwatt::build reports own_c_x.txt]]
+    set egwatt::build $saved
+    list $status [lrange [split [string trimright $text] \n] 2 end]
+} -result {0 {{armed cycles against direct runs, every row:} {  a                                                    pass     1.0400 against    1.0000   +4.000%} {  b                                                    pass     0.0000 against    0.0000}}}
+
 rename lookup {}
 rename verdict {}
 

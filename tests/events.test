@@ -108,24 +108,53 @@ proc icg_booking {} {
                 {rise clk_rise_ena1_se0_clk0_gclk0 fall clk_fall_ena1_se0_clk1_gclk1}]
 }
 
-test events-groups-2 {clock gate: an armed 0 to 1 flip is booked on the enable rise that armed it} -body {
-    dict get [icg_booking] groups [list ENA {(!SE * CLK)} rise] terms
-} -result {{ena_rise_ena0_se0_clk1_gclk0 1} {clk_fall_ena1_se0_clk1_gclk0 1}}
-
-test events-groups-3 {clock gate: a disabling flip books its excess over the gated fall and GCLK's fall} -body {
-    dict get [icg_booking] groups [list SE {(!ENA * CLK)} fall] terms
-} -result {{se_fall_ena0_se1_clk1_gclk1 1} {clk_fall_ena0_se0_clk1_gclk1 1} {clk_fall_ena0_se0_clk1_gclk0 -1} {clk_fall_ena1_se0_clk1_gclk1 -1}}
-
-test events-groups-4 {clock gate: enabled clock edges are arcs on CLK, gated ones held} -body {
+test events-groups-2 {clock gate: a 0 to 1 flip with GCLK held is booked on the CLK fall of its when, the enable rise on its own edge} -body {
     set groups [dict get [icg_booking] groups]
-    lmap key {{CLK {(ENA * !SE)} fall} {CLK {(!ENA * SE)} rise} {CLK {(!ENA * !SE)} rise} {CLK {(!ENA * !SE)} fall}} {
+    list [dict get $groups [list ENA {(!SE * CLK)} rise] terms] \
+        [dict get $groups [list CLK {(ENA * !SE)} fall] terms] \
+        [dict get $groups [list CLK {(ENA * !SE)} fall] settled]
+} -result {{{ena_rise_ena0_se0_clk1_gclk0 1}} {{clk_fall_ena1_se0_clk1_gclk0 1}} clk_fall_ena1_se0_clk1_gclk1}
+
+test events-groups-3 {clock gate: a disabling flip books its excess over the gated fall and GCLK's fall at the clock slew} -body {
+    dict get [icg_booking] groups [list SE {(!ENA * CLK)} fall] terms
+} -result {{se_fall_ena0_se1_clk1_gclk1 1} {clk_fall_ena0_se0_clk1_gclk1 1 clock} {clk_fall_ena0_se0_clk1_gclk0 -1 clock} {clk_fall_ena1_se0_clk1_gclk1 -1 clock} {clk_fall_ena1_se0_clk1_gclk0 1 clock}}
+
+test events-groups-4 {clock gate: enabling CLK falls hold the flip, enabled rises are arcs, gated edges held} -body {
+    set groups [dict get [icg_booking] groups]
+    lmap key {{CLK {(ENA * !SE)} fall} {CLK {(!ENA * SE)} fall} {CLK {(ENA * SE)} fall} {CLK {(!ENA * SE)} rise} {CLK {(!ENA * !SE)} rise} {CLK {(!ENA * !SE)} fall}} {
         dict get $groups $key kind
     }
-} -result {arc arc held held}
+} -result {held held held arc held held}
+
+test events-groups-8 {clock gate: GCLK's fall is the enabled fall less the flip of its when, the rise its arc alone} -body {
+    set outputs [dict get [icg_booking] outputs]
+    list [dict get $outputs fall] [dict get $outputs rise]
+} -result {{{clk_fall_ena1_se0_clk1_gclk1 1} {clk_fall_ena1_se0_clk1_gclk0 -1}} {{clk_rise_ena1_se0_clk0_gclk0 1}}}
+
+test events-groups-9 {clock gate: another energy event takes back the flip of its own when} -body {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    dict get [egwatt::logic::bookings $cell [egwatt::logic::events $cell] \
+                  {rise clk_rise_ena1_se0_clk0_gclk0 fall clk_fall_ena1_se1_clk1_gclk1}] outputs fall
+} -result {{clk_fall_ena1_se1_clk1_gclk1 1} {clk_fall_ena1_se1_clk1_gclk0 -1}}
 
 test events-groups-5 {clock gate: events whose charge the booking does not make exact} -body {
     lsort [dict get [icg_booking] unbooked]
-} -result {clk_fall_ena1_se1_clk1_gclk0 ena_fall_ena1_se0_clk1_gclk0 ena_fall_ena1_se1_clk1_gclk0 ena_rise_ena0_se0_clk1_gclk1 ena_rise_ena0_se1_clk1_gclk0 se_fall_ena0_se1_clk1_gclk0 se_fall_ena1_se1_clk1_gclk0 se_rise_ena0_se0_clk1_gclk1 se_rise_ena1_se0_clk1_gclk0}
+} -result {ena_fall_ena1_se0_clk1_gclk0 ena_fall_ena1_se1_clk1_gclk0 ena_rise_ena0_se0_clk1_gclk1 ena_rise_ena0_se1_clk1_gclk0 se_fall_ena0_se1_clk1_gclk0 se_fall_ena1_se1_clk1_gclk0 se_rise_ena0_se0_clk1_gclk1 se_rise_ena1_se0_clk1_gclk0}
+
+test events-groups-10 {an arc group of GCLK's fall without a held flip fails} -body {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    set events [lmap event [egwatt::logic::events $cell] {
+        if {[dict get $event label] eq "clk_fall_ena1_se1_clk1_gclk0"} { continue }
+        set event
+    }]
+    egwatt::logic::bookings $cell $events {rise clk_rise_ena1_se0_clk0_gclk0 fall clk_fall_ena1_se0_clk1_gclk1}
+} -returnCodes error -result {ICGx1_ASAP7_75t_R: CLK fall under (ENA * SE) holds no flip with the outputs held, while other groups of its arc do}
+
+test events-groups-11 {an arc energy event whose group holds no flip fails} -body {
+    set cell [egwatt::cell ICGx1_ASAP7_75t_R]
+    egwatt::logic::bookings $cell [egwatt::logic::events $cell] \
+        {rise clk_rise_ena1_se0_clk0_gclk0 fall clk_fall_ena0_se0_clk1_gclk1}
+} -returnCodes error -result {ICGx1_ASAP7_75t_R: the fall arc energy event clk_fall_ena0_se0_clk1_gclk1 has no flip on its clock group}
 
 test events-groups-6 {a disabling flip needs the output's arc energy event} -body {
     set cell [egwatt::cell ICGx1_ASAP7_75t_R]
@@ -152,6 +181,15 @@ test events-print-1 {printed table: a header, a title row and one row an edge} -
     set lines [egwatt::logic::event_lines [egwatt::cell DFFHQNx1_ASAP7_75t_R]]
     list [llength $lines] [lindex $lines 0] [regexp {^CLK1_D1_QN1\s+CLK\s+fall\s+CLK0_D1_QN1\s+held\s+CLK fall\s+\(D \* QN\)$} [lindex $lines end-3]]
 } -result {18 {DFFHQNx1_ASAP7_75t_R: 8 states, 16 edges, 2 arc events, 14 held events} 1}
+
+test events-print-2 {clock gate table: where each flip is charged, and the events not exact} -body {
+    set lines [egwatt::logic::event_lines [egwatt::cell ICGx1_ASAP7_75t_R]]
+    list [llength $lines] \
+        [llength [lsearch -all $lines "*charged at every enabled fall of its when"]] \
+        [llength [lsearch -all $lines "*not exact"]] \
+        [regexp {^ENA0_SE0_CLK1_GCLK1\s+CLK\s+fall\s+ENA0_SE0_CLK0_GCLK0\s+arc\s+GCLK fall, related CLK\s+-\s+excess on SE fall \(!ENA \* CLK\), excess on ENA fall \(!SE \* CLK\)$} \
+             [lindex [lsearch -all -inline $lines "ENA0_SE0_CLK1_GCLK1  CLK*"] 0]]
+} -result {38 3 8 1}
 
 test events-capacitance-1 {capacitance cases: clock with D equal to the stored value, data in every state} -body {
     lmap event [egwatt::bench::capacitance_cases [egwatt::logic::events [egwatt::cell DFFHQNx1_ASAP7_75t_R]]] {
@@ -188,8 +226,9 @@ test events-deck-2 {scan flop, SE fall with CLK high: the others at their state 
 # Control lines that the event driver sends for one point at 20 ps and
 # 0.72 fF, with the process replaced by a recorder that prints nothing,
 # so the driver stops after its first pause.
-proc driven_lines {cell label} {
+proc driven_lines {cell label {read ""}} {
     set event [event_of $cell $label]
+    if {$read ne ""} { dict set event read $read }
     set point [dict replace [egwatt::bench::event_point p1 $event 20.0 0.72] least_step 1.0]
     set ::sent {}
     rename egwatt::session::send real_send
@@ -224,6 +263,14 @@ test events-deck-5 {first pause at the whole step past one extension, stop never
     set lines [driven_lines DFFHQNx1_ASAP7_75t_R clk_rise_clk0_d0_qn0]
     list [regexp -line -inline {^stop when .*$} $lines] [regexp -line -inline {^tran .*$} $lines]
 } -result {{{stop when v(tick) > 2.69e-10}} {{tran 1p 2394p 0 1p}}}
+
+# A flip read longest pauses once, at the end of the longest window,
+# ceil(40 + 152.28 x 1.5^5) = 1197 ps, and measures all six windows.
+test events-deck-6 {a point read longest runs to its longest window and measures every window} -body {
+    set lines [driven_lines ICGx1_ASAP7_75t_R clk_fall_ena1_se0_clk1_gclk0 longest]
+    list [regexp -line -all -inline {^stop when .*$} $lines] [llength [regexp -line -all -inline {^meas tran q[0-9] } $lines]] \
+        [regexp -line -inline {^resume$} $lines]
+} -result {{{stop when v(tick) > 1.197e-09}} 6 {}}
 
 # ----------------------------------------------------------------------
 # Event results
@@ -288,6 +335,32 @@ test events-result-7 {a tail of 0.006 fJ an extension with small peaks does not 
     set point [egwatt::bench::event_point p [event_of DFFHQNx1_ASAP7_75t_R d_fall_clk0_d1_qn1] 20.0 0.72]
     egwatt::bench::event_result [tail_record 0.7 0.7 -1e-7 1e-7 0.006] $point 0.7 0.0 0.0
 } -returnCodes error -match glob -result {made_up point p: energy window did not close*}
+
+test events-result-8 {a flip read longest takes the last window, not the settled base} -body {
+    set event [dict replace [event_of ICGx1_ASAP7_75t_R clk_fall_ena1_se0_clk1_gclk0] read longest]
+    set point [egwatt::bench::event_point p $event 20.0 0.72]
+    set values [dict create before_gclk 0.0 after_gclk 0.0 low_gclk 0.0 high_gclk 0.01 \
+                    tin 62.5e-12 imin -5e-5 imax 1e-7]
+    for {set k 0} {$k <= 5} {incr k} { dict set values q$k [expr {-(1.28 + 0.0015 * $k) / 0.7 * 1e-15}] }
+    set record [dict create bench made_up key none order {p} \
+                    points [dict create p [dict create values $values failed {} errors {}]]]
+    set result [egwatt::bench::event_result $record $point 0.7 0.0 0.0]
+    list [dict get $point read] [dict get $result closing] [dict get $result closed_by] [format %.4f [dict get $result energy]]
+} -result {longest 5 longest 1.2875}
+
+test events-result-9 {a point read longest is another run than the same point read by the rule} -body {
+    set event [event_of ICGx1_ASAP7_75t_R clk_fall_ena1_se0_clk1_gclk0]
+    set corner [dict create name tt_test]
+    set cell [dict create name ICGx1_ASAP7_75t_R]
+    set rule [egwatt::bench::point_identity $corner $cell [egwatt::bench::event_point p $event 7.5 0.72] 0.5]
+    set longest [egwatt::bench::point_identity $corner $cell \
+                     [egwatt::bench::event_point p [dict replace $event read longest] 7.5 0.72] 0.5]
+    list [lindex $rule end] [lindex $longest end] [expr {$rule eq $longest}]
+} -result {rule longest 0}
+
+test events-result-10 {an event read any other way fails} -body {
+    egwatt::bench::event_point p [dict replace [event_of ICGx1_ASAP7_75t_R clk_fall_ena1_se0_clk1_gclk0] read closing] 20.0 0.72
+} -returnCodes error -result {event clk_fall_ena1_se0_clk1_gclk0 is read 'closing'}
 
 # ----------------------------------------------------------------------
 # Index points
@@ -490,6 +563,41 @@ test events-booked-2 {an armed flip that makes a sum just negative fails} -body 
     set table {a {20 0.35} b {20 1.47} c {20 0.63} d {20 1.1901}}
     egwatt::booked_energies "ENA fall" {{a 1} {b 1} {c -1} {d -1}} [list term_energy $table] {20}
 } -returnCodes error -result {ENA fall books an armed flip to a negative energy (-0.0001 fJ at 20 ps)}
+
+test events-booked-4 {a term with its own slew is read there at every slew of the table} -body {
+    set table {a {5 0.04 20 0.05} b {5 1.28 20 1.30 160 1.40} c {5 0.63 20 0.62 160 0.70}}
+    lmap value [egwatt::booked_energies here {{a 1} {b 1 160} {c -1 160}} [list term_energy $table] {5 20}] {format %.6f $value}
+} -result {0.740000 0.750000}
+
+test events-booked-5 {a term read at a slew that is no number fails} -body {
+    set table {a {20 0.05} b {20 1.30}}
+    egwatt::booked_energies here {{a 1} {b 1 clock}} [list term_energy $table] {20}
+} -returnCodes error -result {here: term b is read at slew 'clock'}
+
+test events-booked-6 {an output table that takes a flip back may be negative} -body {
+    set table {a {20 1.00} b {20 1.28}}
+    list [format %.4f [lindex [egwatt::booked_energies out {{a 1} {b -1}} [list term_energy $table] {20} allowed] 0]] \
+        [catch {egwatt::booked_energies out {{a 1} {b -1}} [list term_energy $table] {20}}]
+} -result {-0.2800 1}
+
+# sums 0.88 0.89 0.90 0.97 at 5 20 80 320 ps: 80 ps lies nearest the
+# middle 0.925 (worst 0.07 against 0.08 at 20 ps)
+test events-clock-slew-1 {the clock slew of an excess bounds its worst difference} -body {
+    set table {a {5 1.00 20 1.00 80 1.00 320 1.00} b {5 0.12 20 0.11 80 0.10 320 0.03}}
+    egwatt::clock_slew {{a 1} {b -1}} [list term_energy $table] {5 20 80 320}
+} -result 80
+
+test events-clock-slew-2 {the same sums in the other order pick the other end's neighbour} -body {
+    set table {a {5 1.00 20 1.00 80 1.00 320 1.00} b {5 0.03 20 0.10 80 0.11 320 0.12}}
+    egwatt::clock_slew {{a 1} {b -1}} [list term_energy $table] {5 20 80 320}
+} -result 20
+
+test events-clock-slew-3 {a middle sum wins, a tie goes to the first slew, and no slews fail} -body {
+    set table {a {5 0.90 20 0.95 80 1.00}}
+    list [egwatt::clock_slew {{a 1}} [list term_energy $table] {5 20 80}] \
+        [egwatt::clock_slew {{a 1}} [list term_energy {a {5 0.9 20 1.0}}] {5 20}] \
+        [catch {egwatt::clock_slew {{a 1}} [list term_energy $table] {}} message] $message
+} -result {20 5 1 {clock slew of no slews}}
 
 test events-booked-3 {a sum of exactly 0 and a single negative measured event are written} -body {
     set table {a {20 0.35} b {20 1.47} c {20 0.63} d {20 1.19} e {20 -0.29}}

@@ -40,9 +40,16 @@ proc egwatt::bench::scaled {value suffix} {
 
 # A point of the event bench: one event of logic::events at one input
 # slew and output load. An arc point measures the output that switches.
+# An event marked read longest is read at its longest window.
 proc egwatt::bench::event_point {label event slew_ps load_ff} {
     set point [dict create label $label event $event slew $slew_ps load $load_ff \
                    output "" output_edge "" rises 0]
+    if {[dict exists $event read]} {
+        if {[dict get $event read] ne "longest"} {
+            egwatt::fail "event [dict get $event label] is read '[dict get $event read]'"
+        }
+        dict set point read longest
+    }
     if {[dict get $event kind] eq "arc"} {
         lassign [dict get $event switches] output output_edge
         dict set point output $output
@@ -90,7 +97,7 @@ proc egwatt::bench::drive_event {vdd outputs step_ps mode leakage point where} {
     set ends [lmap length $lengths {egwatt::session::whole_step [expr {$open + $length}] $step_ps}]
     set half [expr {$vdd / 2.0}]
     set td [expr {$edge_ps - 1.0}]
-    set reached [expr {$mode eq "rule" ? 1 : $last}]
+    set reached [expr {$mode eq "rule" && ![dict exists $point read] ? 1 : $last}]
 
     # point and first pause
     set lines [list "delete all" \
@@ -218,6 +225,9 @@ proc egwatt::bench::event_result {record point vdd before_pw after_pw} {
     }
 
     set window [window_close $record $point $vdd $before_pw $after_pw]
+    if {[dict exists $point read]} {
+        dict set window close [dict create index [expr {[llength [dict get $window energies]] - 1}] reason longest]
+    }
     set closing [dict get $window close index]
     set open [dict get $window open]
     set length [lindex [dict get $window lengths] $closing]
@@ -546,12 +556,12 @@ proc egwatt::bench::measure_points {corner cell netlist name points step_ps leak
     return $results
 }
 
-# What makes two points the same run: cell, corner, event, slew, load
-# and the step asked for.
+# What makes two points the same run: cell, corner, event, slew, load,
+# the step asked for and the window read.
 proc egwatt::bench::point_identity {corner cell point step_ps} {
     return [list [dict get $cell name] [dict get $corner name] [dict get $point event label] \
                 [format_number [dict get $point slew]] [format_number [dict get $point load]] \
-                [format_number $step_ps]]
+                [format_number $step_ps] [expr {[dict exists $point read] ? "longest" : "rule"}]]
 }
 
 # Halving test: at one point of each arc event (fastest slew, largest

@@ -88,8 +88,10 @@ namespace eval egwatt::block {
     # only a block that settles has its stopped span compared with the
     # library.
     #
-    # A clock gate with ENA or SE high has no CLK group, because every
-    # clock edge there is one of GCLK's arcs. OpenSTA's clock-gate rule
+    # A clock gate with ENA or SE high charges each clock fall its CLK
+    # fall group, which holds the flip with GCLK held, and GCLK's fall
+    # arc, which holds the enabled fall less that flip; its clock rise is
+    # GCLK's rise arc alone. OpenSTA's clock-gate rule
     # gives GCLK the activity CLK x P(ENA) and never reads the test pin
     # SE. With ENA held low that rule gives GCLK no activity, and the
     # flop clock pins behind it then keep the clock's own activity (at
@@ -102,19 +104,19 @@ namespace eval egwatt::block {
     # With ENA toggled 150 ps after each clock rise, ENA rises and falls
     # with CLK high, and GCLK pulses in every other period. In a gated
     # period the clock rises under (!ENA * !SE), ENA rises and arms the
-    # latch, and the clock fall that flips it has no CLK group: its
-    # energy is on the ENA rise of (!SE * CLK). In an enabled period the
-    # clock rise is GCLK's rise arc, ENA falls with GCLK high, and the
-    # clock fall that closes the gate is charged the CLK fall of
-    # (!ENA * !SE) and GCLK's fall arc, its excess being on the ENA fall
-    # of (!SE * CLK). OpenSTA's clock-gate rule adds ENA's density times
-    # P(CLK) to GCLK's, 1.5 transitions a period against the circuit's
-    # one, so that case stands on the pending list too, and its twin
-    # gives GCLK its activity on the pin. The toggled gate does not
-    # settle in the quiet span. At TT, on a supply of its own, it drew
-    # 2.4 nW from 1.25 to 2.25 ns after the last clock fall and 0.37 nW
-    # from 20 to 30 ns after it, against 0.22 nW of leakage in its
-    # stopped state, so its stopped span is not compared.
+    # latch, and the clock fall that flips it is charged the CLK fall of
+    # (ENA * !SE). In an enabled period the clock rise is GCLK's rise
+    # arc, ENA falls with GCLK high, and the clock fall that closes the
+    # gate is charged the CLK fall of (!ENA * !SE) and GCLK's fall arc,
+    # its excess being on the ENA fall of (!SE * CLK). OpenSTA's
+    # clock-gate rule adds ENA's density times P(CLK) to GCLK's, 1.5
+    # transitions a period against the circuit's one, so that case
+    # stands on the pending list too, and its twin gives GCLK its
+    # activity on the pin. The toggled gate does not settle in the quiet
+    # span. At TT, on a supply of its own, it drew 2.4 nW from 1.25 to
+    # 2.25 ns after the last clock fall and 0.37 nW from 20 to 30 ns
+    # after it, against 0.22 nW of leakage in its stopped state, so its
+    # stopped span is not compared.
     variable cases {
         held {
             block    one_flop
@@ -163,7 +165,7 @@ namespace eval egwatt::block {
             watch    {gclk clock qn1 low qn2 low qn3 low}
             listable 0
             settles  1
-            visits   {g  {}
+            visits   {g  {{CLK fall {(ENA * !SE)} 1}}
                       u1 {{CLK rise {(D * !QN)} 1}
                           {CLK fall {(D * !QN)} 1}}
                       u2 {{CLK rise {(D * !QN)} 1}
@@ -213,7 +215,7 @@ namespace eval egwatt::block {
             watch    {gclk clock qn1 low qn2 low qn3 low}
             listable 1
             settles  1
-            visits   {g  {}
+            visits   {g  {{CLK fall {(!ENA * SE)} 1}}
                       u1 {{CLK rise {(D * !QN)} 1}
                           {CLK fall {(D * !QN)} 1}}
                       u2 {{CLK rise {(D * !QN)} 1}
@@ -246,6 +248,7 @@ namespace eval egwatt::block {
             settles  0
             visits   {g  {{CLK rise {(!ENA * !SE)} 0.5}
                           {CLK fall {(!ENA * !SE)} 0.5}
+                          {CLK fall {(ENA * !SE)}  0.5}
                           {ENA rise {(!SE * CLK)}  0.5}
                           {ENA fall {(!SE * CLK)}  0.5}}
                       u1 {{CLK rise {(D * !QN)} 0.5}

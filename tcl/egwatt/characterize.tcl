@@ -206,19 +206,69 @@ proc egwatt::side_states {cell arcs slews loads measure} {
 
 # Energies of a booked group at each slew: the sum of its terms, each
 # term's energy read by energy_of (a command prefix called with the
-# label and slew). An armed flip that makes a sum negative is an error.
-proc egwatt::booked_energies {where terms energy_of slews} {
+# label and slew), at the slew of the table or at the term's own slew
+# where it names one. An armed flip that makes a sum negative is an
+# error, unless negative is allowed (an output table that takes a flip
+# back).
+proc egwatt::booked_energies {where terms energy_of slews {negative forbidden}} {
     return [lmap slew $slews {
+        set sum 0.0
+        foreach term $terms {
+            lassign $term label sign at
+            if {$at ne "" && ![string is double -strict $at]} {
+                fail "$where: term $label is read at slew '$at'"
+            }
+            set read [expr {$at eq "" ? $slew : $at}]
+            set sum [expr {$sum + $sign * [{*}$energy_of $label $read]}]
+        }
+        if {$negative ne "allowed" && [llength $terms] > 1 && $sum < 0} {
+            fail "$where books an armed flip to a negative energy ([format %.4f $sum] fJ at $slew ps)"
+        }
+        set sum
+    }]
+}
+
+# Clock slew at which the excess terms of a group are read: the slew of
+# the index whose sum differs least, at worst, from the sums at every
+# slew of the index. The first such slew wins a tie.
+proc egwatt::clock_slew {terms energy_of slews} {
+    set sums [lmap slew $slews {
         set sum 0.0
         foreach term $terms {
             lassign $term label sign
             set sum [expr {$sum + $sign * [{*}$energy_of $label $slew]}]
         }
-        if {[llength $terms] > 1 && $sum < 0} {
-            fail "$where books an armed flip to a negative energy ([format %.4f $sum] fJ at $slew ps)"
-        }
         set sum
     }]
+    set best ""
+    foreach slew $slews sum $sums {
+        set worst 0.0
+        foreach other $sums {
+            set worst [expr {max($worst, abs($sum - $other))}]
+        }
+        if {$best eq "" || $worst < $best_worst} {
+            set best $slew
+            set best_worst $worst
+        }
+    }
+    if {$best eq ""} {
+        fail "clock slew of no slews"
+    }
+    return $best
+}
+
+# Energy of a term's event at a load and slew from the results. A held
+# event is measured at the held load only, because no output moves.
+proc egwatt::result_energy {results by_label held_load load label slew} {
+    set event [dict get $by_label $label]
+    if {[dict get $event kind] eq "held"} {
+        set load $held_load
+    }
+    set point [bench::point_label $event $slew $load]
+    if {![dict exists $results $point energy]} {
+        fail "no result of $point"
+    }
+    return [dict get $results $point energy]
 }
 
 egwatt::define_cmd_args characterize_power {-cell CELL -corner CORNER}
@@ -287,39 +337,85 @@ proc egwatt::characterize_power {args} {
         }
     }
 
-    # held events over slew at the first load, each group booked as the
-    # sum of its terms
-    progress $name $corner_name "held events"
+    # output tables: the arc energy event, less the flips that its clock
+    # groups book, those read at the held load
     set booking [logic::bookings $cell $events \
                      [dict create rise [dict get $sides rise energy] fall [dict get $sides fall energy]]]
     set by_label [dict create]
     foreach event $events { dict set by_label [dict get $event label] $event }
-    set held [dict create]
     set held_load [lindex $loads 0]
+
+    # A flip booked on a clock group is read at its longest window,
+    # because the output table that takes it back is a fifth of its
+    # size, and the tail that the window rule may leave of the flip is a
+    # few percent of that table (doc/method.rst section 3).
+    set longest {}
+    dict for {key group} [dict get $booking groups] {
+        if {[dict get $group event] ne [dict get $group settled]} {
+            lappend longest [dict get $group event]
+            dict set by_label [dict get $group event] read longest
+        }
+    }
+    foreach edge {rise fall} {
+        set terms [dict get $booking outputs $edge]
+        dict set arcs $edge terms $terms
+        set flips [lmap term [lrange $terms 1 end] {dict get $by_label [lindex $term 0]}]
+        if {[llength $flips] == 0} { continue }
+        set results [dict merge $results [{*}$measure_step held [event_grid $flips $slews [list $held_load]]]]
+        dict set arcs $edge energy [lmap slew $slews {
+            lmap load $loads {
+                lindex [booked_energies "$name at $corner_name: [dict get $arcs output] $edge at $load fF" $terms \
+                            [list result_energy $results $by_label $held_load $load] [list $slew] allowed] 0
+            }
+        }]
+    }
+
+    # held events over slew at the first load, each group booked as the
+    # sum of its terms; excess terms at one clock slew of the index
+    progress $name $corner_name "held events"
+    set held [dict create]
     dict for {key group} [dict get $booking groups] {
         lassign $key pin when edge
+        # the levels of the settled event, in which the group is charged
         set event [dict get $by_label [dict get $group event]]
+        set settled [dict get $by_label [dict get $group settled]]
         set entry [dict create kind [dict get $group kind] event [dict get $group event] \
-                       before [dict get $event before] after [dict get $event after]]
+                       settled [dict get $group settled] \
+                       before [dict get $settled before] after [dict get $settled after]]
         if {[dict get $group kind] eq "arc"} {
             dict set entry arc [dict get $event switches]
             dict set held $pin $when $edge $entry
             continue
         }
         set terms [dict get $group terms]
-        set term_events [lmap term $terms {dict get $by_label [lindex $term 0]}]
+        set own {}
+        set excess {}
+        foreach term $terms {
+            if {[lindex $term 2] eq "clock"} {
+                lappend excess [lrange $term 0 1]
+            } else {
+                lappend own $term
+            }
+        }
+        set term_events [lmap term $own {dict get $by_label [lindex $term 0]}]
         set event_slews $slews
         set event_loads [list $held_load]
         set points [{*}$measure_step held [event_grid $term_events $event_slews $event_loads]]
         lappend added {*}[refine_grid held $term_events {energy} $measure_step event_slews event_loads points]
+        if {[llength $excess] > 0} {
+            set excess_events [lmap term $excess {dict get $by_label [lindex $term 0]}]
+            set header_slews [dict get $header slews]
+            set points [dict merge $points [{*}$measure_step held [event_grid $excess_events $header_slews $event_loads]]]
+            set at [clock_slew $excess [list result_energy $points $by_label $held_load $held_load] $header_slews]
+            set terms [concat $own [lmap term $excess {list {*}$term $at}]]
+            dict set entry clock_slew $at
+        }
+        set energy_of [list result_energy $points $by_label $held_load $held_load]
         set results [dict merge $results $points]
         dict set entry load $held_load
         dict set entry slews $event_slews
         dict set entry terms $terms
         dict set entry armed [dict get $group armed]
-        set energy_of [list apply {{points by_label load label slew} {
-            dict get $points [bench::point_label [dict get $by_label $label] $slew $load] energy
-        } ::egwatt} $points $by_label $held_load]
         dict set entry energy [booked_energies "$name at $corner_name: $pin $edge under $when" \
                                    $terms $energy_of $event_slews]
         dict set entry peak_ma [lmap slew $event_slews {
@@ -333,7 +429,7 @@ proc egwatt::characterize_power {args} {
 
     set model [dict create cell $name corner $corner_name vdd $vdd \
                    temp [dict get $corner temp] step $step leakage $leakage added $added \
-                   capacitance $capacitance arcs $arcs held $held \
+                   capacitance $capacitance arcs $arcs held $held longest $longest \
                    unbooked [dict get $booking unbooked] points $results]
     write_atomic [model_file $corner_name $name] $model
     session::finish

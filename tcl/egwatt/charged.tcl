@@ -207,8 +207,9 @@ proc egwatt::charged::held_load {model} {
 
 # Booked energy of one edge at a slew. An arc edge counts 0, because
 # its energy is on the output's arc. A held edge books the sum of its
-# terms, each a signed event energy at the slew and the held load, and
-# that sum must equal the energy the model stores for the group.
+# terms, each a signed event energy at the held load and at the slew or
+# the term's own clock slew, and that sum must equal the energy the
+# model stores for the group.
 proc egwatt::charged::event_energy {label event slew model} {
     variable booked_tolerance
     if {![dict exists $event kind]} {
@@ -243,7 +244,8 @@ proc egwatt::charged::event_energy {label event slew model} {
         egwatt::fail "model: $label has no terms"
     }
     foreach term $terms {
-        if {[llength $term] != 2 || [lindex $term 1] ni {1 -1}} {
+        if {[llength $term] ni {2 3} || [lindex $term 1] ni {1 -1} ||
+            ([llength $term] == 3 && ![string is double -strict [lindex $term 2]])} {
             egwatt::fail "model: $label has term '$term'"
         }
     }
@@ -303,7 +305,9 @@ proc egwatt::charged::arc_energy {model output related slew load} {
 # One group's run. An output that the when names is held at its level.
 # Any other output is held at the mean of its levels in the two events
 # when neither edge switches it, or toggled when both do, and then its
-# arc energies join the reference.
+# arc energies join the reference. A clock gate's CLK fall under an
+# enabling when books the flip with GCLK held, and the group is charged
+# in the state of its settled event, whose edges both switch GCLK.
 proc egwatt::charged::event_run {model pin when key roles load} {
     variable slew_ps
     set events [group_events $model $pin $key]
@@ -349,8 +353,10 @@ proc egwatt::charged::event_run {model pin when key roles load} {
     }
     foreach output $toggled {
         foreach edge {rise fall} {
-            if {[dict get $events $edge kind] ne "arc"} {
-                egwatt::fail "model: $pin $key $edge switches $output and is booked [dict get $events $edge kind]"
+            set event [dict get $events $edge]
+            if {[dict get $event kind] ne "arc" &&
+                (![dict exists $event settled] || [dict get $event settled] eq [dict get $event event])} {
+                egwatt::fail "model: $pin $key $edge switches $output and is booked [dict get $event kind]"
             }
         }
         set reference [expr {$reference + [arc_energy $model $output $pin $slew_ps $load]}]

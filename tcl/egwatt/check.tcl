@@ -18,6 +18,23 @@ namespace eval egwatt::check {
     # second simulation points: arcs by (slew ps, load fF), held by slew
     variable second_arc_points {40.0 5.76 320.0 46.08}
     variable second_held_slew  40.0
+    # armed cycles at unequal slews, {arming flip} in ps, beside the equal
+    # slews at the geometric middles of the arming table
+    variable cycle_slew_pairs {
+        {250.0  20.0}
+        { 20.0 250.0}
+        {  7.0 110.0}
+        {110.0   7.0}
+        {320.0  20.0}
+        { 20.0 320.0}
+        {  5.0  20.0}
+        { 20.0   5.0}
+    }
+    # enabled clock cycles at unequal slews, {rise fall} in ps
+    variable enabled_slew_pairs {
+        { 20.0 250.0}
+        {250.0  20.0}
+    }
 }
 
 # ----------------------------------------------------------------------
@@ -189,14 +206,44 @@ proc egwatt::check::held_tables {model} {
     return $tables
 }
 
-# Terms of a held entry as {event sign} pairs; a model written before
-# groups were booked as sums holds its one event.
+# Terms of a held entry as {event sign slew} lists, the slew empty where
+# the term follows the table's slew; a model written before groups were
+# booked as sums holds its one event.
 proc egwatt::check::held_terms {cell held} {
     set terms [expr {[dict exists $held terms] ? [dict get $held terms] : [list [list [dict get $held event] 1]]}]
+    return [lmap term $terms {
+        lassign $term label sign at
+        if {$at ne "" && ![string is double -strict $at]} {
+            egwatt::fail "model: term $label is read at slew '$at'"
+        }
+        list [event_of $cell $label] $sign $at
+    }]
+}
+
+# Terms of an output table as {event sign} pairs, its energy event alone
+# in a model written before output tables were booked as sums.
+proc egwatt::check::arc_terms {cell arcs edge} {
+    set terms [expr {[dict exists $arcs $edge terms] ? [dict get $arcs $edge terms]
+                     : [list [list [dict get [arc_event $cell $arcs $edge energy] label] 1]]}]
     return [lmap term $terms {
         lassign $term label sign
         list [event_of $cell $label] $sign
     }]
+}
+
+# An event as the model read it: a flip booked on a clock group at its
+# longest window.
+proc egwatt::check::as_read {model event} {
+    if {[dict exists $model longest] && [dict get $event label] in [dict get $model longest]} {
+        dict set event read longest
+    }
+    return $event
+}
+
+# Load at which a term of an output table is read: a held event's is
+# the held load, because it moves no output.
+proc egwatt::check::term_load {event load held_load} {
+    return [expr {[dict get $event kind] eq "held" ? $held_load : $load}]
 }
 
 # Event of an arc table for a field: the timing side state for delay
@@ -306,6 +353,22 @@ proc egwatt::check::stored_record {result} {
     return [egwatt::read_record [file join $egwatt::build cache [dict get $result record].json]]
 }
 
+# Energy of one model point recomputed from its stored run. A flip that
+# the model reads at its longest window must have been closed there.
+proc egwatt::check::stored_energy {model event slew load vdd} {
+    set label [egwatt::bench::point_label $event $slew $load]
+    if {![dict exists $model points $label]} {
+        egwatt::fail "model has no point $label"
+    }
+    set result [dict get $model points $label]
+    if {[dict exists [as_read $model $event] read] &&
+        (![dict exists $result closed_by] || [dict get $result closed_by] ne "longest")} {
+        egwatt::fail "model point $label is not read at its longest window"
+    }
+    set point [egwatt::bench::event_point $label $event $slew $load]
+    return [bookkeeping_row [stored_record $result] $point $result $vdd]
+}
+
 # Every arc grid point and every held table point of the model against
 # the written table.
 proc egwatt::check::bookkeeping {model cell cell_group} {
@@ -313,18 +376,21 @@ proc egwatt::check::bookkeeping {model cell cell_group} {
     set vdd [dict get $model vdd]
     set arcs [dict get $model arcs]
     set output [dict get $arcs output]
+    set held_load [lindex [dict get $arcs loads] 0]
     set rows {}
     foreach edge {rise fall} {
         set table [written_table $cell_group $output ${edge}_power]
-        set event [arc_event $cell $arcs $edge energy]
+        set terms [arc_terms $cell $arcs $edge]
         set i 0
         foreach slew [dict get $arcs slews] {
             set j 0
             foreach load [dict get $arcs loads] {
-                set label [egwatt::bench::point_label $event $slew $load]
-                set result [dict get $model points $label]
-                set point [egwatt::bench::event_point $label $event $slew $load]
-                set expected [bookkeeping_row [stored_record $result] $point $result $vdd]
+                set expected 0.0
+                foreach term $terms {
+                    lassign $term event sign
+                    set expected [expr {$expected + $sign * [stored_energy $model $event $slew [term_load $event $load $held_load] $vdd]}]
+                }
+                set label [egwatt::bench::point_label [lindex $terms 0 0] $slew $load]
                 lappend rows [list $label [lindex [dict get $table values] $i $j] $expected]
                 incr j
             }
@@ -340,11 +406,9 @@ proc egwatt::check::bookkeeping {model cell cell_group} {
         foreach slew [dict get $held slews] {
             set expected 0.0
             foreach term $terms {
-                lassign $term event sign
-                set label [egwatt::bench::point_label $event $slew [dict get $held load]]
-                set result [dict get $model points $label]
-                set point [egwatt::bench::event_point $label $event $slew [dict get $held load]]
-                set expected [expr {$expected + $sign * [bookkeeping_row [stored_record $result] $point $result $vdd]}]
+                lassign $term event sign at
+                set read [expr {$at eq "" ? $slew : $at}]
+                set expected [expr {$expected + $sign * [stored_energy $model $event $read [dict get $held load] $vdd]}]
             }
             set label [egwatt::bench::point_label [lindex $terms 0 0] $slew [dict get $held load]]
             lappend held_rows [list $label [lindex [dict get $table values] 0 $i] $expected]
@@ -366,23 +430,41 @@ proc egwatt::check::offgrid {corner cell model cell_group} {
     variable energy_fj
     set arcs [dict get $model arcs]
     set output [dict get $arcs output]
+    set held_load [lindex [dict get $arcs loads] 0]
     set points {}
     set arc_points {}
     foreach edge {rise fall} {
         set timing [arc_event $cell $arcs $edge delay]
-        set energy [arc_event $cell $arcs $edge energy]
+        set terms [arc_terms $cell $arcs $edge]
         set i 0
         foreach slew [egwatt::interp::check_points [dict get $arcs slews]] {
             set j 0
             foreach load [egwatt::interp::check_points [dict get $arcs loads]] {
                 set point [egwatt::bench::event_point ${edge}_x${i}_y$j $timing $slew $load]
                 lappend points $point
-                set energy_point $point
-                if {[dict get $energy label] ne [dict get $timing label]} {
-                    set energy_point [egwatt::bench::event_point ${edge}_e_x${i}_y$j $energy $slew $load]
-                    lappend points $energy_point
+
+                # each term of the output table run on its own
+                set term_points {}
+                set k 0
+                foreach term $terms {
+                    lassign $term event sign
+                    set event [as_read $model $event]
+                    if {$k == 0 && [dict get $event label] eq [dict get $timing label]} {
+                        set term_point $point
+                    } elseif {[dict get $event kind] eq "held"} {
+                        set term_point [egwatt::bench::event_point ${edge}_e${k}_x$i $event $slew $held_load]
+                        if {[dict get $term_point label] ni [lmap known $points {dict get $known label}]} {
+                            lappend points $term_point
+                        }
+                    } else {
+                        set tag [expr {$k == 0 ? "e" : "e$k"}]
+                        set term_point [egwatt::bench::event_point ${edge}_${tag}_x${i}_y$j $event $slew $load]
+                        lappend points $term_point
+                    }
+                    lappend term_points [list $term_point $sign]
+                    incr k
                 }
-                lappend arc_points [list $edge $point $energy_point]
+                lappend arc_points [list $edge $point $term_points]
                 incr j
             }
             incr i
@@ -398,8 +480,10 @@ proc egwatt::check::offgrid {corner cell model cell_group} {
         foreach slew [egwatt::interp::check_points [dict get $held slews]] {
             set term_points {}
             foreach term $terms {
-                lassign $term event sign
-                set point [egwatt::bench::event_point [dict get $event label]_x[format %g $slew] $event $slew [dict get $held load]]
+                lassign $term event sign at
+                set read [expr {$at eq "" ? $slew : $at}]
+                set point [egwatt::bench::event_point [dict get $event label]_x[format %g $read] \
+                               [as_read $model $event] $read [dict get $held load]]
                 lappend term_points [list $point $sign]
                 if {[dict get $point label] ni [lmap known $points {dict get $known label}]} {
                     lappend points $point
@@ -415,19 +499,21 @@ proc egwatt::check::offgrid {corner cell model cell_group} {
                     [dict get $model step step_ps] [dict get $model leakage]]
     set rows [dict create delay {} slew {} energy {}]
     foreach entry $arc_points {
-        lassign $entry edge point energy_point
+        lassign $entry edge point term_points
         set label [dict get $point label]
         set slew [dict get $point slew]
         set load [dict get $point load]
-        set tables [dict create \
-            delay  [written_table $cell_group $output cell_$edge] \
-            slew   [written_table $cell_group $output ${edge}_transition] \
-            energy [written_table $cell_group $output ${edge}_power]]
-        foreach field {delay slew energy} {
-            set source [expr {$field eq "energy" ? $energy_point : $point}]
-            dict lappend rows $field [list [dict get $source label] \
-                [lookup [dict get $tables $field] $slew $load] [dict get $direct [dict get $source label] $field]]
+        foreach {field group} [list delay cell_$edge slew ${edge}_transition] {
+            dict lappend rows $field [list $label [lookup [written_table $cell_group $output $group] $slew $load] \
+                                      [dict get $direct $label $field]]
         }
+        set measured 0.0
+        foreach term $term_points {
+            lassign $term term_point sign
+            set measured [expr {$measured + $sign * [dict get $direct [dict get $term_point label] energy]}]
+        }
+        dict lappend rows energy [list [dict get [lindex $term_points 0 0] label] \
+            [lookup [written_table $cell_group $output ${edge}_power] $slew $load] $measured]
     }
     set held_rows [dict create rise {} fall {}]
     foreach entry $held_points {
@@ -496,6 +582,7 @@ proc egwatt::check::second_simulation {corner cell model cell_group} {
     variable second_held_slew
     set arcs [dict get $model arcs]
     set output [dict get $arcs output]
+    set held_load [lindex [dict get $arcs loads] 0]
     set netlist [egwatt::prepare_netlist [dict get $cell name]]
     set energy_rows {}
     set peak_rows {}
@@ -506,12 +593,23 @@ proc egwatt::check::second_simulation {corner cell model cell_group} {
             egwatt::fail "second simulation: ($slew ps, $load fF) is not a grid point of the arcs"
         }
         foreach edge {rise fall} {
-            set event [arc_event $cell $arcs $edge energy]
-            set label ${edge}_second_s[format %g $slew]_l[format %g $load]
-            set second [second_point $corner $cell $model $netlist $event $slew $load $label]
+            set energy 0.0
+            set k 0
+            foreach term [arc_terms $cell $arcs $edge] {
+                lassign $term event sign
+                set label ${edge}_second_s[format %g $slew]_l[format %g $load]
+                if {$k > 0} { append label _$k }
+                set second [second_point $corner $cell $model $netlist $event $slew \
+                                [term_load $event $load $held_load] $label]
+                set energy [expr {$energy + $sign * [dict get $second energy]}]
+                if {$k == 0} {
+                    set arc_label $label
+                    lappend peak_rows [list $label [dict get $second original peak_ma] [dict get $second peak_ma]]
+                }
+                incr k
+            }
             set written [lindex [dict get [written_table $cell_group $output ${edge}_power] values] $i $j]
-            lappend energy_rows [list $label $written [dict get $second energy]]
-            lappend peak_rows [list $label [dict get $second original peak_ma] [dict get $second peak_ma]]
+            lappend energy_rows [list $arc_label $written $energy]
         }
     }
 
@@ -529,9 +627,11 @@ proc egwatt::check::second_simulation {corner cell model cell_group} {
         set energy 0.0
         set first 1
         foreach term [held_terms $cell $held] {
-            lassign $term event sign
+            lassign $term event sign at
+            set read [expr {$at eq "" ? $second_held_slew : $at}]
             set label "[dict get $event label]_second"
-            set second [second_point $corner $cell $model $netlist $event $second_held_slew [dict get $held load] $label]
+            if {$at ne ""} { append label _s[format %g $at] }
+            set second [second_point $corner $cell $model $netlist $event $read [dict get $held load] $label]
             set energy [expr {$energy + $sign * [dict get $second energy]}]
             if {$first} {
                 lappend peak_rows [list $label [dict get $second original peak_ma] [dict get $second peak_ma]]
@@ -554,18 +654,24 @@ proc egwatt::check::second_simulation {corner cell model cell_group} {
 # groups charge for the two edges
 # ----------------------------------------------------------------------
 
-# Sources of a cycle: every input at its level before the arming edge,
-# the arming pin ramping at first_ps and the flipping pin at second_ps.
-proc egwatt::check::cycle_sources {cell arming flip vdd slew_ps first_ps second_ps} {
+# Sources of a cycle: every input at its level before the first edge,
+# the first edge's pin ramping at first_ps and the second's at
+# second_ps, each at its own slew; one pin may make both edges.
+proc egwatt::check::cycle_sources {cell first second vdd first_slew second_slew first_ps second_ps} {
     set f egwatt::bench::format_number
-    set ramp [expr {$slew_ps / 0.8}]
-    set waves [dict create]
-    foreach {event at} [list $arming $first_ps $flip $second_ps] {
-        set from [expr {[dict get $event before [dict get $event pin]] ? $vdd : 0.0}]
+    set points [dict create]
+    foreach {event at slew_ps} [list $first $first_ps $first_slew $second $second_ps $second_slew] {
+        set pin [dict get $event pin]
+        set from [expr {[dict get $event before $pin] ? $vdd : 0.0}]
         set to [expr {$vdd - $from}]
-        dict set waves [dict get $event pin] "pwl(0 [$f $from] [egwatt::bench::scaled $at p] [$f $from] [egwatt::bench::scaled [expr {$at + $ramp}] p] [$f $to])"
+        if {![dict exists $points $pin]} {
+            dict set points $pin [list 0 [$f $from]]
+        }
+        dict lappend points $pin [egwatt::bench::scaled $at p] [$f $from] \
+            [egwatt::bench::scaled [expr {$at + $slew_ps / 0.8}] p] [$f $to]
     }
-    return [egwatt::leakage::state_sources $cell [dict create values [dict get $arming before]] $vdd $waves]
+    set waves [dict map {pin values} $points {string cat "pwl(" [join $values " "] ")"}]
+    return [egwatt::leakage::state_sources $cell [dict create values [dict get $first before]] $vdd $waves]
 }
 
 # Drives one cycle: the whole run, VDD charge over the arming edge's
@@ -589,108 +695,203 @@ proc egwatt::check::drive_cycle {point where} {
     return [dict create lines [egwatt::session::send $lines $where]]
 }
 
-# Every held group whose terms hold an armed flip, at the geometric
-# middles of its slew intervals, with both edges at that slew and the
-# held load on the outputs.
-proc egwatt::check::armed_cycles {corner cell model cell_group} {
-    variable energy_pct
-    variable energy_fj
+# Cycles of a cell: every armed flip with each data edge that arms it
+# from a settled state, as {arming flip} pairs in event order.
+proc egwatt::check::cycle_events {cell} {
+    set events [egwatt::logic::events $cell]
+    set cycles {}
+    foreach flip $events {
+        if {[egwatt::logic::settled_input $cell $flip] ||
+            [dict get $flip stored] == [dict get $flip after_stored]} { continue }
+        foreach arming $events {
+            if {[dict get $arming kind] ne "held" || ![egwatt::logic::settled_input $cell $arming] ||
+                [dict get $arming after] ne [dict get $flip before] ||
+                [dict get $arming after_stored] != [dict get $flip stored]} { continue }
+            lappend cycles [list $arming $flip]
+        }
+    }
+    return $cycles
+}
+
+# Clock cycles of a cell whose edges both switch the output: a rising
+# arc event from a settled state and the fall of its pin that switches
+# the output back, as {rise fall} pairs in event order.
+proc egwatt::check::clock_cycles {cell} {
+    set events [egwatt::logic::events $cell]
+    set cycles {}
+    foreach rise $events {
+        if {[dict get $rise kind] ne "arc" || [dict get $rise edge] ne "rise" ||
+            ![egwatt::logic::settled_input $cell $rise]} { continue }
+        foreach fall $events {
+            if {[dict get $fall kind] ne "arc" || [dict get $fall pin] ne [dict get $rise pin] ||
+                [dict get $fall before] ne [dict get $rise after] ||
+                [dict get $fall after] ne [dict get $rise before]} { continue }
+            lappend cycles [list $rise $fall]
+        }
+    }
+    return $cycles
+}
+
+# Slew pairs of a cycle in ps: both edges at each geometric middle of
+# the slew intervals, then the unequal pairs of a list.
+proc egwatt::check::cycle_pairs {slews {unequal ""}} {
+    variable cycle_slew_pairs
+    if {$unequal eq ""} { set unequal $cycle_slew_pairs }
+    set pairs [lmap slew [egwatt::interp::check_points $slews] {list $slew $slew}]
+    foreach pair $unequal {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]] ||
+            ![string is double -strict [lindex $pair 1]] || [lindex $pair 0] <= 0 || [lindex $pair 1] <= 0} {
+            egwatt::fail "cycle slew pair '$pair' is not {first second} in ps"
+        }
+        lappend pairs $pair
+    }
+    return $pairs
+}
+
+# What the written library charges one edge: its group at its slew (0
+# where the group's edge is an arc of its settled event) and the table
+# of each output it switches at that slew and the load.
+proc egwatt::check::event_charge {cell_group model event slew load} {
+    set charged 0.0
+    set entry [dict get $model held [dict get $event pin] [dict get $event when] [dict get $event edge]]
+    if {[dict get $entry kind] eq "held"} {
+        set charged [lookup_slew [held_table $cell_group [dict get $event pin] [dict get $event when] \
+                                      [dict get $event edge]_power] $slew]
+    }
+    foreach {output edge} [dict get $event switches] {
+        set charged [expr {$charged + [lookup [written_table $cell_group $output ${edge}_power] $slew $load]}]
+    }
+    return $charged
+}
+
+# What the written library charges a cycle of two edges.
+proc egwatt::check::cycle_charge {cell_group model first second first_slew second_slew load} {
+    return [expr {[event_charge $cell_group $model $first $first_slew $load] +
+                  [event_charge $cell_group $model $second $second_slew $load]}]
+}
+
+# One run of two edges from the state writer's node voltages: the first
+# at its slew, the second a longest window of the first later at its
+# own slew, read to the end of its own longest window. Returns the VDD
+# energy less the leakage of the three states and the load's C V^2 of
+# each output rise, fJ.
+proc egwatt::check::cycle_energy {corner cell model first second first_slew second_slew load label} {
     set vdd [dict get $corner vdd]
     set name [dict get $cell name]
     set netlist [egwatt::prepare_netlist $name]
-    set step [dict get $model step step_ps]
     set leakage [dict get $model leakage]
     set pins [concat [dict get $cell inputs] [dict get $cell outputs]]
-    set arcs [dict get $model arcs]
-    set output [dict get $arcs output]
     set open_before $egwatt::power::open_before_ps
     set first_ps $egwatt::bench::edge_ps
+    set second_ps [expr {$first_ps + [lindex [egwatt::power::window_lengths \
+                                               [egwatt::power::base_window $first_slew $load]] end]}]
+    set second_open [expr {$second_ps - $open_before}]
+    set close [expr {$second_open + [lindex [egwatt::power::window_lengths \
+                                              [egwatt::power::base_window $second_slew $load]] end]}]
+    set nodeset [egwatt::bench::state_nodeset $corner $cell $netlist [dict get $first before] ic]
+    set fields [egwatt::deck_fields $corner $cell $netlist]
+    dict set fields NODESET $nodeset
+    dict set fields EVENT $label
+    dict set fields TEDGE [egwatt::bench::scaled $first_ps p]
+    dict set fields SOURCES [cycle_sources $cell $first $second $vdd $first_slew $second_slew $first_ps $second_ps]
+    dict set fields LOADS [join [lmap out [dict get $cell outputs] {string cat "c$out $out 0 [egwatt::bench::scaled $load f]"}] "\n"]
+    set point [dict create label $label step [dict get $model step step_ps] vdd $vdd end [expr {$close + [dict get $model step step_ps]}] \
+                   first_open [expr {$first_ps - $open_before}] second_open $second_open close $close \
+                   first_pin [string tolower [dict get $first pin]] first_edge [dict get $first edge] \
+                   second_pin [string tolower [dict get $second pin]] second_edge [dict get $second edge] \
+                   outputs [lmap out [dict get $cell outputs] {string tolower $out}]]
+    egwatt::session::use $name [dict get $corner name]
+    set record [egwatt::session::run_bench cycle $label [egwatt::render_deck event.sp $fields] \
+                    [list $point] [list egwatt::check::drive_cycle] \
+                    [list [dict get $corner model_file] $netlist $nodeset]]
+    set value [list egwatt::measure::value $record $label]
+
+    # outputs as the first edge leaves them, then as the second does
+    foreach out [dict get $cell outputs] {
+        set lower [string tolower $out]
+        foreach {measure event} [list mid_$lower $first end_$lower $second] {
+            set level [expr {[dict get $event after $out] ? $vdd : 0.0}]
+            if {abs([{*}$value $measure] - $level) > 0.1 * $vdd} {
+                egwatt::fail "$label: $out is at [{*}$value $measure] V, expected $level V"
+            }
+        }
+    }
+
+    # VDD energy less the leakage of the three states
+    set tin1 [expr {1e12 * [{*}$value tin1]}]
+    set tin2 [expr {1e12 * [{*}$value tin2]}]
+    set before [dict get $leakage [egwatt::logic::when $pins [dict get $first before]] total_pw]
+    set between [dict get $leakage [egwatt::logic::when $pins [dict get $first after]] total_pw]
+    set after [dict get $leakage [egwatt::logic::when $pins [dict get $second after]] total_pw]
+    set open [expr {$first_ps - $open_before}]
+    set measured [expr {-1e15 * $vdd * ([{*}$value q1] + [{*}$value q2])
+                        - 1e-9 * ($before * ($tin1 - $open) + $between * ($tin2 - $tin1) + $after * ($close - $tin2))}]
+    foreach event [list $first $second] {
+        foreach {output edge} [dict get $event switches] {
+            if {$edge eq "rise"} {
+                set measured [expr {$measured - $load * $vdd * $vdd}]
+            }
+        }
+    }
+    return $measured
+}
+
+# Every armed cycle at its slew pairs with the held load on the
+# outputs, and a cycle whose flip switches an output also at the middle
+# check point of the output's loads.
+proc egwatt::check::armed_cycles {corner cell model cell_group} {
+    variable energy_pct
+    variable energy_fj
+    set arc_loads [egwatt::interp::check_points [dict get $model arcs loads]]
     set rows {}
-    foreach entry [held_tables $model] {
-        lassign $entry pin when edge held
-        if {![dict exists $held armed] || [llength [dict get $held armed]] == 0} { continue }
-        set arming [event_of $cell [dict get $held event]]
-        set load [dict get $held load]
-        set table [held_table $cell_group $pin $when ${edge}_power]
-        foreach flip_label [dict get $held armed] {
-            set flip [event_of $cell $flip_label]
-            if {[dict get $arming after] ne [dict get $flip before] ||
-                [dict get $arming after_stored] != [dict get $flip stored]} {
-                egwatt::fail "$name: $flip_label is not armed by [dict get $arming label]"
-            }
-            set flip_entry [dict get $model held [dict get $flip pin] [dict get $flip when] [dict get $flip edge]]
-            set flip_group ""
-            if {[dict get $flip_entry kind] eq "held"} {
-                set flip_group [held_table $cell_group [dict get $flip pin] [dict get $flip when] [dict get $flip edge]_power]
-            }
-            set i 0
-            foreach slew [egwatt::interp::check_points [dict get $held slews]] {
-                set lengths [egwatt::power::window_lengths [egwatt::power::base_window $slew $load]]
-                set second_ps [expr {$first_ps + [lindex $lengths end]}]
-                set second_open [expr {$second_ps - $open_before}]
-                set close [expr {$second_open + [lindex $lengths end]}]
-                set label "cycle_[dict get $arming label]_x$i"
-                set nodeset [egwatt::bench::state_nodeset $corner $cell $netlist [dict get $arming before] ic]
-                set fields [egwatt::deck_fields $corner $cell $netlist]
-                dict set fields NODESET $nodeset
-                dict set fields EVENT $label
-                dict set fields TEDGE [egwatt::bench::scaled $first_ps p]
-                dict set fields SOURCES [cycle_sources $cell $arming $flip $vdd $slew $first_ps $second_ps]
-                dict set fields LOADS [join [lmap out [dict get $cell outputs] {string cat "c$out $out 0 [egwatt::bench::scaled $load f]"}] "\n"]
-                set point [dict create label $label step $step vdd $vdd end [expr {$close + $step}] \
-                               first_open [expr {$first_ps - $open_before}] second_open $second_open close $close \
-                               first_pin [string tolower [dict get $arming pin]] first_edge [dict get $arming edge] \
-                               second_pin [string tolower [dict get $flip pin]] second_edge [dict get $flip edge] \
-                               outputs [lmap out [dict get $cell outputs] {string tolower $out}]]
-                egwatt::session::use $name [dict get $corner name]
-                set record [egwatt::session::run_bench cycle $label [egwatt::render_deck event.sp $fields] \
-                                [list $point] [list egwatt::check::drive_cycle] \
-                                [list [dict get $corner model_file] $netlist $nodeset]]
-                set value [list egwatt::measure::value $record $label]
-
-                # outputs held through the arming edge, as the flip leaves them
-                foreach out [dict get $cell outputs] {
-                    set lower [string tolower $out]
-                    foreach {measure side} [list mid_$lower after end_$lower flip_after] {
-                        set values [expr {$side eq "after" ? [dict get $arming after] : [dict get $flip after]}]
-                        set level [expr {[dict get $values $out] ? $vdd : 0.0}]
-                        if {abs([{*}$value $measure] - $level) > 0.1 * $vdd} {
-                            egwatt::fail "$label: $out is at [{*}$value $measure] V, expected $level V"
-                        }
-                    }
-                }
-
-                # VDD energy less the leakage of the three states
-                set tin1 [expr {1e12 * [{*}$value tin1]}]
-                set tin2 [expr {1e12 * [{*}$value tin2]}]
-                set before [dict get $leakage [egwatt::logic::when $pins [dict get $arming before]] total_pw]
-                set armed [dict get $leakage [egwatt::logic::when $pins [dict get $arming after]] total_pw]
-                set after [dict get $leakage [egwatt::logic::when $pins [dict get $flip after]] total_pw]
-                set open [expr {$first_ps - $open_before}]
-                set measured [expr {-1e15 * $vdd * ([{*}$value q1] + [{*}$value q2])
-                                    - 1e-9 * ($before * ($tin1 - $open) + $armed * ($tin2 - $tin1) + $after * ($close - $tin2))}]
-                if {[dict get $flip kind] eq "arc" && [lindex [dict get $flip switches] 1] eq "rise"} {
-                    set measured [expr {$measured - $load * $vdd * $vdd}]
-                }
-
-                # what the written groups charge for the two edges
-                set charged [lookup_slew $table $slew]
-                if {$flip_group ne ""} {
-                    set charged [expr {$charged + [lookup_slew $flip_group $slew]}]
-                }
-                if {[dict get $flip kind] eq "arc"} {
-                    lassign [dict get $flip switches] switched switched_edge
-                    set charged [expr {$charged + [lookup [written_table $cell_group $switched ${switched_edge}_power] $slew $load]}]
-                }
-                lappend rows [list $label $charged $measured]
-                incr i
-            }
+    foreach cycle [cycle_events $cell] {
+        lassign $cycle arming flip
+        set held [dict get $model held [dict get $arming pin] [dict get $arming when] [dict get $arming edge]]
+        set runs [lmap pair [cycle_pairs [dict get $held slews]] {list {*}$pair [dict get $held load]}]
+        if {[llength [dict get $flip switches]] > 0} {
+            set middle [lindex [egwatt::interp::check_points [dict get $held slews]] 1]
+            lappend runs [list $middle $middle [lindex $arc_loads 1]]
+        }
+        foreach run $runs {
+            lassign $run arming_slew flip_slew load
+            set label "cycle_[dict get $arming label]_a[format %g $arming_slew]_c[format %g $flip_slew]"
+            if {$load != [dict get $held load]} { append label _l[format %g $load] }
+            set measured [cycle_energy $corner $cell $model $arming $flip $arming_slew $flip_slew $load $label]
+            lappend rows [list $label [cycle_charge $cell_group $model $arming $flip $arming_slew $flip_slew $load] $measured]
         }
     }
     if {[llength $rows] == 0} {
         return {}
     }
-    return [list [compare "armed cycles against direct runs" $rows $energy_pct $energy_fj]]
+    return [list [dict replace [compare "armed cycles against direct runs" $rows $energy_pct $energy_fj] listed 1]]
+}
+
+# Every clock cycle whose edges both switch the output, at the slew
+# pairs of the output's tables (rise, fall) with the first load check
+# point, and at the middle slew and load check points.
+proc egwatt::check::enabled_cycles {corner cell model cell_group} {
+    variable energy_pct
+    variable energy_fj
+    variable enabled_slew_pairs
+    set slews [dict get $model arcs slews]
+    set loads [egwatt::interp::check_points [dict get $model arcs loads]]
+    set middle [lindex [egwatt::interp::check_points $slews] 1]
+    set rows {}
+    foreach cycle [clock_cycles $cell] {
+        lassign $cycle rise fall
+        set runs [lmap pair [cycle_pairs $slews $enabled_slew_pairs] {list {*}$pair [lindex $loads 0]}]
+        lappend runs [list $middle $middle [lindex $loads 1]]
+        foreach run $runs {
+            lassign $run rise_slew fall_slew load
+            set label "clock_[dict get $rise label]_r[format %g $rise_slew]_f[format %g $fall_slew]_l[format %g $load]"
+            set measured [cycle_energy $corner $cell $model $rise $fall $rise_slew $fall_slew $load $label]
+            lappend rows [list $label [cycle_charge $cell_group $model $rise $fall $rise_slew $fall_slew $load] $measured]
+        }
+    }
+    if {[llength $rows] == 0} {
+        return {}
+    }
+    return [list [dict replace [compare "enabled cycles against direct runs" $rows $energy_pct $energy_fj] listed 1]]
 }
 
 # ----------------------------------------------------------------------
@@ -729,6 +930,7 @@ proc egwatt::check_power {args} {
     lappend results {*}[check::offgrid $corner $cell $model $cell_group]
     lappend results {*}[check::second_simulation $corner $cell $model $cell_group]
     lappend results {*}[check::armed_cycles $corner $cell $model $cell_group]
+    lappend results {*}[check::enabled_cycles $corner $cell $model $cell_group]
     lappend results [dict get [leakage::compare [dict get $model leakage] [leakage::holds $corner $cell]] outcome]
     session::finish
     session::write_work check $corner_name $name
@@ -749,6 +951,18 @@ proc egwatt::check::conclude {corner cell lib_file kind results} {
     foreach result $results {
         lappend lines [report_line $result]
         if {![dict get $result pass]} { lappend missed [dict get $result name] }
+    }
+
+    # every row of a listed check
+    foreach result $results {
+        if {![dict exists $result listed]} { continue }
+        lappend lines "[dict get $result name], every row:"
+        foreach row [dict get $result rows] {
+            set reference [dict get $row reference]
+            set error [expr {$reference == 0 ? "" : [format "%+7.3f%%" [expr {100.0 * ([dict get $row value] - $reference) / abs($reference)}]]}]
+            lappend lines [string trimright [format "  %-52s %-5s %9.4f against %9.4f  %s" [dict get $row label] \
+                               [expr {[dict get $row pass] ? "pass" : "MISS"}] [dict get $row value] $reference $error]]
+        }
     }
     foreach name $missed {
         lappend lines "missed: $name"

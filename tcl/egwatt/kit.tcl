@@ -395,7 +395,8 @@ proc egwatt::check::follows {second first} {
 # library's charge summed over the cycle:
 #   arming  a data edge from a settled state into an armed one, then the
 #           clock edge that flips the stored value (Egwatt books the
-#           flip on the data edge, the kit on the clock pin or output)
+#           flip on the clock group or its excess on the data edge, the
+#           kit on the clock pin or output)
 #   clock   a rising arc event from a settled state, then the falling
 #           edge of its pin that switches the output back (the kit books
 #           the rise of an enabled clock as 0 and its energy on the fall)

@@ -197,6 +197,11 @@ proc egwatt::logic::event_lines {cell} {
             dict lappend notes $label "excess on [lindex $key 0] [lindex $key 2] [lindex $key 1]"
         }
     }
+    dict for {key group} [dict get $booking groups] {
+        if {[dict get $group event] ne [dict get $group settled]} {
+            dict lappend notes [dict get $group event] "charged at every enabled fall of its when"
+        }
+    }
 
     set rows [list [list state pin edge after kind "booked on" when armed]]
     foreach event $events {
@@ -241,20 +246,11 @@ proc egwatt::logic::settled_input {cell event} {
     return [expr {[evaluate [dict get $cell attributes data_in] $values] == $stored}]
 }
 
-# Bookings of the held events of a cell. Each (pin, when, edge) group
-# books the event from the state whose stored value its data input
-# gives; that event's energy is on the output's arc when it switches
-# one. An armed event (a clock edge that flips a latch which a data
-# edge changed while it was opaque) meets a group booked for another
-# event, and OpenSTA charges it that group's value and the output's arc.
-# Its excess is booked on the data edge that armed it from a settled
-# state, because on the clock pin it would sit under a when that also
-# holds the settled event, and on the output it would be negative
-# (ICGx1 at TT: enabled GCLK fall 1.053 fJ, CLK fall that flips the
-# latch with GCLK held 1.284 fJ). arc_energy maps an output edge to
-# the arc event whose energy the output's table holds. Returns groups
-# (pin when edge -> kind, event, terms {{label sign} ...}) and the
-# events whose charge the booking does not make exact (unbooked).
+# Bookings of a cell's groups and output tables (doc/method.rst section
+# 3). arc_energy maps an output edge to the arc event whose energy its
+# table holds. Returns groups (pin when edge -> kind, event, settled,
+# terms {{label sign ?clock?} ...}, armed), outputs (output edge ->
+# terms) and the events whose charge the booking does not make exact.
 proc egwatt::logic::bookings {cell events arc_energy} {
     set name [dict get $cell name]
     set by_label [dict create]
@@ -277,28 +273,76 @@ proc egwatt::logic::bookings {cell events arc_energy} {
         set event [lindex $settled 0]
         set label [dict get $event label]
         set terms [expr {[dict get $event kind] eq "held" ? [list [list $label 1]] : {}}]
-        dict set groups $key [dict create kind [dict get $event kind] event $label terms $terms armed {}]
+        dict set groups $key [dict create kind [dict get $event kind] event $label settled $label \
+                                  terms $terms armed {}]
+    }
+    set outputs [dict create]
+    dict for {edge label} $arc_energy {
+        dict set outputs $edge [list [list $label 1]]
     }
 
-    # what OpenSTA charges an event: its group and the output's arc
-    set charged [list apply {{groups arc_energy event} {
+    # flips with the outputs held, on the clock groups of arc events,
+    # taken back by the arc energy event's table
+    set flips [lmap event $events {
+        if {[settled_input $cell $event] ||
+            [dict get $event stored] == [dict get $event after_stored]} { continue }
+        set event
+    }]
+    set moved [dict create]
+    foreach event $flips {
+        set key [list [dict get $event pin] [dict get $event when] [dict get $event edge]]
+        if {[dict get $event kind] ne "held" || [dict get $groups $key kind] ne "arc"} { continue }
+        set label [dict get $event label]
+        set settled [dict get $groups $key settled]
+        lassign [dict get $by_label $settled switches] output edge
+        dict set groups $key kind held
+        dict set groups $key event $label
+        dict set groups $key terms [list [list $label 1]]
+        dict lappend moved $edge $settled
+        if {[dict exists $arc_energy $edge] && [dict get $arc_energy $edge] eq $settled} {
+            dict lappend outputs $edge [list $label -1]
+        }
+    }
+
+    # every arc group of a moved output edge, with the arc energy event's
+    dict for {edge labels} $moved {
+        if {![dict exists $arc_energy $edge]} {
+            egwatt::fail "no arc energy event for [lindex [dict get $by_label [lindex $labels 0] switches] 0] $edge"
+        }
+        dict for {key group} $groups {
+            if {[dict get $group kind] eq "arc" &&
+                [lindex [dict get $by_label [dict get $group settled] switches] 1] eq $edge &&
+                [dict get $by_label [dict get $group settled] pin] eq [dict get $by_label [lindex $labels 0] pin]} {
+                egwatt::fail "$name: [lindex $key 0] [lindex $key 2] under [lindex $key 1] holds no flip with the outputs held, while other groups of its arc do"
+            }
+        }
+        if {[dict get $arc_energy $edge] ni $labels} {
+            egwatt::fail "$name: the $edge arc energy event [dict get $arc_energy $edge] has no flip on its clock group"
+        }
+    }
+
+    # what OpenSTA charges an event: its group and the output's table
+    set charged [list apply {{groups outputs event} {
         set key [list [dict get $event pin] [dict get $event when] [dict get $event edge]]
         set terms [dict get $groups $key terms]
         if {[dict get $event kind] eq "arc"} {
             lassign [dict get $event switches] output edge
-            if {![dict exists $arc_energy $edge]} {
+            if {![dict exists $outputs $edge]} {
                 egwatt::fail "no arc energy event for $output $edge"
             }
-            lappend terms [list [dict get $arc_energy $edge] 1]
+            lappend terms {*}[dict get $outputs $edge]
         }
         return $terms
-    }} $groups $arc_energy]
+    }} $groups $outputs]
 
-    # excess of each armed clock edge, on the data edges that arm it
+    # excess of each other armed flip, on the data edges that arm it, at
+    # the clock's slew
     set unbooked {}
     foreach event $events {
         if {[settled_input $cell $event]} { continue }
         set label [dict get $event label]
+        set key [list [dict get $event pin] [dict get $event when] [dict get $event edge]]
+        if {[dict get $groups $key event] eq $label} { continue }
         set arming [lmap candidate $events {
             if {[dict get $candidate after] ne [dict get $event before] ||
                 [dict get $candidate after_stored] != [dict get $event stored] ||
@@ -310,10 +354,10 @@ proc egwatt::logic::bookings {cell events arc_energy} {
             lappend unbooked $label
             continue
         }
-        set excess [list [list $label 1]]
+        set excess [list [list $label 1 clock]]
         foreach term [{*}$charged $event] {
             lassign $term term_label sign
-            lappend excess [list $term_label [expr {-$sign}]]
+            lappend excess [list $term_label [expr {-$sign}] clock]
         }
         foreach candidate $arming {
             set key [list [dict get $candidate pin] [dict get $candidate when] [dict get $candidate edge]]
@@ -321,5 +365,5 @@ proc egwatt::logic::bookings {cell events arc_energy} {
             dict set groups $key armed [concat [dict get $groups $key armed] [list $label]]
         }
     }
-    return [dict create groups $groups unbooked $unbooked]
+    return [dict create groups $groups outputs $outputs unbooked $unbooked]
 }

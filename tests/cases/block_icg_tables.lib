@@ -72,6 +72,36 @@ library (block_icg_tables) {
           values ("0.75");
         }
       }
+      internal_power () {
+        when : "(ENA * !SE)";
+        related_pg_pin : VDD;
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (scalar) {
+          values ("1.20");
+        }
+      }
+      internal_power () {
+        when : "(!ENA * SE)";
+        related_pg_pin : VDD;
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (scalar) {
+          values ("1.22");
+        }
+      }
+      internal_power () {
+        when : "(ENA * SE)";
+        related_pg_pin : VDD;
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (scalar) {
+          values ("1.24");
+        }
+      }
     }
     pin (GCLK) {
       direction : output;
@@ -103,7 +133,7 @@ library (block_icg_tables) {
         fall_power (power_template_2x2) {
           index_1 ("10, 30");
           index_2 ("1, 5");
-          values ("3.0, 4.0", "3.4, 4.4");
+          values ("1.8, 2.8", "2.2, 3.2");
         }
       }
     }

@@ -139,11 +139,11 @@ library (egwatt_charged_icg) {
         related_pg_pin : VDD;
         rise_power (passive_template_3) {
           index_1 ("5, 20, 80");
-          values ("1.056, 1.32, 1.98");
+          values ("0.032, 0.04, 0.06");
         }
         fall_power (passive_template_3) {
           index_1 ("5, 20, 80");
-          values ("0.112, 0.14, 0.21");
+          values ("1.36, 1.43, 1.605");
         }
       }
       internal_power () {
@@ -194,11 +194,11 @@ library (egwatt_charged_icg) {
         related_pg_pin : VDD;
         rise_power (passive_template_3) {
           index_1 ("5, 20, 80");
-          values ("1.072, 1.34, 2.01");
+          values ("0.024, 0.03, 0.045");
         }
         fall_power (passive_template_3) {
           index_1 ("5, 20, 80");
-          values ("0.128, 0.16, 0.24");
+          values ("1.376, 1.45, 1.635");
         }
       }
       internal_power () {
@@ -245,6 +245,39 @@ library (egwatt_charged_icg) {
           values ("0.504, 0.63, 0.945");
         }
       }
+      internal_power () {
+        when : "(!ENA * SE)";
+        related_pg_pin : VDD;
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_template_3) {
+          index_1 ("5, 20, 80");
+          values ("1.048, 1.31, 1.965");
+        }
+      }
+      internal_power () {
+        when : "(ENA * !SE)";
+        related_pg_pin : VDD;
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_template_3) {
+          index_1 ("5, 20, 80");
+          values ("1.024, 1.28, 1.92");
+        }
+      }
+      internal_power () {
+        when : "(ENA * SE)";
+        related_pg_pin : VDD;
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_template_3) {
+          index_1 ("5, 20, 80");
+          values ("1.064, 1.33, 1.995");
+        }
+      }
     }
     pin (GCLK) {
       direction : output;
@@ -273,7 +306,7 @@ library (egwatt_charged_icg) {
         fall_power (power_template_3x2) {
           index_1 ("5, 20, 80");
           index_2 ("0.72, 1.44");
-          values ("0.84, 0.85", "1.05, 1.06", "1.575, 1.585");
+          values ("-0.184, -0.174", "-0.23, -0.22", "-0.345, -0.335");
         }
       }
     }

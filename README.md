@@ -92,9 +92,11 @@ Each flop's input pins carry one `internal_power` group for each state of the ot
 groups name D and QN, and D's name CLK and QN. A clock rise that switches QN is written as 0 on CLK,
 because its energy is on QN's arc. The clock gate ICGx1 is written as a
 `clock_gating_integrated_cell` with a latch group, and its pins' groups name the other inputs only
-(ENA, SE, CLK), never GCLK. Its enabled clock edges are GCLK's arcs, its gated clock edges are on CLK
-under `(!ENA * !SE)`, and the latch flip that follows an ENA or SE edge while CLK is high is booked
-on that edge (section 3 of `doc/method.rst`). OpenSTA 3.1 reads these tables as described below.
+(ENA, SE, CLK), never GCLK. Its gated clock edges are on CLK under `(!ENA * !SE)`. Under the
+enabling whens the CLK fall holds the fall that flips the latch to 1 with GCLK held low, and GCLK's
+fall arc holds the enabled fall less that flip, so it is negative. The excess of the
+flip to 0 as GCLK falls is booked on the ENA or SE fall with CLK high that armed it, at one clock
+slew (section 3 of `doc/method.rst`). OpenSTA 3.1 reads these tables as described below.
 
 - Its power engine ignores `set_case_analysis` and `set_logic_zero`. A held input is set with
   `set_power_activity -input_ports d -activity 0 -duty 1` (or duty 0), and a held flop output with
