@@ -1,12 +1,12 @@
 # Accuracy of the CI Sample
 
-The figures below come from a run of `.ci/run` on a clean clone of commit a4b0cc7 on 2026-12-21,
+The figures below come from a run of `.ci/run` on a clean clone of commit c35ad42 on 2026-12-21,
 with the locked specification folder beside it, HOME empty, and the run held to two cores by
 `taskset -c 0,1`. Both cells of the sample, DFFHQNx1_ASAP7_75t_R and ICGx1_ASAP7_75t_R, were
 characterised afresh at both sample corners with their arcs, held events, leakage and capacitance.
-`make -j2 check` took 2026 s and the whole of `.ci/run` 2029 s (33.8 min), against the 60-minute
-limit of CI. A `make -j2 sample` after touching `config/corners.tcl` in the same clone took 6 s and
-ran no bench. `tclsh tests/all.tcl` ended with 784 passed, 0 failed, 0 skipped.
+`make -j2 check` took 2227 s and the whole of `.ci/run` 2231 s (37.2 min), against the 60-minute
+limit of CI. A `make -j2 sample` after touching `config/corners.tcl` in the same clone took 9.2 s
+and ran no bench. `tclsh tests/all.tcl` ended with 825 passed, 0 failed, 0 skipped.
 
 ## 1. Own Checks
 
@@ -38,26 +38,29 @@ worst error above the percentage bound passed by the absolute floor.
 | Check | Bound | ss_0p63v_125c worst | ss median | tt_0p70v_25c worst | tt median |
 |---|---|---|---|---|---|
 | leakage states | 0.1 % or 0.0 | 0.0003 % (10371.1 against 10371.1) | 3.9e-05 % | 0.0002 % (231.06 against 231.06) | 0.0001 % |
-| bench bookkeeping | 0.1 % or 0.0 | 0.0005 % (0.100734 against 0.100734) | 3.5e-05 % | 0.0005 % (1.03331 against 1.03331) | 9.0e-05 % |
-| bench bookkeeping, held | 0.1 % or 0.0 | 0.0004 % (1.08019 against 1.08019) | 6.9e-05 % | 0.0004 % (-1.31323e-06 against -1.31323e-06) | 5.9e-05 % |
+| bench bookkeeping | 0.1 % or 0.0 | 0.0005 % (0.100734 against 0.100734) | 6.2e-05 % | 0.0004 % (-0.105725 against -0.105725) | 6.9e-05 % |
+| bench bookkeeping, held | 0.1 % or 0.0 | 0.0005 % (1.01465 against 1.01465) | 6.7e-05 % | 0.0004 % (1.29991 against 1.29991) | 5.9e-05 % |
 | off-grid delay | 5.0 % or 2.0 | 1.40 % (52.1365 against 52.8775) | 0.26 % | 1.54 % (36.0091 against 36.5742) | 0.35 % |
 | off-grid slew | 5.0 % or 2.0 | 0.66 % (21.7707 against 21.9163) | 0.06 % | 0.46 % (41.0708 against 40.883) | 0.06 % |
-| off-grid energy | 5.0 % or 0.01 | 5.42 % (0.0560387 against 0.0531561) | 0.50 % | 2.53 % (0.0994626 against 0.0970058) | 0.52 % |
-| off-grid held energy, rise | 5.0 % or 0.01 | 0.67 % (-0.130689 against -0.131574) | 0.17 % | 0.53 % (-0.200705 against -0.201765) | 0.19 % |
-| off-grid held energy, fall | 5.0 % or 0.01 | 2.75 % (0.154634 against 0.159011) | 0.12 % | 1.39 % (0.209282 against 0.212241) | 0.10 % |
-| second simulation energy | 1.0 % or 0.001 | 0.23 % (0.0677054 against 0.0678629) | 0.03 % | 0.08 % (0.0679314 against 0.0679874) | 0.01 % |
+| off-grid energy | 5.0 % or 0.01 | 5.42 % (0.0560387 against 0.0531561) | 0.93 % | 2.53 % (0.0994626 against 0.0970058) | 0.98 % |
+| off-grid held energy, rise | 5.0 % or 0.01 | 2.27 % (0.059211 against 0.0578972) | 0.20 % | 0.53 % (-0.200705 against -0.201765) | 0.29 % |
+| off-grid held energy, fall | 5.0 % or 0.01 | 0.33 % (1.12723 against 1.12356) | 0.06 % | 0.23 % (1.4024 against 1.39913) | 0.09 % |
+| second simulation energy | 1.0 % or 0.001 | 0.76 % (-0.0584637 against -0.0589119) | 0.16 % | 0.08 % (0.0679314 against 0.0679874) | 0.02 % |
 | second simulation held energy | 1.0 % or 0.001 | 0.08 % (0.604925 against 0.605439) | 0.02 % | 0.89 % (0.885188 against 0.893113) | 0.03 % |
 | second simulation peak current | 5.0 % or 0.0 | 0.13 % (0.0236553 against 0.0236869) | 0.01 % | 0.07 % (0.0883642 against 0.0883054) | 0.03 % |
-| armed cycles against direct runs | 5.0 % or 0.01 | 1.20 % (1.07912 against 1.09217) | 0.51 % | 0.84 % (1.38519 against 1.39697) | 0.64 % |
+| armed cycles against direct runs | 5.0 % or 0.01 | 3.15 % (1.7644 against 1.82177) | 0.62 % | 2.48 % (2.19883 against 2.25469) | 0.49 % |
+| enabled cycles against direct runs | 5.0 % or 0.01 | 0.62 % (0.844626 against 0.839443) | 0.33 % | 0.43 % (1.05424 against 1.0497) | 0.32 % |
 | leakage against hold | 5.0 % or 1.0 | 0.01 % (6321.55 against 6320.67) | 0.0029 % | 0.28 % (215.127 against 215.726) | 0.08 % |
-| charged per state, held events | 1.0 % or 0.0 | 0.0015 % (0.0053012 against 0.00530112) | 5.8e-05 % | 0.0006 % (0.0080209 against 0.00802095) | 0.0002 % |
+| charged per state, held events | 1.0 % or 0.0 | 0.0015 % (0.0053012 against 0.00530112) | 0.0001 % | 0.0006 % (0.0080209 against 0.00802095) | 0.0002 % |
 | charged per state, leakage | 1.0 % or 0.0 | 0.0003 % (10371.1 against 10371.1) | 3.9e-05 % | 0.0002 % (231.06 against 231.06) | 0.0001 % |
-
 
 The worst ICGx1 off-grid energy at ss_0p63v_125c is the GCLK rise at the geometric middles of the
 middle slew interval and the first load interval, 0.0029 fJ apart, which passes by the 0.01 fJ
-floor. The held tables of ICGx1 that book an armed flip are checked
-term by term and, as wholes, by the armed cycles.
+floor. The armed-cycle check ran 46 cycles at each corner, the enabling and disabling cycles of ENA
+and of SE at three equal slews and eight unequal pairs, and two disabling cycles at a second load.
+Its worst row at both corners is the disabling cycle with ENA at 20 ps and CLK at 320 ps, charged
+the excess of the flip at the clock slew of 160 ps (section 7). The enabled-cycle check ran 18
+cycles at each corner, six in each enabling state.
 
 ## 2. Kit Medians at tt_0p70v_25c
 
@@ -69,12 +72,12 @@ own booking (`doc/method.rst` sections 10.1 and 10.2).
 | DFFHQNx1 | kit arc energy | 98 | 1.32 % | 5.19 % | median 40 % |
 | DFFHQNx1 | kit held energy | 98 | 3.37 % | 49.95 % | median 40 % |
 | DFFHQNx1 | kit leakage | 8 | 27.00 % | 30.37 % | median 40 % |
-| ICGx1 | kit arc energy | 147 | 1.73 % | 15.07 % | median 40 % |
+| ICGx1 | kit arc energy | 147 | 1.74 % | 15.11 % | median 40 % |
 | ICGx1 | kit held energy | 126 | 3.03 % | 6113 % | median 40 % |
 | ICGx1 | kit leakage | 12 | 26.30 % | 29.68 % | median 40 % |
 
 The worst held entry of ICGx1 is an ENA rise with SE high, where Egwatt writes 0.00023 fJ and the
-kit 0.0000037 fJ. The arming cycles lie within 1.1 to 1.7 % of the kit at their median and 4.6 %
+kit 0.0000037 fJ. The arming cycles lie within 2.0 to 2.2 % of the kit at their median and 6.5 %
 at worst.
 
 ## 3. Block Power at 1 GHz
@@ -86,22 +89,22 @@ the power of a clock-stopped span of the same run, in uW (`build/reports/block_C
 |---|---:|---:|---:|---:|---:|---|
 | held flop, ss_0p63v_125c | 0.9247 | 0.9516 | +2.90 % | 0.9516 | +2.90 % | pass |
 | divide-by-2, ss | 1.9371 | 2.1274 | +9.83 % | 1.9228 | -0.74 % | pass |
-| gated, ENA high, ss | 4.9246 | 5.0058 | +1.65 % | 5.0058 | +1.65 % | pass |
+| gated, ENA high, ss | 4.9246 | 5.0061 | +1.66 % | 5.0061 | +1.66 % | pass |
 | gated, ENA low, ss | 0.2633 | 3.0893 | +1073 % | 0.2649 | +0.60 % | listed |
 | gated, ENA low, GCLK given, ss | 0.2633 | 0.2649 | +0.60 % | 0.2649 | +0.60 % | pass |
-| gated, test mode, ss | 4.9246 | 2.8245 | -42.65 % | 5.0058 | +1.65 % | listed |
-| gated, test mode, GCLK given, ss | 4.9246 | 5.0058 | +1.65 % | 5.0058 | +1.65 % | pass |
-| gated, ENA toggled, ss | 3.2442 | 4.5230 | +39.42 % | 3.2579 | +0.42 % | listed |
-| gated, ENA toggled, GCLK given, ss | 3.2442 | 3.2716 | +0.84 % | 3.2579 | +0.42 % | pass |
+| gated, test mode, ss | 4.9246 | 3.8383 | -22.06 % | 5.0060 | +1.65 % | listed |
+| gated, test mode, GCLK given, ss | 4.9246 | 5.0060 | +1.65 % | 5.0060 | +1.65 % | pass |
+| gated, ENA toggled, ss | 3.2442 | 4.2782 | +31.87 % | 3.2748 | +0.94 % | listed |
+| gated, ENA toggled, GCLK given, ss | 3.2442 | 3.2801 | +1.11 % | 3.2748 | +0.94 % | pass |
 | held flop, tt_0p70v_25c | 1.1699 | 1.2005 | +2.62 % | 1.2005 | +2.62 % | pass |
 | divide-by-2, tt | 2.4326 | 2.6727 | +9.87 % | 2.4133 | -0.79 % | pass |
-| gated, ENA high, tt | 6.2305 | 6.3249 | +1.52 % | 6.3249 | +1.52 % | pass |
+| gated, ENA high, tt | 6.2305 | 6.3248 | +1.51 % | 6.3248 | +1.51 % | pass |
 | gated, ENA low, tt | 0.3293 | 3.9076 | +1087 % | 0.3316 | +0.69 % | listed |
 | gated, ENA low, GCLK given, tt | 0.3293 | 0.3316 | +0.69 % | 0.3316 | +0.69 % | pass |
-| gated, test mode, tt | 6.2305 | 3.5761 | -42.60 % | 6.3249 | +1.52 % | listed |
-| gated, test mode, GCLK given, tt | 6.2305 | 6.3249 | +1.52 % | 6.3249 | +1.52 % | pass |
-| gated, ENA toggled, tt | 4.1039 | 5.7231 | +39.46 % | 4.1258 | +0.53 % | listed |
-| gated, ENA toggled, GCLK given, tt | 4.1039 | 4.1418 | +0.92 % | 4.1258 | +0.53 % | pass |
+| gated, test mode, tt | 6.2305 | 4.8677 | -21.87 % | 6.3246 | +1.51 % | listed |
+| gated, test mode, GCLK given, tt | 6.2305 | 6.3246 | +1.51 % | 6.3246 | +1.51 % | pass |
+| gated, ENA toggled, tt | 4.1039 | 5.4067 | +31.75 % | 4.1392 | +0.86 % | listed |
+| gated, ENA toggled, GCLK given, tt | 4.1039 | 4.1485 | +1.09 % | 4.1392 | +0.86 % | pass |
 
 The listed cases stand on `signoff/pending` with these figures. Each misses by OpenSTA's own
 activities for GCLK and the flops behind it, and passes with GCLK's activity set on the gate's pin.
@@ -130,54 +133,68 @@ mapped netlists with no warning.
 ## 5. Sign-off
 
 `signoff run signoff/sample.toml` ended in SIGNOFF OPEN. The checks lock, rebuilt, liberty,
-reference, logic and faults passed. In arcs 67 of 69 items passed, and the two that failed are the
-energy items of ENA and SE of ICGx1 at tt_0p70v_25c, which stand on `signoff/pending` as `tool:`
-rows: signoff reads the rise plus fall of the arming groups (!SE * CLK) and (!ENA * CLK) as the
-energy of the data edges alone (0.39 to 0.52 fJ), while those groups also hold the latch flip that
-the edges arm (written 1.621 and 1.664 fJ at 5 ps). The own armed-cycle check stands in for them.
-Signoff noted that the library leaves out the setup and hold arcs of D, ENA and SE, which the
-constraint benches will add.
+reference, logic and faults passed. In arcs 65 of 69 items passed. The four that failed stand on
+`signoff/pending` as `tool:` rows. The energy items of ENA and SE of ICGx1 at tt_0p70v_25c read the
+rise plus fall of the arming groups (!SE * CLK) and (!ENA * CLK) as the energy of the data edges
+alone (0.39 to 0.52 fJ), while those groups also hold the excess of the latch flip to 0 that the
+edges arm (written 1.644 and 1.688 fJ at 5 ps). The energy items of GCLK at both corners read
+GCLK's rise plus fall as the enabled clock edges alone (0.91 to 1.61 fJ), while GCLK's fall holds
+the enabled fall less the flip to 1 that the CLK fall groups under the enabling whens hold (written
+-0.118 and -0.171 fJ at 5 ps). The own armed-cycle check, the enabled-cycle check and the block case
+with ENA high stand in for them. Signoff noted that the library leaves out the setup and hold arcs of
+D, ENA and SE, which the constraint benches will add.
 
 ## 6. Step and Index Points
 
 The halving test chose 1 ps for DFFHQNx1 at both corners and for ICGx1 at ss_0p63v_125c (energy
 moved 0.0040 fJ from 1 to 0.5 ps), and 0.5 ps for ICGx1 at tt_0p70v_25c (0.0126 fJ from 1 to 0.5
-ps, 0.0029 fJ from 0.5 to 0.25 ps). No index point was added to any table. The commits after
-a4b0cc7 add a point of every held event to the halving test, which leaves these steps as they are.
+ps, 0.0029 fJ from 0.5 to 0.25 ps). No index point was added to any table.
 
-## 7. DFFHQNx1 Against the Previous Library
+## 7. Armed and Enabled Cycles at the Five Release Corners
 
-Every event bench now starts from the state writer's node voltages (`doc/method.rst` section 4),
-so DFFHQNx1's tables moved against the library written before this issue (a clean build of commit
-57c8376, equal in every value to that of 9f2ba35). The largest differences are given below.
+In the development tree at commit c35ad42, `make -j8 all` characterised both cells at all five
+corners, and `bin/egwatt check CORNER CELL` ran every own check of each cell at each corner. The
+excess of the flip to 0 is read at a clock slew of 160 ps at every corner. The cycles of ENA with SE
+low are given below in fJ, at 0.72 fF, charged by the written groups against one ngspice run of both
+edges (`build/reports/own_CORNER_ICGx1_ASAP7_75t_R.txt`). The errors of the cycles of SE lie within
+0.09 % of these.
 
-| Kind | ss_0p63v_125c | tt_0p70v_25c |
-|---|---|---|
-| energy | 0.0515 fJ, CLK fall under (!D * QN) at 320 ps (0.6694 to 0.6180) | 0.0567 fJ, the same table (0.8249 to 0.7682) |
-| delay | 0.485 ps, QN fall (214.614 to 215.099) | 0.428 ps, QN fall (141.162 to 141.590) |
-| slew | 0.144 ps, QN fall | 0.118 ps, QN fall |
-| capacitance, leakage | equal | equal |
+| Corner | Cycle, ENA and CLK slews (ps) | Charged | ngspice | Error |
+|---|---|---:|---:|---:|
+| ff_0p77v_0c | enable, 250 and 20 | 1.9239 | 1.9291 | -0.27 % |
+| ff_0p77v_0c | disable, 250 and 20 | 2.6667 | 2.5938 | +2.81 % |
+| ff_0p77v_0c | enable, 7 and 110 | 1.9200 | 1.9217 | -0.09 % |
+| ff_0p77v_0c | disable, 20 and 320 | 3.3247 | 3.4507 | -3.65 % |
+| ss_0p63v_125c | enable, 250 and 20 | 1.1155 | 1.1174 | -0.17 % |
+| ss_0p63v_125c | disable, 250 and 20 | 1.5208 | 1.5014 | +1.29 % |
+| ss_0p63v_125c | disable, 20 and 320 | 1.7644 | 1.8218 | -3.15 % |
+| tt_0p70v_25c | enable, 250 and 20 | 1.4110 | 1.4166 | -0.39 % |
+| tt_0p70v_25c | disable, 250 and 20 | 1.9318 | 1.9182 | +0.71 % |
+| tt_0p70v_25c | disable, 20 and 320 | 2.1988 | 2.2547 | -2.48 % |
+| ss_0p63v_100c | enable, 250 and 20 | 1.0934 | 1.0974 | -0.37 % |
+| ss_0p63v_100c | disable, 20 and 320 | 1.6747 | 1.7193 | -2.59 % |
+| ss_0p567v_125c | enable, 250 and 20 | 0.8734 | 0.8755 | -0.25 % |
+| ss_0p567v_125c | disable, 20 and 320 | 1.3079 | 1.3366 | -2.15 % |
 
-The held flop of the block check moved from +4.4 and +4.0 % to +2.9 and +2.6 %, and the divider
-from +10.3 and +10.4 % (listed) to +9.8 and +9.9 % (pass).
+Every armed cycle passed at every corner. The enabling cycles lie within 0.50 %, and the worst
+disabling cycle at each corner is the one with the clock at 320 ps, whose excess lies furthest from
+its value at 160 ps. The enabled cycles lie within 0.65 % at every corner.
 
 ## 8. Other Corners
 
-In the development tree at commit 97ec610, `make -j5 all` characterised both cells at all five
-corners, and `bin/egwatt check CORNER CELL` ran every own check of each cell at the three corners
-outside the CI sample. Every check passed. The halving test chose 1 ps for DFFHQNx1 at every corner
-(2 ps at ff_0p77v_0c before the held point joined the test, where the held D fall then stopped its
-index points) and 1 ps for ICGx1, 0.5 ps at ff_0p77v_0c. No index point was added.
+The same development run checked both cells at the three corners outside the CI sample. Every check
+passed. The halving test chose 1 ps for DFFHQNx1 at every corner and 1 ps for ICGx1, 0.5 ps at
+ff_0p77v_0c. No index point was added.
 
 | Corner | Cell | Checks passed | Worst off-grid delay | Kit medians: arc, held, leakage |
 |---|---|---:|---:|---|
 | ss_0p567v_125c | DFFHQNx1 | 14 of 14 | 1.06 % | not shipped |
-| ss_0p567v_125c | ICGx1 | 15 of 15 | 1.50 % | not shipped |
+| ss_0p567v_125c | ICGx1 | 16 of 16 | 1.50 % | not shipped |
 | ss_0p63v_100c | DFFHQNx1 | 17 of 17 | 1.06 % | 2.11, 4.28, 23.9 % |
-| ss_0p63v_100c | ICGx1 | 18 of 18 | 1.43 % | 2.17, 3.67, 22.6 % |
+| ss_0p63v_100c | ICGx1 | 19 of 19 | 1.43 % | 2.19, 3.63, 22.6 % |
 | ff_0p77v_0c | DFFHQNx1 | 17 of 17 | 1.15 % | 1.51, 3.80, 19.9 % |
-| ff_0p77v_0c | ICGx1 | 18 of 18 | 1.80 % | 2.18, 3.67, 20.4 % |
+| ff_0p77v_0c | ICGx1 | 19 of 19 | 1.80 % | 2.20, 3.92, 20.4 % |
 
-The ICGx1 ENA fall under (!SE * CLK) at ff_0p77v_0c falls from 0.298 fJ at 5 ps to 0.105 fJ at
-320 ps (Egwatt Design Review, section 5, H8). The block check, the timed paths and signoff were not
-run at these corners.
+The worst ICGx1 off-grid energy at ff_0p77v_0c is GCLK's fall at the geometric middles of the last
+slew and load intervals, -0.0480 against -0.0406 fJ, 0.0074 fJ apart, which passes by the 0.01 fJ
+floor. The block check, the timed paths and signoff were not run at these corners.
