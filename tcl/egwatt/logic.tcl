@@ -283,13 +283,13 @@ proc egwatt::logic::bookings {cell events arc_energy} {
 
     # flips with the outputs held, on the clock groups of arc events,
     # taken back by the arc energy event's table
-    set flips [lmap event $events {
+    set armed_flips [lmap event $events {
         if {[settled_input $cell $event] ||
             [dict get $event stored] == [dict get $event after_stored]} { continue }
         set event
     }]
     set moved [dict create]
-    foreach event $flips {
+    foreach event $armed_flips {
         set key [list [dict get $event pin] [dict get $event when] [dict get $event edge]]
         if {[dict get $event kind] ne "held" || [dict get $groups $key kind] ne "arc"} { continue }
         set label [dict get $event label]
