@@ -325,13 +325,13 @@ namespace eval egwatt [list source [file join [file dirname [file dirname [file 
 set cases [file join [file dirname [file normalize [info script]]] cases]
 
 test check-cycles-1 {clock gate cycles: each armed flip with the edges that arm it from a settled state} -body {
-    lmap cycle [egwatt::check::cycle_events [egwatt::cell ICGx1_ASAP7_75t_R]] {
+    lmap cycle [egwatt::check::cycles_of [egwatt::cell ICGx1_ASAP7_75t_R] arming] {
         lmap event $cycle {dict get $event label}
     }
-} -result {{se_fall_ena0_se1_clk1_gclk1 clk_fall_ena0_se0_clk1_gclk1} {ena_fall_ena1_se0_clk1_gclk1 clk_fall_ena0_se0_clk1_gclk1} {se_rise_ena0_se0_clk1_gclk0 clk_fall_ena0_se1_clk1_gclk0} {ena_rise_ena0_se0_clk1_gclk0 clk_fall_ena1_se0_clk1_gclk0}}
+} -result {{ena_rise_ena0_se0_clk1_gclk0 clk_fall_ena1_se0_clk1_gclk0} {se_rise_ena0_se0_clk1_gclk0 clk_fall_ena0_se1_clk1_gclk0} {se_fall_ena0_se1_clk1_gclk1 clk_fall_ena0_se0_clk1_gclk1} {ena_fall_ena1_se0_clk1_gclk1 clk_fall_ena0_se0_clk1_gclk1}}
 
 test check-cycles-2 {a flop has no armed cycle} -body {
-    egwatt::check::cycle_events [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    egwatt::check::cycles_of [egwatt::cell DFFHQNx1_ASAP7_75t_R] arming
 } -result {}
 
 test check-cycles-3 {slew pairs: equal slews at the check points, then the unequal rows both ways} -body {
@@ -354,17 +354,17 @@ test check-cycles-6 {a pair of three slews, a slew of 0 and a negative slew fail
 } -result {{cycle slew pair '20 250 7' is not {first second} in ps} {cycle slew pair '0 20' is not {first second} in ps} {cycle slew pair '20 -5' is not {first second} in ps}}
 
 test check-cycles-7 {clock cycles: enabled CLK rise and fall in each enabling state, none for a flop} -body {
-    list [lmap cycle [egwatt::check::clock_cycles [egwatt::cell ICGx1_ASAP7_75t_R]] {
+    list [lmap cycle [egwatt::check::cycles_of [egwatt::cell ICGx1_ASAP7_75t_R] clock] {
               lmap event $cycle {dict get $event label}
-          }] [egwatt::check::clock_cycles [egwatt::cell DFFHQNx1_ASAP7_75t_R]]
+          }] [egwatt::check::cycles_of [egwatt::cell DFFHQNx1_ASAP7_75t_R] clock]
 } -result {{{clk_rise_ena0_se1_clk0_gclk0 clk_fall_ena0_se1_clk1_gclk1} {clk_rise_ena1_se0_clk0_gclk0 clk_fall_ena1_se0_clk1_gclk1} {clk_rise_ena1_se1_clk0_gclk0 clk_fall_ena1_se1_clk1_gclk1}} {}}
 
 # At 0.7 V, a 20 ps rise at 50 ps ramps for 25 ps and a 40 ps fall at
 # 400 ps for 50 ps; the enabled cycle's CLK makes both edges.
 test check-cycles-9 {cycle sources: two pins each with its edge, or one pin with both} -body {
     set cell [egwatt::cell ICGx1_ASAP7_75t_R]
-    lassign [lindex [egwatt::check::clock_cycles $cell] 1] rise fall
-    lassign [lindex [egwatt::check::cycle_events $cell] 3] arming flip
+    lassign [lindex [egwatt::check::cycles_of $cell clock] 1] rise fall
+    lassign [lindex [egwatt::check::cycles_of $cell arming] 0] arming flip
     list [lsearch -inline [split [egwatt::check::cycle_sources $cell $rise $fall 0.7 20 40 50 400] \n] vCLK*] \
          [lsearch -all -inline -regexp [split [egwatt::check::cycle_sources $cell $arming $flip 0.7 20 40 50 400] \n] {^v(ENA|CLK)}]
 } -result {{vCLK CLK 0 pwl(0 0 50p 0 75p 0.7 400p 0.7 450p 0)} {{vENA ENA 0 pwl(0 0 50p 0 75p 0.7)} {vCLK CLK 0 pwl(0 0.7 400p 0.7 450p 0)}}}
@@ -378,7 +378,7 @@ test check-cycles-8 {what the written groups charge an enabled cycle} -body {
     set cell [egwatt::cell ICGx1_ASAP7_75t_R]
     set group [egwatt::check::read_cell [file join $cases charged_icg.lib] ICGx1_ASAP7_75t_R]
     set model [egwatt::read_text [file join $cases charged_icg.dict]]
-    lassign [lindex [egwatt::check::clock_cycles $cell] 1] rise fall
+    lassign [lindex [egwatt::check::cycles_of $cell clock] 1] rise fall
     format %.6f [egwatt::check::cycle_charge $group $model $rise $fall 10 50 1.08]
 } -result 1.363333
 
@@ -392,7 +392,7 @@ test check-cycles-5 {what the written groups charge a cycle, slews in both order
     set cell [egwatt::cell ICGx1_ASAP7_75t_R]
     set group [egwatt::check::read_cell [file join $cases charged_icg.lib] ICGx1_ASAP7_75t_R]
     set model [egwatt::read_text [file join $cases charged_icg.dict]]
-    lassign [egwatt::check::cycle_events $cell] - disable - enable
+    lassign [egwatt::check::cycles_of $cell arming] enable - - disable
     lmap {cycle arming clock} [list $enable 50 10 $enable 10 50 $disable 50 10] {
         lassign $cycle first second
         format %.6f [egwatt::check::cycle_charge $group $model $first $second $arming $clock 0.72]

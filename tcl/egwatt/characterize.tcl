@@ -232,14 +232,7 @@ proc egwatt::booked_energies {where terms energy_of slews {negative forbidden}} 
 # the index whose sum differs least, at worst, from the sums at every
 # slew of the index. The first such slew wins a tie.
 proc egwatt::clock_slew {terms energy_of slews} {
-    set sums [lmap slew $slews {
-        set sum 0.0
-        foreach term $terms {
-            lassign $term label sign
-            set sum [expr {$sum + $sign * [{*}$energy_of $label $slew]}]
-        }
-        set sum
-    }]
+    set sums [booked_energies "clock slew" $terms $energy_of $slews allowed]
     set best ""
     foreach slew $slews sum $sums {
         set worst 0.0

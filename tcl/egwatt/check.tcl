@@ -695,41 +695,18 @@ proc egwatt::check::drive_cycle {point where} {
     return [dict create lines [egwatt::session::send $lines $where]]
 }
 
-# Cycles of a cell: every armed flip with each data edge that arms it
-# from a settled state, as {arming flip} pairs in event order.
-proc egwatt::check::cycle_events {cell} {
-    set events [egwatt::logic::events $cell]
-    set cycles {}
-    foreach flip $events {
-        if {[egwatt::logic::settled_input $cell $flip] ||
-            [dict get $flip stored] == [dict get $flip after_stored]} { continue }
-        foreach arming $events {
-            if {[dict get $arming kind] ne "held" || ![egwatt::logic::settled_input $cell $arming] ||
-                [dict get $arming after] ne [dict get $flip before] ||
-                [dict get $arming after_stored] != [dict get $flip stored]} { continue }
-            lappend cycles [list $arming $flip]
+# Cycles of a cell as {first second} pairs, of the kit comparison's
+# kinds: arming (a data edge from a settled state into an armed one, then
+# the clock edge that flips the stored value) or clock (a rising arc from
+# a settled state, then the fall of its pin that switches the output back).
+proc egwatt::check::cycles_of {cell kind} {
+    set pairs {}
+    foreach cycle [dict get [compared_events $cell] cycles] {
+        if {[dict get $cycle kind] eq $kind} {
+            lappend pairs [dict get $cycle events]
         }
     }
-    return $cycles
-}
-
-# Clock cycles of a cell whose edges both switch the output: a rising
-# arc event from a settled state and the fall of its pin that switches
-# the output back, as {rise fall} pairs in event order.
-proc egwatt::check::clock_cycles {cell} {
-    set events [egwatt::logic::events $cell]
-    set cycles {}
-    foreach rise $events {
-        if {[dict get $rise kind] ne "arc" || [dict get $rise edge] ne "rise" ||
-            ![egwatt::logic::settled_input $cell $rise]} { continue }
-        foreach fall $events {
-            if {[dict get $fall kind] ne "arc" || [dict get $fall pin] ne [dict get $rise pin] ||
-                [dict get $fall before] ne [dict get $rise after] ||
-                [dict get $fall after] ne [dict get $rise before]} { continue }
-            lappend cycles [list $rise $fall]
-        }
-    }
-    return $cycles
+    return $pairs
 }
 
 # Slew pairs of a cycle in ps: both edges at each geometric middle of
@@ -844,7 +821,7 @@ proc egwatt::check::armed_cycles {corner cell model cell_group} {
     variable energy_fj
     set arc_loads [egwatt::interp::check_points [dict get $model arcs loads]]
     set rows {}
-    foreach cycle [cycle_events $cell] {
+    foreach cycle [cycles_of $cell arming] {
         lassign $cycle arming flip
         set held [dict get $model held [dict get $arming pin] [dict get $arming when] [dict get $arming edge]]
         set runs [lmap pair [cycle_pairs [dict get $held slews]] {list {*}$pair [dict get $held load]}]
@@ -877,7 +854,7 @@ proc egwatt::check::enabled_cycles {corner cell model cell_group} {
     set loads [egwatt::interp::check_points [dict get $model arcs loads]]
     set middle [lindex [egwatt::interp::check_points $slews] 1]
     set rows {}
-    foreach cycle [clock_cycles $cell] {
+    foreach cycle [cycles_of $cell clock] {
         lassign $cycle rise fall
         set runs [lmap pair [cycle_pairs $slews $enabled_slew_pairs] {list {*}$pair [lindex $loads 0]}]
         lappend runs [list $middle $middle [lindex $loads 1]]
