@@ -1,6 +1,6 @@
 * @CELL@ state writer at @CORNER@, state @WHEN@
 * ----------------------------------------------------------------------
-* state.sp      four input phases that store a state
+* state.sp      input phases that store a state
 * ----------------------------------------------------------------------
 .include "@MODEL@"
 .include "@NETLIST@"

@@ -504,6 +504,9 @@ K11    After the review: the halving test also runs one point of every held even
 K12    The flip to 1 moves to the enabling CLK fall groups, read at its longest window, and
        GCLK's fall takes it back, replacing R12 and K2. The flip to 0's excess is read at
        one clock slew (H4, H8).
+K13    A flop's returning data edge (D fall under (CLK * QN)) books the excess of the next
+       CLK fall, simulated after that edge, at one clock slew. Data glitches are checked in
+       one run, repeated glitches as a listed check.
 =====  ===================================================================================
 
 The reviewer's findings, with the fix made and the test or run that covers each, are given below.

@@ -181,7 +181,7 @@ the clock fall, not that of the arming edge, so every entry of the arming table 
 clock slew, the slew of the index whose excess differs least, at worst, from the excesses at all
 slews of the index. The disabling cycle is then charged the excess at that slew instead of at the
 slew of its own clock fall, an error bounded by that worst difference. A table that an excess would
-make negative stops the characterisation. The booking of the clock gate is given below.
+make negative where its own event is not stops the characterisation. The booking of the clock gate is given below.
 
 ==================================  ====================================================================
 Group                               Booked energy
@@ -238,6 +238,19 @@ by the event bench at the corner's step (a probe run beside the models of the ru
 accuracy report). ``bin/egwatt events ICGx1_ASAP7_75t_R`` lists these events, and the model keeps
 them as ``unbooked``.
 
+The flop's master input stage holds a node between NM2 and NM3 of the kit netlist (N_M2_d, N_M3_s)
+that is isolated while CLK is high. With D low since before the clock rise it floats near VDD
+(0.682 V at tt_0p70v_25c). D high at any time in the CLK-high phase pulls it to ground, and the next
+CLK fall recharges it from VDD. The state writer moves D at most once after the clock edge, and
+each CLK fall group holds the node as that state's writer leaves it.
+A held data edge with the clock past its storing edge is a returning edge where the data pins have
+then visited levels since that edge which the state writer of the state it reaches never applies.
+For DFFHQNx1 these are the D fall under (CLK * QN) and the D rise under (CLK * !QN). The CLK fall
+after a returning edge is an event of its own, simulated from the writer's state before that edge
+with the edge made in the writer as a fifth phase. Its excess over the CLK fall group of its state
+is booked on the returning edge's group at one clock slew, chosen as for the clock gate above. The
+flop is booked as shown below.
+
 =============================  ===============================  ===============  ====================
 Event                          Booked on                        Condition        Table
 =============================  ===============================  ===============  ====================
@@ -250,7 +263,44 @@ output held
 Flop clock fall                CLK ``fall_power``               every (D, QN)    input slew
 Data edge                      D ``rise_power``,                every (CLK, QN)  input slew
                                ``fall_power``
+Returning data edge (D fall    D ``fall_power``,                (CLK * QN),      input slew, plus the
+with CLK high and QN high, D   ``rise_power``                   (CLK * !QN)      excess of the CLK
+rise with CLK high and QN low)                                                   fall after it at the
+                                                                                 clock slew
 =============================  ===============================  ===============  ====================
+
+The returning D fall of DFFHQNx1 is given below in fJ at 0.72 fF, over the slews of the index, from
+the models of the five-corner run named in the accuracy report. The excess over the index is that of
+the CLK fall at each clock slew, and the written excess is the one at the clock slew. The excess
+after the D rise under (CLK * !QN) is under 0.0004 fJ at every corner, because D is high at that
+clock rise and the node is at ground in both states.
+
+==============  ======  ===============  =======  ===============  ===============
+Corner          Clock   Excess over the  Written  D fall           Written D fall
+                slew    index            excess   (CLK * QN)       (CLK * QN)
+                (ps)
+==============  ======  ===============  =======  ===============  ===============
+tt_0p70v_25c    160     0.066 to 0.068   0.0673   0.084 to 0.085   0.151 to 0.153
+ss_0p63v_125c   10      0.055 to 0.058   0.0571   0.064 to 0.067   0.121 to 0.124
+ss_0p567v_125c  320     0.045 to 0.048   0.0466   0.051 to 0.053   0.097 to 0.099
+ss_0p63v_100c   80      0.055 to 0.057   0.0560   0.063 to 0.065   0.119 to 0.121
+ff_0p77v_0c     160     0.082 to 0.083   0.0827   0.117 to 0.119   0.200 to 0.201
+==============  ======  ===============  =======  ===============  ===============
+
+The booking is exact for the D edges of one CLK-high phase from (CLK * !D * QN) up to a rise and a
+fall, within 1 % at every pair of slews that the own checks run (section 7). It is not exact in the
+cases below.
+
+- A third or fourth D edge in the same phase. After the first pair the node is already at ground,
+  so a later D fall is charged the excess without the CLK fall drawing it again, and a later D rise
+  returns about what the D fall drew. The own check of repeated data glitches runs these sequences
+  at 28.3 ps, each in one ngspice run of all its edges from the writer's (CLK * !D * QN). Rise,
+  fall and rise before the CLK fall are charged 11.5 to 12.6 % high, and two rises and falls 12.4 to 13.7 % high,
+  and each corner stands on ``signoff/pending`` with its figures. The mirrored sequences from
+  (CLK * D * !QN) are charged within 1.3 %.
+- A D fall that the flop's own QN fall drives, as in the divide-by-2 of section 11, where D was high
+  at the clock rise. Taken as a fall under (CLK * QN), it is charged the excess that the CLK fall
+  group of (!D * !QN) already holds.
 
 A held event is simulated at the first load of the header (0.72 fF) on the output, which does not
 move, and an output table that takes one back reads it there at every load. Its energy is the VDD
@@ -275,8 +325,8 @@ event        stored state from a node file, every input at  VDD charge over the 
              (slew, load) of an arc or each slew of a held  the run; delay and slew by the header
              event                                          thresholds where an output switches
 state        the four writer phases of one when-state, at   node voltages at the end, kept in the
-             no load, once per cell and corner              record and written as ``.ic`` and
-                                                            ``.nodeset`` files
+             no load, once per cell and corner, and a       record and written as ``.ic`` and
+             fifth phase with a returning data edge         ``.nodeset`` files
 leakage      the state's node voltages as ``.nodeset``,     power from every source at a DC
              then a DC operating point                      operating point, outputs checked against
                                                             the state
@@ -337,7 +387,7 @@ then move it (one DFFHQNx1 state read 135.8 pW up to 1 us and 146.7 pW after 2 u
 =============
 
 The own checks run on the merged library of each sample corner. Each fails ``make check`` when
-missed. Their bounds are given below.
+missed, except a listed check that stands on ``signoff/pending``. Their bounds are given below.
 
 ======================================  ==================  ======================================
 Check                                   Bound               Points
@@ -363,6 +413,17 @@ armed cycles against direct runs        5 % or 0.01 fJ      every armed flip wit
                                                             the groups that charge them; a flip
                                                             that switches the output also at the
                                                             middle slew and load check points
+data glitches against direct runs       5 % or 0.01 fJ      every flop state with the clock past its
+                                                            storing edge whose data pins give its
+                                                            stored value: a data edge, its return
+                                                            and the clock edge, the data and clock
+                                                            slews as for the armed cycles, in one
+                                                            run, against the groups that charge
+                                                            them
+repeated data glitches                  5 % or 0.01 fJ,     each data glitch with a third data
+                                        listed              edge before the clock edge, and with a
+                                                            second glitch, at the middle check
+                                                            slew, in one run
 enabled cycles against direct runs      5 % or 0.01 fJ      every clock rise and fall that both
                                                             switch the output: both edges at the
                                                             geometric middles of the first,
@@ -377,7 +438,8 @@ second simulation energy                1 % or 0.001 fJ     grid points (40 ps, 
                                                             term of the table at half the point's
                                                             step, longest window
 second simulation held energy           1 % or 0.001 fJ     40 ps in the first held table of each
-                                                            pin's rise and fall, at half the step,
+                                                            pin's rise and fall and in every table
+                                                            with an excess term, at half the step,
                                                             longest window (closing window where
                                                             the written point settled)
 second simulation peak VDD current      5 %                 the same points
@@ -445,6 +507,11 @@ enabling state the same way, against the CLK groups and GCLK's rise and fall tab
 fall table takes back the flip that the CLK fall group holds. The unequal pairs are kept as rows of
 ``cycle_slew_pairs`` and ``enabled_slew_pairs`` in ``tcl/egwatt/check.tcl``, and the report of each
 check lists every row.
+
+The data-glitch check runs each glitch the same way, every edge a longest window of the one before
+later, so that the CLK fall meets the input-stage node as the glitch left it. The repeated glitches
+are not booked exactly (section 3). Their check may miss only where ``signoff/pending`` holds a row
+``own:CELL/CORNER/repeated_data_glitches`` for it, and a row whose check passes fails it too.
 
 The energy bound has a floor of 0.01 fJ rather than 0.05 fJ, because at 0.567 V one D edge is
 about 0.066 fJ and 0.05 fJ would let a factor of 2 pass. The rise and fall energies of the
@@ -544,7 +611,9 @@ kit leakage      8        27.0 %  27.0 %
 
 Since the event benches start from the state writer's node voltages (section 4), the run named in
 the accuracy report gives medians of 1.3 % (arc energy), 3.4 % (held energy) and 27.0 % (leakage)
-for DFFHQNx1 at tt_0p70v_25c. The summed groups were not compared again.
+for DFFHQNx1 at tt_0p70v_25c. The summed groups were not compared again. Egwatt's D fall under
+(CLK * QN) also holds the excess of the CLK fall after it (section 3), which the kit's D fall with
+CLK high does not, and lies 69 to 72 % above the kit's entries in that run.
 
 A median finds a wrong booking or a factor of 2 across a verdict. It does not find one exchanged
 table. With the D tables at CLK low exchanged, the held median moves only from 1.5 to 3.7 %.
@@ -661,7 +730,7 @@ Block, corner               ngspice   OpenSTA  Error     Visited     Visited   V
                             dynamic                      weighting   error
 ==========================  ========  =======  ========  ==========  ========  ===========
 held, ss_0p63v              0.9247    0.9516   +2.9 %    0.9516      +2.9 %    pass
-divide-by-2, ss             1.9371    2.1274   +9.8 %    1.9228      -0.7 %    pass
+divide-by-2, ss             1.9371    2.1346   +10.2 %   1.9513      +0.7 %    listed miss
 gated, ENA high, ss         4.9246    5.0061   +1.7 %    5.0061      +1.7 %    pass
 gated, ENA low, ss          0.2633    3.0893   +1073 %   0.2649      +0.6 %    listed miss
 gated, ENA low, GCLK given  0.2633    0.2649   +0.6 %    0.2649      +0.6 %    pass
@@ -670,7 +739,7 @@ gated, test, GCLK given     4.9246    5.0060   +1.7 %    5.0060      +1.7 %    p
 gated, ENA toggled, ss      3.2442    4.2782   +31.9 %   3.2748      +0.9 %    listed miss
 gated, toggled, GCLK given  3.2442    3.2801   +1.1 %    3.2748      +0.9 %    pass
 held, tt_0p70v              1.1699    1.2005   +2.6 %    1.2005      +2.6 %    pass
-divide-by-2, tt             2.4326    2.6727   +9.9 %    2.4133      -0.8 %    pass
+divide-by-2, tt             2.4326    2.6811   +10.2 %   2.4470      +0.6 %    listed miss
 gated, ENA high, tt         6.2305    6.3248   +1.5 %    6.3248      +1.5 %    pass
 gated, ENA low, tt          0.3293    3.9076   +1087 %   0.3316      +0.7 %    listed miss
 gated, ENA low, GCLK given  0.3293    0.3316   +0.7 %    0.3316      +0.7 %    pass
@@ -680,12 +749,19 @@ gated, ENA toggled, tt      4.1039    5.4067   +31.7 %   4.1392      +0.9 %    l
 gated, toggled, GCLK given  4.1039    4.1485   +1.1 %    4.1392      +0.9 %    pass
 ==========================  ========  =======  ========  ==========  ========  ===========
 
-The divider lies close to the bound because OpenSTA weighs the when-states of a pin as
-independent, while in the divider D always equals QN. Every clock rise switches QN (its energy is
-on the arc), every clock fall has D unequal to the stored value, and every D edge comes with CLK
-high. OpenSTA instead puts a quarter of the clock edges in each (D, QN) group and half of the D
-edges at CLK low, where they cost 0.27 to 0.48 fJ against -0.08 to +0.09 fJ with CLK high. Weighted
-by the visited states, the same tables lie within 0.8 % of ngspice.
+The divider misses because OpenSTA weighs the when-states of a pin as independent, while in the
+divider D always equals QN. Every clock rise switches QN (its energy is on the arc), every clock
+fall has D unequal to the stored value, and every D edge comes with CLK high. OpenSTA instead puts
+a quarter of the clock edges in each (D, QN) group and half of the D edges at CLK low, where they
+cost 0.27 to 0.48 fJ against -0.08 to +0.15 fJ with CLK high. It also charges a quarter of the D
+edges the excess that the D fall under (CLK * QN) holds (section 3), 0.0084 uW at tt_0p70v_25c,
+which takes the divider from +9.9 % to +10.2 % at both corners. The case stands on
+``signoff/pending``. OpenSTA's figure rises by 0.125 uW for each fJ booked on a D group of the
+divider and twice that on a CLK group, which leaves room for 0.025 fJ at tt_0p70v_25c and 0.027 fJ
+at ss_0p63v_125c,
+while the single D rise and fall needs at least 0.034 fJ and 0.029 fJ to meet 5 %, so no booking
+of the excess keeps both. Weighted by the visited states, the same tables lie within 0.7 % of
+ngspice.
 
 A fourth condition toggles ENA 150 ps after each clock rise with SE low, so that ENA rises and falls
 while CLK is high and GCLK pulses in every other period. OpenSTA's clock-gate rule gives GCLK the

@@ -483,7 +483,7 @@ test charged-icg-plan-1 {every group and state of the clock gate} -body {
         list [dict get $run label] [dict get $run toggle] [dict get $run levels] \
              [dict get $run toggled] [format %.4f [dict get $run reference]]
     }
-} -result {{{ENA/(!SE * !CLK)} ENA {SE 0 CLK 0 GCLK 0} {} 1.6100} {{ENA/(!SE * CLK) with armed flip on fall} ENA {SE 0 CLK 1 GCLK 0.5} {} 1.4700} {{ENA/(SE * !CLK)} ENA {SE 1 CLK 0 GCLK 0} {} 0.4400} {{ENA/(SE * CLK)} ENA {SE 1 CLK 1 GCLK 1} {} 0.1100} {{SE/(!ENA * !CLK)} SE {ENA 0 CLK 0 GCLK 0} {} 1.6200} {{SE/(!ENA * CLK) with armed flip on fall} SE {ENA 0 CLK 1 GCLK 0.5} {} 1.4800} {{SE/(ENA * !CLK)} SE {ENA 1 CLK 0 GCLK 0} {} 0.4600} {{SE/(ENA * CLK)} SE {ENA 1 CLK 1 GCLK 1} {} 0.1500} {{CLK/(!ENA * !SE)} CLK {ENA 0 SE 0 GCLK 0} {} 0.3700} {{CLK/(!ENA * SE) with GCLK arcs} CLK {ENA 0 SE 1} GCLK 1.1300} {{CLK/(ENA * !SE) with GCLK arcs} CLK {ENA 1 SE 0} GCLK 1.1000} {{CLK/(ENA * SE) with GCLK arcs} CLK {ENA 1 SE 1} GCLK 1.1500} {{(!ENA * !SE * !CLK * !GCLK)} {} {ENA 0 SE 0 CLK 0 GCLK 0} {} 100.0000} {{(!ENA * SE * !CLK * !GCLK)} {} {ENA 0 SE 1 CLK 0 GCLK 0} {} 112.0000} {{(ENA * !SE * !CLK * !GCLK)} {} {ENA 1 SE 0 CLK 0 GCLK 0} {} 122.0000} {{(ENA * SE * !CLK * !GCLK)} {} {ENA 1 SE 1 CLK 0 GCLK 0} {} 135.0000} {{(!ENA * !SE * CLK * !GCLK)} {} {ENA 0 SE 0 CLK 1 GCLK 0} {} 147.0000} {{(!ENA * !SE * CLK * GCLK)} {} {ENA 0 SE 0 CLK 1 GCLK 1} {} 157.0000} {{(!ENA * SE * CLK * !GCLK)} {} {ENA 0 SE 1 CLK 1 GCLK 0} {} 170.0000} {{(!ENA * SE * CLK * GCLK)} {} {ENA 0 SE 1 CLK 1 GCLK 1} {} 182.0000} {{(ENA * !SE * CLK * !GCLK)} {} {ENA 1 SE 0 CLK 1 GCLK 0} {} 192.0000} {{(ENA * !SE * CLK * GCLK)} {} {ENA 1 SE 0 CLK 1 GCLK 1} {} 205.0000} {{(ENA * SE * CLK * !GCLK)} {} {ENA 1 SE 1 CLK 1 GCLK 0} {} 217.0000} {{(ENA * SE * CLK * GCLK)} {} {ENA 1 SE 1 CLK 1 GCLK 1} {} 227.0000}}
+} -result {{{ENA/(!SE * !CLK)} ENA {SE 0 CLK 0 GCLK 0} {} 1.6100} {{ENA/(!SE * CLK) with excess on fall} ENA {SE 0 CLK 1 GCLK 0.5} {} 1.4700} {{ENA/(SE * !CLK)} ENA {SE 1 CLK 0 GCLK 0} {} 0.4400} {{ENA/(SE * CLK)} ENA {SE 1 CLK 1 GCLK 1} {} 0.1100} {{SE/(!ENA * !CLK)} SE {ENA 0 CLK 0 GCLK 0} {} 1.6200} {{SE/(!ENA * CLK) with excess on fall} SE {ENA 0 CLK 1 GCLK 0.5} {} 1.4800} {{SE/(ENA * !CLK)} SE {ENA 1 CLK 0 GCLK 0} {} 0.4600} {{SE/(ENA * CLK)} SE {ENA 1 CLK 1 GCLK 1} {} 0.1500} {{CLK/(!ENA * !SE)} CLK {ENA 0 SE 0 GCLK 0} {} 0.3700} {{CLK/(!ENA * SE) with GCLK arcs} CLK {ENA 0 SE 1} GCLK 1.1300} {{CLK/(ENA * !SE) with GCLK arcs} CLK {ENA 1 SE 0} GCLK 1.1000} {{CLK/(ENA * SE) with GCLK arcs} CLK {ENA 1 SE 1} GCLK 1.1500} {{(!ENA * !SE * !CLK * !GCLK)} {} {ENA 0 SE 0 CLK 0 GCLK 0} {} 100.0000} {{(!ENA * SE * !CLK * !GCLK)} {} {ENA 0 SE 1 CLK 0 GCLK 0} {} 112.0000} {{(ENA * !SE * !CLK * !GCLK)} {} {ENA 1 SE 0 CLK 0 GCLK 0} {} 122.0000} {{(ENA * SE * !CLK * !GCLK)} {} {ENA 1 SE 1 CLK 0 GCLK 0} {} 135.0000} {{(!ENA * !SE * CLK * !GCLK)} {} {ENA 0 SE 0 CLK 1 GCLK 0} {} 147.0000} {{(!ENA * !SE * CLK * GCLK)} {} {ENA 0 SE 0 CLK 1 GCLK 1} {} 157.0000} {{(!ENA * SE * CLK * !GCLK)} {} {ENA 0 SE 1 CLK 1 GCLK 0} {} 170.0000} {{(!ENA * SE * CLK * GCLK)} {} {ENA 0 SE 1 CLK 1 GCLK 1} {} 182.0000} {{(ENA * !SE * CLK * !GCLK)} {} {ENA 1 SE 0 CLK 1 GCLK 0} {} 192.0000} {{(ENA * !SE * CLK * GCLK)} {} {ENA 1 SE 0 CLK 1 GCLK 1} {} 205.0000} {{(ENA * SE * CLK * !GCLK)} {} {ENA 1 SE 1 CLK 1 GCLK 0} {} 217.0000} {{(ENA * SE * CLK * GCLK)} {} {ENA 1 SE 1 CLK 1 GCLK 1} {} 227.0000}}
 
 # Hand calculation for ENA/(!SE * CLK) at 20 ps. The rise books the ENA
 # rise alone (0.04 fJ). The fall books the ENA fall (0.35 fJ) and, at the
@@ -498,7 +498,7 @@ test charged-icg-plan-2 {booked sum of a group of five terms, four at the clock 
     set events [dict get $model held ENA {(!SE * CLK)}]
     list [format %.4f [egwatt::charged::event_energy rise [dict get $events rise] 20.0 $model]] \
          [format %.4f [egwatt::charged::event_energy fall [dict get $events fall] 20.0 $model]] \
-         [format %.4f [dict get [icg_run $model {ENA/(!SE * CLK) with armed flip on fall}] reference]]
+         [format %.4f [dict get [icg_run $model {ENA/(!SE * CLK) with excess on fall}] reference]]
 } -result {0.0400 1.4300 1.4700}
 
 test charged-icg-plan-13 {a term at a clock slew that is no number} -body {
@@ -630,7 +630,7 @@ test charged-icg-sta-1 {clock gate probe library against its model} -body {
     lassign [egwatt::charged::check tt_0p70v_25c ICGx1_ASAP7_75t_R \
                  [case_path charged_icg.lib] [icg_model] [run_folder icg]] events leakage
     list [dict get $events pass] [dict get $leakage pass] [rows_of $events] [rows_of $leakage]
-} -result {1 1 {{{ENA/(!SE * !CLK)} 1.6100} {{ENA/(!SE * CLK) with armed flip on fall} 1.4700} {{ENA/(SE * !CLK)} 0.4400} {{ENA/(SE * CLK)} 0.1100} {{SE/(!ENA * !CLK)} 1.6200} {{SE/(!ENA * CLK) with armed flip on fall} 1.4800} {{SE/(ENA * !CLK)} 0.4600} {{SE/(ENA * CLK)} 0.1500} {{CLK/(!ENA * !SE)} 0.3700} {{CLK/(!ENA * SE) with GCLK arcs} 1.1300} {{CLK/(ENA * !SE) with GCLK arcs} 1.1000} {{CLK/(ENA * SE) with GCLK arcs} 1.1500}} {{{(!ENA * !SE * !CLK * !GCLK)} 100.0000} {{(!ENA * SE * !CLK * !GCLK)} 112.0000} {{(ENA * !SE * !CLK * !GCLK)} 122.0000} {{(ENA * SE * !CLK * !GCLK)} 135.0000} {{(!ENA * !SE * CLK * !GCLK)} 147.0000} {{(!ENA * !SE * CLK * GCLK)} 157.0000} {{(!ENA * SE * CLK * !GCLK)} 170.0000} {{(!ENA * SE * CLK * GCLK)} 182.0000} {{(ENA * !SE * CLK * !GCLK)} 192.0000} {{(ENA * !SE * CLK * GCLK)} 205.0000} {{(ENA * SE * CLK * !GCLK)} 217.0000} {{(ENA * SE * CLK * GCLK)} 227.0000}}}
+} -result {1 1 {{{ENA/(!SE * !CLK)} 1.6100} {{ENA/(!SE * CLK) with excess on fall} 1.4700} {{ENA/(SE * !CLK)} 0.4400} {{ENA/(SE * CLK)} 0.1100} {{SE/(!ENA * !CLK)} 1.6200} {{SE/(!ENA * CLK) with excess on fall} 1.4800} {{SE/(ENA * !CLK)} 0.4600} {{SE/(ENA * CLK)} 0.1500} {{CLK/(!ENA * !SE)} 0.3700} {{CLK/(!ENA * SE) with GCLK arcs} 1.1300} {{CLK/(ENA * !SE) with GCLK arcs} 1.1000} {{CLK/(ENA * SE) with GCLK arcs} 1.1500}} {{{(!ENA * !SE * !CLK * !GCLK)} 100.0000} {{(!ENA * SE * !CLK * !GCLK)} 112.0000} {{(ENA * !SE * !CLK * !GCLK)} 122.0000} {{(ENA * SE * !CLK * !GCLK)} 135.0000} {{(!ENA * !SE * CLK * !GCLK)} 147.0000} {{(!ENA * !SE * CLK * GCLK)} 157.0000} {{(!ENA * SE * CLK * !GCLK)} 170.0000} {{(!ENA * SE * CLK * GCLK)} 182.0000} {{(ENA * !SE * CLK * !GCLK)} 192.0000} {{(ENA * !SE * CLK * GCLK)} 205.0000} {{(ENA * SE * CLK * !GCLK)} 217.0000} {{(ENA * SE * CLK * GCLK)} 227.0000}}}
 
 # The GCLK fall table read -0.241 fJ in the model makes the reference
 # 1.28 + 0.05 - 0.241 = 1.089 fJ, and OpenSTA's 1.10 fJ is 1.0101 %
@@ -650,7 +650,7 @@ test charged-icg-sta-3 {armed group just past 1 %} -body {
     set events [lindex [egwatt::charged::check tt_0p70v_25c ICGx1_ASAP7_75t_R \
                             [case_path charged_icg.lib] $model [run_folder icg_armed]] 0]
     verdict $events
-} -result {0 {ENA/(!SE * CLK) with armed flip on fall} 1.010}
+} -result {0 {ENA/(!SE * CLK) with excess on fall} 1.010}
 
 test charged-icg-sta-4 {test-mode leakage just past 1 %} -body {
     set model [icg_model]
@@ -687,7 +687,7 @@ test charged-probe-1 {what the clock-gate rule charges} -body {
              [format %.4f [dict get $row reference]] [format %.4f [dict get $row switching]] \
              [dict get $row duty] [dict get $row origin]
     }
-} -result {{{ENA/(!SE * CLK) with armed flip on fall} 1.4700 1.4700 0.3528 0.500 propagated} {{ENA/(SE * CLK)} 0.1100 0.1100 0.3528 0.500 propagated} {{CLK/(!ENA * SE) with GCLK arcs} 1.3100 1.1300 0.0000 0.000 propagated} {{(!ENA * !SE * CLK * GCLK)} 147.0000 157.0000 0.0000 0.000 propagated} {{(!ENA * SE * CLK * GCLK)} 170.0000 182.0000 0.0000 0.000 propagated} {{(ENA * !SE * CLK * !GCLK)} 205.0000 192.0000 0.0000 1.000 propagated} {{(ENA * SE * CLK * !GCLK)} 227.0000 217.0000 0.0000 1.000 propagated}}
+} -result {{{ENA/(!SE * CLK) with excess on fall} 1.4700 1.4700 0.3528 0.500 propagated} {{ENA/(SE * CLK)} 0.1100 0.1100 0.3528 0.500 propagated} {{CLK/(!ENA * SE) with GCLK arcs} 1.3100 1.1300 0.0000 0.000 propagated} {{(!ENA * !SE * CLK * GCLK)} 147.0000 157.0000 0.0000 0.000 propagated} {{(!ENA * SE * CLK * GCLK)} 170.0000 182.0000 0.0000 0.000 propagated} {{(ENA * !SE * CLK * !GCLK)} 205.0000 192.0000 0.0000 1.000 propagated} {{(ENA * SE * CLK * !GCLK)} 227.0000 217.0000 0.0000 1.000 propagated}}
 
 test charged-probe-2 {probe of a flop} -body {
     egwatt::charged::probe tt_0p70v_25c DFFHQNx1_ASAP7_75t_R [case_path charged_probe.lib] \

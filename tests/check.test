@@ -450,8 +450,186 @@ test check-conclude-1 {a listed check prints every row, and a row with a zero re
     set status [catch {egwatt::check::conclude c x lib.lib own [list $result]} message]
     set text [egwatt::read_text [file join $egwatt::build reports own_c_x.txt]]
     set egwatt::build $saved
+    tcltest::removeDirectory conclude
     list $status [lrange [split [string trimright $text] \n] 2 end]
 } -result {0 {{armed cycles against direct runs, every row:} {  a                                                    pass     1.0400 against    1.0000   +4.000%} {  b                                                    pass     0.0000 against    0.0000}}}
+
+# ----------------------------------------------------------------------
+# Data glitches
+# ----------------------------------------------------------------------
+
+test check-glitch-1 {flop glitches: from the states whose data gives the stored value, the edge, its return, the clock fall} -body {
+    lmap glitch [egwatt::check::glitches_of [egwatt::cell DFFHQNx1_ASAP7_75t_R]] {
+        lmap event $glitch {dict get $event label}
+    }
+} -result {{d_rise_clk1_d0_qn1 d_fall_clk1_d1_qn1 clk_fall_clk1_d0_qn1} {d_fall_clk1_d1_qn0 d_rise_clk1_d0_qn0 clk_fall_clk1_d1_qn0}}
+
+test check-glitch-2 {glitches of every cell of the cell list: flops only} -body {
+    lmap name [dict keys $egwatt::cells] {
+        list $name [llength [egwatt::check::glitches_of [egwatt::cell $name]]]
+    }
+} -result {{DFFHQNx1_ASAP7_75t_R 2} {DFFHQNx3_ASAP7_75t_R 2} {SDFHx1_ASAP7_75t_R 24} {DHLx1_ASAP7_75t_R 0} {DLLx2_ASAP7_75t_R 0} {ICGx1_ASAP7_75t_R 0}}
+
+test check-glitch-8 {a clock fall after a returning edge is found by label, and read as a term at its clock slew} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    set held {terms {{d_fall_clk1_d1_qn1 1} {clk_fall_clk1_d0_qn1_after_d_fall 1 160.0} {clk_fall_clk1_d0_qn1 -1 160.0}}}
+    list [dict get [egwatt::check::event_of $cell clk_fall_clk1_d0_qn1_after_d_fall] via label] \
+         [lmap term [egwatt::check::held_terms $cell $held] {list [dict get [lindex $term 0] label] {*}[lrange $term 1 2]}]
+} -result {d_fall_clk1_d1_qn1 {{d_fall_clk1_d1_qn1 1 {}} {clk_fall_clk1_d0_qn1_after_d_fall 1 160.0} {clk_fall_clk1_d0_qn1 -1 160.0}}}
+
+test check-glitch-7 {a cell without glitches runs neither glitch check} -body {
+    lmap name {ICGx1_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx2_ASAP7_75t_R} {
+        set cell [egwatt::cell $name]
+        list [egwatt::check::data_glitches {name c vdd 0.7} $cell {} {}] \
+             [egwatt::check::repeated_glitches {name c vdd 0.7} $cell {} {}]
+    }
+} -result {{{} {}} {{} {}} {{} {}}}
+
+# At 0.7 V: D rises at 50 ps over 62.5 ps (50 ps slew), falls at 400 ps
+# the same, CLK falls at 900 ps over 12.5 ps (10 ps slew).
+test check-glitch-3 {sequence sources: one pin with two edges, the clock with one} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    lassign [lindex [egwatt::check::glitches_of $cell] 0] first back clock
+    split [egwatt::check::sequence_sources $cell [list [list $first 50 50] [list $back 50 400] [list $clock 10 900]] 0.7] \n
+} -result {{vCLK CLK 0 pwl(0 0.7 900p 0.7 912.5p 0)} {vD D 0 pwl(0 0 50p 0 112.5p 0.7 400p 0.7 462.5p 0)}}
+
+# On charged_probe.lib, from (CLK * !D * QN) at data 50 ps and clock
+# 10 ps: D rise (CLK * QN) 0.11 + 0.055 / 2 = 0.1375, D fall (CLK * QN)
+# 0.13 + 0.065 / 2 = 0.1625, CLK fall (!D * QN) 1.84 + 0.46 / 3 =
+# 1.993333, 2.293333 in all. The mirror from (CLK * D * !QN) at data 10
+# ps and clock 50 ps: D fall (CLK * !QN) 0.152 + 0.038 / 3, D rise
+# (CLK * !QN) 0.136 + 0.034 / 3, CLK fall (D * !QN) 1.3 + 0.65 / 2, 1.937.
+test check-glitch-4 {what the written groups charge a glitch, slews in both orders} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    set group [egwatt::check::read_cell [file join $cases charged_probe.lib] DFFHQNx1_ASAP7_75t_R]
+    set model [egwatt::read_text [file join $cases charged_probe.dict]]
+    lassign [egwatt::check::glitches_of $cell] rising falling
+    lmap {glitch data clock} [list $rising 50 10 $falling 10 50] {
+        lassign $glitch first back edge
+        format %.6f [egwatt::check::sequence_charge $group $model \
+                         [list [list $first $data] [list $back $data] [list $edge $clock]] 0.72]
+    }
+} -result {2.293333 1.937000}
+
+test check-glitch-5 {a sequence whose edge does not follow the one before fails before any run} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    lassign [lindex [egwatt::check::glitches_of $cell] 0] first back clock
+    egwatt::check::sequence_energy {name c vdd 0.7} $cell {leakage {}} \
+        [list [list $first 20] [list $clock 20]] 0.72 glitch_x
+} -returnCodes error -result {glitch_x: clk_fall_clk1_d0_qn1 does not follow d_rise_clk1_d0_qn1}
+
+# A glitch at 20 ps with the run stubbed. The edges lie at 50, 1206.376
+# and 2362.753 ps (longest window 1156.376 ps), the windows open 10 ps
+# before them and the last closes at 3509.129 ps. VDD gives 0.035, 0.07
+# and 0.7 fJ (charges of -5e-17, -1e-16 and -1e-15 C at 0.7 V). The
+# states draw 1e5 pW (CLK * !D * QN) up to 62.5 ps and again from 1218.876
+# to 2375.253 ps, 2e5 pW (CLK * D * QN) between, and 3e5 pW (!CLK * !D *
+# QN) to the close: 0.00225 + 0.231275 + 0.115638 + 0.340163 fJ. QN
+# holds, so no C V^2 is taken: 0.805 - 0.689326 = 0.115674 fJ.
+proc stubbed_glitch {values} {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    lassign [lindex [egwatt::check::glitches_of $cell] 0] first back clock
+    set model {leakage {{(CLK * !D * QN)} {total_pw 1e5} {(CLK * D * QN)} {total_pw 2e5}
+                        {(!CLK * !D * QN)} {total_pw 3e5}} step {step_ps 1.0}}
+    set saved {}
+    foreach name {egwatt::prepare_netlist egwatt::bench::event_nodeset egwatt::deck_fields egwatt::render_deck
+                  egwatt::session::use egwatt::session::run_bench egwatt::measure::value} {
+        rename $name ${name}_saved
+        lappend saved $name
+    }
+    proc egwatt::prepare_netlist {args} { return /cell.sp }
+    proc egwatt::bench::event_nodeset {args} { return /state.ic }
+    proc egwatt::deck_fields {args} { return {} }
+    proc egwatt::render_deck {args} { return deck }
+    proc egwatt::session::use {args} {}
+    proc egwatt::session::run_bench {args} { return record }
+    proc egwatt::measure::value {record label name} { dict get $::stub_values $name }
+    set ::stub_values $values
+    set status [catch {egwatt::check::sequence_energy {name c vdd 0.7 model_file /m} $cell $model \
+                           [list [list $first 20] [list $back 20] [list $clock 20]] 0.72 g} result]
+    foreach name $saved {
+        rename $name {}
+        rename ${name}_saved $name
+    }
+    return [list $status [expr {$status ? $result : [format %.6f $result]}]]
+}
+
+set glitch_values {q1 -5e-17 q2 -1e-16 q3 -1e-15 tin1 62.5e-12 tin2 1218.87625e-12 tin3 2375.2525e-12
+                   at1_qn 0.7 at2_qn 0.7 end_qn 0.7}
+
+test check-sequence-1 {a sequence's energy: VDD energy less the leakage of each state for its span} -body {
+    stubbed_glitch $glitch_values
+} -result {0 0.115674}
+
+test check-sequence-2 {an output off its level after a middle edge fails} -body {
+    stubbed_glitch [dict replace $glitch_values at2_qn 0.05]
+} -result {1 {g: QN is at 0.05 V after d_fall_clk1_d1_qn1, expected 0.7 V}}
+
+test check-glitch-6 {drive lines of a three-edge sequence: a charge and a 50 % point per edge, outputs between edges} -setup {
+    rename egwatt::session::send saved_send
+    proc egwatt::session::send {lines where} { set ::sent $lines; return {} }
+} -body {
+    egwatt::check::drive_sequence {label g step 1.0 vdd 0.7 end 1200.0 opens {10 400 900} close 1190.0
+        pins {d d clk} edges {rise fall fall} outputs qn} where
+    set ::sent
+} -cleanup {
+    rename egwatt::session::send {}
+    rename saved_send egwatt::session::send
+} -result {{tran 1p 1200p 0 1p} {meas tran q1 integ i(vdd) from=10p to=400p} {meas tran tin1 when v(d)=0.35 rise=1} {meas tran at1_qn find v(qn) at=400p} {meas tran q2 integ i(vdd) from=400p to=900p} {meas tran tin2 when v(d)=0.35 fall=1} {meas tran at2_qn find v(qn) at=900p} {meas tran q3 integ i(vdd) from=900p to=1190p} {meas tran tin3 when v(clk)=0.35 fall=1} {meas tran end_qn find v(qn) at=1199.5p} {let timepoints = length(time)} {let least = 1200} {let simulated = time[length(time) - 1]} {print timepoints} {print least} {print simulated} {destroy all}}
+
+# conclude with a pending list of own rows; the check of row r misses
+# at 5.2 % and passes at 4.9 %
+namespace eval egwatt [list source [file join [file dirname [file dirname [file normalize [info script]]]] config corners.tcl]]
+set own_key own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/repeated_data_glitches
+
+proc conclude_with {pending value} {
+    set saved $egwatt::build
+    set egwatt::build [tcltest::makeDirectory conclude_pending]
+    set path [tcltest::makeFile $pending pending_own]
+    set result [dict replace [egwatt::check::compare "repeated data glitches" [list [list r $value 1.0]] 5.0 0.01] \
+                    listed 1 pending repeated_data_glitches]
+    set status [catch {egwatt::check::conclude tt_0p70v_25c DFFHQNx1_ASAP7_75t_R lib.lib own [list $result] $path} message]
+    set report [file join $egwatt::build reports own_tt_0p70v_25c_DFFHQNx1_ASAP7_75t_R.txt]
+    set text [expr {[file exists $report] ? [egwatt::read_text $report] : ""}]
+    set egwatt::build $saved
+    tcltest::removeFile pending_own
+    tcltest::removeDirectory conclude_pending
+    return [list $status $message [lsearch -inline [split $text \n] "*listed in signoff/pending*"]]
+}
+
+test check-pending-1 {a listed check that misses and stands on the list passes, with its reason printed} -body {
+    lrange [conclude_with "# own\n$own_key  charged high\n" 1.052] 0 2
+} -match glob -result {0 * {  listed in signoff/pending: charged high}}
+
+test check-pending-2 {a listed check that misses with no row fails} -body {
+    lrange [conclude_with "own:DFFHQNx1_ASAP7_75t_R/ss_0p63v_125c/repeated_data_glitches  charged high\n" 1.052] 0 1
+} -result {1 {own checks missed at tt_0p70v_25c for DFFHQNx1_ASAP7_75t_R: repeated data glitches (own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/repeated_data_glitches has no row in signoff/pending)}}
+
+test check-pending-3 {a listed check that passes with a row fails} -body {
+    lrange [conclude_with "$own_key  charged high\n" 1.049] 0 1
+} -result {1 {own checks missed at tt_0p70v_25c for DFFHQNx1_ASAP7_75t_R: repeated data glitches (own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/repeated_data_glitches passes, so its row in signoff/pending must be removed)}}
+
+test check-pending-4 {own rows: garbled, without a reason, twice, an unknown cell, corner or check; a missing list} -body {
+    set messages {}
+    foreach text [list "own:x/c  reason\n" "$own_key\n" "$own_key  a\n$own_key  b\n" \
+                      "own:DFFHQNx9/tt_0p70v_25c/repeated_data_glitches  a\n" \
+                      "own:DFFHQNx1_ASAP7_75t_R/nokit_tt/repeated_data_glitches  a\n" \
+                      "own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/data_glitches  a\n"] {
+        set path [tcltest::makeFile $text pending_rows]
+        catch {egwatt::check::read_pending $path} message
+        lappend messages [string map [list $path P] $message]
+        tcltest::removeFile pending_rows
+    }
+    catch {egwatt::check::read_pending [file join [tcltest::temporaryDirectory] no_such_pending]} message
+    lappend messages [file tail [lindex $message 2]]
+} -result {{P:1: own row 'own:x/c  reason' is not 'own:CELL/CORNER/CHECK  reason'} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/repeated_data_glitches gives no reason} {P:2: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/repeated_data_glitches appears twice} {P:1: own row own:DFFHQNx9/tt_0p70v_25c/repeated_data_glitches names no defined cell and corner} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/nokit_tt/repeated_data_glitches names no defined cell and corner} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/data_glitches names no check that may stand on the list} no_such_pending}
+
+test check-pending-5 {the project's pending list: a repeated-glitch row of DFFHQNx1 at every release corner} -body {
+    set rows [egwatt::check::read_pending [file join [file dirname [file dirname [file normalize [info script]]]] signoff pending]]
+    lmap corner [egwatt::corner_set release] {
+        dict exists $rows own:DFFHQNx1_ASAP7_75t_R/$corner/repeated_data_glitches
+    }
+} -result {1 1 1 1 1}
 
 rename lookup {}
 rename verdict {}

@@ -91,7 +91,7 @@ test events-gate-2 {clock gate: an enable edge with CLK low moves the latch, GCL
     list [dict get $event kind] [dict get $event stored] [dict get $event after_stored]
 } -result {held 0 1}
 
-test events-groups-1 {flop groups each book their one event} -body {
+test events-groups-1 {flop groups book their one event, but for the two returning D edges} -body {
     set booking [egwatt::logic::bookings [egwatt::cell DFFHQNx1_ASAP7_75t_R] \
                      [egwatt::logic::events [egwatt::cell DFFHQNx1_ASAP7_75t_R]] {}]
     set single 0
@@ -100,7 +100,7 @@ test events-groups-1 {flop groups each book their one event} -body {
             ([dict get $group kind] eq "arc" && [dict get $group terms] eq "")} { incr single }
     }
     list [dict size [dict get $booking groups]] $single [dict get $booking unbooked]
-} -result {16 16 {}}
+} -result {16 14 {}}
 
 proc icg_booking {} {
     set cell [egwatt::cell ICGx1_ASAP7_75t_R]
@@ -170,6 +170,82 @@ test events-groups-7 {a group with two settled events fails} -body {
     egwatt::logic::bookings $cell $events {rise clk_rise_ena1_se0_clk0_gclk0 fall clk_fall_ena1_se0_clk1_gclk1}
 } -returnCodes error -match glob -result {ICGx1_ASAP7_75t_R: ENA rise under (!SE * CLK) has 2 events from a settled state (*), one is needed}
 
+test events-returns-1 {flop: the clock fall after each data edge that returns D to the level it had at the clock rise} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    lmap event [egwatt::logic::returns $cell [egwatt::logic::events $cell]] {
+        list [dict get $event label] [dict get $event of] [dict get $event via] [dict get $event before] [dict get $event kind]
+    }
+} -result {{clk_fall_clk1_d1_qn0_after_d_rise clk_fall_clk1_d1_qn0 {label d_rise_clk1_d0_qn0 pin D edge rise before {CLK 1 D 0 QN 0}} {CLK 1 D 1 QN 0} held} {clk_fall_clk1_d0_qn1_after_d_fall clk_fall_clk1_d0_qn1 {label d_fall_clk1_d1_qn1 pin D edge fall before {CLK 1 D 1 QN 1}} {CLK 1 D 0 QN 1} held}}
+
+test events-returns-2 {every cell of the cell list: returns of flops only} -body {
+    lmap name [dict keys $egwatt::cells] {
+        set cell [egwatt::cell $name]
+        list $name [llength [egwatt::logic::returns $cell [egwatt::logic::events $cell]]]
+    }
+} -result {{DFFHQNx1_ASAP7_75t_R 2} {DFFHQNx3_ASAP7_75t_R 2} {SDFHx1_ASAP7_75t_R 40} {DHLx1_ASAP7_75t_R 0} {DLLx2_ASAP7_75t_R 0} {ICGx1_ASAP7_75t_R 0}}
+
+# The latches' tables stop on their CLK groups, as they did before the
+# returning edges; the latch benches are not built yet.
+test events-returns-5 {bookings of every cell of the cell list: groups, sums, clock edges after returning edges, unbooked} -body {
+    lmap name [dict keys $egwatt::cells] {
+        set cell [egwatt::cell $name]
+        set events [egwatt::logic::events $cell]
+        set arc_energy [dict create]
+        foreach event $events {
+            if {[dict get $event kind] eq "arc" && [egwatt::logic::settled_input $cell $event]} {
+                set edge [lindex [dict get $event switches] 1]
+                if {![dict exists $arc_energy $edge]} { dict set arc_energy $edge [dict get $event label] }
+            }
+        }
+        if {[catch {egwatt::logic::bookings $cell $events $arc_energy} booking]} {
+            list $name $booking
+        } else {
+            set sums 0
+            dict for {key group} [dict get $booking groups] {
+                if {[llength [dict get $group terms]] > 1} { incr sums }
+            }
+            list $name [dict size [dict get $booking groups]] $sums [llength [dict get $booking after]] \
+                [llength [dict get $booking unbooked]]
+        }
+    }
+} -result {{DFFHQNx1_ASAP7_75t_R 16 2 2 0} {DFFHQNx3_ASAP7_75t_R 16 2 2 0} {SDFHx1_ASAP7_75t_R 128 40 40 0} {DHLx1_ASAP7_75t_R {DHLx1_ASAP7_75t_R: CLK rise under (!D * Q) has 0 events from a settled state (clk_rise_clk0_d0_q1), one is needed}} {DLLx2_ASAP7_75t_R {DLLx2_ASAP7_75t_R: CLK fall under (!D * Q) has 0 events from a settled state (clk_fall_clk1_d0_q1), one is needed}} {ICGx1_ASAP7_75t_R 24 2 0 8}}
+
+test events-returns-6 {a data edge whose state has no writer fails} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    set events [lmap event [egwatt::logic::events $cell] {
+        if {[dict get $event label] eq "d_fall_clk1_d1_qn1"} { dict unset event before QN }
+        set event
+    }]
+    egwatt::logic::returns $cell $events
+} -returnCodes error -result {no writer state for {CLK 1 D 1}}
+
+test events-returns-7 {a writer state with a via edge: a fifth phase, the pin's new level, its own stem} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    set state [egwatt::bench::find_state $cell {CLK 1 D 1 QN 1}]
+    set plain [egwatt::bench::via_state $cell $state {}]
+    set via [egwatt::bench::via_state $cell $state {D fall}]
+    list [dict get $plain stem] [dict get $plain phases] [dict get $via stem] [dict get $via phases] \
+         [dict get $via values] [dict get $via when]
+} -result {clk1_d1_qn1 {CLK {0 1 1 1} D {0 0 0 1}} clk1_d1_qn1_then_d_fall {CLK {0 1 1 1 1} D {0 0 0 1 0}} {CLK 1 D 0 QN 1} {(CLK * D * QN) then D fall}}
+
+test events-returns-3 {a clock edge after a returning data edge that switches an output fails} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    set events [lmap event [egwatt::logic::events $cell] {
+        if {[dict get $event label] eq "clk_fall_clk1_d0_qn1"} { dict set event kind arc }
+        set event
+    }]
+    egwatt::logic::returns $cell $events
+} -returnCodes error -result {DFFHQNx1_ASAP7_75t_R: clk_fall_clk1_d0_qn1 after d_fall_clk1_d1_qn1 switches an output; only held clock edges after a returning data edge are booked}
+
+test events-returns-4 {flop: each returning D edge books the excess of the clock fall after it over that fall's group, at the clock slew} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    set booking [egwatt::logic::bookings $cell [egwatt::logic::events $cell] {}]
+    list [dict get $booking groups [list D {(CLK * QN)} fall] terms] \
+         [dict get $booking groups [list D {(CLK * QN)} fall] armed] \
+         [dict get $booking groups [list D {(CLK * QN)} rise] terms] \
+         [lmap event [dict get $booking after] {dict get $event label}]
+} -result {{{d_fall_clk1_d1_qn1 1} {clk_fall_clk1_d0_qn1_after_d_fall 1 clock} {clk_fall_clk1_d0_qn1 -1 clock}} clk_fall_clk1_d0_qn1_after_d_fall {{d_rise_clk1_d0_qn1 1}} {clk_fall_clk1_d1_qn0_after_d_rise clk_fall_clk1_d0_qn1_after_d_fall}}
+
 test events-settled-1 {settled input: stored value against the data input, both ways} -body {
     set cell [egwatt::cell ICGx1_ASAP7_75t_R]
     lmap label {clk_fall_ena1_se0_clk1_gclk0 clk_fall_ena1_se0_clk1_gclk1 clk_fall_ena0_se0_clk1_gclk1 clk_fall_ena0_se0_clk1_gclk0} {
@@ -179,8 +255,9 @@ test events-settled-1 {settled input: stored value against the data input, both 
 
 test events-print-1 {printed table: a header, a title row and one row an edge} -body {
     set lines [egwatt::logic::event_lines [egwatt::cell DFFHQNx1_ASAP7_75t_R]]
-    list [llength $lines] [lindex $lines 0] [regexp {^CLK1_D1_QN1\s+CLK\s+fall\s+CLK0_D1_QN1\s+held\s+CLK fall\s+\(D \* QN\)$} [lindex $lines end-3]]
-} -result {18 {DFFHQNx1_ASAP7_75t_R: 8 states, 16 edges, 2 arc events, 14 held events} 1}
+    list [llength $lines] [lindex $lines 0] [regexp {^CLK1_D1_QN1\s+CLK\s+fall\s+CLK0_D1_QN1\s+held\s+CLK fall\s+\(D \* QN\)$} [lindex $lines end-3]] \
+        [regexp {^CLK1_D0_QN1\s+CLK\s+fall\s+CLK0_D0_QN1\s+held\s+CLK fall\s+\(!D \* QN\)\s+excess after D fall on D fall \(CLK \* QN\)$} [lindex $lines end-7]]
+} -result {18 {DFFHQNx1_ASAP7_75t_R: 8 states, 16 edges, 2 arc events, 14 held events} 1 1}
 
 test events-print-2 {clock gate table: where each flip is charged, and the events not exact} -body {
     set lines [egwatt::logic::event_lines [egwatt::cell ICGx1_ASAP7_75t_R]]
@@ -562,7 +639,18 @@ test events-booked-1 {a booked group is the signed sum of its terms at each slew
 test events-booked-2 {an armed flip that makes a sum just negative fails} -body {
     set table {a {20 0.35} b {20 1.47} c {20 0.63} d {20 1.1901}}
     egwatt::booked_energies "ENA fall" {{a 1} {b 1} {c -1} {d -1}} [list term_energy $table] {20}
-} -returnCodes error -result {ENA fall books an armed flip to a negative energy (-0.0001 fJ at 20 ps)}
+} -returnCodes error -result {ENA fall books an excess to a negative energy (-0.0001 fJ at 20 ps)}
+
+test events-booked-3 {a group whose own event is negative stays negative, with an excess of either sign} -body {
+    set table {a {20 -0.0830} b {20 0.7342} c {20 0.7343} d {20 0.7344}}
+    list [format %.4f [lindex [egwatt::booked_energies "D rise" {{a 1} {b 1} {c -1}} [list term_energy $table] {20}] 0]] \
+         [format %.4f [lindex [egwatt::booked_energies "D rise" {{a 1} {d 1} {c -1}} [list term_energy $table] {20}] 0]]
+} -result {-0.0831 -0.0829}
+
+test events-booked-7 {a group whose own event is exactly 0 fails where an excess makes it just negative} -body {
+    set table {a {20 0.0} b {20 0.7342} c {20 0.7343}}
+    egwatt::booked_energies "D fall" {{a 1} {b 1} {c -1}} [list term_energy $table] {20}
+} -returnCodes error -result {D fall books an excess to a negative energy (-0.0001 fJ at 20 ps)}
 
 test events-booked-4 {a term with its own slew is read there at every slew of the table} -body {
     set table {a {5 0.04 20 0.05} b {5 1.28 20 1.30 160 1.40} c {5 0.63 20 0.62 160 0.70}}

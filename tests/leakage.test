@@ -72,6 +72,21 @@ test states-5 {latch writes with the enable on, closes it, then sets D last} -bo
         [dict get [state_of $latch "(CLK * D * Q)"] phases]
 } -result {6 {CLK {1 0 0 0} D {1 1 1 0}} {CLK {1 0 1 1} D {1 1 1 1}}}
 
+# At 0.7 V, with 200 ps phases and 20 ps edges: a fifth level makes a
+# fourth edge at 800 ps, and the writer stops 320 ps after it.
+test states-7 {writer sources of five levels: the last edge at the fourth phase} -body {
+    set state [dict create phases {CLK {0 1 1 1 1} D {0 0 0 1 0}}]
+    list [split [egwatt::leakage::writer_sources $dff $state 0.7] \n] \
+        [egwatt::leakage::writer_stop_ps] [egwatt::leakage::writer_stop_ps 5]
+} -result {{{vCLK CLK 0 pwl(0 0 200p 0 220p 0.7 400p 0.7 420p 0.7 600p 0.7 620p 0.7 800p 0.7 820p 0.7)} {vD D 0 pwl(0 0 200p 0 220p 0 400p 0 420p 0 600p 0 620p 0.7 800p 0.7 820p 0)}} 920.0 1120.0}
+
+test states-8 {a writer edge that is no edge of the state fails before any run} -body {
+    lmap via {{D rise} {QN fall} {CLK rise} {SE fall}} {
+        catch {egwatt::bench::state_nodeset {name c vdd 0.7} $dff /cell.sp {CLK 1 D 1 QN 1} ic $via} message
+        set message
+    }
+} -result {{state writer: D rise is no edge from CLK1_D1_QN1} {state writer: QN fall is no edge from CLK1_D1_QN1} {state writer: CLK rise is no edge from CLK1_D1_QN1} {state writer: SE fall is no edge from CLK1_D1_QN1}}
+
 test states-6 {clock gate stores through ENA or SE while CLK is low} -body {
     set gate [egwatt::cell ICGx1_ASAP7_75t_R]
     list [llength [egwatt::leakage::states $gate]] \

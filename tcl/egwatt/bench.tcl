@@ -306,26 +306,28 @@ proc egwatt::bench::find_state {cell values} {
 # runs in the session at no load, its node voltages are kept in its
 # record, and the node file (.ic) and seed file (.nodeset) are written
 # from the record into the run folder's states folder. Returns the
-# seed file, or the node file for kind ic.
-proc egwatt::bench::state_nodeset {corner cell netlist values {kind nodeset}} {
+# seed file, or the node file for kind ic. A via edge ({pin edge}) adds
+# a fifth phase (via_state).
+proc egwatt::bench::state_nodeset {corner cell netlist values {kind nodeset} {via {}}} {
     variable nodesets
-    set state [find_state $cell $values]
-    set written [list [dict get $cell name] [dict get $corner name] $netlist [dict get $state label]]
+    set state [via_state $cell [find_state $cell $values] $via]
+    set stem [dict get $state stem]
+    set written [list [dict get $cell name] [dict get $corner name] $netlist $stem]
     if {[info exists nodesets($written)] && [file exists [dict get $nodesets($written) $kind]]} {
         return [dict get $nodesets($written) $kind]
     }
     set vdd [dict get $corner vdd]
     set output [lindex [dict get $cell outputs] 0]
-    set name "state.[string tolower [dict get $state label]]"
+    set name "state.$stem"
     set folder [file join $egwatt::build runs [dict get $cell name] [dict get $corner name] states]
-    set files [dict create ic [file join $folder [string tolower [dict get $state label]].ic] \
-                   nodeset [file join $folder [string tolower [dict get $state label]].nodeset]]
+    set files [dict create ic [file join $folder $stem.ic] nodeset [file join $folder $stem.nodeset]]
 
     set fields [egwatt::deck_fields $corner $cell $netlist]
     dict set fields WHEN [dict get $state when]
     dict set fields INPUTS [egwatt::leakage::writer_sources $cell $state $vdd]
     set circuit [egwatt::render_deck state.sp $fields]
-    set point [dict create label state stop [egwatt::leakage::writer_stop_ps] output [string tolower $output]]
+    set phases [llength [lindex [dict values [dict get $state phases]] 0]]
+    set point [dict create label state stop [egwatt::leakage::writer_stop_ps $phases] output [string tolower $output]]
     egwatt::session::use [dict get $cell name] [dict get $corner name]
     set record [egwatt::session::run_bench states $name $circuit [list $point] \
                     [list egwatt::bench::drive_writer] [list [dict get $corner model_file] $netlist]]
@@ -349,7 +351,27 @@ proc egwatt::bench::state_nodeset {corner cell netlist values {kind nodeset}} {
     return [dict get $files $kind]
 }
 
-# Drives the state writer: the four phases, then the node voltages at
+# A writer state with its file stem; a via edge ({pin edge}) adds a
+# fifth phase in which that pin makes its edge.
+proc egwatt::bench::via_state {cell state via} {
+    dict set state stem [string tolower [dict get $state label]]
+    if {[llength $via] == 0} {
+        return $state
+    }
+    lassign $via pin edge
+    if {$pin ni [dict get $cell inputs] || $edge ne [expr {[dict get $state values $pin] ? "fall" : "rise"}]} {
+        egwatt::fail "state writer: $pin $edge is no edge from [dict get $state label]"
+    }
+    dict set state phases [dict map {name levels} [dict get $state phases] {
+        linsert $levels end [expr {$name eq $pin ? ![lindex $levels end] : [lindex $levels end]}]
+    }]
+    dict set state values $pin [expr {![dict get $state values $pin]}]
+    dict set state when "[dict get $state when] then $pin $edge"
+    dict append state stem "_then_[string tolower $pin]_$edge"
+    return $state
+}
+
+# Drives the state writer: its phases, then the node voltages at
 # the end, read back from the file that wrnodev writes.
 proc egwatt::bench::drive_writer {point where} {
     set stop [scaled [egwatt::session::whole_step [dict get $point stop] $egwatt::default_step_ps] p]
@@ -443,6 +465,18 @@ proc egwatt::bench::event_deck {corner cell netlist event options nodeset} {
     return [egwatt::render_deck event.sp $fields]
 }
 
+# State writer's file of the state before an event; an event after a
+# returning data edge starts from the state before that edge, with the
+# edge made in the writer.
+proc egwatt::bench::event_nodeset {corner cell netlist event {kind nodeset}} {
+    if {[dict exists $event via]} {
+        set via [dict get $event via]
+        return [state_nodeset $corner $cell $netlist [dict get $via before] $kind \
+                    [list [dict get $via pin] [dict get $via edge]]]
+    }
+    return [state_nodeset $corner $cell $netlist [dict get $event before] $kind]
+}
+
 # Runs points of one event as one bench at one step and option set, in
 # mode rule or whole (see drive_event); returns the record.
 proc egwatt::bench::run_event {corner cell netlist kind name event points step_ps options mode leakage} {
@@ -458,7 +492,7 @@ proc egwatt::bench::run_event {corner cell netlist kind name event points step_p
     # is not the edge of a clocked cell: the ICGx1 gated CLK rise at TT
     # is -0.261 fJ from the DC state, -0.292 fJ from the writer's state
     # and -0.293 fJ in every period of a 1 GHz run.
-    set nodeset [state_nodeset $corner $cell $netlist [dict get $event before] ic]
+    set nodeset [event_nodeset $corner $cell $netlist $event ic]
     set circuit [event_deck $corner $cell $netlist $event $options $nodeset]
     set driver [list egwatt::bench::drive_event [dict get $corner vdd] [dict get $cell outputs] \
                     $step_ps $mode [event_leakage $cell $leakage $event]]

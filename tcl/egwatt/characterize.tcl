@@ -207,22 +207,25 @@ proc egwatt::side_states {cell arcs slews loads measure} {
 # Energies of a booked group at each slew: the sum of its terms, each
 # term's energy read by energy_of (a command prefix called with the
 # label and slew), at the slew of the table or at the term's own slew
-# where it names one. An armed flip that makes a sum negative is an
-# error, unless negative is allowed (an output table that takes a flip
-# back).
+# where it names one. Terms that make the sum negative where the first
+# term alone is not are an error, unless negative is allowed (an output
+# table that takes a flip back).
 proc egwatt::booked_energies {where terms energy_of slews {negative forbidden}} {
     return [lmap slew $slews {
         set sum 0.0
+        set first ""
         foreach term $terms {
             lassign $term label sign at
             if {$at ne "" && ![string is double -strict $at]} {
                 fail "$where: term $label is read at slew '$at'"
             }
             set read [expr {$at eq "" ? $slew : $at}]
-            set sum [expr {$sum + $sign * [{*}$energy_of $label $read]}]
+            set value [expr {$sign * [{*}$energy_of $label $read]}]
+            if {$first eq ""} { set first $value }
+            set sum [expr {$sum + $value}]
         }
-        if {$negative ne "allowed" && [llength $terms] > 1 && $sum < 0} {
-            fail "$where books an armed flip to a negative energy ([format %.4f $sum] fJ at $slew ps)"
+        if {$negative ne "allowed" && [llength $terms] > 1 && $sum < 0 && $first >= 0} {
+            fail "$where books an excess to a negative energy ([format %.4f $sum] fJ at $slew ps)"
         }
         set sum
     }]
@@ -335,7 +338,9 @@ proc egwatt::characterize_power {args} {
     set booking [logic::bookings $cell $events \
                      [dict create rise [dict get $sides rise energy] fall [dict get $sides fall energy]]]
     set by_label [dict create]
-    foreach event $events { dict set by_label [dict get $event label] $event }
+    foreach event [concat $events [dict get $booking after]] {
+        dict set by_label [dict get $event label] $event
+    }
     set held_load [lindex $loads 0]
 
     # A flip booked on a clock group is read at its longest window,

@@ -364,9 +364,9 @@ proc egwatt::charged::event_run {model pin when key roles load} {
 
     set label "$pin/$when"
     if {[llength $armed] == 1} {
-        append label " with armed flip on $armed"
+        append label " with excess on $armed"
     } elseif {[llength $armed] == 2} {
-        append label " with armed flips on rise and fall"
+        append label " with excess on rise and fall"
     }
     if {[llength $toggled] > 0} {
         append label " with [join $toggled {, }] arcs"

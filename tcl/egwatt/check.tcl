@@ -35,6 +35,8 @@ namespace eval egwatt::check {
         { 20.0 250.0}
         {250.0  20.0}
     }
+    # checks that may miss while signoff/pending lists them
+    variable listable {repeated_data_glitches}
 }
 
 # ----------------------------------------------------------------------
@@ -180,9 +182,11 @@ proc egwatt::check::lookup_slew {table slew} {
     return [egwatt::interp::linear [dict get $table index_1] [lindex $rows 0] $slew]
 }
 
-# Events of a cell by label.
+# Events of a cell by label, with the clock edges after returning data
+# edges.
 proc egwatt::check::event_of {cell label} {
-    foreach event [egwatt::logic::events $cell] {
+    set events [egwatt::logic::events $cell]
+    foreach event [concat $events [egwatt::logic::returns $cell $events]] {
         if {[dict get $event label] eq $label} { return $event }
     }
     egwatt::fail "[dict get $cell name] has no event $label"
@@ -613,12 +617,14 @@ proc egwatt::check::second_simulation {corner cell model cell_group} {
         }
     }
 
-    # the first held table of each pin and edge
+    # the first held table of each pin and edge, and every table with a
+    # term at its own slew
     set done {}
     set held_rows {}
     foreach entry [held_tables $model] {
         lassign $entry pin when edge held
-        if {[list $pin $edge] in $done} { continue }
+        set fixed [lsearch -all -inline -not [lmap term [held_terms $cell $held] {lindex $term 2}] {}]
+        if {[list $pin $edge] in $done && [llength $fixed] == 0} { continue }
         lappend done [list $pin $edge]
         set i [lsearch -real -exact [dict get $held slews] $second_held_slew]
         if {$i < 0} {
@@ -654,13 +660,14 @@ proc egwatt::check::second_simulation {corner cell model cell_group} {
 # groups charge for the two edges
 # ----------------------------------------------------------------------
 
-# Sources of a cycle: every input at its level before the first edge,
-# the first edge's pin ramping at first_ps and the second's at
-# second_ps, each at its own slew; one pin may make both edges.
-proc egwatt::check::cycle_sources {cell first second vdd first_slew second_slew first_ps second_ps} {
+# Sources of a sequence of edges ({event slew at_ps} each): every input
+# at its level before the first edge, and each edge's pin ramping at its
+# time and slew; one pin may make several edges.
+proc egwatt::check::sequence_sources {cell edges vdd} {
     set f egwatt::bench::format_number
     set points [dict create]
-    foreach {event at slew_ps} [list $first $first_ps $first_slew $second $second_ps $second_slew] {
+    foreach edge $edges {
+        lassign $edge event slew_ps at
         set pin [dict get $event pin]
         set from [expr {[dict get $event before $pin] ? $vdd : 0.0}]
         set to [expr {$vdd - $from}]
@@ -671,25 +678,38 @@ proc egwatt::check::cycle_sources {cell first second vdd first_slew second_slew 
             [egwatt::bench::scaled [expr {$at + $slew_ps / 0.8}] p] [$f $to]
     }
     set waves [dict map {pin values} $points {string cat "pwl(" [join $values " "] ")"}]
-    return [egwatt::leakage::state_sources $cell [dict create values [dict get $first before]] $vdd $waves]
+    return [egwatt::leakage::state_sources $cell [dict create values [dict get [lindex $edges 0 0] before]] $vdd $waves]
 }
 
-# Drives one cycle: the whole run, VDD charge over the arming edge's
-# span and the flip's longest window, both 50 % points, the outputs.
-proc egwatt::check::drive_cycle {point where} {
+# Sources of a cycle of two edges.
+proc egwatt::check::cycle_sources {cell first second vdd first_slew second_slew first_ps second_ps} {
+    return [sequence_sources $cell [list [list $first $first_slew $first_ps] [list $second $second_slew $second_ps]] $vdd]
+}
+
+# Drives one sequence: the whole run, VDD charge from each edge's window
+# opening to the next one's and from the last to its close, each 50 %
+# point, the outputs before each next edge and at the end.
+proc egwatt::check::drive_sequence {point where} {
     set f egwatt::bench::format_number
     set s egwatt::bench::scaled
     set step [dict get $point step]
     set end [egwatt::session::whole_step [dict get $point end] $step]
     set half [expr {[dict get $point vdd] / 2.0}]
-    set lines [list "tran [$s $step p] [$s $end p] 0 [$s $step p]" \
-                   "meas tran q1 integ i(vdd) from=[$s [dict get $point first_open] p] to=[$s [dict get $point second_open] p]" \
-                   "meas tran q2 integ i(vdd) from=[$s [dict get $point second_open] p] to=[$s [dict get $point close] p]" \
-                   "meas tran tin1 when v([dict get $point first_pin])=[$f $half] [dict get $point first_edge]=1" \
-                   "meas tran tin2 when v([dict get $point second_pin])=[$f $half] [dict get $point second_edge]=1"]
-    foreach output [dict get $point outputs] {
-        lappend lines "meas tran mid_$output find v($output) at=[$s [dict get $point second_open] p]" \
-            "meas tran end_$output find v($output) at=[$s [expr {$end - 0.5 * $step}] p]"
+    set opens [dict get $point opens]
+    set ends [concat [lrange $opens 1 end] [list [dict get $point close]]]
+    set lines [list "tran [$s $step p] [$s $end p] 0 [$s $step p]"]
+    set k 0
+    foreach open $opens close $ends pin [dict get $point pins] edge [dict get $point edges] {
+        incr k
+        lappend lines "meas tran q$k integ i(vdd) from=[$s $open p] to=[$s $close p]" \
+            "meas tran tin$k when v($pin)=[$f $half] $edge=1"
+        foreach output [dict get $point outputs] {
+            if {$k < [llength $opens]} {
+                lappend lines "meas tran at${k}_$output find v($output) at=[$s $close p]"
+            } else {
+                lappend lines "meas tran end_$output find v($output) at=[$s [expr {$end - 0.5 * $step}] p]"
+            }
+        }
     }
     lappend lines {*}[egwatt::bench::work_lines $end $step]
     return [dict create lines [egwatt::session::send $lines $where]]
@@ -743,74 +763,112 @@ proc egwatt::check::event_charge {cell_group model event slew load} {
 
 # What the written library charges a cycle of two edges.
 proc egwatt::check::cycle_charge {cell_group model first second first_slew second_slew load} {
-    return [expr {[event_charge $cell_group $model $first $first_slew $load] +
-                  [event_charge $cell_group $model $second $second_slew $load]}]
+    return [sequence_charge $cell_group $model [list [list $first $first_slew] [list $second $second_slew]] $load]
 }
 
-# One run of two edges from the state writer's node voltages: the first
-# at its slew, the second a longest window of the first later at its
-# own slew, read to the end of its own longest window. Returns the VDD
-# energy less the leakage of the three states and the load's C V^2 of
-# each output rise, fJ.
+# What the written library charges a sequence of edges ({event slew}).
+proc egwatt::check::sequence_charge {cell_group model edges load} {
+    set charged 0.0
+    foreach edge $edges {
+        lassign $edge event slew
+        set charged [expr {$charged + [event_charge $cell_group $model $event $slew $load]}]
+    }
+    return $charged
+}
+
+# One run of two edges from the state writer's node voltages.
 proc egwatt::check::cycle_energy {corner cell model first second first_slew second_slew load label} {
+    return [sequence_energy $corner $cell $model [list [list $first $first_slew] [list $second $second_slew]] $load $label]
+}
+
+# One run of a sequence of edges ({event slew}) from the state writer's
+# node voltages: each edge a longest window of the one before later, the
+# run read to the end of the last edge's longest window. Returns the VDD
+# energy less the leakage of the states between the edges and the load's
+# C V^2 of each output rise, fJ.
+proc egwatt::check::sequence_energy {corner cell model edges load label} {
     set vdd [dict get $corner vdd]
     set name [dict get $cell name]
     set netlist [egwatt::prepare_netlist $name]
     set leakage [dict get $model leakage]
     set pins [concat [dict get $cell inputs] [dict get $cell outputs]]
     set open_before $egwatt::power::open_before_ps
-    set first_ps $egwatt::bench::edge_ps
-    set second_ps [expr {$first_ps + [lindex [egwatt::power::window_lengths \
-                                               [egwatt::power::base_window $first_slew $load]] end]}]
-    set second_open [expr {$second_ps - $open_before}]
-    set close [expr {$second_open + [lindex [egwatt::power::window_lengths \
-                                              [egwatt::power::base_window $second_slew $load]] end]}]
-    set nodeset [egwatt::bench::state_nodeset $corner $cell $netlist [dict get $first before] ic]
+    set first [lindex $edges 0 0]
+    for {set k 1} {$k < [llength $edges]} {incr k} {
+        set event [lindex $edges $k 0]
+        set previous [lindex $edges $k-1 0]
+        if {![egwatt::logic::same [dict get $event before] [dict get $previous after]] ||
+            [dict get $event stored] != [dict get $previous after_stored]} {
+            egwatt::fail "$label: [dict get [lindex $edges $k 0] label] does not follow [dict get [lindex $edges $k-1 0] label]"
+        }
+    }
+
+    # edge times and window opening, and the close of the last
+    set at $egwatt::bench::edge_ps
+    set timed {}
+    set opens {}
+    foreach edge $edges {
+        lassign $edge event slew
+        lappend timed [list $event $slew $at]
+        lappend opens [expr {$at - $open_before}]
+        set longest [lindex [egwatt::power::window_lengths [egwatt::power::base_window $slew $load]] end]
+        set close [expr {$at - $open_before + $longest}]
+        set at [expr {$at + $longest}]
+    }
+
+    set nodeset [egwatt::bench::event_nodeset $corner $cell $netlist $first ic]
     set fields [egwatt::deck_fields $corner $cell $netlist]
     dict set fields NODESET $nodeset
     dict set fields EVENT $label
-    dict set fields TEDGE [egwatt::bench::scaled $first_ps p]
-    dict set fields SOURCES [cycle_sources $cell $first $second $vdd $first_slew $second_slew $first_ps $second_ps]
+    dict set fields TEDGE [egwatt::bench::scaled $egwatt::bench::edge_ps p]
+    dict set fields SOURCES [sequence_sources $cell $timed $vdd]
     dict set fields LOADS [join [lmap out [dict get $cell outputs] {string cat "c$out $out 0 [egwatt::bench::scaled $load f]"}] "\n"]
-    set point [dict create label $label step [dict get $model step step_ps] vdd $vdd end [expr {$close + [dict get $model step step_ps]}] \
-                   first_open [expr {$first_ps - $open_before}] second_open $second_open close $close \
-                   first_pin [string tolower [dict get $first pin]] first_edge [dict get $first edge] \
-                   second_pin [string tolower [dict get $second pin]] second_edge [dict get $second edge] \
+    set step [dict get $model step step_ps]
+    set point [dict create label $label step $step vdd $vdd end [expr {$close + $step}] opens $opens close $close \
+                   pins [lmap edge $edges {string tolower [dict get [lindex $edge 0] pin]}] \
+                   edges [lmap edge $edges {dict get [lindex $edge 0] edge}] \
                    outputs [lmap out [dict get $cell outputs] {string tolower $out}]]
     egwatt::session::use $name [dict get $corner name]
     set record [egwatt::session::run_bench cycle $label [egwatt::render_deck event.sp $fields] \
-                    [list $point] [list egwatt::check::drive_cycle] \
+                    [list $point] [list egwatt::check::drive_sequence] \
                     [list [dict get $corner model_file] $netlist $nodeset]]
     set value [list egwatt::measure::value $record $label]
 
-    # outputs as the first edge leaves them, then as the second does
-    foreach out [dict get $cell outputs] {
-        set lower [string tolower $out]
-        foreach {measure event} [list mid_$lower $first end_$lower $second] {
+    # outputs as each edge leaves them
+    set k 0
+    foreach edge $edges {
+        incr k
+        set event [lindex $edge 0]
+        foreach out [dict get $cell outputs] {
+            set measure [expr {$k < [llength $edges] ? "at${k}_[string tolower $out]" : "end_[string tolower $out]"}]
             set level [expr {[dict get $event after $out] ? $vdd : 0.0}]
             if {abs([{*}$value $measure] - $level) > 0.1 * $vdd} {
-                egwatt::fail "$label: $out is at [{*}$value $measure] V, expected $level V"
+                egwatt::fail "$label: $out is at [{*}$value $measure] V after [dict get $event label], expected $level V"
             }
         }
     }
 
-    # VDD energy less the leakage of the three states
-    set tin1 [expr {1e12 * [{*}$value tin1]}]
-    set tin2 [expr {1e12 * [{*}$value tin2]}]
-    set before [dict get $leakage [egwatt::logic::when $pins [dict get $first before]] total_pw]
-    set between [dict get $leakage [egwatt::logic::when $pins [dict get $first after]] total_pw]
-    set after [dict get $leakage [egwatt::logic::when $pins [dict get $second after]] total_pw]
-    set open [expr {$first_ps - $open_before}]
-    set measured [expr {-1e15 * $vdd * ([{*}$value q1] + [{*}$value q2])
-                        - 1e-9 * ($before * ($tin1 - $open) + $between * ($tin2 - $tin1) + $after * ($close - $tin2))}]
-    foreach event [list $first $second] {
-        foreach {output edge} [dict get $event switches] {
-            if {$edge eq "rise"} {
+    # VDD energy less the leakage of each state for its time
+    set measured 0.0
+    set from [lindex $opens 0]
+    set state [dict get $first before]
+    set k 0
+    foreach edge $edges {
+        incr k
+        set event [lindex $edge 0]
+        set half [expr {1e12 * [{*}$value tin$k]}]
+        set power [dict get $leakage [egwatt::logic::when $pins $state] total_pw]
+        set measured [expr {$measured - 1e15 * $vdd * [{*}$value q$k] - 1e-9 * $power * ($half - $from)}]
+        set from $half
+        set state [dict get $event after]
+        foreach {output output_edge} [dict get $event switches] {
+            if {$output_edge eq "rise"} {
                 set measured [expr {$measured - $load * $vdd * $vdd}]
             }
         }
     }
-    return $measured
+    set power [dict get $leakage [egwatt::logic::when $pins $state] total_pw]
+    return [expr {$measured - 1e-9 * $power * ($close - $from)}]
 }
 
 # Every armed cycle at its slew pairs with the held load on the
@@ -872,6 +930,107 @@ proc egwatt::check::enabled_cycles {corner cell model cell_group} {
 }
 
 # ----------------------------------------------------------------------
+# Data glitches: a data edge and its return while a flop's clock is past
+# its storing edge, then the clock edge, simulated in one run against
+# what the written groups charge for the three edges
+# ----------------------------------------------------------------------
+
+# Glitches of a flop as {edge return clock} event lists, from every
+# state past the storing edge whose data pins give its stored value.
+proc egwatt::check::glitches_of {cell} {
+    if {[dict get $cell kind] ne "ff"} { return {} }
+    set attributes [dict get $cell attributes]
+    set clocks [egwatt::leakage::pins_of $cell clocked_on]
+    set events [egwatt::logic::events $cell]
+    set next [list egwatt::check::following $events]
+    set glitches {}
+    foreach first $events {
+        set before [dict get $first before]
+        if {[dict get $first pin] in $clocks || ![egwatt::logic::evaluate [dict get $attributes clocked_on] $before] ||
+            [egwatt::logic::evaluate [dict get $attributes next_state] $before] != [dict get $first stored]} { continue }
+        foreach back [{*}$next $first [list [dict get $first pin]]] {
+            foreach clock [{*}$next $back $clocks] {
+                lappend glitches [list $first $back $clock]
+            }
+        }
+    }
+    return $glitches
+}
+
+# Events of one of the pins that follow an event.
+proc egwatt::check::following {events event pins} {
+    set found {}
+    foreach other $events {
+        if {[dict get $other pin] in $pins && [egwatt::logic::same [dict get $event after] [dict get $other before]] &&
+            [dict get $other stored] == [dict get $event after_stored]} {
+            lappend found $other
+        }
+    }
+    return $found
+}
+
+# Every glitch at the slew pairs {data clock} of the cycles, both data
+# edges at the data slew, with the held load on the outputs.
+proc egwatt::check::data_glitches {corner cell model cell_group} {
+    variable energy_pct
+    variable energy_fj
+    set glitches [glitches_of $cell]
+    if {[llength $glitches] == 0} {
+        if {[dict get $cell kind] eq "ff"} {
+            egwatt::fail "[dict get $cell name]: a flop without data glitches"
+        }
+        return {}
+    }
+    set rows {}
+    foreach glitch $glitches {
+        lassign $glitch first back clock
+        set held [dict get $model held [dict get $first pin] [dict get $first when] [dict get $first edge]]
+        set load [dict get $held load]
+        foreach pair [cycle_pairs [dict get $held slews]] {
+            lassign $pair data_slew clock_slew
+            set label "glitch_[dict get $first label]_d[format %g $data_slew]_c[format %g $clock_slew]"
+            set edges [list [list $first $data_slew] [list $back $data_slew] [list $clock $clock_slew]]
+            lappend rows [list $label [sequence_charge $cell_group $model $edges $load] \
+                              [sequence_energy $corner $cell $model $edges $load $label]]
+        }
+    }
+    return [list [dict replace [compare "data glitches against direct runs" $rows $energy_pct $energy_fj] listed 1]]
+}
+
+# Each glitch with a third data edge before the clock edge, and with a
+# second glitch, at the middle slew of the first edge's table. The
+# booking is not exact for these (doc/method.rst section 3), so a miss
+# stands on signoff/pending.
+proc egwatt::check::repeated_glitches {corner cell model cell_group} {
+    variable energy_pct
+    variable energy_fj
+    set glitches [glitches_of $cell]
+    if {[llength $glitches] == 0} {
+        return {}
+    }
+    set events [egwatt::logic::events $cell]
+    set clocks [egwatt::leakage::pins_of $cell clocked_on]
+    set rows {}
+    foreach glitch $glitches {
+        lassign $glitch first back clock
+        set held [dict get $model held [dict get $first pin] [dict get $first when] [dict get $first edge]]
+        set slew [lindex [egwatt::interp::check_points [dict get $held slews]] 1]
+        set after [following $events $first $clocks]
+        if {[llength $after] != 1} {
+            egwatt::fail "[dict get $cell name]: [llength $after] clock edges follow [dict get $first label], one is needed"
+        }
+        foreach {count sequence} [list three [list $first $back $first {*}$after] four [list $first $back $first $back $clock]] {
+            set label "${count}_[dict get $first label]_s[format %g $slew]"
+            set edges [lmap event $sequence {list $event $slew}]
+            lappend rows [list $label [sequence_charge $cell_group $model $edges [dict get $held load]] \
+                              [sequence_energy $corner $cell $model $edges [dict get $held load] $label]]
+        }
+    }
+    return [list [dict replace [compare "repeated data glitches" $rows $energy_pct $energy_fj] \
+                      listed 1 pending repeated_data_glitches]]
+}
+
+# ----------------------------------------------------------------------
 # check_power: every own check of a cell at a corner
 # ----------------------------------------------------------------------
 
@@ -908,6 +1067,8 @@ proc egwatt::check_power {args} {
     lappend results {*}[check::second_simulation $corner $cell $model $cell_group]
     lappend results {*}[check::armed_cycles $corner $cell $model $cell_group]
     lappend results {*}[check::enabled_cycles $corner $cell $model $cell_group]
+    lappend results {*}[check::data_glitches $corner $cell $model $cell_group]
+    lappend results {*}[check::repeated_glitches $corner $cell $model $cell_group]
     lappend results [dict get [leakage::compare [dict get $model leakage] [leakage::holds $corner $cell]] outcome]
     session::finish
     session::write_work check $corner_name $name
@@ -921,13 +1082,61 @@ proc egwatt::check_power {args} {
     return [check::conclude $corner_name $name $lib_file own $results]
 }
 
-# Prints and stores the report lines; any miss is an error.
-proc egwatt::check::conclude {corner cell lib_file kind results} {
+# Own rows of the pending list (own:CELL/CORNER/CHECK  reason), CHECK
+# one of the checks that may stand there.
+proc egwatt::check::read_pending {path} {
+    variable listable
+
+    if {![file readable $path]} {
+        egwatt::fail "pending list $path is missing"
+    }
+    set rows [dict create]
+    set number 0
+    foreach line [split [egwatt::read_text $path] "\n"] {
+        incr number
+        set line [string trim $line]
+        if {![string match own:* $line]} { continue }
+        if {![regexp {^(own:[^/\s]+/[^/\s]+/[^/\s]+)(?:\s+(.*))?$} $line -> key reason]} {
+            egwatt::fail "$path:$number: own row '$line' is not 'own:CELL/CORNER/CHECK  reason'"
+        }
+        if {$reason eq ""} {
+            egwatt::fail "$path:$number: own row $key gives no reason"
+        }
+        lassign [split [string range $key 4 end] /] cell corner check
+        if {![dict exists $egwatt::cells $cell] || ![dict exists $egwatt::corners $corner]} {
+            egwatt::fail "$path:$number: own row $key names no defined cell and corner"
+        }
+        if {$check ni $listable} {
+            egwatt::fail "$path:$number: own row $key names no check that may stand on the list"
+        }
+        if {[dict exists $rows $key]} {
+            egwatt::fail "$path:$number: own row $key appears twice"
+        }
+        dict set rows $key $reason
+    }
+    return $rows
+}
+
+# Prints and stores the report lines; any miss is an error, but for a
+# check that may stand on the pending list and does.
+proc egwatt::check::conclude {corner cell lib_file kind results {pending ""}} {
+    if {$pending eq ""} { set pending [file join $egwatt::root signoff pending] }
     set lines [list "$kind checks of $cell at $corner (library $lib_file)"]
     set missed {}
+    set rows ""
     foreach result $results {
         lappend lines [report_line $result]
-        if {![dict get $result pass]} { lappend missed [dict get $result name] }
+        if {![dict exists $result pending]} {
+            if {![dict get $result pass]} { lappend missed [dict get $result name] }
+            continue
+        }
+        if {$rows eq ""} { set rows [read_pending $pending] }
+        set key "own:$cell/$corner/[dict get $result pending]"
+        switch -- [egwatt::block::verdict $key [dict get $result pass] $rows] {
+            MISS   { lappend missed "[dict get $result name] ($key has no row in signoff/pending)" }
+            STALE  { lappend missed "[dict get $result name] ($key passes, so its row in signoff/pending must be removed)" }
+            listed { lappend lines "  listed in signoff/pending: [dict get $rows $key]" }
+        }
     }
 
     # every row of a listed check

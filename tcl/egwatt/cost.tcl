@@ -17,7 +17,7 @@ namespace eval egwatt::cost {
         capacitance "pin capacitance"
         offgrid     "off-grid direct runs"
         second      "second simulation"
-        cycle       "armed and enabled cycles"
+        cycle       "armed cycles, enabled cycles and data glitches"
         hold        "long leakage holds"
     }
     variable fields {timepoints least simulated_ps points runs}

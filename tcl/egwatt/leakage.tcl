@@ -156,7 +156,7 @@ proc egwatt::leakage::writer_sources {cell state vdd} {
     dict for {pin levels} [dict get $state phases] {
         set volts [lmap level $levels { number [expr {$level ? $vdd : 0.0}] }]
         set points [list 0 [lindex $volts 0]]
-        foreach phase {1 2 3} {
+        for {set phase 1} {$phase < [llength $volts]} {incr phase} {
             set start [expr {$phase * $phase_ps}]
             lappend points "[number $start]p" [lindex $volts [expr {$phase - 1}]] \
                 "[number [expr {$start + $edge_ps}]]p" [lindex $volts $phase]
@@ -181,11 +181,11 @@ proc egwatt::leakage::state_sources {cell state vdd {waves {}}} {
     return [join $lines "\n"]
 }
 
-proc egwatt::leakage::writer_stop_ps {} {
+proc egwatt::leakage::writer_stop_ps {{phases 4}} {
     variable edge_ps
     variable phase_ps
     variable settle_ps
-    return [expr {3 * $phase_ps + $edge_ps + $settle_ps}]
+    return [expr {($phases - 1) * $phase_ps + $edge_ps + $settle_ps}]
 }
 
 proc egwatt::leakage::hold_lengths {{doublings ""}} {

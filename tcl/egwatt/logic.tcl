@@ -192,9 +192,19 @@ proc egwatt::logic::event_lines {cell} {
     set booking [bookings $cell $events $arc_energy]
     set notes [dict create]
     foreach label [dict get $booking unbooked] { dict lappend notes $label "not exact" }
+    set after [dict create]
+    foreach event [dict get $booking after] {
+        dict set after [dict get $event label] $event
+    }
     dict for {key group} [dict get $booking groups] {
         foreach label [dict get $group armed] {
-            dict lappend notes $label "excess on [lindex $key 0] [lindex $key 2] [lindex $key 1]"
+            if {[dict exists $after $label]} {
+                set via [dict get $after $label via]
+                dict lappend notes [dict get $after $label of] \
+                    "excess after [dict get $via pin] [dict get $via edge] on [lindex $key 0] [lindex $key 2] [lindex $key 1]"
+            } else {
+                dict lappend notes $label "excess on [lindex $key 0] [lindex $key 2] [lindex $key 1]"
+            }
         }
     }
     dict for {key group} [dict get $booking groups] {
@@ -365,5 +375,82 @@ proc egwatt::logic::bookings {cell events arc_energy} {
             dict set groups $key armed [concat [dict get $groups $key armed] [list $label]]
         }
     }
-    return [dict create groups $groups outputs $outputs unbooked $unbooked]
+
+    # excess of the clock edge after a returning data edge, on that edge,
+    # at the clock's slew
+    set after {}
+    foreach event [returns $cell $events] {
+        set from [dict get $by_label [dict get $event via label]]
+        set excess [list [list [dict get $event label] 1 clock]]
+        foreach term [{*}$charged [dict get $by_label [dict get $event of]]] {
+            lassign $term term_label sign
+            lappend excess [list $term_label [expr {-$sign}] clock]
+        }
+        set key [list [dict get $from pin] [dict get $from when] [dict get $from edge]]
+        if {[dict get $groups $key kind] ne "held" || [dict get $groups $key event] ne [dict get $from label]} {
+            egwatt::fail "$name: [lindex $key 0] [lindex $key 2] under [lindex $key 1] does not book [dict get $from label]"
+        }
+        dict set groups $key terms [concat [dict get $groups $key terms] $excess]
+        dict set groups $key armed [concat [dict get $groups $key armed] [list [dict get $event label]]]
+        lappend after $event
+    }
+    return [dict create groups $groups outputs $outputs unbooked $unbooked after $after]
+}
+
+# Whether the pins of values have the same levels in other.
+proc egwatt::logic::same {values other} {
+    dict for {pin level} $values {
+        if {![dict exists $other $pin] || [dict get $other $pin] != $level} { return 0 }
+    }
+    return 1
+}
+
+# Clock edges of a flop after a returning data edge: a held data edge,
+# with the clock past its storing edge, that leaves the data pins having
+# visited levels since that edge that the state writer of the state it
+# reaches never applies. Such an edge leaves the input stage's nodes
+# unlike the writer, so the next clock edge is its own event, from the
+# writer's state before the data edge and the data edge itself (via).
+proc egwatt::logic::returns {cell events} {
+    if {[dict get $cell kind] ne "ff"} { return {} }
+    set name [dict get $cell name]
+    set control [dict get $cell attributes clocked_on]
+    set clocks [egwatt::leakage::pins_of $cell clocked_on]
+    set data [lmap pin [dict get $cell inputs] {
+        if {$pin in $clocks} { continue }
+        set pin
+    }]
+
+    # data levels that a state's writer visits from its clock edge on
+    set visited [list apply {{states data values} {
+        foreach state $states {
+            if {![same [dict get $state values] $values]} { continue }
+            return [lsort -unique [lmap phase {1 2 3} {
+                lmap pin $data {lindex [dict get $state phases $pin] $phase}
+            }]]
+        }
+        egwatt::fail "no writer state for {$values}"
+    } ::egwatt::logic} [egwatt::leakage::states $cell] $data]
+
+    set after {}
+    foreach event $events {
+        if {[dict get $event kind] ne "held" || [dict get $event pin] ni $data ||
+            ![evaluate $control [dict get $event before]]} { continue }
+        set levels [concat [{*}$visited [dict get $event before]] \
+                        [list [lmap pin $data {dict get $event after $pin}]]]
+        if {[lsort -unique $levels] eq [{*}$visited [dict get $event after]]} { continue }
+        foreach clock $events {
+            if {[dict get $clock pin] ni $clocks || ![same [dict get $event after] [dict get $clock before]] ||
+                [dict get $clock stored] != [dict get $event after_stored]} { continue }
+            if {[dict get $clock kind] ne "held"} {
+                egwatt::fail "$name: [dict get $clock label] after [dict get $event label] switches an output; only held clock edges after a returning data edge are booked"
+            }
+            lappend after [dict merge $clock [dict create \
+                label "[dict get $clock label]_after_[string tolower [dict get $event pin]]_[dict get $event edge]" \
+                of [dict get $clock label] \
+                via [dict create label [dict get $event label] pin [dict get $event pin] \
+                         edge [dict get $event edge] before [dict get $event before]]]]
+        }
+    }
+    return $after
 }
