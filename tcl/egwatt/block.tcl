@@ -1210,35 +1210,19 @@ proc egwatt::block::error_of {sta spice limit} {
 
 # block rows of the pending list
 proc egwatt::block::read_pending {path} {
+    return [egwatt::pending_rows $path block "block:CASE/CORNER  reason" 2 egwatt::block::listable_row]
+}
+
+proc egwatt::block::listable_row {key parts} {
     variable cases
-    if {![file readable $path]} {
-        egwatt::fail "pending list $path is missing"
+    set name [lindex $parts 0]
+    if {![dict exists $cases $name]} {
+        return "block row $key names no block case"
     }
-    set rows [dict create]
-    set number 0
-    foreach line [split [egwatt::read_text $path] "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        if {![string match block:* $line]} { continue }
-        if {![regexp {^(block:([^/\s]+)/([^/\s]+))(?:\s+(.*))?$} $line -> key name corner reason]} {
-            egwatt::fail "$path:$number: block row '$line' is not 'block:CASE/CORNER  reason'"
-        }
-        if {$reason eq ""} {
-            egwatt::fail "$path:$number: block row $key gives no reason"
-        }
-        if {![dict exists $cases $name]} {
-            egwatt::fail "$path:$number: block row $key names no block case"
-        }
-        if {![dict get $cases $name listable]} {
-            egwatt::fail "$path:$number: block case $name has no known cause to miss by, so it cannot be listed"
-        }
-        if {[dict exists $rows $key]} {
-            egwatt::fail "$path:$number: block row $key appears twice"
-        }
-        dict set rows $key $reason
+    if {![dict get $cases $name listable]} {
+        return "block case $name has no known cause to miss by, so it cannot be listed"
     }
-    return $rows
+    return ""
 }
 
 # pass, listed, MISS (not listed) or STALE (listed, yet passes)

@@ -1085,36 +1085,19 @@ proc egwatt::check_power {args} {
 # Own rows of the pending list (own:CELL/CORNER/CHECK  reason), CHECK
 # one of the checks that may stand there.
 proc egwatt::check::read_pending {path} {
-    variable listable
+    return [egwatt::pending_rows $path own "own:CELL/CORNER/CHECK  reason" 3 egwatt::check::listable_row]
+}
 
-    if {![file readable $path]} {
-        egwatt::fail "pending list $path is missing"
+proc egwatt::check::listable_row {key parts} {
+    variable listable
+    lassign $parts cell corner check
+    if {![dict exists $egwatt::cells $cell] || ![dict exists $egwatt::corners $corner]} {
+        return "own row $key names no defined cell and corner"
     }
-    set rows [dict create]
-    set number 0
-    foreach line [split [egwatt::read_text $path] "\n"] {
-        incr number
-        set line [string trim $line]
-        if {![string match own:* $line]} { continue }
-        if {![regexp {^(own:[^/\s]+/[^/\s]+/[^/\s]+)(?:\s+(.*))?$} $line -> key reason]} {
-            egwatt::fail "$path:$number: own row '$line' is not 'own:CELL/CORNER/CHECK  reason'"
-        }
-        if {$reason eq ""} {
-            egwatt::fail "$path:$number: own row $key gives no reason"
-        }
-        lassign [split [string range $key 4 end] /] cell corner check
-        if {![dict exists $egwatt::cells $cell] || ![dict exists $egwatt::corners $corner]} {
-            egwatt::fail "$path:$number: own row $key names no defined cell and corner"
-        }
-        if {$check ni $listable} {
-            egwatt::fail "$path:$number: own row $key names no check that may stand on the list"
-        }
-        if {[dict exists $rows $key]} {
-            egwatt::fail "$path:$number: own row $key appears twice"
-        }
-        dict set rows $key $reason
+    if {$check ni $listable} {
+        return "own row $key names no check that may stand on the list"
     }
-    return $rows
+    return ""
 }
 
 # Prints and stores the report lines; any miss is an error, but for a

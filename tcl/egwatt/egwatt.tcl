@@ -133,6 +133,42 @@ proc egwatt::defined {table what name} {
 }
 
 # ----------------------------------------------------------------------
+# Pending list
+# ----------------------------------------------------------------------
+
+# Rows of one kind of signoff/pending (KIND:PART/PART...  reason) as key
+# -> reason. accept is a command prefix called with the key and its parts
+# that returns what is wrong with the row, or nothing.
+proc egwatt::pending_rows {path kind shape count accept} {
+    if {![file readable $path]} {
+        fail "pending list $path is missing"
+    }
+    set pattern "^($kind:[join [lrepeat $count {[^/\s]+}] /])(?:\\s+(.*))?\$"
+    set rows [dict create]
+    set number 0
+    foreach line [split [read_text $path] "\n"] {
+        incr number
+        set line [string trim $line]
+        if {![string match $kind:* $line]} { continue }
+        if {![regexp $pattern $line -> key reason]} {
+            fail "$path:$number: $kind row '$line' is not '$shape'"
+        }
+        if {$reason eq ""} {
+            fail "$path:$number: $kind row $key gives no reason"
+        }
+        set problem [{*}$accept $key [split [string range $key [string length $kind:] end] /]]
+        if {$problem ne ""} {
+            fail "$path:$number: $problem"
+        }
+        if {[dict exists $rows $key]} {
+            fail "$path:$number: $kind row $key appears twice"
+        }
+        dict set rows $key $reason
+    }
+    return $rows
+}
+
+# ----------------------------------------------------------------------
 # Synopses and help
 # ----------------------------------------------------------------------
 
