@@ -45,9 +45,10 @@ moves no node of a held state by more than a nanovolt.
 
 Every deck sets ``.option klu method=gear`` and a fixed maximum time step. The step is set per cell
 and corner by a halving test at the fastest slew and the largest load for every arc event, and at
-the middle of the first slew interval (7.5 ps) and the first load for every held event. The test
-starts at 2 ps and halves the step until the internal energy moves by less than 0.005 fJ and the
-delay by less than 0.1 ps, three halvings at most. A held event needs its own point, because a fast
+the middle of the first slew interval (7.5 ps) and the first load for every held event, the clock
+edges after returning data edges (section 3) among them. The test starts at 2 ps and halves the
+step until the internal energy moves by less than 0.005 fJ and the delay by less than 0.1 ps, three
+halvings at most. A held event needs its own point, because a fast
 edge into a small load samples its ramp with few steps: at ff_0p77v_0c and 2 ps a DFFHQNx1 D fall
 with CLK high read 0.1476 fJ at 7.5 ps against 0.1396 fJ at 0.5 ps, and the held table's index
 points could not repair the bump, while the arcs' point passed at 2 ps (a probe of the development
@@ -181,7 +182,8 @@ the clock fall, not that of the arming edge, so every entry of the arming table 
 clock slew, the slew of the index whose excess differs least, at worst, from the excesses at all
 slews of the index. The disabling cycle is then charged the excess at that slew instead of at the
 slew of its own clock fall, an error bounded by that worst difference. A table that an excess would
-make negative where its own event is not stops the characterisation. The booking of the clock gate is given below.
+make negative where its own event is not stops the characterisation. The booking of the clock gate
+is given below.
 
 ==================================  ====================================================================
 Group                               Booked energy
@@ -241,15 +243,14 @@ them as ``unbooked``.
 The flop's master input stage holds a node between NM2 and NM3 of the kit netlist (N_M2_d, N_M3_s)
 that is isolated while CLK is high. With D low since before the clock rise it floats near VDD
 (0.682 V at tt_0p70v_25c). D high at any time in the CLK-high phase pulls it to ground, and the next
-CLK fall recharges it from VDD. The state writer moves D at most once after the clock edge, and
-each CLK fall group holds the node as that state's writer leaves it.
-A held data edge with the clock past its storing edge is a returning edge where the data pins have
-then visited levels since that edge which the state writer of the state it reaches never applies.
-For DFFHQNx1 these are the D fall under (CLK * QN) and the D rise under (CLK * !QN). The CLK fall
-after a returning edge is an event of its own, simulated from the writer's state before that edge
-with the edge made in the writer as a fifth phase. Its excess over the CLK fall group of its state
-is booked on the returning edge's group at one clock slew, chosen as for the clock gate above. The
-flop is booked as shown below.
+CLK fall recharges it from VDD. The state writer moves D at most once after the clock edge, and each
+CLK fall group holds the node as that state's writer leaves it. A held data edge with the clock past
+its storing edge is a returning edge where the data pins have then visited levels since that edge
+which the state writer of the state it reaches never applies. For DFFHQNx1 these are the D fall
+under (CLK * QN) and the D rise under (CLK * !QN). The CLK fall after a returning edge is an event
+of its own, simulated from the writer's state before that edge with the edge made in the writer as a
+fifth phase. Its excess over the CLK fall group of its state is booked on the returning edge's group
+at one clock slew, chosen as for the clock gate above. The flop is booked as shown below.
 
 =============================  ===============================  ===============  ====================
 Event                          Booked on                        Condition        Table
@@ -291,13 +292,13 @@ The booking is exact for the D edges of one CLK-high phase from (CLK * !D * QN) 
 fall, within 1 % at every pair of slews that the own checks run (section 7). It is not exact in the
 cases below.
 
-- A third or fourth D edge in the same phase. After the first pair the node is already at ground,
-  so a later D fall is charged the excess without the CLK fall drawing it again, and a later D rise
+- A third or fourth D edge in the same phase. After the first pair the node is already at ground, so
+  a later D fall is charged the excess without the CLK fall drawing it again, and a later D rise
   returns about what the D fall drew. The own check of repeated data glitches runs these sequences
-  at 28.3 ps, each in one ngspice run of all its edges from the writer's (CLK * !D * QN). Rise,
-  fall and rise before the CLK fall are charged 11.5 to 12.6 % high, and two rises and falls 12.4 to 13.7 % high,
-  and each corner stands on ``signoff/pending`` with its figures. The mirrored sequences from
-  (CLK * D * !QN) are charged within 1.3 %.
+  at 28.3 ps, each in one ngspice run of all its edges from the writer's (CLK * !D * QN). Rise, fall
+  and rise before the CLK fall are charged 11.5 to 12.6 % high, and two rises and falls 12.4 to
+  13.7 % high, and each corner stands on ``signoff/pending`` with its figures. The mirrored
+  sequences from (CLK * D * !QN) are charged within 1.3 %.
 - A D fall that the flop's own QN fall drives, as in the divide-by-2 of section 11, where D was high
   at the clock rise. Taken as a fall under (CLK * QN), it is charged the excess that the CLK fall
   group of (!D * !QN) already holds.
@@ -751,17 +752,15 @@ gated, toggled, GCLK given  4.1039    4.1485   +1.1 %    4.1392      +0.9 %    p
 
 The divider misses because OpenSTA weighs the when-states of a pin as independent, while in the
 divider D always equals QN. Every clock rise switches QN (its energy is on the arc), every clock
-fall has D unequal to the stored value, and every D edge comes with CLK high. OpenSTA instead puts
-a quarter of the clock edges in each (D, QN) group and half of the D edges at CLK low, where they
-cost 0.27 to 0.48 fJ against -0.08 to +0.15 fJ with CLK high. It also charges a quarter of the D
-edges the excess that the D fall under (CLK * QN) holds (section 3), 0.0084 uW at tt_0p70v_25c,
-which takes the divider from +9.9 % to +10.2 % at both corners. The case stands on
-``signoff/pending``. OpenSTA's figure rises by 0.125 uW for each fJ booked on a D group of the
-divider and twice that on a CLK group, which leaves room for 0.025 fJ at tt_0p70v_25c and 0.027 fJ
-at ss_0p63v_125c,
-while the single D rise and fall needs at least 0.034 fJ and 0.029 fJ to meet 5 %, so no booking
-of the excess keeps both. Weighted by the visited states, the same tables lie within 0.7 % of
-ngspice.
+fall has D unequal to the stored value, and every D edge comes with CLK high. OpenSTA instead puts a
+quarter of the clock edges in each (D, QN) group and half of the D edges at CLK low, where they cost
+0.27 to 0.48 fJ against -0.08 to +0.15 fJ with CLK high. It also charges a quarter of the D edges
+the excess that the D fall under (CLK * QN) holds (section 3), 0.0084 uW at tt_0p70v_25c, which
+takes the divider from +9.9 % to +10.2 % at both corners. The case stands on ``signoff/pending``.
+OpenSTA's figure rises by 0.125 uW for each fJ booked on a D group of the divider and twice that on
+a CLK group, which leaves room for 0.025 fJ at tt_0p70v_25c and 0.027 fJ at ss_0p63v_125c, while the
+single D rise and fall needs at least 0.034 fJ and 0.029 fJ to meet 5 %, so no booking of the excess
+keeps both. Weighted by the visited states, the same tables lie within 0.7 % of ngspice.
 
 A fourth condition toggles ENA 150 ps after each clock rise with SE low, so that ENA rises and falls
 while CLK is high and GCLK pulses in every other period. OpenSTA's clock-gate rule gives GCLK the

@@ -228,6 +228,19 @@ test events-returns-7 {a writer state with a via edge: a fifth phase, the pin's 
          [dict get $via values] [dict get $via when]
 } -result {clk1_d1_qn1 {CLK {0 1 1 1} D {0 0 0 1}} clk1_d1_qn1_then_d_fall {CLK {0 1 1 1 1} D {0 0 0 1 0}} {CLK 1 D 0 QN 1} {(CLK * D * QN) then D fall}}
 
+test events-returns-8 {a returning edge whose group books an arc fails} -setup {
+    rename egwatt::logic::returns saved_returns
+    proc egwatt::logic::returns {cell events} {
+        list [dict create label clk_fall_x_after_clk_rise of clk_fall_clk1_d0_qn1 via {label clk_rise_clk0_d0_qn0}]
+    }
+} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    egwatt::logic::bookings $cell [egwatt::logic::events $cell] {}
+} -cleanup {
+    rename egwatt::logic::returns {}
+    rename saved_returns egwatt::logic::returns
+} -returnCodes error -result {DFFHQNx1_ASAP7_75t_R: CLK rise under (!D * !QN) does not book clk_rise_clk0_d0_qn0}
+
 test events-returns-3 {a clock edge after a returning data edge that switches an output fails} -body {
     set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
     set events [lmap event [egwatt::logic::events $cell] {

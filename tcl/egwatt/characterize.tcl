@@ -292,9 +292,10 @@ proc egwatt::characterize_power {args} {
     progress $name $corner_name "leakage"
     set leakage [leakage::operating_points $corner $cell]
 
-    # step by the halving test
+    # step by the halving test, also on the clock edges after returning
+    # data edges
     progress $name $corner_name "step"
-    set step [bench::choose_step $corner $cell $netlist $leakage $events]
+    set step [bench::choose_step $corner $cell $netlist $leakage [concat $events [logic::returns $cell $events]]]
     set step_ps [dict get $step step_ps]
     set measure [list bench::measure_points $corner $cell $netlist]
     set measure_step [list apply {{measure step leakage name points} {
