@@ -250,7 +250,14 @@ which the state writer of the state it reaches never applies. For DFFHQNx1 these
 under (CLK * QN) and the D rise under (CLK * !QN). The CLK fall after a returning edge is an event
 of its own, simulated from the writer's state before that edge with the edge made in the writer as a
 fifth phase. Its excess over the CLK fall group of its state is booked on the returning edge's group
-at one clock slew, chosen as for the clock gate above. The flop is booked as shown below.
+at one clock slew, chosen as for the clock gate above. Every term of that group is read at its
+longest window, the CLK fall from the writer's state among them as a twin of its own group's point,
+because the excess is the difference of two CLK falls about ten times its size and their tails
+beyond the window rule differ. Read by the rule at ff_0p77v_0c and 160 ps, the CLK fall after the D
+fall left 0.0076 fJ beyond its closing window and the CLK fall from the writer's state -0.0003 fJ,
+so that the D fall table missed its second simulation by 4.1 %, and the D rise tables under
+(CLK * !QN) missed theirs by 2.2 to 3.2 % on the tail of their own edge (own checks of the
+development tree at commit e39faf9). The flop is booked as shown below.
 
 =============================  ===============================  ===============  ====================
 Event                          Booked on                        Condition        Table
@@ -281,24 +288,24 @@ Corner          Clock   Excess over the  Written  D fall           Written D fal
                 slew    index            excess   (CLK * QN)       (CLK * QN)
                 (ps)
 ==============  ======  ===============  =======  ===============  ===============
-tt_0p70v_25c    160     0.066 to 0.068   0.0673   0.084 to 0.085   0.151 to 0.153
-ss_0p63v_125c   10      0.055 to 0.058   0.0571   0.064 to 0.067   0.121 to 0.124
-ss_0p567v_125c  320     0.045 to 0.048   0.0466   0.051 to 0.053   0.097 to 0.099
-ss_0p63v_100c   80      0.055 to 0.057   0.0560   0.063 to 0.065   0.119 to 0.121
-ff_0p77v_0c     160     0.082 to 0.083   0.0827   0.117 to 0.119   0.200 to 0.201
+tt_0p70v_25c    80      0.073 to 0.076   0.0745   0.085 to 0.086   0.159 to 0.161
+ss_0p63v_125c   80      0.062 to 0.064   0.0628   0.065 to 0.069   0.128 to 0.131
+ss_0p567v_125c  80      0.050 to 0.052   0.0507   0.051 to 0.054   0.102 to 0.105
+ss_0p63v_100c   80      0.061 to 0.064   0.0623   0.064 to 0.067   0.127 to 0.129
+ff_0p77v_0c     80      0.089 to 0.091   0.0900   0.118 to 0.119   0.208 to 0.209
 ==============  ======  ===============  =======  ===============  ===============
 
 The booking is exact for the D edges of one CLK-high phase from (CLK * !D * QN) up to a rise and a
-fall, within 1 % at every pair of slews that the own checks run (section 7). It is not exact in the
+fall, within 1.2 % at every pair of slews that the own checks run (section 7). It is not exact in the
 cases below.
 
 - A third or fourth D edge in the same phase. After the first pair the node is already at ground, so
   a later D fall is charged the excess without the CLK fall drawing it again, and a later D rise
   returns about what the D fall drew. The own check of repeated data glitches runs these sequences
   at 28.3 ps, each in one ngspice run of all its edges from the writer's (CLK * !D * QN). Rise, fall
-  and rise before the CLK fall are charged 11.5 to 12.6 % high, and two rises and falls 12.4 to
-  13.7 % high, and each corner stands on ``signoff/pending`` with its figures. The mirrored
-  sequences from (CLK * D * !QN) are charged within 1.3 %.
+  and rise before the CLK fall are charged 12.2 to 13.6 % high, and two rises and falls 13.9 to
+  15.8 % high, and each corner stands on ``signoff/pending`` with its figures. The mirrored
+  sequences from (CLK * D * !QN) are charged within 1.9 %.
 - A D fall that the flop's own QN fall drives, as in the divide-by-2 of section 11, where D was high
   at the clock rise. Taken as a fall under (CLK * QN), it is charged the excess that the CLK fall
   group of (!D * !QN) already holds.
@@ -611,10 +618,10 @@ kit leakage      8        27.0 %  27.0 %
 ===============  =======  ======  =============
 
 Since the event benches start from the state writer's node voltages (section 4), the run named in
-the accuracy report gives medians of 1.3 % (arc energy), 3.4 % (held energy) and 27.0 % (leakage)
+the accuracy report gives medians of 1.3 % (arc energy), 3.3 % (held energy) and 27.0 % (leakage)
 for DFFHQNx1 at tt_0p70v_25c. The summed groups were not compared again. Egwatt's D fall under
 (CLK * QN) also holds the excess of the CLK fall after it (section 3), which the kit's D fall with
-CLK high does not, and lies 69 to 72 % above the kit's entries in that run.
+CLK high does not, and lies 78 to 81 % above the kit's entries in that run.
 
 A median finds a wrong booking or a factor of 2 across a verdict. It does not find one exchanged
 table. With the D tables at CLK low exchanged, the held median moves only from 1.5 to 3.7 %.
@@ -731,7 +738,7 @@ Block, corner               ngspice   OpenSTA  Error     Visited     Visited   V
                             dynamic                      weighting   error
 ==========================  ========  =======  ========  ==========  ========  ===========
 held, ss_0p63v              0.9247    0.9516   +2.9 %    0.9516      +2.9 %    pass
-divide-by-2, ss             1.9371    2.1346   +10.2 %   1.9513      +0.7 %    listed miss
+divide-by-2, ss             1.9371    2.1356   +10.2 %   1.9556      +1.0 %    listed miss
 gated, ENA high, ss         4.9246    5.0061   +1.7 %    5.0061      +1.7 %    pass
 gated, ENA low, ss          0.2633    3.0893   +1073 %   0.2649      +0.6 %    listed miss
 gated, ENA low, GCLK given  0.2633    0.2649   +0.6 %    0.2649      +0.6 %    pass
@@ -740,7 +747,7 @@ gated, test, GCLK given     4.9246    5.0060   +1.7 %    5.0060      +1.7 %    p
 gated, ENA toggled, ss      3.2442    4.2782   +31.9 %   3.2748      +0.9 %    listed miss
 gated, toggled, GCLK given  3.2442    3.2801   +1.1 %    3.2748      +0.9 %    pass
 held, tt_0p70v              1.1699    1.2005   +2.6 %    1.2005      +2.6 %    pass
-divide-by-2, tt             2.4326    2.6811   +10.2 %   2.4470      +0.6 %    listed miss
+divide-by-2, tt             2.4326    2.6823   +10.3 %   2.4517      +0.8 %    listed miss
 gated, ENA high, tt         6.2305    6.3248   +1.5 %    6.3248      +1.5 %    pass
 gated, ENA low, tt          0.3293    3.9076   +1087 %   0.3316      +0.7 %    listed miss
 gated, ENA low, GCLK given  0.3293    0.3316   +0.7 %    0.3316      +0.7 %    pass
@@ -755,12 +762,12 @@ divider D always equals QN. Every clock rise switches QN (its energy is on the a
 fall has D unequal to the stored value, and every D edge comes with CLK high. OpenSTA instead puts a
 quarter of the clock edges in each (D, QN) group and half of the D edges at CLK low, where they cost
 0.27 to 0.48 fJ against -0.08 to +0.15 fJ with CLK high. It also charges a quarter of the D edges
-the excess that the D fall under (CLK * QN) holds (section 3), 0.0084 uW at tt_0p70v_25c, which
-takes the divider from +9.9 % to +10.2 % at both corners. The case stands on ``signoff/pending``.
+the excess that the D fall under (CLK * QN) holds (section 3), 0.0096 uW at tt_0p70v_25c, which
+takes the divider from +9.9 % to +10.3 % (tt_0p70v_25c) and from +9.8 % to +10.2 % (ss_0p63v_125c). The case stands on ``signoff/pending``.
 OpenSTA's figure rises by 0.125 uW for each fJ booked on a D group of the divider and twice that on
 a CLK group, which leaves room for 0.025 fJ at tt_0p70v_25c and 0.027 fJ at ss_0p63v_125c, while the
 single D rise and fall needs at least 0.034 fJ and 0.029 fJ to meet 5 %, so no booking of the excess
-keeps both. Weighted by the visited states, the same tables lie within 0.7 % of ngspice.
+keeps both. Weighted by the visited states, the same tables lie within 1.0 % of ngspice.
 
 A fourth condition toggles ENA 150 ps after each clock rise with SE low, so that ENA rises and falls
 while CLK is high and GCLK pulses in every other period. OpenSTA's clock-gate rule gives GCLK the

@@ -472,10 +472,11 @@ test check-glitch-2 {glitches of every cell of the cell list: flops only} -body 
 
 test check-glitch-8 {a clock fall after a returning edge is found by label, and read as a term at its clock slew} -body {
     set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
-    set held {terms {{d_fall_clk1_d1_qn1 1} {clk_fall_clk1_d0_qn1_after_d_fall 1 160.0} {clk_fall_clk1_d0_qn1 -1 160.0}}}
+    set held {terms {{d_fall_clk1_d1_qn1 1} {clk_fall_clk1_d0_qn1_after_d_fall 1 160.0} {clk_fall_clk1_d0_qn1_longest -1 160.0}}}
     list [dict get [egwatt::check::event_of $cell clk_fall_clk1_d0_qn1_after_d_fall] via label] \
+         [dict get [egwatt::check::event_of $cell clk_fall_clk1_d0_qn1_longest] read] \
          [lmap term [egwatt::check::held_terms $cell $held] {list [dict get [lindex $term 0] label] {*}[lrange $term 1 2]}]
-} -result {d_fall_clk1_d1_qn1 {{d_fall_clk1_d1_qn1 1 {}} {clk_fall_clk1_d0_qn1_after_d_fall 1 160.0} {clk_fall_clk1_d0_qn1 -1 160.0}}}
+} -result {d_fall_clk1_d1_qn1 longest {{d_fall_clk1_d1_qn1 1 {}} {clk_fall_clk1_d0_qn1_after_d_fall 1 160.0} {clk_fall_clk1_d0_qn1_longest -1 160.0}}}
 
 test check-glitch-7 {a cell without glitches runs neither glitch check} -body {
     lmap name {ICGx1_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx2_ASAP7_75t_R} {

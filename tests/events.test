@@ -170,19 +170,20 @@ test events-groups-7 {a group with two settled events fails} -body {
     egwatt::logic::bookings $cell $events {rise clk_rise_ena1_se0_clk0_gclk0 fall clk_fall_ena1_se0_clk1_gclk1}
 } -returnCodes error -match glob -result {ICGx1_ASAP7_75t_R: ENA rise under (!SE * CLK) has 2 events from a settled state (*), one is needed}
 
-test events-returns-1 {flop: the clock fall after each data edge that returns D to the level it had at the clock rise} -body {
+test events-returns-1 {flop: the clock fall after each data edge that returns D to the level it had at the clock rise, and its twin from the writer, both read longest} -body {
     set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
     lmap event [egwatt::logic::returns $cell [egwatt::logic::events $cell]] {
-        list [dict get $event label] [dict get $event of] [dict get $event via] [dict get $event before] [dict get $event kind]
+        list [dict get $event label] [dict get $event of] [dict get $event read] \
+            [expr {[dict exists $event via] ? [dict get $event via] : "-"}] [dict get $event before] [dict get $event kind]
     }
-} -result {{clk_fall_clk1_d1_qn0_after_d_rise clk_fall_clk1_d1_qn0 {label d_rise_clk1_d0_qn0 pin D edge rise before {CLK 1 D 0 QN 0}} {CLK 1 D 1 QN 0} held} {clk_fall_clk1_d0_qn1_after_d_fall clk_fall_clk1_d0_qn1 {label d_fall_clk1_d1_qn1 pin D edge fall before {CLK 1 D 1 QN 1}} {CLK 1 D 0 QN 1} held}}
+} -result {{clk_fall_clk1_d1_qn0_after_d_rise clk_fall_clk1_d1_qn0 longest {label d_rise_clk1_d0_qn0 pin D edge rise before {CLK 1 D 0 QN 0}} {CLK 1 D 1 QN 0} held} {clk_fall_clk1_d1_qn0_longest clk_fall_clk1_d1_qn0 longest - {CLK 1 D 1 QN 0} held} {clk_fall_clk1_d0_qn1_after_d_fall clk_fall_clk1_d0_qn1 longest {label d_fall_clk1_d1_qn1 pin D edge fall before {CLK 1 D 1 QN 1}} {CLK 1 D 0 QN 1} held} {clk_fall_clk1_d0_qn1_longest clk_fall_clk1_d0_qn1 longest - {CLK 1 D 0 QN 1} held}}
 
 test events-returns-2 {every cell of the cell list: returns of flops only} -body {
     lmap name [dict keys $egwatt::cells] {
         set cell [egwatt::cell $name]
         list $name [llength [egwatt::logic::returns $cell [egwatt::logic::events $cell]]]
     }
-} -result {{DFFHQNx1_ASAP7_75t_R 2} {DFFHQNx3_ASAP7_75t_R 2} {SDFHx1_ASAP7_75t_R 40} {DHLx1_ASAP7_75t_R 0} {DLLx2_ASAP7_75t_R 0} {ICGx1_ASAP7_75t_R 0}}
+} -result {{DFFHQNx1_ASAP7_75t_R 4} {DFFHQNx3_ASAP7_75t_R 4} {SDFHx1_ASAP7_75t_R 56} {DHLx1_ASAP7_75t_R 0} {DLLx2_ASAP7_75t_R 0} {ICGx1_ASAP7_75t_R 0}}
 
 # The latches' tables stop on their CLK groups, as they did before the
 # returning edges; the latch benches are not built yet.
@@ -208,7 +209,7 @@ test events-returns-5 {bookings of every cell of the cell list: groups, sums, cl
                 [llength [dict get $booking unbooked]]
         }
     }
-} -result {{DFFHQNx1_ASAP7_75t_R 16 2 2 0} {DFFHQNx3_ASAP7_75t_R 16 2 2 0} {SDFHx1_ASAP7_75t_R 128 40 40 0} {DHLx1_ASAP7_75t_R {DHLx1_ASAP7_75t_R: CLK rise under (!D * Q) has 0 events from a settled state (clk_rise_clk0_d0_q1), one is needed}} {DLLx2_ASAP7_75t_R {DLLx2_ASAP7_75t_R: CLK fall under (!D * Q) has 0 events from a settled state (clk_fall_clk1_d0_q1), one is needed}} {ICGx1_ASAP7_75t_R 24 2 0 8}}
+} -result {{DFFHQNx1_ASAP7_75t_R 16 2 4 0} {DFFHQNx3_ASAP7_75t_R 16 2 4 0} {SDFHx1_ASAP7_75t_R 128 40 56 0} {DHLx1_ASAP7_75t_R {DHLx1_ASAP7_75t_R: CLK rise under (!D * Q) has 0 events from a settled state (clk_rise_clk0_d0_q1), one is needed}} {DLLx2_ASAP7_75t_R {DLLx2_ASAP7_75t_R: CLK fall under (!D * Q) has 0 events from a settled state (clk_fall_clk1_d0_q1), one is needed}} {ICGx1_ASAP7_75t_R 24 2 0 8}}
 
 test events-returns-6 {a data edge whose state has no writer fails} -body {
     set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
@@ -241,6 +242,18 @@ test events-returns-8 {a returning edge whose group books an arc fails} -setup {
     rename saved_returns egwatt::logic::returns
 } -returnCodes error -result {DFFHQNx1_ASAP7_75t_R: CLK rise under (!D * !QN) does not book clk_rise_clk0_d0_qn0}
 
+test events-returns-9 {a clock edge after a returning edge that its group charges with other terms fails} -setup {
+    rename egwatt::logic::returns saved_returns
+    proc egwatt::logic::returns {cell events} {
+        list [dict create label clk_fall_x_after_ena_fall of clk_fall_ena0_se0_clk1_gclk1 via {label ena_fall_ena1_se0_clk1_gclk1}]
+    }
+} -body {
+    icg_booking
+} -cleanup {
+    rename egwatt::logic::returns {}
+    rename saved_returns egwatt::logic::returns
+} -returnCodes error -result {ICGx1_ASAP7_75t_R: clk_fall_ena0_se0_clk1_gclk1 is charged clk_fall_ena0_se0_clk1_gclk0 too; only a clock edge booked alone is taken back}
+
 test events-returns-3 {a clock edge after a returning data edge that switches an output fails} -body {
     set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
     set events [lmap event [egwatt::logic::events $cell] {
@@ -250,14 +263,14 @@ test events-returns-3 {a clock edge after a returning data edge that switches an
     egwatt::logic::returns $cell $events
 } -returnCodes error -result {DFFHQNx1_ASAP7_75t_R: clk_fall_clk1_d0_qn1 after d_fall_clk1_d1_qn1 switches an output; only held clock edges after a returning data edge are booked}
 
-test events-returns-4 {flop: each returning D edge books the excess of the clock fall after it over that fall's group, at the clock slew} -body {
+test events-returns-4 {flop: each returning D edge books the excess of the clock fall after it over that fall read at its longest window, at the clock slew} -body {
     set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
     set booking [egwatt::logic::bookings $cell [egwatt::logic::events $cell] {}]
     list [dict get $booking groups [list D {(CLK * QN)} fall] terms] \
          [dict get $booking groups [list D {(CLK * QN)} fall] armed] \
          [dict get $booking groups [list D {(CLK * QN)} rise] terms] \
          [lmap event [dict get $booking after] {dict get $event label}]
-} -result {{{d_fall_clk1_d1_qn1 1} {clk_fall_clk1_d0_qn1_after_d_fall 1 clock} {clk_fall_clk1_d0_qn1 -1 clock}} clk_fall_clk1_d0_qn1_after_d_fall {{d_rise_clk1_d0_qn1 1}} {clk_fall_clk1_d1_qn0_after_d_rise clk_fall_clk1_d0_qn1_after_d_fall}}
+} -result {{{d_fall_clk1_d1_qn1 1} {clk_fall_clk1_d0_qn1_after_d_fall 1 clock} {clk_fall_clk1_d0_qn1_longest -1 clock}} clk_fall_clk1_d0_qn1_after_d_fall {{d_rise_clk1_d0_qn1 1}} {clk_fall_clk1_d1_qn0_after_d_rise clk_fall_clk1_d1_qn0_longest clk_fall_clk1_d0_qn1_after_d_fall clk_fall_clk1_d0_qn1_longest}}
 
 test events-settled-1 {settled input: stored value against the data input, both ways} -body {
     set cell [egwatt::cell ICGx1_ASAP7_75t_R]

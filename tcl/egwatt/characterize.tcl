@@ -355,6 +355,18 @@ proc egwatt::characterize_power {args} {
             dict set by_label [dict get $group event] read longest
         }
     }
+
+    # A returning data edge's group is read at its longest window, every
+    # term of it, because its excess is the difference of two clock
+    # edges ten times the excess, and their tails beyond the window rule
+    # differ (doc/method.rst section 3).
+    foreach event [dict get $booking after] {
+        lappend longest [dict get $event label]
+        if {[dict exists $event via]} {
+            lappend longest [dict get $event via label]
+            dict set by_label [dict get $event via label] read longest
+        }
+    }
     foreach edge {rise fall} {
         set terms [dict get $booking outputs $edge]
         dict set arcs $edge terms $terms

@@ -194,7 +194,7 @@ proc egwatt::logic::event_lines {cell} {
     foreach label [dict get $booking unbooked] { dict lappend notes $label "not exact" }
     set after [dict create]
     foreach event [dict get $booking after] {
-        dict set after [dict get $event label] $event
+        if {[dict exists $event via]} { dict set after [dict get $event label] $event }
     }
     dict for {key group} [dict get $booking groups] {
         foreach label [dict get $group armed] {
@@ -378,13 +378,17 @@ proc egwatt::logic::bookings {cell events arc_energy} {
 
     # excess of the clock edge after a returning data edge, on that edge,
     # at the clock's slew
-    set after {}
-    foreach event [returns $cell $events] {
+    set after [returns $cell $events]
+    foreach event $after {
+        if {![dict exists $event via]} { continue }
         set from [dict get $by_label [dict get $event via label]]
         set excess [list [list [dict get $event label] 1 clock]]
         foreach term [{*}$charged [dict get $by_label [dict get $event of]]] {
             lassign $term term_label sign
-            lappend excess [list $term_label [expr {-$sign}] clock]
+            if {$term_label ne [dict get $event of]} {
+                egwatt::fail "$name: [dict get $event of] is charged $term_label too; only a clock edge booked alone is taken back"
+            }
+            lappend excess [list ${term_label}_longest [expr {-$sign}] clock]
         }
         set key [list [dict get $from pin] [dict get $from when] [dict get $from edge]]
         if {[dict get $groups $key kind] ne "held" || [dict get $groups $key event] ne [dict get $from label]} {
@@ -392,7 +396,6 @@ proc egwatt::logic::bookings {cell events arc_energy} {
         }
         dict set groups $key terms [concat [dict get $groups $key terms] $excess]
         dict set groups $key armed [concat [dict get $groups $key armed] [list [dict get $event label]]]
-        lappend after $event
     }
     return [dict create groups $groups outputs $outputs unbooked $unbooked after $after]
 }
@@ -411,6 +414,8 @@ proc egwatt::logic::same {values other} {
 # reaches never applies. Such an edge leaves the input stage's nodes
 # unlike the writer, so the next clock edge is its own event, from the
 # writer's state before the data edge and the data edge itself (via).
+# Each is read at its longest window, and so is a twin of the clock edge
+# from the writer's state (label _longest) that the excess takes back.
 proc egwatt::logic::returns {cell events} {
     if {[dict get $cell kind] ne "ff"} { return {} }
     set name [dict get $cell name]
@@ -433,6 +438,7 @@ proc egwatt::logic::returns {cell events} {
     } ::egwatt::logic} [egwatt::leakage::states $cell] $data]
 
     set after {}
+    set twins {}
     foreach event $events {
         if {[dict get $event kind] ne "held" || [dict get $event pin] ni $data ||
             ![evaluate $control [dict get $event before]]} { continue }
@@ -447,9 +453,14 @@ proc egwatt::logic::returns {cell events} {
             }
             lappend after [dict merge $clock [dict create \
                 label "[dict get $clock label]_after_[string tolower [dict get $event pin]]_[dict get $event edge]" \
-                of [dict get $clock label] \
+                of [dict get $clock label] read longest \
                 via [dict create label [dict get $event label] pin [dict get $event pin] \
                          edge [dict get $event edge] before [dict get $event before]]]]
+            if {[dict get $clock label] ni $twins} {
+                lappend twins [dict get $clock label]
+                lappend after [dict merge $clock [dict create label "[dict get $clock label]_longest" \
+                                                      of [dict get $clock label] read longest]]
+            }
         }
     }
     return $after
