@@ -365,8 +365,8 @@ test check-cycles-9 {cycle sources: two pins each with its edge, or one pin with
     set cell [egwatt::cell ICGx1_ASAP7_75t_R]
     lassign [lindex [egwatt::check::cycles_of $cell clock] 1] rise fall
     lassign [lindex [egwatt::check::cycles_of $cell arming] 0] arming flip
-    list [lsearch -inline [split [egwatt::check::cycle_sources $cell $rise $fall 0.7 20 40 50 400] \n] vCLK*] \
-         [lsearch -all -inline -regexp [split [egwatt::check::cycle_sources $cell $arming $flip 0.7 20 40 50 400] \n] {^v(ENA|CLK)}]
+    list [lsearch -inline [split [egwatt::check::sequence_sources $cell [list [list $rise 20 50] [list $fall 40 400]] 0.7] \n] vCLK*] \
+         [lsearch -all -inline -regexp [split [egwatt::check::sequence_sources $cell [list [list $arming 20 50] [list $flip 40 400]] 0.7] \n] {^v(ENA|CLK)}]
 } -result {{vCLK CLK 0 pwl(0 0 50p 0 75p 0.7 400p 0.7 450p 0)} {{vENA ENA 0 pwl(0 0 50p 0 75p 0.7)} {vCLK CLK 0 pwl(0 0.7 400p 0.7 450p 0)}}}
 
 # On charged_icg.lib, an enabled cycle under (ENA * !SE) at (10, 50) ps
@@ -379,7 +379,7 @@ test check-cycles-8 {what the written groups charge an enabled cycle} -body {
     set group [egwatt::check::read_cell [file join $cases charged_icg.lib] ICGx1_ASAP7_75t_R]
     set model [egwatt::read_text [file join $cases charged_icg.dict]]
     lassign [lindex [egwatt::check::cycles_of $cell clock] 1] rise fall
-    format %.6f [egwatt::check::cycle_charge $group $model $rise $fall 10 50 1.08]
+    format %.6f [egwatt::check::sequence_charge $group $model [list [list $rise 10] [list $fall 50]] 1.08]
 } -result 1.363333
 
 # On charged_icg.lib, each edge read at its own slew. Enable at (50,
@@ -395,7 +395,7 @@ test check-cycles-5 {what the written groups charge a cycle, slews in both order
     lassign [egwatt::check::cycles_of $cell arming] enable - - disable
     lmap {cycle arming clock} [list $enable 50 10 $enable 10 50 $disable 50 10] {
         lassign $cycle first second
-        format %.6f [egwatt::check::cycle_charge $group $model $first $second $arming $clock 0.72]
+        format %.6f [egwatt::check::sequence_charge $group $model [list [list $first $arming] [list $second $clock]] 0.72]
     }
 } -result {1.159333 1.634667 1.864167}
 

@@ -681,11 +681,6 @@ proc egwatt::check::sequence_sources {cell edges vdd} {
     return [egwatt::leakage::state_sources $cell [dict create values [dict get [lindex $edges 0 0] before]] $vdd $waves]
 }
 
-# Sources of a cycle of two edges.
-proc egwatt::check::cycle_sources {cell first second vdd first_slew second_slew first_ps second_ps} {
-    return [sequence_sources $cell [list [list $first $first_slew $first_ps] [list $second $second_slew $second_ps]] $vdd]
-}
-
 # Drives one sequence: the whole run, VDD charge from each edge's window
 # opening to the next one's and from the last to its close, each 50 %
 # point, the outputs before each next edge and at the end.
@@ -761,11 +756,6 @@ proc egwatt::check::event_charge {cell_group model event slew load} {
     return $charged
 }
 
-# What the written library charges a cycle of two edges.
-proc egwatt::check::cycle_charge {cell_group model first second first_slew second_slew load} {
-    return [sequence_charge $cell_group $model [list [list $first $first_slew] [list $second $second_slew]] $load]
-}
-
 # What the written library charges a sequence of edges ({event slew}).
 proc egwatt::check::sequence_charge {cell_group model edges load} {
     set charged 0.0
@@ -774,11 +764,6 @@ proc egwatt::check::sequence_charge {cell_group model edges load} {
         set charged [expr {$charged + [event_charge $cell_group $model $event $slew $load]}]
     }
     return $charged
-}
-
-# One run of two edges from the state writer's node voltages.
-proc egwatt::check::cycle_energy {corner cell model first second first_slew second_slew load label} {
-    return [sequence_energy $corner $cell $model [list [list $first $first_slew] [list $second $second_slew]] $load $label]
 }
 
 # One run of a sequence of edges ({event slew}) from the state writer's
@@ -891,8 +876,9 @@ proc egwatt::check::armed_cycles {corner cell model cell_group} {
             lassign $run arming_slew flip_slew load
             set label "cycle_[dict get $arming label]_a[format %g $arming_slew]_c[format %g $flip_slew]"
             if {$load != [dict get $held load]} { append label _l[format %g $load] }
-            set measured [cycle_energy $corner $cell $model $arming $flip $arming_slew $flip_slew $load $label]
-            lappend rows [list $label [cycle_charge $cell_group $model $arming $flip $arming_slew $flip_slew $load] $measured]
+            set edges [list [list $arming $arming_slew] [list $flip $flip_slew]]
+            lappend rows [list $label [sequence_charge $cell_group $model $edges $load] \
+                              [sequence_energy $corner $cell $model $edges $load $label]]
         }
     }
     if {[llength $rows] == 0} {
@@ -919,8 +905,9 @@ proc egwatt::check::enabled_cycles {corner cell model cell_group} {
         foreach run $runs {
             lassign $run rise_slew fall_slew load
             set label "clock_[dict get $rise label]_r[format %g $rise_slew]_f[format %g $fall_slew]_l[format %g $load]"
-            set measured [cycle_energy $corner $cell $model $rise $fall $rise_slew $fall_slew $load $label]
-            lappend rows [list $label [cycle_charge $cell_group $model $rise $fall $rise_slew $fall_slew $load] $measured]
+            set edges [list [list $rise $rise_slew] [list $fall $fall_slew]]
+            lappend rows [list $label [sequence_charge $cell_group $model $edges $load] \
+                              [sequence_energy $corner $cell $model $edges $load $label]]
         }
     }
     if {[llength $rows] == 0} {
@@ -959,14 +946,10 @@ proc egwatt::check::glitches_of {cell} {
 
 # Events of one of the pins that follow an event.
 proc egwatt::check::following {events event pins} {
-    set found {}
-    foreach other $events {
-        if {[dict get $other pin] in $pins && [egwatt::logic::same [dict get $event after] [dict get $other before]] &&
-            [dict get $other stored] == [dict get $event after_stored]} {
-            lappend found $other
-        }
-    }
-    return $found
+    return [lmap other $events {
+        if {[dict get $other pin] ni $pins || ![follows $other $event]} { continue }
+        set other
+    }]
 }
 
 # Every glitch at the slew pairs {data clock} of the cycles, both data
