@@ -507,6 +507,17 @@ test charged-icg-plan-13 {a term at a clock slew that is no number} -body {
     icg_plan $model
 } -returnCodes error -result {model: ENA (!SE * CLK) fall has term 'clk_fall_ena0_se0_clk1_gclk1 1 clock'}
 
+# ENA fall at 20 ps with half weights on its four clock terms: 0.35 +
+# 0.5 * (1.60 - 0.70 - 1.12 + 1.30) = 0.89 fJ.
+test charged-icg-plan-14 {a group whose terms are weighted by halves, and a term of weight 0} -body {
+    set model [icg_model]
+    dict set model held ENA {(!SE * CLK)} fall terms {{ena_fall_ena1_se0_clk1_gclk1 1} {clk_fall_ena0_se0_clk1_gclk1 0.5 80} {clk_fall_ena0_se0_clk1_gclk0 -0.5 80} {clk_fall_ena1_se0_clk1_gclk1 -0.5 80} {clk_fall_ena1_se0_clk1_gclk0 0.5 80}}
+    dict set model held ENA {(!SE * CLK)} fall energy {0.82 0.89 1.065}
+    set half [format %.4f [egwatt::charged::event_energy fall [dict get $model held ENA {(!SE * CLK)} fall] 20.0 $model]]
+    dict set model held ENA {(!SE * CLK)} fall terms {{ena_fall_ena1_se0_clk1_gclk1 1} {clk_fall_ena0_se0_clk1_gclk1 0 80}}
+    list $half [catch {egwatt::charged::event_energy fall [dict get $model held ENA {(!SE * CLK)} fall] 20.0 $model} message] $message
+} -result {0.8900 1 {model: fall has term 'clk_fall_ena0_se0_clk1_gclk1 0 80'}}
+
 test charged-icg-plan-3 {terms that do not add to the stored energy} -body {
     set model [icg_model]
     dict set model points clk_fall_ena0_se0_clk1_gclk0_s80_l0.72 energy 0.69

@@ -452,7 +452,41 @@ test check-conclude-1 {a listed check prints every row, and a row with a zero re
     set egwatt::build $saved
     tcltest::removeDirectory conclude
     list $status [lrange [split [string trimright $text] \n] 2 end]
-} -result {0 {{armed cycles against direct runs, every row:} {  a                                                    pass     1.0400 against    1.0000   +4.000%} {  b                                                    pass     0.0000 against    0.0000}}}
+} -result {0 {{armed cycles against direct runs, every row:} {  a                                                    pass     1.0400 against    1.0000   +4.000%  +0.0400} {  b                                                    pass     0.0000 against    0.0000            +0.0000}}}
+
+# Own bound 5 % or 0.01 fJ, allowance 5 % or 0.05 fJ: at 0.5 fJ, 0.549
+# misses the own bound (9.8 %, 0.049 fJ) within the allowance, 0.5502
+# is past the allowance (0.0502 fJ); at 1.0 fJ, 1.0499 passes both
+# (4.99 %) and 0.9499 is just past both (5.01 %, 0.0501 fJ).
+test check-sequences-1 {sequences: each row against the own bound and the allowance, a case just past each, the worst in both orders} -body {
+    set rows {{a 0.549 0.5} {b 1.0499 1.0} {c 0.9499 1.0} {d 0.5502 0.5}}
+    lmap order [list $rows [lreverse $rows]] {
+        set result [egwatt::check::sequences "data glitches against direct runs" $order]
+        list [dict get $result pass] [dict get $result listed] [dict get $result allowance pass] \
+             [dict get $result allowance worst label] [dict get $result allowance bound] \
+             [lsort -index 0 [lmap row [dict get $result rows] {list [dict get $row label] [dict get $row pass] [dict get $row allowed]}]]
+    }
+} -result {{0 1 0 d {5.0 % or 0.05} {{a 0 1} {b 1 1} {c 0 0} {d 0 0}}} {0 1 0 d {5.0 % or 0.05} {{a 0 1} {b 1 1} {c 0 0} {d 0 0}}}}
+
+test check-sequences-2 {sequences: within the allowance but past the own bound, and a garbled row that fails} -body {
+    set result [egwatt::check::sequences "repeated data glitches" {{a 0.549 0.5} {b 1.0 1.0}}]
+    list [dict get $result pass] [dict get $result allowance pass] [dict get $result worst label] \
+         [catch {egwatt::check::sequences "repeated data glitches" {{a 0.5 x}}} message] $message \
+         [catch {egwatt::check::sequences "repeated data glitches" {}} message] $message
+} -result {0 1 a 1 {comparison of '0.5' with 'x': not a number} 1 {repeated data glitches: nothing to compare}}
+
+test check-conclude-2 {a sequence check prints its allowance on its line and each row's verdict against it} -body {
+    set saved $egwatt::build
+    set egwatt::build [file join [tcltest::temporaryDirectory] conclude]
+    set result [egwatt::check::sequences "armed cycles against direct runs" {{a 0.549 0.5} {b 1.0 1.0}}]
+    set status [catch {egwatt::check::conclude c x lib.lib own [list $result]} message]
+    set text [egwatt::read_text [file join $egwatt::build reports own_c_x.txt]]
+    set egwatt::build $saved
+    tcltest::removeDirectory conclude
+    set lines [split [string trimright $text] \n]
+    list $status [regexp {MISS +worst a .* bound 5.0 % or 0.01; allowance 5.0 % or 0.05 pass$} [lindex $lines 1]] \
+         [lrange $lines 3 4] [lindex $lines end]
+} -result {1 1 {{  a                                                    MISS     0.5490 against    0.5000   +9.800%  +0.0490  allowed} {  b                                                    pass     1.0000 against    1.0000   +0.000%  +0.0000  allowed}} {missed: armed cycles against direct runs}}
 
 # ----------------------------------------------------------------------
 # Data glitches
@@ -488,6 +522,33 @@ test check-glitch-7 {a cell without glitches runs neither glitch check} -body {
 
 # At 0.7 V: D rises at 50 ps over 62.5 ps (50 ps slew), falls at 400 ps
 # the same, CLK falls at 900 ps over 12.5 ps (10 ps slew).
+# Stubbed charge and energy: a row's charge counts its edges, its energy
+# names them, so that each row shows the edges it runs and their slew.
+test check-glitch-9 {repeated glitches: one, three and four data edges from both states, at the middle check slew} -setup {
+    rename egwatt::check::sequence_charge saved_charge
+    rename egwatt::check::sequence_energy saved_energy
+    proc egwatt::check::sequence_charge {cell_group model edges load} { llength $edges }
+    proc egwatt::check::sequence_energy {corner cell model edges load label} {
+        set ::stub_edges($label) [lmap edge $edges {list [dict get [lindex $edge 0] label] [format %g [lindex $edge 1]]}]
+        return [llength $edges]
+    }
+} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    set held {load 0.72 slews {5 20 40 320}}
+    set model [dict create held [dict create D [dict create {(CLK * QN)} [dict create fall $held rise $held] \
+                                                 {(CLK * !QN)} [dict create fall $held rise $held]]]]
+    set result [lindex [egwatt::check::repeated_glitches {name c vdd 0.7} $cell $model {}] 0]
+    list [dict get $result pending] [lmap row [dict get $result rows] {
+        list [dict get $row label] [dict get $row value] $::stub_edges([dict get $row label])
+    }]
+} -cleanup {
+    rename egwatt::check::sequence_charge {}
+    rename egwatt::check::sequence_energy {}
+    rename saved_charge egwatt::check::sequence_charge
+    rename saved_energy egwatt::check::sequence_energy
+    array unset ::stub_edges
+} -result {repeated_data_glitches {{one_d_rise_clk1_d0_qn1_s28.2843 2 {{d_rise_clk1_d0_qn1 28.2843} {clk_fall_clk1_d1_qn1 28.2843}}} {three_d_rise_clk1_d0_qn1_s28.2843 4 {{d_rise_clk1_d0_qn1 28.2843} {d_fall_clk1_d1_qn1 28.2843} {d_rise_clk1_d0_qn1 28.2843} {clk_fall_clk1_d1_qn1 28.2843}}} {four_d_rise_clk1_d0_qn1_s28.2843 5 {{d_rise_clk1_d0_qn1 28.2843} {d_fall_clk1_d1_qn1 28.2843} {d_rise_clk1_d0_qn1 28.2843} {d_fall_clk1_d1_qn1 28.2843} {clk_fall_clk1_d0_qn1 28.2843}}} {one_d_fall_clk1_d1_qn0_s28.2843 2 {{d_fall_clk1_d1_qn0 28.2843} {clk_fall_clk1_d0_qn0 28.2843}}} {three_d_fall_clk1_d1_qn0_s28.2843 4 {{d_fall_clk1_d1_qn0 28.2843} {d_rise_clk1_d0_qn0 28.2843} {d_fall_clk1_d1_qn0 28.2843} {clk_fall_clk1_d0_qn0 28.2843}}} {four_d_fall_clk1_d1_qn0_s28.2843 5 {{d_fall_clk1_d1_qn0 28.2843} {d_rise_clk1_d0_qn0 28.2843} {d_fall_clk1_d1_qn0 28.2843} {d_rise_clk1_d0_qn0 28.2843} {clk_fall_clk1_d1_qn0 28.2843}}}}}
+
 test check-glitch-3 {sequence sources: one pin with two edges, the clock with one} -body {
     set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
     lassign [lindex [egwatt::check::glitches_of $cell] 0] first back clock
@@ -615,7 +676,7 @@ test check-pending-4 {own rows: garbled, without a reason, twice, an unknown cel
     foreach text [list "own:x/c  reason\n" "$own_key\n" "$own_key  a\n$own_key  b\n" \
                       "own:DFFHQNx9/tt_0p70v_25c/repeated_data_glitches  a\n" \
                       "own:DFFHQNx1_ASAP7_75t_R/nokit_tt/repeated_data_glitches  a\n" \
-                      "own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/data_glitches  a\n"] {
+                      "own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/armed_cycles  a\n"] {
         set path [tcltest::makeFile $text pending_rows]
         catch {egwatt::check::read_pending $path} message
         lappend messages [string map [list $path P] $message]
@@ -623,14 +684,15 @@ test check-pending-4 {own rows: garbled, without a reason, twice, an unknown cel
     }
     catch {egwatt::check::read_pending [file join [tcltest::temporaryDirectory] no_such_pending]} message
     lappend messages [file tail [lindex $message 2]]
-} -result {{P:1: own row 'own:x/c  reason' is not 'own:CELL/CORNER/CHECK  reason'} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/repeated_data_glitches gives no reason} {P:2: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/repeated_data_glitches appears twice} {P:1: own row own:DFFHQNx9/tt_0p70v_25c/repeated_data_glitches names no defined cell and corner} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/nokit_tt/repeated_data_glitches names no defined cell and corner} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/data_glitches names no check that may stand on the list} no_such_pending}
+} -result {{P:1: own row 'own:x/c  reason' is not 'own:CELL/CORNER/CHECK  reason'} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/repeated_data_glitches gives no reason} {P:2: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/repeated_data_glitches appears twice} {P:1: own row own:DFFHQNx9/tt_0p70v_25c/repeated_data_glitches names no defined cell and corner} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/nokit_tt/repeated_data_glitches names no defined cell and corner} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/armed_cycles names no check that may stand on the list} no_such_pending}
 
-test check-pending-5 {the project's pending list: a repeated-glitch row of DFFHQNx1 at every release corner} -body {
+test check-pending-5 {the project's pending list: a data-glitch and a repeated-glitch row of DFFHQNx1 at every release corner} -body {
     set rows [egwatt::check::read_pending [file join [file dirname [file dirname [file normalize [info script]]]] signoff pending]]
     lmap corner [egwatt::corner_set release] {
-        dict exists $rows own:DFFHQNx1_ASAP7_75t_R/$corner/repeated_data_glitches
+        list [dict exists $rows own:DFFHQNx1_ASAP7_75t_R/$corner/data_glitches] \
+             [dict exists $rows own:DFFHQNx1_ASAP7_75t_R/$corner/repeated_data_glitches]
     }
-} -result {1 1 1 1 1}
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
 
 rename lookup {}
 rename verdict {}

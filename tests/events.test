@@ -170,20 +170,20 @@ test events-groups-7 {a group with two settled events fails} -body {
     egwatt::logic::bookings $cell $events {rise clk_rise_ena1_se0_clk0_gclk0 fall clk_fall_ena1_se0_clk1_gclk1}
 } -returnCodes error -match glob -result {ICGx1_ASAP7_75t_R: ENA rise under (!SE * CLK) has 2 events from a settled state (*), one is needed}
 
-test events-returns-1 {flop: the clock fall after each data edge that returns D to the level it had at the clock rise, and its twin from the writer, both read longest} -body {
+test events-returns-1 {flop: the clock fall and the data edge back after each data edge that returns D to the level it had at the clock rise, and their twins from the writer, all read longest} -body {
     set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
     lmap event [egwatt::logic::returns $cell [egwatt::logic::events $cell]] {
         list [dict get $event label] [dict get $event of] [dict get $event read] \
             [expr {[dict exists $event via] ? [dict get $event via] : "-"}] [dict get $event before] [dict get $event kind]
     }
-} -result {{clk_fall_clk1_d1_qn0_after_d_rise clk_fall_clk1_d1_qn0 longest {label d_rise_clk1_d0_qn0 pin D edge rise before {CLK 1 D 0 QN 0}} {CLK 1 D 1 QN 0} held} {clk_fall_clk1_d1_qn0_longest clk_fall_clk1_d1_qn0 longest - {CLK 1 D 1 QN 0} held} {clk_fall_clk1_d0_qn1_after_d_fall clk_fall_clk1_d0_qn1 longest {label d_fall_clk1_d1_qn1 pin D edge fall before {CLK 1 D 1 QN 1}} {CLK 1 D 0 QN 1} held} {clk_fall_clk1_d0_qn1_longest clk_fall_clk1_d0_qn1 longest - {CLK 1 D 0 QN 1} held}}
+} -result {{clk_fall_clk1_d1_qn0_after_d_rise clk_fall_clk1_d1_qn0 longest {label d_rise_clk1_d0_qn0 pin D edge rise before {CLK 1 D 0 QN 0}} {CLK 1 D 1 QN 0} held} {clk_fall_clk1_d1_qn0_longest clk_fall_clk1_d1_qn0 longest - {CLK 1 D 1 QN 0} held} {d_fall_clk1_d1_qn0_after_d_rise d_fall_clk1_d1_qn0 longest {label d_rise_clk1_d0_qn0 pin D edge rise before {CLK 1 D 0 QN 0}} {CLK 1 D 1 QN 0} held} {d_fall_clk1_d1_qn0_longest d_fall_clk1_d1_qn0 longest - {CLK 1 D 1 QN 0} held} {clk_fall_clk1_d0_qn1_after_d_fall clk_fall_clk1_d0_qn1 longest {label d_fall_clk1_d1_qn1 pin D edge fall before {CLK 1 D 1 QN 1}} {CLK 1 D 0 QN 1} held} {clk_fall_clk1_d0_qn1_longest clk_fall_clk1_d0_qn1 longest - {CLK 1 D 0 QN 1} held} {d_rise_clk1_d0_qn1_after_d_fall d_rise_clk1_d0_qn1 longest {label d_fall_clk1_d1_qn1 pin D edge fall before {CLK 1 D 1 QN 1}} {CLK 1 D 0 QN 1} held} {d_rise_clk1_d0_qn1_longest d_rise_clk1_d0_qn1 longest - {CLK 1 D 0 QN 1} held}}
 
 test events-returns-2 {every cell of the cell list: returns of flops only} -body {
     lmap name [dict keys $egwatt::cells] {
         set cell [egwatt::cell $name]
         list $name [llength [egwatt::logic::returns $cell [egwatt::logic::events $cell]]]
     }
-} -result {{DFFHQNx1_ASAP7_75t_R 4} {DFFHQNx3_ASAP7_75t_R 4} {SDFHx1_ASAP7_75t_R 56} {DHLx1_ASAP7_75t_R 0} {DLLx2_ASAP7_75t_R 0} {ICGx1_ASAP7_75t_R 0}}
+} -result {{DFFHQNx1_ASAP7_75t_R 8} {DFFHQNx3_ASAP7_75t_R 8} {SDFHx1_ASAP7_75t_R 136} {DHLx1_ASAP7_75t_R 0} {DLLx2_ASAP7_75t_R 0} {ICGx1_ASAP7_75t_R 0}}
 
 # The latches' tables stop on their CLK groups, as they did before the
 # returning edges; the latch benches are not built yet.
@@ -209,7 +209,7 @@ test events-returns-5 {bookings of every cell of the cell list: groups, sums, cl
                 [llength [dict get $booking unbooked]]
         }
     }
-} -result {{DFFHQNx1_ASAP7_75t_R 16 2 4 0} {DFFHQNx3_ASAP7_75t_R 16 2 4 0} {SDFHx1_ASAP7_75t_R 128 40 56 0} {DHLx1_ASAP7_75t_R {DHLx1_ASAP7_75t_R: CLK rise under (!D * Q) has 0 events from a settled state (clk_rise_clk0_d0_q1), one is needed}} {DLLx2_ASAP7_75t_R {DLLx2_ASAP7_75t_R: CLK fall under (!D * Q) has 0 events from a settled state (clk_fall_clk1_d0_q1), one is needed}} {ICGx1_ASAP7_75t_R 24 2 0 8}}
+} -result {{DFFHQNx1_ASAP7_75t_R 16 2 8 0} {DFFHQNx3_ASAP7_75t_R 16 2 8 0} {SDFHx1_ASAP7_75t_R 128 40 136 0} {DHLx1_ASAP7_75t_R {DHLx1_ASAP7_75t_R: CLK rise under (!D * Q) has 0 events from a settled state (clk_rise_clk0_d0_q1), one is needed}} {DLLx2_ASAP7_75t_R {DLLx2_ASAP7_75t_R: CLK fall under (!D * Q) has 0 events from a settled state (clk_fall_clk1_d0_q1), one is needed}} {ICGx1_ASAP7_75t_R 24 2 0 8}}
 
 test events-returns-6 {a data edge whose state has no writer fails} -body {
     set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
@@ -252,7 +252,7 @@ test events-returns-9 {a clock edge after a returning edge that its group charge
 } -cleanup {
     rename egwatt::logic::returns {}
     rename saved_returns egwatt::logic::returns
-} -returnCodes error -result {ICGx1_ASAP7_75t_R: clk_fall_ena0_se0_clk1_gclk1 is charged clk_fall_ena0_se0_clk1_gclk0 too; only a clock edge booked alone is taken back}
+} -returnCodes error -result {ICGx1_ASAP7_75t_R: clk_fall_ena0_se0_clk1_gclk1 is charged clk_fall_ena0_se0_clk1_gclk0 too; only an edge booked alone is taken back}
 
 test events-returns-3 {a clock edge after a returning data edge that switches an output fails} -body {
     set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
@@ -263,14 +263,24 @@ test events-returns-3 {a clock edge after a returning data edge that switches an
     egwatt::logic::returns $cell $events
 } -returnCodes error -result {DFFHQNx1_ASAP7_75t_R: clk_fall_clk1_d0_qn1 after d_fall_clk1_d1_qn1 switches an output; only held clock edges after a returning data edge are booked}
 
-test events-returns-4 {flop: each returning D edge books the excess of the clock fall after it over that fall read at its longest window, at the clock slew} -body {
+test events-returns-10 {a data edge back after a returning data edge that switches an output fails} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    set events [lmap event [egwatt::logic::events $cell] {
+        if {[dict get $event label] eq "d_rise_clk1_d0_qn1"} { dict set event kind arc }
+        set event
+    }]
+    egwatt::logic::returns $cell $events
+} -returnCodes error -result {DFFHQNx1_ASAP7_75t_R: d_rise_clk1_d0_qn1 after d_fall_clk1_d1_qn1 switches an output; only held data edges back are booked}
+
+test events-returns-4 {flop: each returning D edge books half the excess of the clock fall after it at the clock slew, and half that of the D edge back at its own slew, each over its twin read at its longest window} -body {
     set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
     set booking [egwatt::logic::bookings $cell [egwatt::logic::events $cell] {}]
     list [dict get $booking groups [list D {(CLK * QN)} fall] terms] \
          [dict get $booking groups [list D {(CLK * QN)} fall] armed] \
          [dict get $booking groups [list D {(CLK * QN)} rise] terms] \
+         [dict get $booking groups [list D {(CLK * !QN)} rise] terms] \
          [lmap event [dict get $booking after] {dict get $event label}]
-} -result {{{d_fall_clk1_d1_qn1 1} {clk_fall_clk1_d0_qn1_after_d_fall 1 clock} {clk_fall_clk1_d0_qn1_longest -1 clock}} clk_fall_clk1_d0_qn1_after_d_fall {{d_rise_clk1_d0_qn1 1}} {clk_fall_clk1_d1_qn0_after_d_rise clk_fall_clk1_d1_qn0_longest clk_fall_clk1_d0_qn1_after_d_fall clk_fall_clk1_d0_qn1_longest}}
+} -result {{{d_fall_clk1_d1_qn1 1} {clk_fall_clk1_d0_qn1_after_d_fall 0.5 clock} {clk_fall_clk1_d0_qn1_longest -0.5 clock} {d_rise_clk1_d0_qn1_after_d_fall 0.5} {d_rise_clk1_d0_qn1_longest -0.5}} {clk_fall_clk1_d0_qn1_after_d_fall d_rise_clk1_d0_qn1_after_d_fall} {{d_rise_clk1_d0_qn1 1}} {{d_rise_clk1_d0_qn0 1} {clk_fall_clk1_d1_qn0_after_d_rise 0.5 clock} {clk_fall_clk1_d1_qn0_longest -0.5 clock} {d_fall_clk1_d1_qn0_after_d_rise 0.5} {d_fall_clk1_d1_qn0_longest -0.5}} {clk_fall_clk1_d1_qn0_after_d_rise clk_fall_clk1_d1_qn0_longest d_fall_clk1_d1_qn0_after_d_rise d_fall_clk1_d1_qn0_longest clk_fall_clk1_d0_qn1_after_d_fall clk_fall_clk1_d0_qn1_longest d_rise_clk1_d0_qn1_after_d_fall d_rise_clk1_d0_qn1_longest}}
 
 test events-settled-1 {settled input: stored value against the data input, both ways} -body {
     set cell [egwatt::cell ICGx1_ASAP7_75t_R]
@@ -282,8 +292,9 @@ test events-settled-1 {settled input: stored value against the data input, both 
 test events-print-1 {printed table: a header, a title row and one row an edge} -body {
     set lines [egwatt::logic::event_lines [egwatt::cell DFFHQNx1_ASAP7_75t_R]]
     list [llength $lines] [lindex $lines 0] [regexp {^CLK1_D1_QN1\s+CLK\s+fall\s+CLK0_D1_QN1\s+held\s+CLK fall\s+\(D \* QN\)$} [lindex $lines end-3]] \
-        [regexp {^CLK1_D0_QN1\s+CLK\s+fall\s+CLK0_D0_QN1\s+held\s+CLK fall\s+\(!D \* QN\)\s+excess after D fall on D fall \(CLK \* QN\)$} [lindex $lines end-7]]
-} -result {18 {DFFHQNx1_ASAP7_75t_R: 8 states, 16 edges, 2 arc events, 14 held events} 1 1}
+        [regexp {^CLK1_D0_QN1\s+CLK\s+fall\s+CLK0_D0_QN1\s+held\s+CLK fall\s+\(!D \* QN\)\s+half its excess after D fall on D fall \(CLK \* QN\)$} [lindex $lines end-7]] \
+        [regexp {^CLK1_D0_QN1\s+D\s+rise\s+CLK1_D1_QN1\s+held\s+D rise\s+\(CLK \* QN\)\s+half its excess after D fall on D fall \(CLK \* QN\)$} [lindex $lines end-6]]
+} -result {18 {DFFHQNx1_ASAP7_75t_R: 8 states, 16 edges, 2 arc events, 14 held events} 1 1 1}
 
 test events-print-2 {clock gate table: where each flip is charged, and the events not exact} -body {
     set lines [egwatt::logic::event_lines [egwatt::cell ICGx1_ASAP7_75t_R]]
@@ -682,6 +693,16 @@ test events-booked-4 {a term with its own slew is read there at every slew of th
     set table {a {5 0.04 20 0.05} b {5 1.28 20 1.30 160 1.40} c {5 0.63 20 0.62 160 0.70}}
     lmap value [egwatt::booked_energies here {{a 1} {b 1 160} {c -1 160}} [list term_energy $table] {5 20}] {format %.6f $value}
 } -result {0.740000 0.750000}
+
+# A returning D fall at 5 and 20 ps: its own event 0.10 and 0.12, half
+# the clock excess at 160 ps (0.5 * (1.46 - 1.38) = 0.04) and half the
+# D rise's excess at the table's slew (0.5 * (0.30 - 0.36) = -0.03 at
+# 5 ps, 0.5 * (0.31 - 0.35) = -0.02 at 20 ps): 0.11 and 0.14 fJ.
+test events-booked-8 {a returning edge's group by hand: half-weighted terms at the clock slew and at the table's slew} -body {
+    set table {own {5 0.10 20 0.12} after {160 1.46} twin {160 1.38} back {5 0.30 20 0.31} back_twin {5 0.36 20 0.35}}
+    lmap value [egwatt::booked_energies here {{own 1} {after 0.5 160} {twin -0.5 160} {back 0.5} {back_twin -0.5}} \
+                    [list term_energy $table] {5 20}] {format %.6f $value}
+} -result {0.110000 0.140000}
 
 test events-booked-5 {a term read at a slew that is no number fails} -body {
     set table {a {20 0.05} b {20 1.30}}

@@ -207,7 +207,7 @@ proc egwatt::charged::held_load {model} {
 
 # Booked energy of one edge at a slew. An arc edge counts 0, because
 # its energy is on the output's arc. A held edge books the sum of its
-# terms, each a signed event energy at the held load and at the slew or
+# terms, each a weighted event energy at the held load and at the slew or
 # the term's own clock slew, and that sum must equal the energy the
 # model stores for the group.
 proc egwatt::charged::event_energy {label event slew model} {
@@ -244,7 +244,7 @@ proc egwatt::charged::event_energy {label event slew model} {
         egwatt::fail "model: $label has no terms"
     }
     foreach term $terms {
-        if {[llength $term] ni {2 3} || [lindex $term 1] ni {1 -1} ||
+        if {[llength $term] ni {2 3} || ![string is double -strict [lindex $term 1]] || [lindex $term 1] == 0 ||
             ([llength $term] == 3 && ![string is double -strict [lindex $term 2]])} {
             egwatt::fail "model: $label has term '$term'"
         }

@@ -35,8 +35,12 @@ namespace eval egwatt::check {
         { 20.0 250.0}
         {250.0  20.0}
     }
+    # the specification's energy allowance, by which the edge sequences
+    # are judged beside their own bound
+    variable allowance_pct     5.0
+    variable allowance_fj      0.05
     # checks that may miss while signoff/pending lists them
-    variable listable {repeated_data_glitches}
+    variable listable {data_glitches repeated_data_glitches}
 }
 
 # ----------------------------------------------------------------------
@@ -93,6 +97,24 @@ proc egwatt::check::compare {name rows pct absolute} {
     }
     return [dict create name $name rows $results worst $worst pass $pass \
                 median [median $percents] bound "$pct % or $absolute"]
+}
+
+# A check of edge sequences: its rows against the own energy bound,
+# each row and the worst also against the specification's allowance,
+# and every row listed in the report.
+proc egwatt::check::sequences {name rows} {
+    variable energy_pct
+    variable energy_fj
+    variable allowance_pct
+    variable allowance_fj
+    set result [compare $name $rows $energy_pct $energy_fj]
+    set allowed [compare $name $rows $allowance_pct $allowance_fj]
+    dict set result rows [lmap row [dict get $result rows] judged [dict get $allowed rows] {
+        dict set row allowed [dict get $judged pass]
+    }]
+    dict set result allowance [dict create pass [dict get $allowed pass] worst [dict get $allowed worst] \
+                                   bound [dict get $allowed bound]]
+    return [dict replace $result listed 1]
 }
 
 proc egwatt::check::median {values} {
@@ -860,8 +882,6 @@ proc egwatt::check::sequence_energy {corner cell model edges load label} {
 # outputs, and a cycle whose flip switches an output also at the middle
 # check point of the output's loads.
 proc egwatt::check::armed_cycles {corner cell model cell_group} {
-    variable energy_pct
-    variable energy_fj
     set arc_loads [egwatt::interp::check_points [dict get $model arcs loads]]
     set rows {}
     foreach cycle [cycles_of $cell arming] {
@@ -884,7 +904,7 @@ proc egwatt::check::armed_cycles {corner cell model cell_group} {
     if {[llength $rows] == 0} {
         return {}
     }
-    return [list [dict replace [compare "armed cycles against direct runs" $rows $energy_pct $energy_fj] listed 1]]
+    return [list [sequences "armed cycles against direct runs" $rows]]
 }
 
 # Every clock cycle whose edges both switch the output, at the slew
@@ -955,8 +975,6 @@ proc egwatt::check::following {events event pins} {
 # Every glitch at the slew pairs {data clock} of the cycles, both data
 # edges at the data slew, with the held load on the outputs.
 proc egwatt::check::data_glitches {corner cell model cell_group} {
-    variable energy_pct
-    variable energy_fj
     set glitches [glitches_of $cell]
     if {[llength $glitches] == 0} {
         if {[dict get $cell kind] eq "ff"} {
@@ -977,16 +995,16 @@ proc egwatt::check::data_glitches {corner cell model cell_group} {
                               [sequence_energy $corner $cell $model $edges $load $label]]
         }
     }
-    return [list [dict replace [compare "data glitches against direct runs" $rows $energy_pct $energy_fj] listed 1]]
+    return [list [dict replace [sequences "data glitches against direct runs" $rows] pending data_glitches]]
 }
 
 # Each glitch with a third data edge before the clock edge, and with a
-# second glitch, at the middle slew of the first edge's table. The
-# booking is not exact for these (doc/method.rst section 3), so a miss
-# stands on signoff/pending.
+# second glitch, and beside them the first data edge alone before the
+# clock edge, at the middle slew of the first edge's table: the data
+# edges of one clock phase, one to four with the glitch check. The
+# booking is not exact for the glitches (doc/method.rst section 3), so
+# a miss of either check stands on signoff/pending.
 proc egwatt::check::repeated_glitches {corner cell model cell_group} {
-    variable energy_pct
-    variable energy_fj
     set glitches [glitches_of $cell]
     if {[llength $glitches] == 0} {
         return {}
@@ -1002,15 +1020,15 @@ proc egwatt::check::repeated_glitches {corner cell model cell_group} {
         if {[llength $after] != 1} {
             egwatt::fail "[dict get $cell name]: [llength $after] clock edges follow [dict get $first label], one is needed"
         }
-        foreach {count sequence} [list three [list $first $back $first {*}$after] four [list $first $back $first $back $clock]] {
+        foreach {count sequence} [list one [list $first {*}$after] three [list $first $back $first {*}$after] \
+                                      four [list $first $back $first $back $clock]] {
             set label "${count}_[dict get $first label]_s[format %g $slew]"
             set edges [lmap event $sequence {list $event $slew}]
             lappend rows [list $label [sequence_charge $cell_group $model $edges [dict get $held load]] \
                               [sequence_energy $corner $cell $model $edges [dict get $held load] $label]]
         }
     }
-    return [list [dict replace [compare "repeated data glitches" $rows $energy_pct $energy_fj] \
-                      listed 1 pending repeated_data_glitches]]
+    return [list [dict replace [sequences "repeated data glitches" $rows] pending repeated_data_glitches]]
 }
 
 # ----------------------------------------------------------------------
@@ -1019,10 +1037,16 @@ proc egwatt::check::repeated_glitches {corner cell model cell_group} {
 
 proc egwatt::check::report_line {result} {
     set worst [dict get $result worst]
-    return [format "%-34s %-5s worst %-32s %9.4g%% (%g against %g)  median %7.3g%%  bound %s" \
-                [dict get $result name] [expr {[dict get $result pass] ? "pass" : "MISS"}] \
-                [dict get $worst label] [dict get $worst percent] [dict get $worst value] \
-                [dict get $worst reference] [dict get $result median] [dict get $result bound]]
+    set line [format "%-34s %-5s worst %-32s %9.4g%% (%g against %g)  median %7.3g%%  bound %s" \
+                  [dict get $result name] [expr {[dict get $result pass] ? "pass" : "MISS"}] \
+                  [dict get $worst label] [dict get $worst percent] [dict get $worst value] \
+                  [dict get $worst reference] [dict get $result median] [dict get $result bound]]
+    if {[dict exists $result allowance]} {
+        set allowance [dict get $result allowance]
+        append line [format "; allowance %s %s" [dict get $allowance bound] \
+                         [expr {[dict get $allowance pass] ? "pass" : "MISS"}]]
+    }
+    return $line
 }
 
 egwatt::define_cmd_args check_power {-cell CELL -corner CORNER ?-written?}
@@ -1112,8 +1136,10 @@ proc egwatt::check::conclude {corner cell lib_file kind results {pending ""}} {
         foreach row [dict get $result rows] {
             set reference [dict get $row reference]
             set error [expr {$reference == 0 ? "" : [format "%+7.3f%%" [expr {100.0 * ([dict get $row value] - $reference) / abs($reference)}]]}]
-            lappend lines [string trimright [format "  %-52s %-5s %9.4f against %9.4f  %s" [dict get $row label] \
-                               [expr {[dict get $row pass] ? "pass" : "MISS"}] [dict get $row value] $reference $error]]
+            set allowed [expr {![dict exists $row allowed] ? "" : [dict get $row allowed] ? "allowed" : "past allowance"}]
+            lappend lines [string trimright [format "  %-52s %-5s %9.4f against %9.4f  %-9s %+.4f  %s" [dict get $row label] \
+                               [expr {[dict get $row pass] ? "pass" : "MISS"}] [dict get $row value] $reference $error \
+                               [expr {[dict get $row value] - $reference}] $allowed]]
         }
     }
     foreach name $missed {

@@ -201,7 +201,7 @@ proc egwatt::logic::event_lines {cell} {
             if {[dict exists $after $label]} {
                 set via [dict get $after $label via]
                 dict lappend notes [dict get $after $label of] \
-                    "excess after [dict get $via pin] [dict get $via edge] on [lindex $key 0] [lindex $key 2] [lindex $key 1]"
+                    "half its excess after [dict get $via pin] [dict get $via edge] on [lindex $key 0] [lindex $key 2] [lindex $key 1]"
             } else {
                 dict lappend notes $label "excess on [lindex $key 0] [lindex $key 2] [lindex $key 1]"
             }
@@ -376,19 +376,22 @@ proc egwatt::logic::bookings {cell events arc_energy} {
         }
     }
 
-    # excess of the clock edge after a returning data edge, on that edge,
-    # at the clock's slew
+    # half the excess of the clock edge after a returning data edge, at
+    # the clock's slew, and half that of the data edge back, at the
+    # table's slew, on the returning edge (Egwatt Characterisation Method,
+    # section 3)
     set after [returns $cell $events]
     foreach event $after {
         if {![dict exists $event via]} { continue }
         set from [dict get $by_label [dict get $event via label]]
-        set excess [list [list [dict get $event label] 1 clock]]
+        set at [expr {[dict get $by_label [dict get $event of] pin] eq [dict get $from pin] ? {} : {clock}}]
+        set excess [list [list [dict get $event label] 0.5 {*}$at]]
         foreach term [{*}$charged [dict get $by_label [dict get $event of]]] {
             lassign $term term_label sign
             if {$term_label ne [dict get $event of]} {
-                egwatt::fail "$name: [dict get $event of] is charged $term_label too; only a clock edge booked alone is taken back"
+                egwatt::fail "$name: [dict get $event of] is charged $term_label too; only an edge booked alone is taken back"
             }
-            lappend excess [list ${term_label}_longest [expr {-$sign}] clock]
+            lappend excess [list ${term_label}_longest [expr {-0.5 * $sign}] {*}$at]
         }
         set key [list [dict get $from pin] [dict get $from when] [dict get $from edge]]
         if {[dict get $groups $key kind] ne "held" || [dict get $groups $key event] ne [dict get $from label]} {
@@ -408,14 +411,15 @@ proc egwatt::logic::same {values other} {
     return 1
 }
 
-# Clock edges of a flop after a returning data edge: a held data edge,
-# with the clock past its storing edge, that leaves the data pins having
+# Edges of a flop after a returning data edge: a held data edge, with
+# the clock past its storing edge, that leaves the data pins having
 # visited levels since that edge that the state writer of the state it
 # reaches never applies. Such an edge leaves the input stage's nodes
-# unlike the writer, so the next clock edge is its own event, from the
-# writer's state before the data edge and the data edge itself (via).
-# Each is read at its longest window, and so is a twin of the clock edge
-# from the writer's state (label _longest) that the excess takes back.
+# unlike the writer, so the next clock edge and the data edge back are
+# events of their own, from the writer's state before the data edge and
+# the data edge itself (via). Each is read at its longest window, and so
+# is a twin of each from the writer's state (label _longest) that the
+# excess takes back.
 proc egwatt::logic::returns {cell events} {
     if {[dict get $cell kind] ne "ff"} { return {} }
     set name [dict get $cell name]
@@ -460,6 +464,24 @@ proc egwatt::logic::returns {cell events} {
                 lappend twins [dict get $clock label]
                 lappend after [dict merge $clock [dict create label "[dict get $clock label]_longest" \
                                                       of [dict get $clock label] read longest]]
+            }
+        }
+        foreach back $events {
+            if {[dict get $back pin] ne [dict get $event pin] || [dict get $back edge] eq [dict get $event edge] ||
+                ![same [dict get $event after] [dict get $back before]] ||
+                [dict get $back stored] != [dict get $event after_stored]} { continue }
+            if {[dict get $back kind] ne "held"} {
+                egwatt::fail "$name: [dict get $back label] after [dict get $event label] switches an output; only held data edges back are booked"
+            }
+            lappend after [dict merge $back [dict create \
+                label "[dict get $back label]_after_[string tolower [dict get $event pin]]_[dict get $event edge]" \
+                of [dict get $back label] read longest \
+                via [dict create label [dict get $event label] pin [dict get $event pin] \
+                         edge [dict get $event edge] before [dict get $event before]]]]
+            if {[dict get $back label] ni $twins} {
+                lappend twins [dict get $back label]
+                lappend after [dict merge $back [dict create label "[dict get $back label]_longest" \
+                                                     of [dict get $back label] read longest]]
             }
         }
     }
