@@ -449,39 +449,25 @@ proc egwatt::logic::returns {cell events} {
         set levels [concat [{*}$visited [dict get $event before]] \
                         [list [lmap pin $data {dict get $event after $pin}]]]
         if {[lsort -unique $levels] eq [{*}$visited [dict get $event after]]} { continue }
-        foreach clock $events {
-            if {[dict get $clock pin] ni $clocks || ![same [dict get $event after] [dict get $clock before]] ||
-                [dict get $clock stored] != [dict get $event after_stored]} { continue }
-            if {[dict get $clock kind] ne "held"} {
-                egwatt::fail "$name: [dict get $clock label] after [dict get $event label] switches an output; only held clock edges after a returning data edge are booked"
+        foreach next $events {
+            set clocked [expr {[dict get $next pin] in $clocks}]
+            if {!($clocked || ([dict get $next pin] eq [dict get $event pin] &&
+                               [dict get $next edge] ne [dict get $event edge])) ||
+                ![same [dict get $event after] [dict get $next before]] ||
+                [dict get $next stored] != [dict get $event after_stored]} { continue }
+            if {[dict get $next kind] ne "held"} {
+                set what [expr {$clocked ? "clock edges after a returning data edge" : "data edges back"}]
+                egwatt::fail "$name: [dict get $next label] after [dict get $event label] switches an output; only held $what are booked"
             }
-            lappend after [dict merge $clock [dict create \
-                label "[dict get $clock label]_after_[string tolower [dict get $event pin]]_[dict get $event edge]" \
-                of [dict get $clock label] read longest \
+            lappend after [dict merge $next [dict create \
+                label "[dict get $next label]_after_[string tolower [dict get $event pin]]_[dict get $event edge]" \
+                of [dict get $next label] read longest \
                 via [dict create label [dict get $event label] pin [dict get $event pin] \
                          edge [dict get $event edge] before [dict get $event before]]]]
-            if {[dict get $clock label] ni $twins} {
-                lappend twins [dict get $clock label]
-                lappend after [dict merge $clock [dict create label "[dict get $clock label]_longest" \
-                                                      of [dict get $clock label] read longest]]
-            }
-        }
-        foreach back $events {
-            if {[dict get $back pin] ne [dict get $event pin] || [dict get $back edge] eq [dict get $event edge] ||
-                ![same [dict get $event after] [dict get $back before]] ||
-                [dict get $back stored] != [dict get $event after_stored]} { continue }
-            if {[dict get $back kind] ne "held"} {
-                egwatt::fail "$name: [dict get $back label] after [dict get $event label] switches an output; only held data edges back are booked"
-            }
-            lappend after [dict merge $back [dict create \
-                label "[dict get $back label]_after_[string tolower [dict get $event pin]]_[dict get $event edge]" \
-                of [dict get $back label] read longest \
-                via [dict create label [dict get $event label] pin [dict get $event pin] \
-                         edge [dict get $event edge] before [dict get $event before]]]]
-            if {[dict get $back label] ni $twins} {
-                lappend twins [dict get $back label]
-                lappend after [dict merge $back [dict create label "[dict get $back label]_longest" \
-                                                     of [dict get $back label] read longest]]
+            if {[dict get $next label] ni $twins} {
+                lappend twins [dict get $next label]
+                lappend after [dict merge $next [dict create label "[dict get $next label]_longest" \
+                                                     of [dict get $next label] read longest]]
             }
         }
     }
