@@ -507,6 +507,9 @@ K12    The flip to 1 moves to the enabling CLK fall groups, read at its longest 
 K13    A flop's returning data edge (D fall under (CLK * QN)) books the excess of the next
        CLK fall, simulated after that edge, at one clock slew. Data glitches are checked in
        one run, repeated glitches as a listed check.
+K14    A returning data edge books half the next CLK fall's excess less half the data edge
+       back's saving, replacing K13's booking: the least worst error a per-edge table gives.
+       D sequences are also judged by the specification's allowance.
 =====  ===================================================================================
 
 The reviewer's findings, with the fix made and the test or run that covers each, are given below.

@@ -46,9 +46,9 @@ moves no node of a held state by more than a nanovolt.
 Every deck sets ``.option klu method=gear`` and a fixed maximum time step. The step is set per cell
 and corner by a halving test at the fastest slew and the largest load for every arc event, and at
 the middle of the first slew interval (7.5 ps) and the first load for every held event, the clock
-edges after returning data edges (section 3) among them. The test starts at 2 ps and halves the
-step until the internal energy moves by less than 0.005 fJ and the delay by less than 0.1 ps, three
-halvings at most. A held event needs its own point, because a fast
+and data edges after returning data edges (section 3) among them. The test starts at 2 ps and
+halves the step until the internal energy moves by less than 0.005 fJ and the delay by less than
+0.1 ps, three halvings at most. A held event needs its own point, because a fast
 edge into a small load samples its ramp with few steps: at ff_0p77v_0c and 2 ps a DFFHQNx1 D fall
 with CLK high read 0.1476 fJ at 7.5 ps against 0.1396 fJ at 0.5 ps, and the held table's index
 points could not repair the bump, while the arcs' point passed at 2 ps (a probe of the development
@@ -247,16 +247,26 @@ CLK fall recharges it from VDD. The state writer moves D at most once after the 
 CLK fall group holds the node as that state's writer leaves it. A held data edge with the clock past
 its storing edge is a returning edge where the data pins have then visited levels since that edge
 which the state writer of the state it reaches never applies. For DFFHQNx1 these are the D fall
-under (CLK * QN) and the D rise under (CLK * !QN). The CLK fall after a returning edge is an event
-of its own, simulated from the writer's state before that edge with the edge made in the writer as a
-fifth phase. Its excess over the CLK fall group of its state is booked on the returning edge's group
-at one clock slew, chosen as for the clock gate above. Every term of that group is read at its
-longest window, the CLK fall from the writer's state among them as a twin of its own group's point,
-because the excess is the difference of two CLK falls about ten times its size and their tails
-beyond the window rule differ. Read by the rule at ff_0p77v_0c and 160 ps, the CLK fall after the D
-fall left 0.0076 fJ beyond its closing window and the CLK fall from the writer's state -0.0003 fJ,
-so that the D fall table missed its second simulation by 4.1 %, and the D rise tables under
-(CLK * !QN) missed theirs by 2.2 to 3.2 % on the tail of their own edge (own checks of the
+under (CLK * QN) and the D rise under (CLK * !QN). The two edges that can follow a returning edge,
+the CLK fall and the data edge back, are events of their own, each simulated from the writer's state
+before the returning edge with that edge made in the writer as a fifth phase. After the D fall under
+(CLK * QN) the CLK fall draws E_a more than its group, the recharge, and the D rise, with the node
+already at ground, draws E_b less than its group.
+
+A table of the returning edge cannot tell the first such edge of a CLK-high phase from a later one,
+nor which edge comes next. With x booked on it, one rise and fall before the CLK fall is charged
+x - E_a off, and a rise, fall and rise x + E_b off, while the single edges of both are exact. Their
+difference E_a + E_b does not depend on x, so under any booking of the returning edge the worse of
+the two errs by at least (E_a + E_b) / 2. The returning edge therefore books x = (E_a - E_b) / 2:
+half the excess of the CLK fall over its own group, at one clock slew chosen as for the clock gate
+above, and less half the saving of the data edge back against its own group, at the table's slew.
+The two cases then err by about (E_a + E_b) / 2 in opposite senses, and two rises and falls come
+out nearly exact. Every term of the group is read at its longest window, each edge after the
+returning edge against a twin of its own group's event from the writer's state, because each excess
+is the difference of two energies several times its size whose tails beyond the window rule differ.
+Read by the rule at ff_0p77v_0c and 160 ps, the CLK fall after the D fall left 0.0076 fJ beyond its
+closing window and the CLK fall from the writer's state -0.0003 fJ, a tenth of E_a, and the tail of
+the D rise under (CLK * !QN) beyond its window was 2.2 to 3.2 % of its table (own checks of the
 development tree at commit e39faf9). The flop is booked as shown below.
 
 =============================  ===============================  ===============  ====================
@@ -271,44 +281,61 @@ output held
 Flop clock fall                CLK ``fall_power``               every (D, QN)    input slew
 Data edge                      D ``rise_power``,                every (CLK, QN)  input slew
                                ``fall_power``
-Returning data edge (D fall    D ``fall_power``,                (CLK * QN),      input slew, plus the
-with CLK high and QN high, D   ``rise_power``                   (CLK * !QN)      excess of the CLK
-rise with CLK high and QN low)                                                   fall after it at the
-                                                                                 clock slew
+Returning data edge (D fall    D ``fall_power``,                (CLK * QN),      input slew, plus half
+with CLK high and QN high, D   ``rise_power``                   (CLK * !QN)      the excess of the
+rise with CLK high and QN                                                        CLK fall after it at
+low)                                                                             the clock slew, less
+                                                                                 half the saving of
+                                                                                 the D edge back
 =============================  ===============================  ===============  ====================
 
 The returning D fall of DFFHQNx1 is given below in fJ at 0.72 fF, over the slews of the index, from
-the models of the five-corner run named in the accuracy report. The excess over the index is that of
-the CLK fall at each clock slew, and the written excess is the one at the clock slew. The excess
-after the D rise under (CLK * !QN) is under 0.0004 fJ at every corner, because D is high at that
-clock rise and the node is at ground in both states.
+the models of the five-corner run named in the accuracy report. E_a is the CLK fall's excess at each
+clock slew of the index and at the clock slew, and E_b the D rise's saving at each slew of the
+index. After the D rise under (CLK * !QN) the CLK fall's excess is under 0.0004 fJ at every corner,
+because D is high at that clock rise and the node is at ground in both states, and the D fall after
+it draws 0.008 to 0.021 fJ less than its group, so that the D rise table under (CLK * !QN) adds
+-0.004 to -0.010 fJ to its own event.
 
-==============  ======  ===============  =======  ===============  ===============
-Corner          Clock   Excess over the  Written  D fall           Written D fall
-                slew    index            excess   (CLK * QN)       (CLK * QN)
-                (ps)
-==============  ======  ===============  =======  ===============  ===============
-tt_0p70v_25c    80      0.073 to 0.076   0.0745   0.085 to 0.086   0.159 to 0.161
-ss_0p63v_125c   80      0.062 to 0.064   0.0628   0.065 to 0.069   0.128 to 0.131
-ss_0p567v_125c  80      0.050 to 0.052   0.0507   0.051 to 0.054   0.102 to 0.105
-ss_0p63v_100c   80      0.061 to 0.064   0.0623   0.064 to 0.067   0.127 to 0.129
-ff_0p77v_0c     80      0.089 to 0.091   0.0900   0.118 to 0.119   0.208 to 0.209
-==============  ======  ===============  =======  ===============  ===============
+==============  ======  ==============  ======  ==============  ==============  ==============
+Corner          Clock   E_a over the    E_a     E_b over the    D fall          Written D fall
+                slew    index           (clock  index           (CLK * QN)      (CLK * QN)
+                (ps)                    slew)
+==============  ======  ==============  ======  ==============  ==============  ==============
+tt_0p70v_25c    80      0.073 to 0.076  0.0745  0.041 to 0.044  0.085 to 0.086  0.100 to 0.102
+ss_0p63v_125c   80      0.062 to 0.064  0.0628  0.034           0.065 to 0.069  0.080 to 0.083
+ss_0p567v_125c  80      0.050 to 0.052  0.0507  0.028           0.051 to 0.054  0.063 to 0.066
+ss_0p63v_100c   80      0.061 to 0.064  0.0623  0.034 to 0.035  0.064 to 0.067  0.078 to 0.081
+ff_0p77v_0c     80      0.089 to 0.091  0.0900  0.049 to 0.052  0.118 to 0.119  0.137 to 0.139
+==============  ======  ==============  ======  ==============  ==============  ==============
 
-The booking is exact for the D edges of one CLK-high phase from (CLK * !D * QN) up to a rise and a
-fall, within 1.2 % at every pair of slews that the own checks run (section 7). It is not exact in the
-cases below.
+The own checks run one to four D edges of one CLK-high phase from both states, each sequence in one
+ngspice run of all its edges from the writer's state (section 7). From (CLK * !D * QN) they give the
+errors below, in % of the run: the rise and fall at the 13 slew points of the data-glitch check,
+the others at 28.3 ps, and the worst row in fJ (own checks of the five-corner run named in the
+accuracy report).
 
-- A third or fourth D edge in the same phase. After the first pair the node is already at ground, so
-  a later D fall is charged the excess without the CLK fall drawing it again, and a later D rise
-  returns about what the D fall drew. The own check of repeated data glitches runs these sequences
-  at 28.3 ps, each in one ngspice run of all its edges from the writer's (CLK * !D * QN). Rise, fall
-  and rise before the CLK fall are charged 12.2 to 13.6 % high, and two rises and falls 13.9 to
-  15.8 % high, and each corner stands on ``signoff/pending`` with its figures. The mirrored
-  sequences from (CLK * D * !QN) are charged within 1.9 %.
-- A D fall that the flop's own QN fall drives, as in the divide-by-2 of section 11, where D was high
-  at the clock rise. Taken as a fall under (CLK * QN), it is charged the excess that the CLK fall
-  group of (!D * !QN) already holds.
+==============  ========  ===============  ==========  =============  ==========
+Corner          One edge  Rise and fall    Rise, fall  Two rises and  Worst (fJ)
+                                           and rise    falls
+==============  ========  ===============  ==========  =============  ==========
+tt_0p70v_25c    +0.20     -6.42 to -7.05   +6.57       +0.48          +0.0605
+ss_0p63v_125c   +0.15     -6.37 to -6.90   +6.83       +0.68          +0.0498
+ss_0p567v_125c  +0.12     -6.36 to -7.04   +6.84       +0.72          +0.0401
+ss_0p63v_100c   +0.18     -6.44 to -7.05   +6.87       +0.69          +0.0499
+ff_0p77v_0c     +0.17     -5.54 to -6.76   +6.16       +0.37          +0.0719
+==============  ========  ===============  ==========  =============  ==========
+
+The rise and fall and the rise, fall and rise miss the own bound at every corner and the
+specification's allowance at tt_0p70v_25c and ff_0p77v_0c (section 7), and each miss stands on
+``signoff/pending`` with its figures. At 28.3 ps these two sequences differ by 0.116 fJ at
+tt_0p70v_25c and 0.138 fJ at ff_0p77v_0c, more than twice the allowance of 0.05 fJ, so no booking of
+the returning edge alone meets it there. The other sequences from (CLK * !D * QN) and every
+sequence from (CLK * D * !QN) are charged within 1.8 %.
+
+The booking is also not exact for a D fall that the flop's own QN fall drives, as in the
+divide-by-2 of section 11, where D was high at the clock rise. Taken as a fall under (CLK * QN), it
+is charged the part of the excess that the CLK fall group of (!D * !QN) already holds.
 
 A held event is simulated at the first load of the header (0.72 fF) on the output, which does not
 move, and an output table that takes one back reads it there at every load. Its energy is the VDD
@@ -421,17 +448,20 @@ armed cycles against direct runs        5 % or 0.01 fJ      every armed flip wit
                                                             the groups that charge them; a flip
                                                             that switches the output also at the
                                                             middle slew and load check points
-data glitches against direct runs       5 % or 0.01 fJ      every flop state with the clock past its
-                                                            storing edge whose data pins give its
-                                                            stored value: a data edge, its return
-                                                            and the clock edge, the data and clock
-                                                            slews as for the armed cycles, in one
-                                                            run, against the groups that charge
-                                                            them
+data glitches against direct runs       5 % or 0.01 fJ,     every flop state with the clock past its
+                                        and the             storing edge whose data pins give its
+                                        allowance, 5 % or   stored value: a data edge, its return
+                                        0.05 fJ; each       and the clock edge, the data and clock
+                                        sequence listed     slews as for the armed cycles, and the
+                                                            two data edges at (250, 20) and (20,
+                                                            250) ps with the clock at the middle
+                                                            check slew, in one run, against the
+                                                            groups that charge them
 repeated data glitches                  5 % or 0.01 fJ,     each data glitch with a third data
-                                        listed              edge before the clock edge, and with a
-                                                            second glitch, at the middle check
-                                                            slew, in one run
+                                        and the             edge before the clock edge, and with a
+                                        allowance; each     second glitch, and the first data edge
+                                        sequence listed     alone before the clock edge, at the
+                                                            middle check slew, in one run
 enabled cycles against direct runs      5 % or 0.01 fJ      every clock rise and fall that both
                                                             switch the output: both edges at the
                                                             geometric middles of the first,
@@ -517,9 +547,14 @@ fall table takes back the flip that the CLK fall group holds. The unequal pairs 
 check lists every row.
 
 The data-glitch check runs each glitch the same way, every edge a longest window of the one before
-later, so that the CLK fall meets the input-stage node as the glitch left it. The repeated glitches
-are not booked exactly (section 3). Their check may miss only where ``signoff/pending`` holds a row
-``own:CELL/CORNER/repeated_data_glitches`` for it, and a row whose check passes fails it too.
+later, so that the CLK fall meets the input-stage node as the glitch left it. With the
+repeated-glitch check it runs one to four data edges of one clock phase from both states. Each
+sequence is judged on its own, against the own bound and, as a second result, against the
+specification's energy allowance, and the report gives both verdicts for each row. The glitches
+are not booked exactly (section 3), so a sequence may miss either only where ``signoff/pending``
+holds a row ``own:CELL/CORNER/SEQUENCE`` for it, or ``own:CELL/CORNER/SEQUENCE_allowance`` for the
+allowance (for example ``three_d_rise_clk1_d0_qn1_allowance``), and a row whose sequence passes
+fails it too.
 
 The energy bound has a floor of 0.01 fJ rather than 0.05 fJ, because at 0.567 V one D edge is
 about 0.066 fJ and 0.05 fJ would let a factor of 2 pass. The rise and fall energies of the
@@ -618,10 +653,11 @@ kit leakage      8        27.0 %  27.0 %
 ===============  =======  ======  =============
 
 Since the event benches start from the state writer's node voltages (section 4), the run named in
-the accuracy report gives medians of 1.3 % (arc energy), 3.3 % (held energy) and 27.0 % (leakage)
+the accuracy report gives medians of 1.3 % (arc energy), 4.0 % (held energy) and 27.0 % (leakage)
 for DFFHQNx1 at tt_0p70v_25c. The summed groups were not compared again. Egwatt's D fall under
-(CLK * QN) also holds the excess of the CLK fall after it (section 3), which the kit's D fall with
-CLK high does not, and lies 78 to 81 % above the kit's entries in that run.
+(CLK * QN) also holds half the excess of the CLK fall after it less half the saving of the D rise
+after it (section 3), which the kit's D fall with CLK high does not, and lies 13.0 to 13.7 % above
+the kit's entries in that run.
 
 A median finds a wrong booking or a factor of 2 across a verdict. It does not find one exchanged
 table. With the D tables at CLK low exchanged, the held median moves only from 1.5 to 3.7 %.
@@ -738,7 +774,7 @@ Block, corner               ngspice   OpenSTA  Error     Visited     Visited   V
                             dynamic                      weighting   error
 ==========================  ========  =======  ========  ==========  ========  ===========
 held, ss_0p63v              0.9247    0.9516   +2.9 %    0.9516      +2.9 %    pass
-divide-by-2, ss             1.9371    2.1356   +10.2 %   1.9556      +1.0 %    listed miss
+divide-by-2, ss             1.9371    2.1290   +9.9 %    1.9290      -0.4 %    pass
 gated, ENA high, ss         4.9246    5.0061   +1.7 %    5.0061      +1.7 %    pass
 gated, ENA low, ss          0.2633    3.0893   +1073 %   0.2649      +0.6 %    listed miss
 gated, ENA low, GCLK given  0.2633    0.2649   +0.6 %    0.2649      +0.6 %    pass
@@ -747,7 +783,7 @@ gated, test, GCLK given     4.9246    5.0060   +1.7 %    5.0060      +1.7 %    p
 gated, ENA toggled, ss      3.2442    4.2782   +31.9 %   3.2748      +0.9 %    listed miss
 gated, toggled, GCLK given  3.2442    3.2801   +1.1 %    3.2748      +0.9 %    pass
 held, tt_0p70v              1.1699    1.2005   +2.6 %    1.2005      +2.6 %    pass
-divide-by-2, tt             2.4326    2.6823   +10.3 %   2.4517      +0.8 %    listed miss
+divide-by-2, tt             2.4326    2.6739   +9.9 %    2.4183      -0.6 %    pass
 gated, ENA high, tt         6.2305    6.3248   +1.5 %    6.3248      +1.5 %    pass
 gated, ENA low, tt          0.3293    3.9076   +1087 %   0.3316      +0.7 %    listed miss
 gated, ENA low, GCLK given  0.3293    0.3316   +0.7 %    0.3316      +0.7 %    pass
@@ -757,17 +793,15 @@ gated, ENA toggled, tt      4.1039    5.4067   +31.7 %   4.1392      +0.9 %    l
 gated, toggled, GCLK given  4.1039    4.1485   +1.1 %    4.1392      +0.9 %    pass
 ==========================  ========  =======  ========  ==========  ========  ===========
 
-The divider misses because OpenSTA weighs the when-states of a pin as independent, while in the
-divider D always equals QN. Every clock rise switches QN (its energy is on the arc), every clock
-fall has D unequal to the stored value, and every D edge comes with CLK high. OpenSTA instead puts a
-quarter of the clock edges in each (D, QN) group and half of the D edges at CLK low, where they cost
-0.27 to 0.48 fJ against -0.08 to +0.15 fJ with CLK high. It also charges a quarter of the D edges
-the excess that the D fall under (CLK * QN) holds (section 3), 0.0096 uW at tt_0p70v_25c, which
-takes the divider from +9.9 % to +10.3 % (tt_0p70v_25c) and from +9.8 % to +10.2 % (ss_0p63v_125c). The case stands on ``signoff/pending``.
-OpenSTA's figure rises by 0.125 uW for each fJ booked on a D group of the divider and twice that on
-a CLK group, which leaves room for 0.025 fJ at tt_0p70v_25c and 0.027 fJ at ss_0p63v_125c, while the
-single D rise and fall needs at least 0.034 fJ and 0.029 fJ to meet 5 %, so no booking of the excess
-keeps both. Weighted by the visited states, the same tables lie within 1.0 % of ngspice.
+The divider lies near the bound because OpenSTA weighs the when-states of a pin as independent,
+while in the divider D always equals QN. Every clock rise switches QN (its energy is on the arc),
+every clock fall has D unequal to the stored value, and every D edge comes with CLK high. OpenSTA
+instead puts a quarter of the clock edges in each (D, QN) group and half of the D edges at CLK low,
+where they cost 0.26 to 0.51 fJ at 20 ps against -0.09 to +0.10 fJ with CLK high. It also charges a
+quarter of the D falls the part of the excess that the D fall under (CLK * QN) holds (section 3),
+0.0155 fJ at tt_0p70v_25c. OpenSTA's figure rises by 0.125 uW for each fJ booked on that group at
+1 GHz, so that part adds 0.0019 uW (0.08 %). Weighted by the visited states, the same tables lie
+within 0.6 % of ngspice.
 
 A fourth condition toggles ENA 150 ps after each clock rise with SE low, so that ENA rises and falls
 while CLK is high and GCLK pulses in every other period. OpenSTA's clock-gate rule gives GCLK the

@@ -509,14 +509,19 @@ test charged-icg-plan-13 {a term at a clock slew that is no number} -body {
 
 # ENA fall at 20 ps with half weights on its four clock terms: 0.35 +
 # 0.5 * (1.60 - 0.70 - 1.12 + 1.30) = 0.89 fJ.
-test charged-icg-plan-14 {a group whose terms are weighted by halves, and a term of weight 0} -body {
+test charged-icg-plan-14 {a group whose terms are weighted by halves, and a term of weight 0, NaN or infinite} -body {
     set model [icg_model]
     dict set model held ENA {(!SE * CLK)} fall terms {{ena_fall_ena1_se0_clk1_gclk1 1} {clk_fall_ena0_se0_clk1_gclk1 0.5 80} {clk_fall_ena0_se0_clk1_gclk0 -0.5 80} {clk_fall_ena1_se0_clk1_gclk1 -0.5 80} {clk_fall_ena1_se0_clk1_gclk0 0.5 80}}
     dict set model held ENA {(!SE * CLK)} fall energy {0.82 0.89 1.065}
     set half [format %.4f [egwatt::charged::event_energy fall [dict get $model held ENA {(!SE * CLK)} fall] 20.0 $model]]
-    dict set model held ENA {(!SE * CLK)} fall terms {{ena_fall_ena1_se0_clk1_gclk1 1} {clk_fall_ena0_se0_clk1_gclk1 0 80}}
-    list $half [catch {egwatt::charged::event_energy fall [dict get $model held ENA {(!SE * CLK)} fall] 20.0 $model} message] $message
-} -result {0.8900 1 {model: fall has term 'clk_fall_ena0_se0_clk1_gclk1 0 80'}}
+    set messages {}
+    foreach weight {0 0.0 NaN Inf -Inf} {
+        dict set model held ENA {(!SE * CLK)} fall terms [list {ena_fall_ena1_se0_clk1_gclk1 1} [list clk_fall_ena0_se0_clk1_gclk1 $weight 80]]
+        catch {egwatt::charged::event_energy fall [dict get $model held ENA {(!SE * CLK)} fall] 20.0 $model} message
+        lappend messages $message
+    }
+    list $half $messages
+} -result {0.8900 {{model: fall has term 'clk_fall_ena0_se0_clk1_gclk1 0 80'} {model: fall has term 'clk_fall_ena0_se0_clk1_gclk1 0.0 80'} {model: fall has term 'clk_fall_ena0_se0_clk1_gclk1 NaN 80'} {model: fall has term 'clk_fall_ena0_se0_clk1_gclk1 Inf 80'} {model: fall has term 'clk_fall_ena0_se0_clk1_gclk1 -Inf 80'}}}
 
 test charged-icg-plan-3 {terms that do not add to the stored energy} -body {
     set model [icg_model]

@@ -461,32 +461,38 @@ test check-conclude-1 {a listed check prints every row, and a row with a zero re
 test check-sequences-1 {sequences: each row against the own bound and the allowance, a case just past each, the worst in both orders} -body {
     set rows {{a 0.549 0.5} {b 1.0499 1.0} {c 0.9499 1.0} {d 0.5502 0.5}}
     lmap order [list $rows [lreverse $rows]] {
-        set result [egwatt::check::sequences "data glitches against direct runs" $order]
-        list [dict get $result pass] [dict get $result listed] [dict get $result allowance pass] \
-             [dict get $result allowance worst label] [dict get $result allowance bound] \
-             [lsort -index 0 [lmap row [dict get $result rows] {list [dict get $row label] [dict get $row pass] [dict get $row allowed]}]]
+        lassign [egwatt::check::sequences "data glitches, D rise" glitch_x $order] own allowed
+        list [dict get $own pass] [dict get $own listed] [dict get $own pending] [dict get $own worst label] \
+             [dict get $allowed name] [dict get $allowed pass] [dict get $allowed pending] \
+             [dict get $allowed worst label] [dict get $allowed bound] [dict exists $allowed listed] \
+             [lsort -index 0 [lmap row [dict get $own rows] {list [dict get $row label] [dict get $row pass] [dict get $row allowed]}]]
     }
-} -result {{0 1 0 d {5.0 % or 0.05} {{a 0 1} {b 1 1} {c 0 0} {d 0 0}}} {0 1 0 d {5.0 % or 0.05} {{a 0 1} {b 1 1} {c 0 0} {d 0 0}}}}
+} -result {{0 1 glitch_x d {data glitches, D rise, allowance} 0 glitch_x_allowance d {5.0 % or 0.05} 0 {{a 0 1} {b 1 1} {c 0 0} {d 0 0}}} {0 1 glitch_x d {data glitches, D rise, allowance} 0 glitch_x_allowance d {5.0 % or 0.05} 0 {{a 0 1} {b 1 1} {c 0 0} {d 0 0}}}}
 
-test check-sequences-2 {sequences: within the allowance but past the own bound, and a garbled row that fails} -body {
-    set result [egwatt::check::sequences "repeated data glitches" {{a 0.549 0.5} {b 1.0 1.0}}]
-    list [dict get $result pass] [dict get $result allowance pass] [dict get $result worst label] \
-         [catch {egwatt::check::sequences "repeated data glitches" {{a 0.5 x}}} message] $message \
-         [catch {egwatt::check::sequences "repeated data glitches" {}} message] $message
-} -result {0 1 a 1 {comparison of '0.5' with 'x': not a number} 1 {repeated data glitches: nothing to compare}}
+test check-sequences-2 {sequences: within the allowance but past the own bound, and a garbled row or no row that fails} -body {
+    lassign [egwatt::check::sequences "three data edges" three_x {{a 0.549 0.5} {b 1.0 1.0}}] own allowed
+    list [dict get $own pass] [dict get $allowed pass] [dict get $own worst label] \
+         [catch {egwatt::check::sequences "three data edges" three_x {{a 0.5 x}}} message] $message \
+         [catch {egwatt::check::sequences "three data edges" three_x {}} message] $message
+} -result {0 1 a 1 {comparison of '0.5' with 'x': not a number} 1 {three data edges: nothing to compare}}
 
-test check-conclude-2 {a sequence check prints its allowance on its line and each row's verdict against it} -body {
+test check-conclude-2 {a sequence past its own bound within the allowance: its rows with both verdicts, the own result missed, the allowance passed} -setup {
+    namespace eval egwatt [list source [file join [file dirname [file dirname [file normalize [info script]]]] config corners.tcl]]
+} -body {
     set saved $egwatt::build
     set egwatt::build [file join [tcltest::temporaryDirectory] conclude]
-    set result [egwatt::check::sequences "armed cycles against direct runs" {{a 0.549 0.5} {b 1.0 1.0}}]
-    set status [catch {egwatt::check::conclude c x lib.lib own [list $result]} message]
-    set text [egwatt::read_text [file join $egwatt::build reports own_c_x.txt]]
+    set path [tcltest::makeFile "own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/glitch_d_rise_clk1_d0_qn1  low\n" pending_two]
+    set results [egwatt::check::sequences "data glitches, D rise" glitch_d_rise_clk1_d0_qn1 {{a 0.549 0.5} {b 1.0 1.0}}]
+    set status [catch {egwatt::check::conclude tt_0p70v_25c DFFHQNx1_ASAP7_75t_R lib.lib own $results $path} message]
+    set text [egwatt::read_text [file join $egwatt::build reports own_tt_0p70v_25c_DFFHQNx1_ASAP7_75t_R.txt]]
     set egwatt::build $saved
+    tcltest::removeFile pending_two
     tcltest::removeDirectory conclude
-    set lines [split [string trimright $text] \n]
-    list $status [regexp {MISS +worst a .* bound 5.0 % or 0.01; allowance 5.0 % or 0.05 pass$} [lindex $lines 1]] \
-         [lrange $lines 3 4] [lindex $lines end]
-} -result {1 1 {{  a                                                    MISS     0.5490 against    0.5000   +9.800%  +0.0490  allowed} {  b                                                    pass     1.0000 against    1.0000   +0.000%  +0.0000  allowed}} {missed: armed cycles against direct runs}}
+    set lines [split [string trimright $text \n] \n]
+    list $status [regexp {^data glitches, D rise +MISS +worst a } [lindex $lines 1]] \
+         [lindex $lines 2] [regexp {^data glitches, D rise, allowance +pass +worst a } [lindex $lines 3]] \
+         [lrange $lines 5 6]
+} -result {0 1 {  listed in signoff/pending: low} 1 {{  a                                                    MISS     0.5490 against    0.5000   +9.800%  +0.0490  allowed} {  b                                                    pass     1.0000 against    1.0000   +0.000%  +0.0000  allowed}}}
 
 # ----------------------------------------------------------------------
 # Data glitches
@@ -520,11 +526,9 @@ test check-glitch-7 {a cell without glitches runs neither glitch check} -body {
     }
 } -result {{{} {}} {{} {}} {{} {}}}
 
-# At 0.7 V: D rises at 50 ps over 62.5 ps (50 ps slew), falls at 400 ps
-# the same, CLK falls at 900 ps over 12.5 ps (10 ps slew).
 # Stubbed charge and energy: a row's charge counts its edges, its energy
-# names them, so that each row shows the edges it runs and their slew.
-test check-glitch-9 {repeated glitches: one, three and four data edges from both states, at the middle check slew} -setup {
+# names them, so that each row shows the edges it runs and their slews.
+proc stub_sequences {} {
     rename egwatt::check::sequence_charge saved_charge
     rename egwatt::check::sequence_energy saved_energy
     proc egwatt::check::sequence_charge {cell_group model edges load} { llength $edges }
@@ -532,23 +536,44 @@ test check-glitch-9 {repeated glitches: one, three and four data edges from both
         set ::stub_edges($label) [lmap edge $edges {list [dict get [lindex $edge 0] label] [format %g [lindex $edge 1]]}]
         return [llength $edges]
     }
-} -body {
-    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
-    set held {load 0.72 slews {5 20 40 320}}
-    set model [dict create held [dict create D [dict create {(CLK * QN)} [dict create fall $held rise $held] \
-                                                 {(CLK * !QN)} [dict create fall $held rise $held]]]]
-    set result [lindex [egwatt::check::repeated_glitches {name c vdd 0.7} $cell $model {}] 0]
-    list [dict get $result pending] [lmap row [dict get $result rows] {
-        list [dict get $row label] [dict get $row value] $::stub_edges([dict get $row label])
-    }]
-} -cleanup {
+}
+
+proc unstub_sequences {} {
     rename egwatt::check::sequence_charge {}
     rename egwatt::check::sequence_energy {}
     rename saved_charge egwatt::check::sequence_charge
     rename saved_energy egwatt::check::sequence_energy
     array unset ::stub_edges
-} -result {repeated_data_glitches {{one_d_rise_clk1_d0_qn1_s28.2843 2 {{d_rise_clk1_d0_qn1 28.2843} {clk_fall_clk1_d1_qn1 28.2843}}} {three_d_rise_clk1_d0_qn1_s28.2843 4 {{d_rise_clk1_d0_qn1 28.2843} {d_fall_clk1_d1_qn1 28.2843} {d_rise_clk1_d0_qn1 28.2843} {clk_fall_clk1_d1_qn1 28.2843}}} {four_d_rise_clk1_d0_qn1_s28.2843 5 {{d_rise_clk1_d0_qn1 28.2843} {d_fall_clk1_d1_qn1 28.2843} {d_rise_clk1_d0_qn1 28.2843} {d_fall_clk1_d1_qn1 28.2843} {clk_fall_clk1_d0_qn1 28.2843}}} {one_d_fall_clk1_d1_qn0_s28.2843 2 {{d_fall_clk1_d1_qn0 28.2843} {clk_fall_clk1_d0_qn0 28.2843}}} {three_d_fall_clk1_d1_qn0_s28.2843 4 {{d_fall_clk1_d1_qn0 28.2843} {d_rise_clk1_d0_qn0 28.2843} {d_fall_clk1_d1_qn0 28.2843} {clk_fall_clk1_d0_qn0 28.2843}}} {four_d_fall_clk1_d1_qn0_s28.2843 5 {{d_fall_clk1_d1_qn0 28.2843} {d_rise_clk1_d0_qn0 28.2843} {d_fall_clk1_d1_qn0 28.2843} {d_rise_clk1_d0_qn0 28.2843} {clk_fall_clk1_d1_qn0 28.2843}}}}}
+}
 
+proc stub_model {} {
+    set held {load 0.72 slews {5 20 40 320}}
+    return [dict create held [dict create D [dict create {(CLK * QN)} [dict create fall $held rise $held] \
+                                                 {(CLK * !QN)} [dict create fall $held rise $held]]]]
+}
+
+test check-glitch-9 {repeated glitches: one, three and four data edges from both states at the middle check slew, each sequence on its own and against the allowance} -setup stub_sequences -body {
+    set results [egwatt::check::repeated_glitches {name c vdd 0.7} [egwatt::cell DFFHQNx1_ASAP7_75t_R] [stub_model] {}]
+    list [lmap result $results {dict get $result pending}] [lmap result $results {
+        if {![dict exists $result listed]} { continue }
+        list [dict get $result name] [lmap row [dict get $result rows] {
+            list [dict get $row label] [dict get $row value] $::stub_edges([dict get $row label])
+        }]
+    }]
+} -cleanup unstub_sequences -result {{one_d_rise_clk1_d0_qn1 one_d_rise_clk1_d0_qn1_allowance three_d_rise_clk1_d0_qn1 three_d_rise_clk1_d0_qn1_allowance four_d_rise_clk1_d0_qn1 four_d_rise_clk1_d0_qn1_allowance one_d_fall_clk1_d1_qn0 one_d_fall_clk1_d1_qn0_allowance three_d_fall_clk1_d1_qn0 three_d_fall_clk1_d1_qn0_allowance four_d_fall_clk1_d1_qn0 four_d_fall_clk1_d1_qn0_allowance} {{{one data edge, D rise from (CLK * !D * QN)} {{one_d_rise_clk1_d0_qn1_s28.2843 2 {{d_rise_clk1_d0_qn1 28.2843} {clk_fall_clk1_d1_qn1 28.2843}}}}} {{three data edges, D rise from (CLK * !D * QN)} {{three_d_rise_clk1_d0_qn1_s28.2843 4 {{d_rise_clk1_d0_qn1 28.2843} {d_fall_clk1_d1_qn1 28.2843} {d_rise_clk1_d0_qn1 28.2843} {clk_fall_clk1_d1_qn1 28.2843}}}}} {{four data edges, D rise from (CLK * !D * QN)} {{four_d_rise_clk1_d0_qn1_s28.2843 5 {{d_rise_clk1_d0_qn1 28.2843} {d_fall_clk1_d1_qn1 28.2843} {d_rise_clk1_d0_qn1 28.2843} {d_fall_clk1_d1_qn1 28.2843} {clk_fall_clk1_d0_qn1 28.2843}}}}} {{one data edge, D fall from (CLK * D * !QN)} {{one_d_fall_clk1_d1_qn0_s28.2843 2 {{d_fall_clk1_d1_qn0 28.2843} {clk_fall_clk1_d0_qn0 28.2843}}}}} {{three data edges, D fall from (CLK * D * !QN)} {{three_d_fall_clk1_d1_qn0_s28.2843 4 {{d_fall_clk1_d1_qn0 28.2843} {d_rise_clk1_d0_qn0 28.2843} {d_fall_clk1_d1_qn0 28.2843} {clk_fall_clk1_d0_qn0 28.2843}}}}} {{four data edges, D fall from (CLK * D * !QN)} {{four_d_fall_clk1_d1_qn0_s28.2843 5 {{d_fall_clk1_d1_qn0 28.2843} {d_rise_clk1_d0_qn0 28.2843} {d_fall_clk1_d1_qn0 28.2843} {d_rise_clk1_d0_qn0 28.2843} {clk_fall_clk1_d1_qn0 28.2843}}}}}}}
+
+# On slews {5 20 40 320} the check points are 10, 28.28 and 113.1 ps.
+test check-glitch-10 {data glitches: equal and unequal pairs, and the two data edges at unequal slews with the clock at the middle check point} -setup stub_sequences -body {
+    set results [egwatt::check::data_glitches {name c vdd 0.7} [egwatt::cell DFFHQNx1_ASAP7_75t_R] [stub_model] {}]
+    set own [lindex $results 0]
+    list [llength $results] [dict get $own name] [dict get $own pending] [dict get [lindex $results 1] pending] \
+        [llength [dict get $own rows]] [lmap label [lrange [lmap row [dict get $own rows] {dict get $row label}] end-1 end] {
+            list $label $::stub_edges($label)
+        }]
+} -cleanup unstub_sequences -result {4 {data glitches, D rise from (CLK * !D * QN)} glitch_d_rise_clk1_d0_qn1 glitch_d_rise_clk1_d0_qn1_allowance 13 {{glitch_d_rise_clk1_d0_qn1_d250_b20_c28.2843 {{d_rise_clk1_d0_qn1 250} {d_fall_clk1_d1_qn1 20} {clk_fall_clk1_d0_qn1 28.2843}}} {glitch_d_rise_clk1_d0_qn1_d20_b250_c28.2843 {{d_rise_clk1_d0_qn1 20} {d_fall_clk1_d1_qn1 250} {clk_fall_clk1_d0_qn1 28.2843}}}}}
+
+# At 0.7 V: D rises at 50 ps over 62.5 ps (50 ps slew), falls at 400 ps
+# the same, CLK falls at 900 ps over 12.5 ps (10 ps slew).
 test check-glitch-3 {sequence sources: one pin with two edges, the clock with one} -body {
     set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
     lassign [lindex [egwatt::check::glitches_of $cell] 0] first back clock
@@ -642,14 +667,14 @@ test check-glitch-6 {drive lines of a three-edge sequence: a charge and a 50 % p
 # conclude with a pending list of own rows; the check of row r misses
 # at 5.2 % and passes at 4.9 %
 namespace eval egwatt [list source [file join [file dirname [file dirname [file normalize [info script]]]] config corners.tcl]]
-set own_key own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/repeated_data_glitches
+set own_key own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/three_d_rise_clk1_d0_qn1
 
 proc conclude_with {pending value} {
     set saved $egwatt::build
     set egwatt::build [tcltest::makeDirectory conclude_pending]
     set path [tcltest::makeFile $pending pending_own]
-    set result [dict replace [egwatt::check::compare "repeated data glitches" [list [list r $value 1.0]] 5.0 0.01] \
-                    listed 1 pending repeated_data_glitches]
+    set result [dict replace [egwatt::check::compare "three data edges" [list [list r $value 1.0]] 5.0 0.01] \
+                    listed 1 pending three_d_rise_clk1_d0_qn1]
     set status [catch {egwatt::check::conclude tt_0p70v_25c DFFHQNx1_ASAP7_75t_R lib.lib own [list $result] $path} message]
     set report [file join $egwatt::build reports own_tt_0p70v_25c_DFFHQNx1_ASAP7_75t_R.txt]
     set text [expr {[file exists $report] ? [egwatt::read_text $report] : ""}]
@@ -664,33 +689,39 @@ test check-pending-1 {a listed check that misses and stands on the list passes, 
 } -match glob -result {0 * {  listed in signoff/pending: charged high}}
 
 test check-pending-2 {a listed check that misses with no row fails} -body {
-    lrange [conclude_with "own:DFFHQNx1_ASAP7_75t_R/ss_0p63v_125c/repeated_data_glitches  charged high\n" 1.052] 0 1
-} -result {1 {own checks missed at tt_0p70v_25c for DFFHQNx1_ASAP7_75t_R: repeated data glitches (own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/repeated_data_glitches has no row in signoff/pending)}}
+    lrange [conclude_with "own:DFFHQNx1_ASAP7_75t_R/ss_0p63v_125c/three_d_rise_clk1_d0_qn1  charged high\nown:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/three_d_rise_clk1_d0_qn1_allowance  charged high\n" 1.052] 0 1
+} -result {1 {own checks missed at tt_0p70v_25c for DFFHQNx1_ASAP7_75t_R: three data edges (own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/three_d_rise_clk1_d0_qn1 has no row in signoff/pending)}}
 
 test check-pending-3 {a listed check that passes with a row fails} -body {
     lrange [conclude_with "$own_key  charged high\n" 1.049] 0 1
-} -result {1 {own checks missed at tt_0p70v_25c for DFFHQNx1_ASAP7_75t_R: repeated data glitches (own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/repeated_data_glitches passes, so its row in signoff/pending must be removed)}}
+} -result {1 {own checks missed at tt_0p70v_25c for DFFHQNx1_ASAP7_75t_R: three data edges (own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/three_d_rise_clk1_d0_qn1 passes, so its row in signoff/pending must be removed)}}
 
-test check-pending-4 {own rows: garbled, without a reason, twice, an unknown cell, corner or check; a missing list} -body {
+test check-pending-4 {own rows: garbled, without a reason, twice, an unknown cell or corner, a sequence of no listed kind or of no event; a missing list} -body {
     set messages {}
     foreach text [list "own:x/c  reason\n" "$own_key\n" "$own_key  a\n$own_key  b\n" \
-                      "own:DFFHQNx9/tt_0p70v_25c/repeated_data_glitches  a\n" \
-                      "own:DFFHQNx1_ASAP7_75t_R/nokit_tt/repeated_data_glitches  a\n" \
-                      "own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/armed_cycles  a\n"] {
+                      "own:DFFHQNx9/tt_0p70v_25c/three_d_rise_clk1_d0_qn1  a\n" \
+                      "own:DFFHQNx1_ASAP7_75t_R/nokit_tt/three_d_rise_clk1_d0_qn1  a\n" \
+                      "own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/armed_cycles  a\n" \
+                      "own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/five_d_rise_clk1_d0_qn1  a\n" \
+                      "own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/three_d_rise_clk1_d0_qn9_allowance  a\n" \
+                      "own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/glitch_d_rise_clk1_d0_qn1_allowance  a\n"] {
         set path [tcltest::makeFile $text pending_rows]
-        catch {egwatt::check::read_pending $path} message
-        lappend messages [string map [list $path P] $message]
+        if {[catch {egwatt::check::read_pending $path} message]} {
+            lappend messages [string map [list $path P] $message]
+        } else {
+            lappend messages [dict keys $message]
+        }
         tcltest::removeFile pending_rows
     }
     catch {egwatt::check::read_pending [file join [tcltest::temporaryDirectory] no_such_pending]} message
     lappend messages [file tail [lindex $message 2]]
-} -result {{P:1: own row 'own:x/c  reason' is not 'own:CELL/CORNER/CHECK  reason'} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/repeated_data_glitches gives no reason} {P:2: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/repeated_data_glitches appears twice} {P:1: own row own:DFFHQNx9/tt_0p70v_25c/repeated_data_glitches names no defined cell and corner} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/nokit_tt/repeated_data_glitches names no defined cell and corner} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/armed_cycles names no check that may stand on the list} no_such_pending}
+} -result {{P:1: own row 'own:x/c  reason' is not 'own:CELL/CORNER/CHECK  reason'} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/three_d_rise_clk1_d0_qn1 gives no reason} {P:2: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/three_d_rise_clk1_d0_qn1 appears twice} {P:1: own row own:DFFHQNx9/tt_0p70v_25c/three_d_rise_clk1_d0_qn1 names no defined cell and corner} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/nokit_tt/three_d_rise_clk1_d0_qn1 names no defined cell and corner} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/armed_cycles names no sequence that may stand on the list} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/five_d_rise_clk1_d0_qn1 names no sequence that may stand on the list} {P:1: own row own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/three_d_rise_clk1_d0_qn9_allowance names no sequence that may stand on the list} own:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/glitch_d_rise_clk1_d0_qn1_allowance no_such_pending}
 
-test check-pending-5 {the project's pending list: a data-glitch and a repeated-glitch row of DFFHQNx1 at every release corner} -body {
+test check-pending-5 {the project's pending list: the rise and fall and the rise, fall and rise from (CLK * !D * QN) at every release corner} -body {
     set rows [egwatt::check::read_pending [file join [file dirname [file dirname [file normalize [info script]]]] signoff pending]]
     lmap corner [egwatt::corner_set release] {
-        list [dict exists $rows own:DFFHQNx1_ASAP7_75t_R/$corner/data_glitches] \
-             [dict exists $rows own:DFFHQNx1_ASAP7_75t_R/$corner/repeated_data_glitches]
+        list [dict exists $rows own:DFFHQNx1_ASAP7_75t_R/$corner/glitch_d_rise_clk1_d0_qn1] \
+             [dict exists $rows own:DFFHQNx1_ASAP7_75t_R/$corner/three_d_rise_clk1_d0_qn1]
     }
 } -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
 

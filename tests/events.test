@@ -178,15 +178,22 @@ test events-returns-1 {flop: the clock fall and the data edge back after each da
     }
 } -result {{clk_fall_clk1_d1_qn0_after_d_rise clk_fall_clk1_d1_qn0 longest {label d_rise_clk1_d0_qn0 pin D edge rise before {CLK 1 D 0 QN 0}} {CLK 1 D 1 QN 0} held} {clk_fall_clk1_d1_qn0_longest clk_fall_clk1_d1_qn0 longest - {CLK 1 D 1 QN 0} held} {d_fall_clk1_d1_qn0_after_d_rise d_fall_clk1_d1_qn0 longest {label d_rise_clk1_d0_qn0 pin D edge rise before {CLK 1 D 0 QN 0}} {CLK 1 D 1 QN 0} held} {d_fall_clk1_d1_qn0_longest d_fall_clk1_d1_qn0 longest - {CLK 1 D 1 QN 0} held} {clk_fall_clk1_d0_qn1_after_d_fall clk_fall_clk1_d0_qn1 longest {label d_fall_clk1_d1_qn1 pin D edge fall before {CLK 1 D 1 QN 1}} {CLK 1 D 0 QN 1} held} {clk_fall_clk1_d0_qn1_longest clk_fall_clk1_d0_qn1 longest - {CLK 1 D 0 QN 1} held} {d_rise_clk1_d0_qn1_after_d_fall d_rise_clk1_d0_qn1 longest {label d_fall_clk1_d1_qn1 pin D edge fall before {CLK 1 D 1 QN 1}} {CLK 1 D 0 QN 1} held} {d_rise_clk1_d0_qn1_longest d_rise_clk1_d0_qn1 longest - {CLK 1 D 0 QN 1} held}}
 
-test events-returns-2 {every cell of the cell list: returns of flops only} -body {
+# The scan flop's SE, SI and D edges return in pairs, which the booking
+# of the data edge back does not cover; it is not built yet.
+test events-returns-2 {every cell of the cell list: returns of flops only, and the scan flop stops} -body {
     lmap name [dict keys $egwatt::cells] {
         set cell [egwatt::cell $name]
-        list $name [llength [egwatt::logic::returns $cell [egwatt::logic::events $cell]]]
+        if {[catch {egwatt::logic::returns $cell [egwatt::logic::events $cell]} after]} {
+            list $name $after
+        } else {
+            list $name [llength $after]
+        }
     }
-} -result {{DFFHQNx1_ASAP7_75t_R 8} {DFFHQNx3_ASAP7_75t_R 8} {SDFHx1_ASAP7_75t_R 136} {DHLx1_ASAP7_75t_R 0} {DLLx2_ASAP7_75t_R 0} {ICGx1_ASAP7_75t_R 0}}
+} -result {{DFFHQNx1_ASAP7_75t_R 8} {DFFHQNx3_ASAP7_75t_R 8} {SDFHx1_ASAP7_75t_R {SDFHx1_ASAP7_75t_R: se_fall_clk1_se1_d0_si0_qn1 after se_rise_clk1_se0_d0_si0_qn1 returns too; the booking of a data edge back that returns is not derived}} {DHLx1_ASAP7_75t_R 0} {DLLx2_ASAP7_75t_R 0} {ICGx1_ASAP7_75t_R 0}}
 
 # The latches' tables stop on their CLK groups, as they did before the
-# returning edges; the latch benches are not built yet.
+# returning edges, and the scan flop on its returning pairs; neither is
+# built yet.
 test events-returns-5 {bookings of every cell of the cell list: groups, sums, clock edges after returning edges, unbooked} -body {
     lmap name [dict keys $egwatt::cells] {
         set cell [egwatt::cell $name]
@@ -209,7 +216,7 @@ test events-returns-5 {bookings of every cell of the cell list: groups, sums, cl
                 [llength [dict get $booking unbooked]]
         }
     }
-} -result {{DFFHQNx1_ASAP7_75t_R 16 2 8 0} {DFFHQNx3_ASAP7_75t_R 16 2 8 0} {SDFHx1_ASAP7_75t_R 128 40 136 0} {DHLx1_ASAP7_75t_R {DHLx1_ASAP7_75t_R: CLK rise under (!D * Q) has 0 events from a settled state (clk_rise_clk0_d0_q1), one is needed}} {DLLx2_ASAP7_75t_R {DLLx2_ASAP7_75t_R: CLK fall under (!D * Q) has 0 events from a settled state (clk_fall_clk1_d0_q1), one is needed}} {ICGx1_ASAP7_75t_R 24 2 0 8}}
+} -result {{DFFHQNx1_ASAP7_75t_R 16 2 8 0} {DFFHQNx3_ASAP7_75t_R 16 2 8 0} {SDFHx1_ASAP7_75t_R {SDFHx1_ASAP7_75t_R: se_fall_clk1_se1_d0_si0_qn1 after se_rise_clk1_se0_d0_si0_qn1 returns too; the booking of a data edge back that returns is not derived}} {DHLx1_ASAP7_75t_R {DHLx1_ASAP7_75t_R: CLK rise under (!D * Q) has 0 events from a settled state (clk_rise_clk0_d0_q1), one is needed}} {DLLx2_ASAP7_75t_R {DLLx2_ASAP7_75t_R: CLK fall under (!D * Q) has 0 events from a settled state (clk_fall_clk1_d0_q1), one is needed}} {ICGx1_ASAP7_75t_R 24 2 0 8}}
 
 test events-returns-6 {a data edge whose state has no writer fails} -body {
     set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
@@ -271,6 +278,36 @@ test events-returns-10 {a data edge back after a returning data edge that switch
     }]
     egwatt::logic::returns $cell $events
 } -returnCodes error -result {DFFHQNx1_ASAP7_75t_R: d_rise_clk1_d0_qn1 after d_fall_clk1_d1_qn1 switches an output; only held data edges back are booked}
+
+test events-returns-11 {a returning edge without a data edge back, or without a clock edge after it, fails} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    lmap drop {d_rise_clk1_d0_qn1 clk_fall_clk1_d0_qn1} {
+        set events [lmap event [egwatt::logic::events $cell] {
+            if {[dict get $event label] eq $drop} { continue }
+            set event
+        }]
+        catch {egwatt::logic::returns $cell $events} message
+        set message
+    }
+} -result {{DFFHQNx1_ASAP7_75t_R: no data edge back after d_fall_clk1_d1_qn1, so half its excess would be left out} {DFFHQNx1_ASAP7_75t_R: no clock edge after d_fall_clk1_d1_qn1, so half its excess would be left out}}
+
+# With a writer of (CLK * D * QN) that holds D high from the clock rise
+# on, the D rise into that state returns too.
+test events-returns-12 {a data edge back that returns itself fails} -setup {
+    rename egwatt::leakage::states egwatt::leakage::saved_states
+    proc egwatt::leakage::states {cell} {
+        lmap state [saved_states $cell] {
+            if {[dict get $state values] eq {CLK 1 D 1 QN 1}} { dict set state phases D {1 1 1 1} }
+            set state
+        }
+    }
+} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    egwatt::logic::returns $cell [egwatt::logic::events $cell]
+} -cleanup {
+    rename egwatt::leakage::states {}
+    rename egwatt::leakage::saved_states egwatt::leakage::states
+} -returnCodes error -match glob -result {DFFHQNx1_ASAP7_75t_R: * after * returns too; the booking of a data edge back that returns is not derived}
 
 test events-returns-4 {flop: each returning D edge books half the excess of the clock fall after it at the clock slew, and half that of the D edge back at its own slew, each over its twin read at its longest window} -body {
     set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]

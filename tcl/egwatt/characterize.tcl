@@ -292,8 +292,8 @@ proc egwatt::characterize_power {args} {
     progress $name $corner_name "leakage"
     set leakage [leakage::operating_points $corner $cell]
 
-    # step by the halving test, also on the clock edges after returning
-    # data edges
+    # step by the halving test, also on the edges after returning data
+    # edges
     progress $name $corner_name "step"
     set step [bench::choose_step $corner $cell $netlist $leakage [concat $events [logic::returns $cell $events]]]
     set step_ps [dict get $step step_ps]
@@ -357,9 +357,9 @@ proc egwatt::characterize_power {args} {
     }
 
     # A returning data edge's group is read at its longest window, every
-    # term of it, because its excess is the difference of two clock
-    # edges ten times the excess, and their tails beyond the window rule
-    # differ (doc/method.rst section 3).
+    # term of it, because each excess is the difference of two edges
+    # several times its size, and their tails beyond the window rule
+    # differ (Egwatt Characterisation Method, section 3).
     foreach event [dict get $booking after] {
         lappend longest [dict get $event label]
         if {[dict exists $event via]} {

@@ -205,6 +205,12 @@ proc egwatt::charged::held_load {model} {
     return [lindex $loads 0]
 }
 
+# A term's weight: a finite number other than 0.
+proc egwatt::charged::finite_weight {weight} {
+    return [expr {[string is double -strict $weight] && ![catch {expr {double($weight)}} value] &&
+                  $value != 0 && abs($value) != Inf}]
+}
+
 # Booked energy of one edge at a slew. An arc edge counts 0, because
 # its energy is on the output's arc. A held edge books the sum of its
 # terms, each a weighted event energy at the held load and at the slew or
@@ -244,7 +250,7 @@ proc egwatt::charged::event_energy {label event slew model} {
         egwatt::fail "model: $label has no terms"
     }
     foreach term $terms {
-        if {[llength $term] ni {2 3} || ![string is double -strict [lindex $term 1]] || [lindex $term 1] == 0 ||
+        if {[llength $term] ni {2 3} || ![finite_weight [lindex $term 1]] ||
             ([llength $term] == 3 && ![string is double -strict [lindex $term 2]])} {
             egwatt::fail "model: $label has term '$term'"
         }

@@ -39,8 +39,15 @@ namespace eval egwatt::check {
     # are judged beside their own bound
     variable allowance_pct     5.0
     variable allowance_fj      0.05
-    # checks that may miss while signoff/pending lists them
-    variable listable {data_glitches repeated_data_glitches}
+    # sequences of the glitch checks that may miss while signoff/pending
+    # lists them, by the kind that starts their name
+    variable listable {glitch one three four}
+    # data glitches with unequal data slews, {first back} in ps, at the
+    # clock slew of the middle check point
+    variable glitch_slew_pairs {
+        {250.0  20.0}
+        { 20.0 250.0}
+    }
 }
 
 # ----------------------------------------------------------------------
@@ -99,22 +106,22 @@ proc egwatt::check::compare {name rows pct absolute} {
                 median [median $percents] bound "$pct % or $absolute"]
 }
 
-# A check of edge sequences: its rows against the own energy bound,
-# each row and the worst also against the specification's allowance,
-# and every row listed in the report.
-proc egwatt::check::sequences {name rows} {
+# One sequence of edges at its slew points: its rows against the own
+# energy bound, every row listed in the report, and the same rows
+# against the specification's allowance. Each result may stand on
+# signoff/pending, under the sequence's name and that name with
+# _allowance.
+proc egwatt::check::sequences {name key rows} {
     variable energy_pct
     variable energy_fj
     variable allowance_pct
     variable allowance_fj
     set result [compare $name $rows $energy_pct $energy_fj]
-    set allowed [compare $name $rows $allowance_pct $allowance_fj]
+    set allowed [compare "$name, allowance" $rows $allowance_pct $allowance_fj]
     dict set result rows [lmap row [dict get $result rows] judged [dict get $allowed rows] {
         dict set row allowed [dict get $judged pass]
     }]
-    dict set result allowance [dict create pass [dict get $allowed pass] worst [dict get $allowed worst] \
-                                   bound [dict get $allowed bound]]
-    return [dict replace $result listed 1]
+    return [list [dict replace $result listed 1 pending $key] [dict replace $allowed pending ${key}_allowance]]
 }
 
 proc egwatt::check::median {values} {
@@ -204,8 +211,7 @@ proc egwatt::check::lookup_slew {table slew} {
     return [egwatt::interp::linear [dict get $table index_1] [lindex $rows 0] $slew]
 }
 
-# Events of a cell by label, with the clock edges after returning data
-# edges.
+# Events of a cell by label, with the edges after returning data edges.
 proc egwatt::check::event_of {cell label} {
     set events [egwatt::logic::events $cell]
     foreach event [concat $events [egwatt::logic::returns $cell $events]] {
@@ -882,6 +888,8 @@ proc egwatt::check::sequence_energy {corner cell model edges load label} {
 # outputs, and a cycle whose flip switches an output also at the middle
 # check point of the output's loads.
 proc egwatt::check::armed_cycles {corner cell model cell_group} {
+    variable energy_pct
+    variable energy_fj
     set arc_loads [egwatt::interp::check_points [dict get $model arcs loads]]
     set rows {}
     foreach cycle [cycles_of $cell arming] {
@@ -904,7 +912,7 @@ proc egwatt::check::armed_cycles {corner cell model cell_group} {
     if {[llength $rows] == 0} {
         return {}
     }
-    return [list [sequences "armed cycles against direct runs" $rows]]
+    return [list [dict replace [compare "armed cycles against direct runs" $rows $energy_pct $energy_fj] listed 1]]
 }
 
 # Every clock cycle whose edges both switch the output, at the slew
@@ -973,8 +981,10 @@ proc egwatt::check::following {events event pins} {
 }
 
 # Every glitch at the slew pairs {data clock} of the cycles, both data
-# edges at the data slew, with the held load on the outputs.
+# edges at the data slew, and at the unequal data slews of the glitch
+# pairs, with the held load on the outputs; one sequence a glitch.
 proc egwatt::check::data_glitches {corner cell model cell_group} {
+    variable glitch_slew_pairs
     set glitches [glitches_of $cell]
     if {[llength $glitches] == 0} {
         if {[dict get $cell kind] eq "ff"} {
@@ -982,28 +992,42 @@ proc egwatt::check::data_glitches {corner cell model cell_group} {
         }
         return {}
     }
-    set rows {}
+    set results {}
     foreach glitch $glitches {
         lassign $glitch first back clock
         set held [dict get $model held [dict get $first pin] [dict get $first when] [dict get $first edge]]
         set load [dict get $held load]
-        foreach pair [cycle_pairs [dict get $held slews]] {
+        set name "glitch_[dict get $first label]"
+        set runs [lmap pair [cycle_pairs [dict get $held slews]] {
             lassign $pair data_slew clock_slew
-            set label "glitch_[dict get $first label]_d[format %g $data_slew]_c[format %g $clock_slew]"
-            set edges [list [list $first $data_slew] [list $back $data_slew] [list $clock $clock_slew]]
+            list $data_slew $data_slew $clock_slew "${name}_d[format %g $data_slew]_c[format %g $clock_slew]"
+        }]
+        set middle [lindex [egwatt::interp::check_points [dict get $held slews]] 1]
+        foreach pair [lrange [cycle_pairs [dict get $held slews] $glitch_slew_pairs] 3 end] {
+            lassign $pair first_slew back_slew
+            lappend runs [list $first_slew $back_slew $middle \
+                              "${name}_d[format %g $first_slew]_b[format %g $back_slew]_c[format %g $middle]"]
+        }
+        set rows {}
+        foreach run $runs {
+            lassign $run first_slew back_slew clock_slew label
+            set edges [list [list $first $first_slew] [list $back $back_slew] [list $clock $clock_slew]]
             lappend rows [list $label [sequence_charge $cell_group $model $edges $load] \
                               [sequence_energy $corner $cell $model $edges $load $label]]
         }
+        lappend results {*}[sequences "data glitches, [dict get $first pin] [dict get $first edge] from [state_when $first]" \
+                                $name $rows]
     }
-    return [list [dict replace [sequences "data glitches against direct runs" $rows] pending data_glitches]]
+    return $results
 }
 
 # Each glitch with a third data edge before the clock edge, and with a
 # second glitch, and beside them the first data edge alone before the
 # clock edge, at the middle slew of the first edge's table: the data
 # edges of one clock phase, one to four with the glitch check. The
-# booking is not exact for the glitches (doc/method.rst section 3), so
-# a miss of either check stands on signoff/pending.
+# booking is not exact for the glitches (Egwatt Characterisation
+# Method, section 3), so a sequence that misses stands on
+# signoff/pending.
 proc egwatt::check::repeated_glitches {corner cell model cell_group} {
     set glitches [glitches_of $cell]
     if {[llength $glitches] == 0} {
@@ -1011,7 +1035,7 @@ proc egwatt::check::repeated_glitches {corner cell model cell_group} {
     }
     set events [egwatt::logic::events $cell]
     set clocks [egwatt::leakage::pins_of $cell clocked_on]
-    set rows {}
+    set results {}
     foreach glitch $glitches {
         lassign $glitch first back clock
         set held [dict get $model held [dict get $first pin] [dict get $first when] [dict get $first edge]]
@@ -1022,13 +1046,17 @@ proc egwatt::check::repeated_glitches {corner cell model cell_group} {
         }
         foreach {count sequence} [list one [list $first {*}$after] three [list $first $back $first {*}$after] \
                                       four [list $first $back $first $back $clock]] {
-            set label "${count}_[dict get $first label]_s[format %g $slew]"
+            set name "${count}_[dict get $first label]"
+            set label "${name}_s[format %g $slew]"
             set edges [lmap event $sequence {list $event $slew}]
-            lappend rows [list $label [sequence_charge $cell_group $model $edges [dict get $held load]] \
-                              [sequence_energy $corner $cell $model $edges [dict get $held load] $label]]
+            set row [list $label [sequence_charge $cell_group $model $edges [dict get $held load]] \
+                         [sequence_energy $corner $cell $model $edges [dict get $held load] $label]]
+            set edges_name [expr {$count eq "one" ? "one data edge" : "$count data edges"}]
+            lappend results {*}[sequences "$edges_name, [dict get $first pin] [dict get $first edge] from [state_when $first]" \
+                                    $name [list $row]]
         }
     }
-    return [list [dict replace [sequences "repeated data glitches" $rows] pending repeated_data_glitches]]
+    return $results
 }
 
 # ----------------------------------------------------------------------
@@ -1037,16 +1065,10 @@ proc egwatt::check::repeated_glitches {corner cell model cell_group} {
 
 proc egwatt::check::report_line {result} {
     set worst [dict get $result worst]
-    set line [format "%-34s %-5s worst %-32s %9.4g%% (%g against %g)  median %7.3g%%  bound %s" \
-                  [dict get $result name] [expr {[dict get $result pass] ? "pass" : "MISS"}] \
-                  [dict get $worst label] [dict get $worst percent] [dict get $worst value] \
-                  [dict get $worst reference] [dict get $result median] [dict get $result bound]]
-    if {[dict exists $result allowance]} {
-        set allowance [dict get $result allowance]
-        append line [format "; allowance %s %s" [dict get $allowance bound] \
-                         [expr {[dict get $allowance pass] ? "pass" : "MISS"}]]
-    }
-    return $line
+    return [format "%-34s %-5s worst %-32s %9.4g%% (%g against %g)  median %7.3g%%  bound %s" \
+                [dict get $result name] [expr {[dict get $result pass] ? "pass" : "MISS"}] \
+                [dict get $worst label] [dict get $worst percent] [dict get $worst value] \
+                [dict get $worst reference] [dict get $result median] [dict get $result bound]]
 }
 
 egwatt::define_cmd_args check_power {-cell CELL -corner CORNER ?-written?}
@@ -1090,7 +1112,7 @@ proc egwatt::check_power {args} {
 }
 
 # Own rows of the pending list (own:CELL/CORNER/CHECK  reason), CHECK
-# one of the checks that may stand there.
+# a sequence of the glitch checks.
 proc egwatt::check::read_pending {path} {
     return [egwatt::pending_rows $path own "own:CELL/CORNER/CHECK  reason" 3 egwatt::check::listable_row]
 }
@@ -1101,8 +1123,9 @@ proc egwatt::check::listable_row {key parts} {
     if {![dict exists $egwatt::cells $cell] || ![dict exists $egwatt::corners $corner]} {
         return "own row $key names no defined cell and corner"
     }
-    if {$check ni $listable} {
-        return "own row $key names no check that may stand on the list"
+    if {![regexp {^([a-z]+)_([a-z0-9_]+?)(_allowance)?$} $check -> kind label] || $kind ni $listable ||
+        [catch {event_of [egwatt::cell $cell] $label}]} {
+        return "own row $key names no sequence that may stand on the list"
     }
     return ""
 }

@@ -441,14 +441,22 @@ proc egwatt::logic::returns {cell events} {
         egwatt::fail "no writer state for {$values}"
     } ::egwatt::logic} [egwatt::leakage::states $cell] $data]
 
-    set after {}
-    set twins {}
-    foreach event $events {
+    # returning data edges
+    set returning [lmap event $events {
         if {[dict get $event kind] ne "held" || [dict get $event pin] ni $data ||
             ![evaluate $control [dict get $event before]]} { continue }
         set levels [concat [{*}$visited [dict get $event before]] \
                         [list [lmap pin $data {dict get $event after $pin}]]]
         if {[lsort -unique $levels] eq [{*}$visited [dict get $event after]]} { continue }
+        set event
+    }]
+    set labels [lmap event $returning {dict get $event label}]
+
+    # the clock edge and the data edge back after each
+    set after {}
+    set twins {}
+    foreach event $returning {
+        set found {}
         foreach next $events {
             set clocked [expr {[dict get $next pin] in $clocks}]
             if {!($clocked || ([dict get $next pin] eq [dict get $event pin] &&
@@ -459,6 +467,10 @@ proc egwatt::logic::returns {cell events} {
                 set what [expr {$clocked ? "clock edges after a returning data edge" : "data edges back"}]
                 egwatt::fail "$name: [dict get $next label] after [dict get $event label] switches an output; only held $what are booked"
             }
+            if {[dict get $next label] in $labels} {
+                egwatt::fail "$name: [dict get $next label] after [dict get $event label] returns too; the booking of a data edge back that returns is not derived"
+            }
+            lappend found [expr {$clocked ? "clock" : "back"}]
             lappend after [dict merge $next [dict create \
                 label "[dict get $next label]_after_[string tolower [dict get $event pin]]_[dict get $event edge]" \
                 of [dict get $next label] read longest \
@@ -468,6 +480,11 @@ proc egwatt::logic::returns {cell events} {
                 lappend twins [dict get $next label]
                 lappend after [dict merge $next [dict create label "[dict get $next label]_longest" \
                                                      of [dict get $next label] read longest]]
+            }
+        }
+        foreach what {clock back} text {"no clock edge" "no data edge back"} {
+            if {$what ni $found} {
+                egwatt::fail "$name: $text after [dict get $event label], so half its excess would be left out"
             }
         }
     }

@@ -90,11 +90,14 @@ The repository is laid out as shown below.
 
 Each flop's input pins carry one `internal_power` group for each state of the other pins: CLK's
 groups name D and QN, and D's name CLK and QN. A clock rise that switches QN is written as 0 on CLK,
-because its energy is on QN's arc. D's fall under `(CLK * QN)` also holds what the next CLK fall
-draws to recharge the master's input stage after D rose and fell while CLK was high, so a third D
-edge in one CLK-high phase is charged high (section 3 of `doc/method.rst`). OpenSTA weighs that
-group by the duties of CLK and QN at every D edge, which takes the divide-by-2 of section 11 just
-over its bound. The clock gate ICGx1 is written as a `clock_gating_integrated_cell` with a latch
+because its energy is on QN's arc. D's fall under `(CLK * QN)` also holds half of what the next CLK
+fall draws to recharge the master's input stage after D rose and fell while CLK was high, less half
+of what a D rise after that fall saves. One rise and fall of D in a CLK-high phase is then charged
+about 7 % low and a rise, fall and rise about 7 % high, past the specification's allowance at
+tt_0p70v_25c and ff_0p77v_0c, and no per-edge table charges both closer (section 3 of
+`doc/method.rst`). Both stand on `signoff/pending`.
+OpenSTA weighs that group by the duties of CLK and QN at every D edge, which puts the divide-by-2 of
+section 11 at +9.9 %, just within its bound. The clock gate ICGx1 is written as a `clock_gating_integrated_cell` with a latch
 group, and its pins' groups name the other inputs only (ENA, SE, CLK), never GCLK. Its gated clock edges are on CLK under `(!ENA * !SE)`. Under the
 enabling whens the CLK fall holds the fall that flips the latch to 1 with GCLK held low, and GCLK's
 fall arc holds the enabled fall less that flip, so it is negative. The excess of the
