@@ -289,7 +289,17 @@ test events-returns-11 {a returning edge without a data edge back, or without a 
         catch {egwatt::logic::returns $cell $events} message
         set message
     }
-} -result {{DFFHQNx1_ASAP7_75t_R: no data edge back after d_fall_clk1_d1_qn1, so half its excess would be left out} {DFFHQNx1_ASAP7_75t_R: no clock edge after d_fall_clk1_d1_qn1, so half its excess would be left out}}
+} -result {{DFFHQNx1_ASAP7_75t_R: 0 data edges back after d_fall_clk1_d1_qn1, where the halves of the booking need one} {DFFHQNx1_ASAP7_75t_R: 0 clock edges after d_fall_clk1_d1_qn1, where the halves of the booking need one}}
+
+test events-returns-13 {a returning edge with two data edges back fails} -body {
+    set cell [egwatt::cell DFFHQNx1_ASAP7_75t_R]
+    set events [egwatt::logic::events $cell]
+    foreach event $events {
+        if {[dict get $event label] eq "d_rise_clk1_d0_qn1"} { lappend events [dict replace $event label d_rise_twice] }
+    }
+    catch {egwatt::logic::returns $cell $events} message
+    set message
+} -result {DFFHQNx1_ASAP7_75t_R: 2 data edges back after d_fall_clk1_d1_qn1, where the halves of the booking need one}
 
 # With a writer of (CLK * D * QN) that holds D high from the clock rise
 # on, the D rise into that state returns too.

@@ -482,9 +482,10 @@ proc egwatt::logic::returns {cell events} {
                                                      of [dict get $next label] read longest]]
             }
         }
-        foreach what {clock back} text {"no clock edge" "no data edge back"} {
-            if {$what ni $found} {
-                egwatt::fail "$name: $text after [dict get $event label], so half its excess would be left out"
+        foreach what {clock back} text {"clock edges" "data edges back"} {
+            set count [llength [lsearch -all $found $what]]
+            if {$count != 1} {
+                egwatt::fail "$name: $count $text after [dict get $event label], where the halves of the booking need one"
             }
         }
     }
