@@ -1,19 +1,19 @@
 # Accuracy of the CI Sample
 
-The figures below come from a run of `.ci/run` on a clean clone of commit 9b2d97c on 2026-12-21,
+The figures below come from a run of `.ci/run` on a clean clone of commit 5a6be00 on 2026-12-22,
 with the locked specification folder beside it, HOME empty, and the run held to two cores by
 `taskset -c 0,1`. Both cells of the sample, DFFHQNx1_ASAP7_75t_R and ICGx1_ASAP7_75t_R, were
 characterised afresh at both sample corners with their arcs, held events, leakage and capacitance.
-`make -j2 check` took 2062 s and the whole of `.ci/run` 2065 s (34.4 min), against the 60-minute
-limit of CI. A `make -j2 sample` after touching `config/corners.tcl` in the same clone took 7.1 s
-and ran no bench. `tclsh tests/all.tcl` ended with 853 passed, 0 failed, 0 skipped.
+`make -j2 check` took 1839 s and the whole of `.ci/run` 1841 s (30.7 min), against the 60-minute
+limit of CI. A `make -j2 sample` after touching `config/corners.tcl` in the same clone took 8.8 s
+and ran no bench. `tclsh tests/all.tcl` ended with 864 passed, 0 failed, 0 skipped.
 
 ## 1. Own Checks
 
 Each row gives the worst error with its written and reference values, and the median error, as the
 check printed them in `build/reports/own_CORNER_CELL.txt`. Every check passed at both corners, but
-for the listed check of repeated data glitches, which stands on `signoff/pending` at both corners
-with the figures of its rows. A worst error above the percentage bound passed by the absolute floor.
+for the listed sequences of DFFHQNx1 from (CLK * !D * QN), which stand on `signoff/pending` with the
+figures of their rows. A worst error above the percentage bound passed by the absolute floor.
 
 ### 1.1 DFFHQNx1_ASAP7_75t_R
 
@@ -30,18 +30,29 @@ with the figures of its rows. A worst error above the percentage bound passed by
 | second simulation energy | 1.0 % or 0.001 | 0.32 % (0.763136 against 0.765556) | 0.13 % | 0.36 % (0.954027 against 0.957469) | 0.24 % |
 | second simulation held energy | 1.0 % or 0.001 | 0.34 % (0.214235 against 0.214969) | 0.05 % | 0.16 % (0.460472 against 0.461203) | 0.07 % |
 | second simulation peak current | 5.0 % or 0.0 | 0.12 % (0.0266357 against 0.026605) | 0.05 % | 0.27 % (7.093e-06 against 7.07368e-06) | 0.06 % |
-| data glitches against direct runs | 5.0 % or 0.01 | 1.02 % (0.650813 against 0.644234) | 0.40 % | 0.69 % (0.751374 against 0.756567) | 0.43 % |
-| repeated data glitches | 5.0 % or 0.01 | listed 15.63 % (0.751851 against 0.650224) | 7.49 % | listed 14.94 % (0.93933 against 0.817243) | 7.36 % |
+| data glitches, D rise from (CLK * !D * QN) | 5.0 % or 0.01 | listed 6.90 % (0.60253 against 0.647164) | 6.56 % | listed 7.05 % (0.764585 against 0.822542) | 6.69 % |
+| the same, allowance | 5.0 % or 0.05 | 6.54 % (0.670091 against 0.71694) | 6.56 % | listed 6.68 % (0.828109 against 0.887371) | 6.69 % |
+| data glitches, D fall from (CLK * D * !QN) | 5.0 % or 0.01 | 1.15 % (0.642285 against 0.649764) | 1.02 % | 1.72 % (0.743556 against 0.756567) | 1.50 % |
+| one data edge, D rise from (CLK * !D * QN) | 5.0 % or 0.01 | 0.15 % (0.726791 against 0.725717) | 0.15 % | 0.20 % (0.921191 against 0.919379) | 0.20 % |
+| three data edges, D rise from (CLK * !D * QN) | 5.0 % or 0.01 | listed 6.83 % (0.778601 against 0.728827) | 6.83 % | listed 6.57 % (0.980839 against 0.920339) | 6.57 % |
+| the same, allowance | 5.0 % or 0.05 | 6.83 % (0.778601 against 0.728827) | 6.83 % | listed 6.57 % (0.980839 against 0.920339) | 6.57 % |
+| four data edges, D rise from (CLK * !D * QN) | 5.0 % or 0.01 | 0.68 % (0.654657 against 0.650224) | 0.68 % | 0.48 % (0.821193 against 0.817243) | 0.48 % |
+| one data edge, D fall from (CLK * D * !QN) | 5.0 % or 0.01 | 0.47 % (0.98525 against 0.989859) | 0.47 % | 0.73 % (1.24632 against 1.25549) | 0.73 % |
+| three data edges, D fall from (CLK * D * !QN) | 5.0 % or 0.01 | 0.33 % (0.995074 against 0.991836) | 0.33 % | 0.22 % (1.25694 against 1.25975) | 0.22 % |
+| four data edges, D fall from (CLK * D * !QN) | 5.0 % or 0.01 | 0.05 % (0.584316 against 0.584604) | 0.05 % | 0.39 % (0.740376 against 0.743268) | 0.39 % |
 | leakage against hold | 5.0 % or 1.0 | 0.01 % (4530.42 against 4531.04) | 0.0022 % | 0.15 % (162.116 against 162.357) | 0.05 % |
 | charged per state, held events | 1.0 % or 0.0 | 0.00045 % (0.100728 against 0.100729) | 3.7e-05 % | 0.0018 % (0.0187436 against 0.018744) | 6.3e-05 % |
 | charged per state, leakage | 1.0 % or 0.0 | 0.0001 % (3914.32 against 3914.32) | 4.2e-05 % | 0.00031 % (163.048 against 163.048) | 0.00017 % |
 
-The data-glitch check ran 22 sequences at each corner, from (CLK * !D * QN) and from
-(CLK * D * !QN), the D edge, its return and the CLK fall at three equal slews and eight unequal pairs.
-The repeated glitches charge the rise, fall and rise from (CLK * !D * QN) +12.99 % (tt) and +13.50 %
-(ss), and two rises and falls +14.94 % and +15.63 % (`doc/method.rst` section 3). The second
-simulation runs the held tables with an excess term too, the returning D edges of DFFHQNx1 and the
-arming ENA and SE falls of ICGx1.
+The data-glitch check ran 13 runs from each state at each corner: the D edge, its return and the
+CLK fall at three equal slews and eight unequal pairs of data and clock slew, and the two D edges at
+(250, 20) and (20, 250) ps with the clock at 28.3 ps. The other sequences ran at 28.3 ps. Every
+sequence is also judged against the specification's allowance of 5 % or 0.05 fJ; the allowance
+results of the sequences that pass their own bound pass too and are left out of the table. The rise
+and fall from (CLK * !D * QN) is charged -6.42 to -7.05 % (tt) and -6.37 to -6.90 % (ss) at its 13
+runs, and the rise, fall and rise +6.57 % and +6.83 % (`doc/method.rst` section 3). The second
+simulation runs the held tables with an excess term too, the returning D edges of DFFHQNx1, with the
+CLK fall and the D edge back after each, and the arming ENA and SE falls of ICGx1.
 
 ### 1.2 ICGx1_ASAP7_75t_R
 
@@ -80,14 +91,16 @@ own booking (`doc/method.rst` sections 10.1 and 10.2).
 | Cell | Verdict | Entries | Median | Worst | Bound |
 |---|---|---:|---:|---:|---|
 | DFFHQNx1 | kit arc energy | 98 | 1.32 % | 5.19 % | median 40 % |
-| DFFHQNx1 | kit held energy | 98 | 3.33 % | 80.76 % | median 40 % |
+| DFFHQNx1 | kit held energy | 98 | 4.03 % | 49.95 % | median 40 % |
 | DFFHQNx1 | kit leakage | 8 | 27.00 % | 30.37 % | median 40 % |
 | ICGx1 | kit arc energy | 147 | 1.74 % | 15.11 % | median 40 % |
 | ICGx1 | kit held energy | 126 | 3.03 % | 6113 % | median 40 % |
 | ICGx1 | kit leakage | 12 | 26.30 % | 29.68 % | median 40 % |
 
-The worst held entry of DFFHQNx1 is the D fall with CLK and QN high, which holds the excess of the
-CLK fall after it (`doc/method.rst` sections 3 and 10). The worst held entry of ICGx1 is an ENA rise
+The worst held entry of DFFHQNx1 is the D rise with CLK and QN high at 80 ps, -0.0418 fJ against the
+kit's -0.0835 fJ. The D fall with CLK and QN high, which holds half the recharge of the CLK fall
+after it less half the saving of the D rise after it (`doc/method.rst` sections 3 and 10), lies 13.0
+to 13.7 % above the kit's entries. The worst held entry of ICGx1 is an ENA rise
 with SE high, where Egwatt writes 0.00023 fJ and the kit 0.0000037 fJ. The arming cycles lie within
 2.0 to 2.2 % of the kit at their median and 6.5 % at worst.
 
@@ -99,7 +112,7 @@ the power of a clock-stopped span of the same run, in uW (`build/reports/block_C
 | Block, corner | ngspice | OpenSTA | Error | Visited weighting | Visited error | Verdict |
 |---|---:|---:|---:|---:|---:|---|
 | held flop, ss_0p63v_125c | 0.9247 | 0.9516 | +2.90 % | 0.9516 | +2.90 % | pass |
-| divide-by-2, ss | 1.9371 | 2.1356 | +10.25 % | 1.9556 | +0.95 % | listed |
+| divide-by-2, ss | 1.9371 | 2.1290 | +9.91 % | 1.9290 | -0.42 % | pass |
 | gated, ENA high, ss | 4.9246 | 5.0061 | +1.66 % | 5.0061 | +1.66 % | pass |
 | gated, ENA low, ss | 0.2633 | 3.0893 | +1073 % | 0.2649 | +0.60 % | listed |
 | gated, ENA low, GCLK given, ss | 0.2633 | 0.2649 | +0.60 % | 0.2649 | +0.60 % | pass |
@@ -108,7 +121,7 @@ the power of a clock-stopped span of the same run, in uW (`build/reports/block_C
 | gated, ENA toggled, ss | 3.2442 | 4.2782 | +31.87 % | 3.2748 | +0.94 % | listed |
 | gated, ENA toggled, GCLK given, ss | 3.2442 | 3.2801 | +1.11 % | 3.2748 | +0.94 % | pass |
 | held flop, tt_0p70v_25c | 1.1699 | 1.2005 | +2.62 % | 1.2005 | +2.62 % | pass |
-| divide-by-2, tt | 2.4326 | 2.6823 | +10.26 % | 2.4517 | +0.79 % | listed |
+| divide-by-2, tt | 2.4326 | 2.6739 | +9.92 % | 2.4183 | -0.59 % | pass |
 | gated, ENA high, tt | 6.2305 | 6.3248 | +1.51 % | 6.3248 | +1.51 % | pass |
 | gated, ENA low, tt | 0.3293 | 3.9076 | +1087 % | 0.3316 | +0.69 % | listed |
 | gated, ENA low, GCLK given, tt | 0.3293 | 0.3316 | +0.69 % | 0.3316 | +0.69 % | pass |
@@ -119,8 +132,9 @@ the power of a clock-stopped span of the same run, in uW (`build/reports/block_C
 
 The listed cases stand on `signoff/pending` with these figures. The gated cases miss by OpenSTA's
 own activities for GCLK and the flops behind it, and pass with GCLK's activity set on the gate's
-pin. The divide-by-2 misses by OpenSTA's independent weighting of the when-states, which charges a
-quarter of its D edges the excess of the returning D fall (`doc/method.rst` section 11).
+pin. The divide-by-2 lies 0.08 % under its bound by OpenSTA's independent weighting of the
+when-states, and 0.0019 uW of it (tt) is the part of the recharge that the returning D fall holds
+(`doc/method.rst` section 11).
 
 ## 4. Timed Paths and Mapping
 
@@ -162,29 +176,28 @@ The halving test chose 1 ps for DFFHQNx1 at both corners and for ICGx1 at ss_0p6
 moved 0.0040 fJ from 1 to 0.5 ps), and 0.5 ps for ICGx1 at tt_0p70v_25c (0.0126 fJ from 1 to 0.5
 ps, 0.0029 fJ from 0.5 to 0.25 ps). No index point was added to any table.
 
-## 7. Data Glitches and Cycles at the Five Release Corners
+## 7. D Sequences and Cycles at the Five Release Corners
 
-In the development tree at commit 9b2d97c, `make -j6 all` characterised both cells at all five
-corners, and `bin/egwatt check CORNER CELL` ran every own check of each cell at each corner. Every
-check passed at every corner, but for the listed check of repeated data glitches.
+In the development tree at commit b7756ee, `make -j6 all` characterised both cells at all five
+corners, and `bin/egwatt check CORNER CELL` ran every own check of DFFHQNx1 at each corner. Every
+check passed at every corner, but for the listed sequences from (CLK * !D * QN). The ICGx1 checks
+below ran in the same tree on the libraries of commit 5a8f51a, whose ICGx1 tables are the same.
 
-The data-glitch check runs, from (CLK * !D * QN) and from (CLK * D * !QN), the D edge, its return and
-the CLK fall in one ngspice run at 11 pairs of data and clock slews. The same check was run on the
-libraries written before the returning edges were booked. The repeated glitches are the rise, fall
-and rise (three edges) and two rises and falls (four edges) before the CLK fall from (CLK * !D * QN)
-at 28.3 ps. The excess after the D fall is read at 80 ps at every corner (`doc/method.rst` section 3).
+The sequences from (CLK * !D * QN) are charged as below, in % of one ngspice run of all their edges:
+the rise and fall over its 13 runs, the others at 28.3 ps, and the worst row in fJ. The CLK fall's
+excess E_a is read at 80 ps at every corner, and the D fall under (CLK * QN) books half of it less
+half the D rise's saving E_b (`doc/method.rst` section 3).
 
-| Corner | Glitches before: rows missed, worst | Glitches now: worst | Three edges | Four edges | Written excess (fJ) |
-|---|---|---:|---:|---:|---:|
-| tt_0p70v_25c | 11 of 22, -9.13 % | -0.69 % | +12.99 % | +14.94 % | 0.0745 |
-| ss_0p63v_125c | 11 of 22, -9.41 % | +1.02 % | +13.50 % | +15.63 % | 0.0628 |
-| ss_0p567v_125c | 11 of 22, -9.56 % | +1.14 % | +13.55 % | +15.75 % | 0.0507 |
-| ss_0p63v_100c | 11 of 22, -9.46 % | +1.02 % | +13.57 % | +15.76 % | 0.0623 |
-| ff_0p77v_0c | 11 of 22, -8.73 % | -0.67 % | +12.21 % | +13.95 % | 0.0900 |
+| Corner | One edge | Rise and fall | Rise, fall and rise | Two rises and falls | Worst (fJ) | Allowance |
+|---|---:|---:|---:|---:|---:|---|
+| tt_0p70v_25c | +0.20 % | -6.42 to -7.05 % | +6.57 % | +0.48 % | +0.0605 | past, listed |
+| ss_0p63v_125c | +0.15 % | -6.37 to -6.90 % | +6.83 % | +0.68 % | +0.0498 | within |
+| ss_0p567v_125c | +0.12 % | -6.36 to -7.04 % | +6.84 % | +0.72 % | +0.0401 | within |
+| ss_0p63v_100c | +0.18 % | -6.44 to -7.05 % | +6.87 % | +0.69 % | +0.0499 | within |
+| ff_0p77v_0c | +0.17 % | -5.54 to -6.76 % | +6.16 % | +0.37 % | +0.0719 | past, listed |
 
-The rows that missed before were the 11 of the sequence from (CLK * !D * QN); the mirrored sequence
-was within 0.91 % then and is within 0.69 % now. The repeated sequences from (CLK * D * !QN) are
-within 1.86 %.
+The rise and fall and the rise, fall and rise miss the own bound at every corner and stand on
+`signoff/pending`. The sequences from (CLK * D * !QN) are charged within 1.73 % at every corner.
 
 The armed and enabled cycles of ICGx1, whose booking this change left alone, are given below in fJ,
 at 0.72 fF, for ENA with SE low, charged by the written groups against one ngspice run of both edges
@@ -214,18 +227,18 @@ its value at 160 ps. The enabled cycles lie within 0.65 % at every corner.
 
 ## 8. Other Corners
 
-The same development run checked both cells at the three corners outside the CI sample. Every check
-passed, but for the listed check of repeated data glitches of DFFHQNx1, which stands on
-`signoff/pending` at each corner. The halving test chose 1 ps for DFFHQNx1 at every corner and 1 ps
-for ICGx1, 0.5 ps at ff_0p77v_0c. No index point was added.
+The same development run checked both cells at the three corners outside the CI sample. Every
+check passed, but for the listed sequences of DFFHQNx1, which stand on `signoff/pending` at each
+corner. The halving test chose 1 ps for DFFHQNx1 at every corner and 1 ps for ICGx1, 0.5 ps at
+ff_0p77v_0c. No index point was added.
 
-| Corner | Cell | Checks passed | Worst off-grid delay | Kit medians: arc, held, leakage |
+| Corner | Cell | Results passed | Worst off-grid delay | Kit medians: arc, held, leakage |
 |---|---|---:|---:|---|
-| ss_0p567v_125c | DFFHQNx1 | 15 of 16, 1 listed | 1.06 % | not shipped |
+| ss_0p567v_125c | DFFHQNx1 | 28 of 30, 2 listed | 1.06 % | not shipped |
 | ss_0p567v_125c | ICGx1 | 16 of 16 | 1.50 % | not shipped |
-| ss_0p63v_100c | DFFHQNx1 | 18 of 19, 1 listed | 1.06 % | 2.11, 3.94, 23.9 % |
+| ss_0p63v_100c | DFFHQNx1 | 31 of 33, 2 listed | 1.06 % | 2.11, 4.28, 23.9 % |
 | ss_0p63v_100c | ICGx1 | 19 of 19 | 1.43 % | 2.19, 3.63, 22.6 % |
-| ff_0p77v_0c | DFFHQNx1 | 18 of 19, 1 listed | 1.15 % | 1.51, 3.65, 19.9 % |
+| ff_0p77v_0c | DFFHQNx1 | 29 of 33, 4 listed | 1.15 % | 1.51, 4.37, 19.9 % |
 | ff_0p77v_0c | ICGx1 | 19 of 19 | 1.80 % | 2.20, 3.92, 20.4 % |
 
 The worst ICGx1 off-grid energy at ff_0p77v_0c is GCLK's fall at the geometric middles of the last
