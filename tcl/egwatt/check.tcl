@@ -1002,8 +1002,10 @@ proc egwatt::check::data_glitches {corner cell model cell_group} {
             lassign $pair data_slew clock_slew
             list $data_slew $data_slew $clock_slew "${name}_d[format %g $data_slew]_c[format %g $clock_slew]"
         }]
-        set middle [lindex [egwatt::interp::check_points [dict get $held slews]] 1]
-        foreach pair [lrange [cycle_pairs [dict get $held slews] $glitch_slew_pairs] 3 end] {
+        set points [egwatt::interp::check_points [dict get $held slews]]
+        set middle [lindex $points 1]
+        # cycle_pairs puts the equal pairs of the check points first
+        foreach pair [lrange [cycle_pairs [dict get $held slews] $glitch_slew_pairs] [llength $points] end] {
             lassign $pair first_slew back_slew
             lappend runs [list $first_slew $back_slew $middle \
                               "${name}_d[format %g $first_slew]_b[format %g $back_slew]_c[format %g $middle]"]
